@@ -1,0 +1,58 @@
+# VETIQ: 2x7-bit RF-DAC quadrature modulator on SKY130.
+#   make        the main job: the whole circuit at tt (bench top: EVM; bench pout: output power)
+#   make test   the test command of CI: pytest on meas/, then `signoff run` on every configuration
+#   make rtl    the logic's builds: synthesised netlist, its SPICE, launch delay, Icarus images
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+HD      := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+TT_LIB  := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+SS_LIB  := $(HD)/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
+HD_SPICE := $(HD)/spice/sky130_fd_sc_hd.spice
+PYTHON  ?= python3
+export TMPDIR := /tmp
+
+RTL  := rtl/vetiq_enc.sv
+B    := build/rtl
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all main rtl test pytest signoff clean
+all: main
+
+main: rtl
+	signoff sim signoff/vetiq.toml top --corner tt
+	signoff sim signoff/vetiq.toml pout --corner tt
+
+rtl: $(B)/vetiq_enc_hd.spice $(B)/hd_cells.spice $(B)/top_cosim.vvp
+
+$(B)/tt.lib: $(TT_LIB)
+	mkdir -p $(B) && cp $< $@
+
+$(B)/vetiq_enc_hd.json $(B)/vetiq_enc_hd.v: $(RTL) scripts/synth.ys $(B)/tt.lib
+	yosys -q -l $(B)/synth.log -s scripts/synth.ys
+
+$(B)/vetiq_enc_hd.spice: $(B)/vetiq_enc_hd.json scripts/netlist_to_spice.py
+	$(PYTHON) scripts/netlist_to_spice.py $< $(HD_SPICE) $@
+
+$(B)/hd_cells.spice: $(B)/vetiq_enc_hd.spice scripts/kit_cells.py
+	$(PYTHON) scripts/kit_cells.py $(HD_SPICE) $@ $< -- sky130_fd_sc_hd__conb_1 sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__dfxtp_1
+
+$(B)/launch_delay.vh: $(B)/vetiq_enc_hd.v scripts/launch_delay.tcl
+	SS_LIB=$(SS_LIB) sta -no_init -exit scripts/launch_delay.tcl > $(B)/launch_delay.log 2>&1 || { cat $(B)/launch_delay.log; exit 1; }
+	grep -q LAUNCH_PS $@
+
+bench/top_symbols.mem: scripts/make_symbols.py
+	$(PYTHON) $< > $@
+
+$(B)/top_cosim.vvp: $(RTL) bench/enc_cosim.sv bench/top_source.sv bench/top_symbols.mem $(B)/launch_delay.vh
+	iverilog -g2012 -I $(B) -I bench -DSYMBOLS='"$(abspath bench/top_symbols.mem)"' -o $@ bench/top_source.sv bench/enc_cosim.sv $(RTL)
+
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
+
+clean:
+	rm -rf build

@@ -1,0 +1,31 @@
+* VETIQ bench phase: the phase of the Q-only full-scale output (Q = +63, I = 0) minus
+* that of the I-only one (I = +63, Q = 0), in one run. The words come through kit
+* flip-flops clocked by CKR, as the logic launches them: I-only from the start; at
+* 76 ns (mid-frame) the sources step to Q-only. Each phasor is taken over the 8
+* carrier cycles before a change of code or the end, both referred to t = 0 of the
+* CLKIN source, so arg(Q/I) is the I/Q phase.
+.include bench/harness.spice
+
+VDDC vddc 0 {vdd}
+VENS ens 0 PWL(0 0 2n 0 2.1n {vdd})
+xenb ens 0 0 vddd vddd en sky130_fd_sc_hd__buf_2
+* ion: I bits on until 76 ns; qon: Q bits on after it
+VION ion 0 PWL(0 {vdd} 76n {vdd} 76.1n 0)
+VQON qon 0 PWL(0 0 76n 0 76.1n {vdd})
+
+xwi vddd 0 ckr 0 ion ion ion ion ion ion ion ion ion ion ion ion ion ion
++ si iw0 iw1 iw2 iw3 iw4 iw5 iw6 iw7 iw8 iw9 iw10 iw11 iw12 iw13 vetiq_axis_words_reg
+xwq vddd 0 ckr 0 qon qon qon qon qon qon qon qon qon qon qon qon qon qon
++ sq qw0 qw1 qw2 qw3 qw4 qw5 qw6 qw7 qw8 qw9 qw10 qw11 qw12 qw13 vetiq_axis_words_reg
+
+xcore vdd vddc 0 clkin vcas en ckr t_lo t_lo t_lo t_hi rfp rfn si sq
++ iw0 iw1 iw2 iw3 iw4 iw5 iw6 iw7 iw8 iw9 iw10 iw11 iw12 iw13
++ qw0 qw1 qw2 qw3 qw4 qw5 qw6 qw7 qw8 qw9 qw10 qw11 qw12 qw13 vetiq_core
+
+.control
+set num_threads=1
+save v(out) v(ckr)
+tran 2p 152n
+wrdata phase.txt v(out) v(ckr)
+.endc
+.end

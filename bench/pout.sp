@@ -1,0 +1,31 @@
+* VETIQ bench pout: output power, supply power and thin-oxide stress at I = Q = +63.
+* The encoder runs as its synthesised sky130_fd_sc_hd netlist on the kit's cell SPICE,
+* clocked by CKR, with I = Q = +63 on its inputs through a tie cell, so the supply
+* power counts every supply: VDD (VRF, the balun's centre tap and the comb), VDDC,
+* VDDD and the replica bias (VBIAS). The figures come from the last two frames
+* (16 carrier cycles, 36.87 ns), long after the code has reached the switches.
+.include bench/harness.spice
+.include build/rtl/vetiq_enc_hd.spice
+
+VDDC vddc 0 {vdd}
+* EN: a PWL step through a kit buffer (real edge and drive)
+VENS ens 0 PWL(0 0 2n 0 2.1n {vdd})
+xenb ens 0 0 vddd vddd en sky130_fd_sc_hd__buf_2
+
+* I = Q = +63: magnitude bits high, signs low, through a tie cell
+xtie_c 0 0 vddd vddd c_hi c_lo sky130_fd_sc_hd__conb_1
+xenc vddd 0 ckr en c_hi c_hi c_hi c_hi c_hi c_hi c_lo c_hi c_hi c_hi c_hi c_hi c_hi c_lo
++ si sq iw0 iw1 iw2 iw3 iw4 iw5 iw6 iw7 iw8 iw9 iw10 iw11 iw12 iw13
++ qw0 qw1 qw2 qw3 qw4 qw5 qw6 qw7 qw8 qw9 qw10 qw11 qw12 qw13 vetiq_enc_hd
+
+xcore vdd vddc 0 clkin vcas en ckr t_lo t_lo t_lo t_hi rfp rfn si sq
++ iw0 iw1 iw2 iw3 iw4 iw5 iw6 iw7 iw8 iw9 iw10 iw11 iw12 iw13
++ qw0 qw1 qw2 qw3 qw4 qw5 qw6 qw7 qw8 qw9 qw10 qw11 qw12 qw13 vetiq_core
+
+.control
+set num_threads=1
+save v(out) v(vdd) v(vddc) v(vddd) v(vddb) i(vrf) i(vddc) i(vddd) i(vbias) v(rfp) v(rfn) v(ckr)
+tran 2p 125n
+wrdata pout.txt v(out) v(vdd) i(vrf) v(vddc) i(vddc) v(vddd) i(vddd) v(vddb) i(vbias) v(rfp) v(rfn) v(ckr)
+.endc
+.end

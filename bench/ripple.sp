@@ -1,0 +1,28 @@
+* VETIQ bench ripple: sidebands from a 30 mV, 27.12 MHz ripple on VDDC at I = Q = +32.
+* Static words (sign 0; MSB thermometer 1111000, LSB 0000000: magnitude 32) through kit
+* buffer cells. VDDC = vdd + 30 mV sin(2 pi 27.12 MHz t). The larger of the sidebands at
+* fc +/- 27.12 MHz relative to the carrier, over two ripple periods (73.75 ns, 32
+* carrier cycles) from 44 ns, after the words have loaded and the output settled.
+.include bench/harness.spice
+
+VDDC vddc 0 SIN({vdd} 0.03 27.12e6)
+VENS ens 0 PWL(0 0 2n 0 2.1n {vdd})
+xenb ens 0 0 vddd vddd en sky130_fd_sc_hd__buf_2
+
+xtie_w 0 0 vddd vddd w_hi w_lo sky130_fd_sc_hd__conb_1
+xwi vddd 0 w_lo w_lo w_lo w_lo w_lo w_lo w_lo w_lo w_hi w_hi w_hi w_hi w_lo w_lo w_lo
++ si iw0 iw1 iw2 iw3 iw4 iw5 iw6 iw7 iw8 iw9 iw10 iw11 iw12 iw13 vetiq_axis_words
+xwq vddd 0 w_lo w_lo w_lo w_lo w_lo w_lo w_lo w_lo w_hi w_hi w_hi w_hi w_lo w_lo w_lo
++ sq qw0 qw1 qw2 qw3 qw4 qw5 qw6 qw7 qw8 qw9 qw10 qw11 qw12 qw13 vetiq_axis_words
+
+xcore vdd vddc 0 clkin vcas en ckr t_lo t_lo t_lo t_hi rfp rfn si sq
++ iw0 iw1 iw2 iw3 iw4 iw5 iw6 iw7 iw8 iw9 iw10 iw11 iw12 iw13
++ qw0 qw1 qw2 qw3 qw4 qw5 qw6 qw7 qw8 qw9 qw10 qw11 qw12 qw13 vetiq_core
+
+.control
+set num_threads=1
+save v(out)
+tran 2p 118.5n
+wrdata ripple.txt v(out)
+.endc
+.end

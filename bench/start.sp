@@ -1,0 +1,36 @@
+* VETIQ bench start: divider start-up after enable, and the VDD current while disabled.
+* Words at full scale (I = Q = +63) through kit buffer cells throughout.
+*  - EN rises at 2 ns and the circuit runs at full code; EN falls at 50 ns, and the
+*    mean VDD current over 60..72 ns is disabled_vdd_ua (DR-8: EN = 0 must stop the
+*    pulses and clear the words, not leave a pulse line high).
+*  - EN then rises at four timings against CK: 130, 190.25, 250.5 and 310.75 CK periods
+*    (T_CK = 576.143 ps), each held 25 ns. For each, the CK periods from EN's rise until
+*    the four phases P0, P90, P180, P270 rise in order, one CK period apart, and stay
+*    so; cycles is the worst of the four.
+.include bench/harness.spice
+
+VDDC vddc 0 {vdd}
+VENS ens 0 PWL(0 0 2n 0 2.1n {vdd} 50n {vdd} 50.1n 0
++ 74.8986n 0 74.9986n {vdd} 99.8986n {vdd} 99.9986n 0
++ 109.6108n 0 109.7108n {vdd} 134.6108n {vdd} 134.7108n 0
++ 144.3228n 0 144.4228n {vdd} 169.3228n {vdd} 169.4228n 0
++ 179.0350n 0 179.1350n {vdd})
+xenb ens 0 0 vddd vddd en sky130_fd_sc_hd__buf_2
+
+xtie_w 0 0 vddd vddd w_hi w_lo sky130_fd_sc_hd__conb_1
+xwi vddd 0 w_lo w_hi w_hi w_hi w_hi w_hi w_hi w_hi w_hi w_hi w_hi w_hi w_hi w_hi w_hi
++ si iw0 iw1 iw2 iw3 iw4 iw5 iw6 iw7 iw8 iw9 iw10 iw11 iw12 iw13 vetiq_axis_words
+xwq vddd 0 w_lo w_hi w_hi w_hi w_hi w_hi w_hi w_hi w_hi w_hi w_hi w_hi w_hi w_hi w_hi
++ sq qw0 qw1 qw2 qw3 qw4 qw5 qw6 qw7 qw8 qw9 qw10 qw11 qw12 qw13 vetiq_axis_words
+
+xcore vdd vddc 0 clkin vcas en ckr t_lo t_lo t_lo t_hi rfp rfn si sq
++ iw0 iw1 iw2 iw3 iw4 iw5 iw6 iw7 iw8 iw9 iw10 iw11 iw12 iw13
++ qw0 qw1 qw2 qw3 qw4 qw5 qw6 qw7 qw8 qw9 qw10 qw11 qw12 qw13 vetiq_core
+
+.control
+set num_threads=1
+save v(en) v(xcore.ck) v(xcore.p0) v(xcore.p90) v(xcore.p180) v(xcore.p270) i(vrf)
+tran 2p 204n
+wrdata start.txt v(en) v(xcore.ck) v(xcore.p0) v(xcore.p90) v(xcore.p180) v(xcore.p270) i(vrf)
+.endc
+.end

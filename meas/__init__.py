@@ -1,0 +1,1 @@
+"""VETIQ measurement code: reading ngspice output, coherent DFTs, power, EVM, pulses."""

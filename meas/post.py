@@ -1,0 +1,214 @@
+"""Post scripts of the VETIQ benches: read what a deck wrote in $SIGNOFF_DIR and print
+its figures as `name = number`. Any fault raises MeasError and exits non-zero: no
+figure is printed from a run that cannot give one.
+
+Usage: python3 -m meas.post BENCH   (BENCH: pout ripple phase leak start top)
+"""
+import math
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+from . import evm, pulses, spectrum
+from .wave import MeasError, read_wrdata
+
+FC = 433.92e6              # carrier
+TC = 1.0 / FC              # carrier period, 2.3046 ns
+TCK = TC / 4               # input clock period, 576.14 ps
+FRAME = 8 * TC             # one CKR period
+FR = 27.12e6               # ripple tone
+R_LOAD = 50.0
+
+
+def run_dir():
+    d = os.environ.get("SIGNOFF_DIR")
+    if not d:
+        raise MeasError("SIGNOFF_DIR is not set")
+    return pathlib.Path(d)
+
+
+def vdd():
+    v = os.environ.get("SIGNOFF_VDD")
+    if v is None:
+        raise MeasError("SIGNOFF_VDD is not set")
+    return float(v)
+
+
+def rising(t, x, level):
+    r, _ = pulses.edges(t, x, level)
+    return r
+
+
+def check_mid_frame(t, ckr, t_change, level):
+    """The deck's stepped sources change mid-frame: no CKR rising edge within 2 ns."""
+    r = rising(t, ckr, level)
+    if len(r) == 0:
+        raise MeasError("CKR never rises: the divider did not run")
+    if np.min(np.abs(r - t_change)) < 2e-9:
+        raise MeasError(f"the code change at {t_change * 1e9:.1f} ns is within 2 ns of a CKR edge")
+
+
+def pout():
+    names = ["out", "vdd", "i_vrf", "vddc", "i_vddc", "vddd", "i_vddd", "vddb", "i_vbias", "rfp", "rfn", "ckr"]
+    t, v = read_wrdata(run_dir() / "pout.txt", names)
+    t1 = t[-1]
+    t0 = t1 - 2 * FRAME
+    a = abs(spectrum.phasor(t, v["out"], FC, t0, t1))
+    p = 0.0
+    for s in ("vrf", "vddc", "vddd", "vbias"):
+        node = {"vrf": "vdd", "vddc": "vddc", "vddd": "vddd", "vbias": "vddb"}[s]
+        # ngspice's source current flows into the + node: delivered power is -v i
+        p -= spectrum.mean_power(t, v[node], v["i_" + s], t0, t1, FC / 8)
+    print(f"pout_dbm = {spectrum.dbm(a, R_LOAD):.3f}")
+    print(f"pdc_mw = {p * 1e3:.3f}")
+    for s, node in (("vrf", "vdd"), ("vddc", "vddc"), ("vddd", "vddd"), ("vbias", "vddb")):
+        print(f"p_{s}_mw = {-spectrum.mean_power(t, v[node], v['i_' + s], t0, t1, FC / 8) * 1e3:.3f}")
+    swing = v["rfp"] - v["rfn"]
+    print(f"drain_swing_v = {abs(spectrum.phasor(t, swing, FC, t0, t1)):.3f}")
+
+
+def ripple():
+    t, v = read_wrdata(run_dir() / "ripple.txt", ["out"])
+    t1 = t[-1]
+    t0 = t1 - 2 / FR
+    print(f"sideband_dbc = {spectrum.sideband_dbc(t, v['out'], FC, FR, t0, t1):.2f}")
+
+
+def _two_windows(bench, t_change):
+    t, v = read_wrdata(run_dir() / f"{bench}.txt", ["out", "ckr"])
+    check_mid_frame(t, v["ckr"], t_change, vdd() / 2)
+    a = spectrum.phasor(t, v["out"], FC, t_change - FRAME, t_change)
+    b = spectrum.phasor(t, v["out"], FC, t[-1] - FRAME, t[-1])
+    return a, b
+
+
+def phase():
+    i_only, q_only = _two_windows("phase", 76e-9)
+    if abs(i_only) == 0 or abs(q_only) == 0:
+        raise MeasError("no carrier in one of the windows")
+    d = math.degrees(np.angle(q_only / i_only))
+    print(f"iq_phase_deg = {d:.3f}")
+    print(f"iq_gain_db = {20 * math.log10(abs(q_only) / abs(i_only)):.3f}")
+
+
+def leak():
+    zero, i_only = _two_windows("leak", 76e-9)
+    print(f"carrier_dbc = {spectrum.dbc(abs(zero), abs(i_only)):.2f}")
+    print(f"ifull_dbm = {spectrum.dbm(abs(i_only), R_LOAD):.3f}")
+
+
+EN_RISE = [130 * TCK, 190.25 * TCK, 250.5 * TCK, 310.75 * TCK]
+EN_HOLD = 25e-9
+
+
+def start_cycles(t, v, t_en, t_end, level):
+    """CK periods from EN's rise until the phases rise in order, one CK apart, for good."""
+    seq = []
+    for k, n in enumerate(("p0", "p90", "p180", "p270")):
+        for r in rising(t, v[n], level):
+            if t_en < r < t_end:
+                seq.append((r, k))
+    seq.sort()
+    if len(seq) < 8:
+        return None
+    good_from = None
+    for j in range(len(seq)):
+        ok = all(seq[m + 1][1] == (seq[m][1] + 1) % 4 and abs(seq[m + 1][0] - seq[m][0] - TCK) < 0.25 * TCK
+                 for m in range(j, len(seq) - 1))
+        if ok:
+            good_from = j
+            break
+    if good_from is None or len(seq) - good_from < 8:
+        return None
+    return math.ceil((seq[good_from][0] - t_en) / TCK - 1e-9)
+
+
+def start():
+    names = ["en", "ck", "p0", "p90", "p180", "p270", "i_vrf"]
+    t, v = read_wrdata(run_dir() / "start.txt", names)
+    level = vdd() / 2
+    worst = 0
+    for k, t_en in enumerate(EN_RISE):
+        n = start_cycles(t, v, t_en, min(t_en + EN_HOLD, t[-1]), level)
+        if n is None:
+            n = 1000   # never in order within the segment: printed as a failing count
+        print(f"cycles_{k} = {n}")
+        worst = max(worst, n)
+    print(f"cycles = {worst}")
+    sel = (t >= 60e-9) & (t <= 72e-9)
+    if not np.any(sel):
+        raise MeasError("no samples in the disabled window")
+    i = -np.trapezoid(v["i_vrf"][sel], t[sel]) / (t[sel][-1] - t[sel][0])
+    print(f"disabled_vdd_ua = {i * 1e6:.3f}")
+
+
+def symbols():
+    """Frames of bench/top_symbols.mem as complex codes I + jQ."""
+    out = []
+    for line in open(pathlib.Path(__file__).resolve().parent.parent / "bench" / "top_symbols.mem"):
+        line = line.split("//")[0].strip()
+        if not line:
+            continue
+        w = int(line, 16)
+        i, q = w >> 7, w & 0x7F
+        sm = lambda c: -(c & 63) if c & 64 else (c & 63)
+        out.append(complex(sm(i), sm(q)))
+    return out
+
+
+LEAD, STEPS, BURST = 3, 6, 16   # frames of each section (scripts/make_symbols.py)
+
+
+def top():
+    names = ["out", "ckr", "ip", "in", "qp", "qn"]
+    t, v = read_wrdata(run_dir() / "top.txt", names)
+    level = vdd() / 2
+    r = rising(t, v["ckr"], level)
+    codes = symbols()
+    # The source moves to frame k's codes on the k-th falling CKR edge while EN = 1; the
+    # encoder samples them on the next rising edge and launches them on the one after;
+    # sgen loads them after the following fall. Frame k thus starts at the switches
+    # about 4.5 carrier cycles after rising edge k + 2. The fit's lead and lag taps
+    # take up what is left of the alignment.
+    if len(r) < len(codes) + 3:
+        raise MeasError(f"only {len(r)} CKR edges for {len(codes)} frames")
+    start = r[2] + 4 * TC          # carrier cycles counted from here, frame by frame
+    n_cyc = len(codes) * 8
+    if start + n_cyc * TC > t[-1]:
+        raise MeasError("the run ends before the last frame")
+    y = spectrum.cycle_phasors(t, v["out"], FC, start, n_cyc)
+    x = np.repeat(np.array(codes), 8)
+    fit_sl = slice(LEAD * 8, (LEAD + STEPS) * 8)
+    resp = evm.fit_response(x[fit_sl.start - 8:fit_sl.stop], y[fit_sl.start - 8:fit_sl.stop], taps=5, lead=1)
+    burst = slice((LEAD + STEPS) * 8, (LEAD + STEPS + BURST) * 8)
+    ideal = evm.apply_response(resp, x)[burst]
+    print(f"evm_db = {evm.evm_db(y[burst], ideal):.2f}")
+    print(f"evm_symbol_db = {evm.evm_db(y[burst].reshape(-1, 8)[:, 2:].mean(axis=1), np.array(codes[LEAD + STEPS:LEAD + STEPS + BURST])):.2f}")
+    t0, t1 = start + (LEAD + STEPS - 1) * FRAME, start + (LEAD + STEPS + BURST) * FRAME
+    bad = 0
+    for n in ("ip", "in", "qp", "qn"):
+        found = pulses.pulses(t, v[n], level, t0, t1)
+        if not found:
+            raise MeasError(f"no pulse on {n}")
+        first = found[0][0]
+        bad += pulses.glitches(t, v[n], level, first - TC / 2, first - TC / 2 + math.floor((t1 - first) / TC) * TC, TC, TCK)
+    print(f"swap_glitches = {bad}")
+
+
+def main(argv):
+    benches = {"pout": pout, "ripple": ripple, "phase": phase, "leak": leak, "start": start, "top": top}
+    if len(argv) != 1 or argv[0] not in benches:
+        print(__doc__, file=sys.stderr)
+        return 2
+    try:
+        benches[argv[0]]()
+    except MeasError as e:
+        print(f"measurement failed: {e}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
