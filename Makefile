@@ -22,7 +22,7 @@ main: rtl
 	signoff sim signoff/vetiq.toml top --corner tt
 	signoff sim signoff/vetiq.toml pout --corner tt
 
-rtl: $(B)/vetiq_enc_hd.spice $(B)/hd_cells.spice $(B)/top_cosim.vvp
+rtl: $(B)/vetiq_enc_hd.spice $(B)/hd_cells.spice $(B)/top_vl.so
 
 $(B)/tt.lib: $(TT_LIB)
 	mkdir -p $(B) && cp $< $@
@@ -43,8 +43,16 @@ $(B)/launch_delay.vh: $(B)/vetiq_enc_hd.v scripts/launch_delay.tcl
 bench/top_symbols.mem: scripts/make_symbols.py
 	$(PYTHON) $< > $@
 
-$(B)/top_cosim.vvp: $(RTL) bench/enc_cosim.sv bench/top_source.sv bench/top_symbols.mem $(B)/launch_delay.vh
-	iverilog -g2012 -I $(B) -I bench -DSYMBOLS='"$(abspath bench/top_symbols.mem)"' -o $@ bench/top_source.sv bench/enc_cosim.sv $(RTL)
+$(B)/symbols_path.vh: bench/top_symbols.mem
+	mkdir -p $(B) && echo '`define SYMBOLS "$(abspath bench/top_symbols.mem)"' > $@
+
+# The top and scoring benches' logic: baseband source and encoder RTL, compiled by
+# Verilator through ngspice's vlnggen into a d_cosim model (build/rtl/top_vl.so).
+VL_SRC := bench/top_vl.v bench/top_source.sv bench/enc_cosim.sv $(RTL)
+$(B)/top_vl.so: $(VL_SRC) $(B)/symbols_path.vh $(B)/launch_delay.vh
+	rm -rf $(B)/top_vl_obj_dir $@
+	cd $(B) && ngspice vlnggen -- --timing -Wno-fatal -I$(abspath $(B)) --top-module top_vl $(abspath $(VL_SRC)) > vlnggen.log 2>&1
+	test -f $@ || { cat $(B)/vlnggen.log; exit 1; }
 
 test: pytest signoff
 

@@ -1,22 +1,24 @@
 * VETIQ bench phase: the phase of the Q-only full-scale output (Q = +63, I = 0) minus
 * that of the I-only one (I = +63, Q = 0), in one run. The words come through kit
-* flip-flops clocked by CKR, as the logic launches them: I-only from the start; at
-* 76 ns (mid-frame) the sources step to Q-only. Each phasor is taken over the 8
-* carrier cycles before a change of code or the end, both referred to t = 0 of the
-* CLKIN source, so arg(Q/I) is the I/Q phase.
+* buffer cells, as static words: I-only from the start; at 60 ns, about 1.6 ns after
+* CKR's fourth rise (where the logic launches a word), they step to Q-only, which
+* sgen loads after CKR's next fall. Each phasor is taken over the 8 carrier cycles
+* (one frame) before the change and before the end, both referred to t = 0 of the
+* CLKIN source, so arg(Q/I) is the I/Q phase. meas/post.py checks that the change
+* lies where the logic would launch it (0.3 to 6.9 ns after a CKR rise).
 .include bench/harness.spice
 
 VDDC vddc 0 {vdd}
 VENS ens 0 PWL(0 0 2n 0 2.1n {vdd})
 xenb ens 0 0 vddd vddd en sky130_fd_sc_hd__buf_2
-* ion: I bits on until 76 ns; qon: Q bits on after it
-VION ion 0 PWL(0 {vdd} 76n {vdd} 76.1n 0)
-VQON qon 0 PWL(0 0 76n 0 76.1n {vdd})
+* ion: I bits on until 60 ns; qon: Q bits on after it
+VION ion 0 PWL(0 {vdd} 60n {vdd} 60.1n 0)
+VQON qon 0 PWL(0 0 60n 0 60.1n {vdd})
 
-xwi vddd 0 ckr 0 ion ion ion ion ion ion ion ion ion ion ion ion ion ion
-+ si iw0 iw1 iw2 iw3 iw4 iw5 iw6 iw7 iw8 iw9 iw10 iw11 iw12 iw13 vetiq_axis_words_reg
-xwq vddd 0 ckr 0 qon qon qon qon qon qon qon qon qon qon qon qon qon qon
-+ sq qw0 qw1 qw2 qw3 qw4 qw5 qw6 qw7 qw8 qw9 qw10 qw11 qw12 qw13 vetiq_axis_words_reg
+xwi vddd 0 0 ion ion ion ion ion ion ion ion ion ion ion ion ion ion
++ si iw0 iw1 iw2 iw3 iw4 iw5 iw6 iw7 iw8 iw9 iw10 iw11 iw12 iw13 vetiq_axis_words
+xwq vddd 0 0 qon qon qon qon qon qon qon qon qon qon qon qon qon qon
++ sq qw0 qw1 qw2 qw3 qw4 qw5 qw6 qw7 qw8 qw9 qw10 qw11 qw12 qw13 vetiq_axis_words
 
 xcore vdd vddc 0 clkin vcas en ckr t_lo t_lo t_lo t_hi rfp rfn si sq
 + iw0 iw1 iw2 iw3 iw4 iw5 iw6 iw7 iw8 iw9 iw10 iw11 iw12 iw13
@@ -25,7 +27,7 @@ xcore vdd vddc 0 clkin vcas en ckr t_lo t_lo t_lo t_hi rfp rfn si sq
 .control
 set num_threads=1
 save v(out) v(ckr)
-tran 2p 152n
+tran 10p 97n
 wrdata phase.txt v(out) v(ckr)
 .endc
 .end

@@ -4,6 +4,10 @@
 * power counts every supply: VDD (VRF, the balun's centre tap and the comb), VDDC,
 * VDDD and the replica bias (VBIAS). The figures come from the last two frames
 * (16 carrier cycles, 36.87 ns), long after the code has reached the switches.
+* thin_oxide_max_v: the largest voltage between any two terminals of the array's
+* nfet_01v8 switches (data and clock switch of an LSB and an MSB cell of each axis,
+* both branches) over the whole run; the comb's switches are 5 V devices, and the
+* clock path's devices see at most VDDC.
 .include bench/harness.spice
 .include build/rtl/vetiq_enc_hd.spice
 
@@ -25,7 +29,11 @@ xcore vdd vddc 0 clkin vcas en ckr t_lo t_lo t_lo t_hi rfp rfn si sq
 .control
 set num_threads=1
 save v(out) v(vdd) v(vddc) v(vddd) v(vddb) i(vrf) i(vddc) i(vddd) i(vbias) v(rfp) v(rfn) v(ckr)
-tran 2p 125n
+* thin-oxide stress: the data- and clock-switch nodes of one LSB and one MSB cell of
+* each axis, both branches, with their gates (meas/post.py, STRESS)
+save v(xcore.xarray.xi.xl0.xp.s) v(xcore.xarray.xi.xl0.xp.m) v(xcore.xarray.xi.xl0.xn.s) v(xcore.xarray.xi.xl0.xn.m) v(xcore.xarray.xi.xm0.xp.s) v(xcore.xarray.xi.xm0.xp.m) v(xcore.xarray.xi.xm0.xn.s) v(xcore.xarray.xi.xm0.xn.m) v(xcore.xarray.xq.xl0.xp.s) v(xcore.xarray.xq.xl0.xp.m) v(xcore.xarray.xq.xl0.xn.s) v(xcore.xarray.xq.xl0.xn.m) v(xcore.xarray.xq.xm0.xp.s) v(xcore.xarray.xq.xm0.xp.m) v(xcore.xarray.xq.xm0.xn.s) v(xcore.xarray.xq.xm0.xn.m) v(xcore.ip) v(xcore.in) v(xcore.qp) v(xcore.qn) v(xcore.im0) v(xcore.il0) v(xcore.qm0) v(xcore.ql0)
+tran 10p 118n
 wrdata pout.txt v(out) v(vdd) i(vrf) v(vddc) i(vddc) v(vddd) i(vddd) v(vddb) i(vbias) v(rfp) v(rfn) v(ckr)
+wrdata stress.txt v(xcore.xarray.xi.xl0.xp.s) v(xcore.xarray.xi.xl0.xp.m) v(xcore.xarray.xi.xl0.xn.s) v(xcore.xarray.xi.xl0.xn.m) v(xcore.xarray.xi.xm0.xp.s) v(xcore.xarray.xi.xm0.xp.m) v(xcore.xarray.xi.xm0.xn.s) v(xcore.xarray.xi.xm0.xn.m) v(xcore.xarray.xq.xl0.xp.s) v(xcore.xarray.xq.xl0.xp.m) v(xcore.xarray.xq.xl0.xn.s) v(xcore.xarray.xq.xl0.xn.m) v(xcore.xarray.xq.xm0.xp.s) v(xcore.xarray.xq.xm0.xp.m) v(xcore.xarray.xq.xm0.xn.s) v(xcore.xarray.xq.xm0.xn.m) v(xcore.ip) v(xcore.in) v(xcore.qp) v(xcore.qn) v(xcore.im0) v(xcore.il0) v(xcore.qm0) v(xcore.ql0)
 .endc
 .end

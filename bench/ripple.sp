@@ -2,7 +2,7 @@
 * Static words (sign 0; MSB thermometer 1111000, LSB 0000000: magnitude 32) through kit
 * buffer cells. VDDC = vdd + 30 mV sin(2 pi 27.12 MHz t). The larger of the sidebands at
 * fc +/- 27.12 MHz relative to the carrier, over two ripple periods (73.75 ns, 32
-* carrier cycles) from 44 ns, after the words have loaded and the output settled.
+* carrier cycles) ending at 101 ns, from 27 ns: the words load near 13 ns.
 .include bench/harness.spice
 
 VDDC vddc 0 SIN({vdd} 0.03 27.12e6)
@@ -22,7 +22,7 @@ xcore vdd vddc 0 clkin vcas en ckr t_lo t_lo t_lo t_hi rfp rfn si sq
 .control
 set num_threads=1
 save v(out)
-tran 2p 118.5n
+tran 10p 101n
 wrdata ripple.txt v(out)
 .endc
 .end

@@ -1,20 +1,20 @@
 * VETIQ bench start: divider start-up after enable, and the VDD current while disabled.
 * Words at full scale (I = Q = +63) through kit buffer cells throughout.
-*  - EN rises at 2 ns and the circuit runs at full code; EN falls at 50 ns, and the
-*    mean VDD current over 60..72 ns is disabled_vdd_ua (DR-8: EN = 0 must stop the
+*  - EN rises at 2 ns and the circuit runs at full code; EN falls at 20 ns, and the
+*    mean VDD current over 30..40 ns is disabled_vdd_ua (DR-8: EN = 0 must stop the
 *    pulses and clear the words, not leave a pulse line high).
-*  - EN then rises at four timings against CK: 130, 190.25, 250.5 and 310.75 CK periods
-*    (T_CK = 576.143 ps), each held 25 ns. For each, the CK periods from EN's rise until
-*    the four phases P0, P90, P180, P270 rise in order, one CK period apart, and stay
-*    so; cycles is the worst of the four.
+*  - EN then rises at four timings against CK: 80, 115.25, 150.5 and 185.75 CK periods
+*    (T_CK = 576.143 ps), each held 15 ns. For each, the CK periods from EN's rise until
+*    all four phases P0, P90, P180, P270 have risen in order, one CK period apart,
+*    and go on so (to the fourth ordered rise); cycles is the worst of the four.
 .include bench/harness.spice
 
 VDDC vddc 0 {vdd}
-VENS ens 0 PWL(0 0 2n 0 2.1n {vdd} 50n {vdd} 50.1n 0
-+ 74.8986n 0 74.9986n {vdd} 99.8986n {vdd} 99.9986n 0
-+ 109.6108n 0 109.7108n {vdd} 134.6108n {vdd} 134.7108n 0
-+ 144.3228n 0 144.4228n {vdd} 169.3228n {vdd} 169.4228n 0
-+ 179.0350n 0 179.1350n {vdd})
+VENS ens 0 PWL(0 0 2n 0 2.1n {vdd} 20n {vdd} 20.1n 0
++ 46.0914n 0 46.1914n {vdd} 61.0914n {vdd} 61.1914n 0
++ 66.4005n 0 66.5005n {vdd} 81.4005n {vdd} 81.5005n 0
++ 86.7095n 0 86.8095n {vdd} 101.7095n {vdd} 101.8095n 0
++ 107.0186n 0 107.1186n {vdd})
 xenb ens 0 0 vddd vddd en sky130_fd_sc_hd__buf_2
 
 xtie_w 0 0 vddd vddd w_hi w_lo sky130_fd_sc_hd__conb_1
@@ -30,7 +30,7 @@ xcore vdd vddc 0 clkin vcas en ckr t_lo t_lo t_lo t_hi rfp rfn si sq
 .control
 set num_threads=1
 save v(en) v(xcore.ck) v(xcore.p0) v(xcore.p90) v(xcore.p180) v(xcore.p270) i(vrf)
-tran 2p 204n
+tran 10p 122n
 wrdata start.txt v(en) v(xcore.ck) v(xcore.p0) v(xcore.p90) v(xcore.p180) v(xcore.p270) i(vrf)
 .endc
 .end

@@ -1,6 +1,6 @@
 * VETIQ bench top: the whole circuit on transistors with its logic, every analog block
-* as transistors, the encoder's RTL in Icarus by d_cosim behind a baseband source
-* clocked by CKR (bench/top_source.sv; codes in bench/top_symbols.mem). The encoder's
+* as transistors, the encoder's RTL by d_cosim (Verilator) behind a baseband source
+* clocked by CKR (bench/top_vl.v, top_source.sv; codes in bench/top_symbols.mem). The encoder's
 * outputs leave with the launch delay of the synthesised logic at the slow Liberty
 * corner and reach sgen through kit buffer cells.
 * Sequence (one line of the codes file a frame of 8 carrier cycles): 3 frames of zero,
@@ -15,10 +15,10 @@ VDDC vddc 0 {vdd}
 VENS ens 0 PWL(0 0 0.5n 0 0.6n {vdd} 1n {vdd} 1.1n 0 2n 0 2.1n {vdd})
 xenb ens 0 0 vddd vddd en sky130_fd_sc_hd__buf_2
 
-* logic: baseband source and encoder (d_cosim, Icarus)
+* logic: baseband source and encoder (d_cosim, Verilator model build/rtl/top_vl.so)
 .model adc_b adc_bridge in_low=0.89 in_high=0.91 rise_delay=1p fall_delay=1p
 .model dac_b dac_bridge out_low=0 out_high={vdd} t_rise=60p t_fall=60p
-.model enc_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/top_cosim.vvp"] delay=1p
+.model enc_rtl d_cosim simulation="$ROOT/build/rtl/top_vl.so" delay=1p
 aad [ckr en] [d_ckr d_en] adc_b
 aenc [d_ckr d_en] [d_si d_sq d_iw13 d_iw12 d_iw11 d_iw10 d_iw9 d_iw8 d_iw7 d_iw6 d_iw5
 + d_iw4 d_iw3 d_iw2 d_iw1 d_iw0 d_qw13 d_qw12 d_qw11 d_qw10 d_qw9 d_qw8 d_qw7 d_qw6 d_qw5
@@ -40,7 +40,7 @@ xcore vdd vddc 0 clkin vcas en ckr t_lo t_lo t_lo t_hi rfp rfn si sq
 .control
 set num_threads=1
 save v(out) v(ckr) v(xcore.ip) v(xcore.in) v(xcore.qp) v(xcore.qn)
-tran 2p 520n
+tran 10p 545n
 wrdata top.txt v(out) v(ckr) v(xcore.ip) v(xcore.in) v(xcore.qp) v(xcore.qn)
 .endc
 .end

@@ -7,8 +7,9 @@
 * (gate = the cell's bit, 1 = on), nfet_01v8 clock switch (gate = its 25 % pulse,
 * source VSS). The data switch sits above the clock switch, so an off cell's clocked
 * node is cut from the cascode (carrier leakage). Every clock switch sees its pulse
-* whatever the code: the clock load does not depend on the code. An MSB cell is eight
-* separate unit instances (each draws its own mismatch; never m=8).
+* whatever the code: the clock load does not depend on the code. An MSB cell is one
+* branch of eight-finger devices a side (W x 8, nf x 8; never m=8, whose copies share
+* one mismatch draw).
 *
 * Pins: VSS VCAS IP IN QP QN IM0..IM6 IL0..IL6 QM0..QM6 QL0..QL6 RFP RFN
 *   IMk/ILk: I MSB/LSB thermometer bits, QMk/QLk likewise (1 = cell on)
@@ -16,25 +17,36 @@
 *   RFP RFN: drains, to the balun primary (centre tap at VDD)
 *
 * Budget: LSB unit 0.35 mA peak at tt with VCAS from the bench replica (bench/bias.spice);
-* both switches in deep triode (about 0.09 V each at tt); one branch group conducts at
+* both switches in deep triode (0.09 to 0.1 V each at tt); one branch group conducts at
 * a time, so VDD draws 63 units (22 mA, 40 mW at tt, full code).
 *
-* Simulated (first cut, schematic, tt 1.80 V 27 C, /work/runs/h3/tb_tt.cir: ideal 25 %
-* pulses with 50 ps edges, bias.spice, comb at T = 1000, balun.spice, 50 ohms):
-*   see the figures in the first block of the test log; DC unit current at the
-*   replica's VCAS, drain 1.8 V: 0.35 mA (tt), 0.36 (ss 85 C), 0.35 (ss -40 C),
-*   0.33 mA (ff -40 C), /work/runs/h3/rep_*.cir.
-*   Drain capacitance (AC, 433.92 MHz, all clocks low, drains at 1.8 V): see header
-*   figure CDRAIN below.
+* Simulated (first cut, schematic, tt 1.80 V 27 C, /work/runs/h3/tb_tt_states.cir with
+* bench/bias.spice, ip/vetiq_comb.spice at T = 1000, bench/balun.spice, 50 ohms; ideal
+* 25 % pulses, 50 ps edges; DFT of OUT over the last 4 of 8 carrier periods a state):
+*   I = Q = +63: Pout +7.20 dBm; VDD 39.3 mW (centre tap 21.6 mA, replica 0.18 mA,
+*   comb 0.01 mA); drains 1.19 .. 2.36 V, 1.24 V pk differential at fc.
+*   I-only +63: +4.25 dBm; Q-only: +4.22 dBm; arg(Q/I) = +90.6 deg, |Q/I| = -0.03 dB.
+*   Code zero: carrier -122 dBc re I-only (schematic: no clock-to-drain wiring coupling).
+*   Largest voltage across an nfet_01v8: 1.80 V (Vgs, Vgd of clock switches); data
+*   switch Vds up to 1.34 V; an off cell's clocked node floats to -0.20 V after its
+*   clock falls (junction slightly forward biased, no overstress).
+*   Drain capacitance a side (AC at fc, drains at 1.8 V, /work/runs/h3/cdrain.cir):
+*   0.850 pF with all clocks low, 0.864 pF with one group on (bus wire estimate
+*   included); 63 on units add 2.2 mS a side (cascode output conductance at fc).
+*   DC, unit at drain 1.8 V with the replica's VCAS (/work/runs/h3/rep_*.cir, 1:2
+*   replica at 170 uA scaled to 182 uA): 0.35 mA tt, about 0.37 ss 85 C, 0.35 ss -40 C,
+*   0.33 ff -40 C.
+* Clock load a line (hand estimate): 63 clock-switch gates, about 0.4 pF, plus 40 fF
+*   wire estimate. Bit load: 16 data gates (MSB) or 2 (LSB) plus wire estimate.
 *
 * Device sizes (um):
 *   clock and data switch: nfet_01v8 W=3 L=0.15 (fixed by the lead for the drivers):
-*     Ron about 250 ohm each at 1.8 V gate, 0.09 V at 0.35 mA: deep triode.
+*     Ron about 280 ohm each at 1.8 V gate, 0.09 to 0.1 V at 0.35 mA: deep triode.
 *   cascode: nfet_g5v0d10v5 W=16 L=0.5 nf=2 (two 8 um fingers, drain shared in the
-*     middle): 0.35 mA at VCAS about 1.40 V (tt), saturated down to about 0.6 V at the
-*     drain, and its 5 V oxide takes the drain swing (VDD +/- 0.65 V at tt).
-*     W=16 rather than 12: VCAS stays at or below VDD at ss_hot (1.62 V) for the
-*     replica's ideal reference source; wider costs drain capacitance.
+*     middle): 0.35 mA at VCAS about 1.43 V (tt), saturated down to about 0.6 V at the
+*     drain, and its 5 V oxide takes the drain swing (VDD +/- 0.6 V at tt).
+*     W=16 rather than 12: VCAS at ss_hot falls from 1.70 V to about VDD (1.62 V);
+*     wider costs drain capacitance and gains little (Vt dominates).
 
 * ---------------------------------------------------------------------------
 * One branch: drain D, cascode gate VCAS, data bit B, clock pulse K.
@@ -59,17 +71,31 @@ XN VSS VCAS B KN DN vetiq_ubr
 .ends vetiq_ucell
 
 * ---------------------------------------------------------------------------
-* MSB cell (weight 8): eight separate unit cells sharing one bit.
+* MSB branch (weight 8): the unit branch drawn as eight fingers of each device,
+* W x 8 and nf x 8 (architecture, Blocks, array), not m = 8: the cell's devices draw
+* their own mismatch, scaled by their area, as eight units side by side would on
+* average. One device a branch position keeps the simulated instance count (and so
+* the whole-circuit benches' run time) down: 3 devices a branch instead of 24.
+* Junction areas: fingers of the unit's width, drains on the nf/2 inner strips,
+* sources on the nf/2 + 1 others (0.29 um each).
+.subckt vetiq_mbr VSS VCAS B K D
+* cascode: 16 fingers of 8 um (eight units of 2 x 8 um)
+XMC D VCAS s VSS sky130_fd_pr__nfet_g5v0d10v5 W=128 L=0.5 nf=16 ad=18.56 as=20.88 pd=132.64 ps=149.22
+* data switch: 8 fingers of 3 um
+XMD s B m VSS sky130_fd_pr__nfet_01v8 W=24 L=0.15 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9
+* clock switch: 8 fingers of 3 um, source on VSS
+XMK m K VSS VSS sky130_fd_pr__nfet_01v8 W=24 L=0.15 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9
+* wire estimate
+Cws s VSS 2.4f
+* wire estimate
+Cwm m VSS 1.6f
+.ends vetiq_mbr
+
+* MSB cell (weight 8): a P and an N MSB branch sharing one bit.
 .subckt vetiq_mcell VSS VCAS B KP KN DP DN
-X0 VSS VCAS B KP KN DP DN vetiq_ucell
-X1 VSS VCAS B KP KN DP DN vetiq_ucell
-X2 VSS VCAS B KP KN DP DN vetiq_ucell
-X3 VSS VCAS B KP KN DP DN vetiq_ucell
-X4 VSS VCAS B KP KN DP DN vetiq_ucell
-X5 VSS VCAS B KP KN DP DN vetiq_ucell
-X6 VSS VCAS B KP KN DP DN vetiq_ucell
-X7 VSS VCAS B KP KN DP DN vetiq_ucell
-* wire estimate (bit line across the eight units)
+XP VSS VCAS B KP DP vetiq_mbr
+XN VSS VCAS B KN DN vetiq_mbr
+* wire estimate (bit line across the eight-unit cell)
 Cwb B VSS 4f
 .ends vetiq_mcell
 

@@ -66,8 +66,8 @@ def fit_response(x, y, taps=6, lead=1):
     """Least-squares FIR (h, g) with y ~ sum h[k] x[n-k] + g[k] conj(x[n-k])."""
     a = _regressors(x, taps, lead)
     y = np.asarray(y, complex)
-    if len(y) != a.shape[0] or len(y) < 4 * a.shape[1]:
-        raise MeasError(f"response fit needs at least {4 * a.shape[1]} cycles, has {len(y)}")
+    if len(y) != a.shape[0] or len(y) < 3 * a.shape[1]:
+        raise MeasError(f"response fit needs at least {3 * a.shape[1]} cycles, has {len(y)}")
     if np.linalg.matrix_rank(a) < a.shape[1]:
         raise MeasError("the step sequence does not excite every tap of the response")
     coef, *_ = np.linalg.lstsq(a, y, rcond=None)

@@ -2,7 +2,7 @@
 its figures as `name = number`. Any fault raises MeasError and exits non-zero: no
 figure is printed from a run that cannot give one.
 
-Usage: python3 -m meas.post BENCH   (BENCH: pout ripple phase leak start top)
+Usage: python3 -m meas.post BENCH   (BENCH: pout ripple phase leak start top scoring)
 """
 import math
 import os
@@ -20,6 +20,7 @@ TCK = TC / 4               # input clock period, 576.14 ps
 FRAME = 8 * TC             # one CKR period
 FR = 27.12e6               # ripple tone
 R_LOAD = 50.0
+T_STEP = 60e-9            # code change of the phase and leak benches
 
 
 def run_dir():
@@ -41,13 +42,17 @@ def rising(t, x, level):
     return r
 
 
-def check_mid_frame(t, ckr, t_change, level):
-    """The deck's stepped sources change mid-frame: no CKR rising edge within 2 ns."""
+def check_launch_window(t, ckr, t_change, level):
+    """A deck's stepped words must change where the logic launches a word: 0.3 ns to
+    three carrier cycles after a rising CKR edge, clear of sgen's load after the fall."""
     r = rising(t, ckr, level)
-    if len(r) == 0:
-        raise MeasError("CKR never rises: the divider did not run")
-    if np.min(np.abs(r - t_change)) < 2e-9:
-        raise MeasError(f"the code change at {t_change * 1e9:.1f} ns is within 2 ns of a CKR edge")
+    before = r[r < t_change]
+    if len(before) == 0:
+        raise MeasError("CKR does not rise before the code change: the divider did not run")
+    d = t_change - before[-1]
+    if not 0.3e-9 <= d <= 3 * TC:
+        raise MeasError(f"the code change at {t_change * 1e9:.2f} ns is {d * 1e9:.2f} ns after CKR's rise, "
+                        "outside the logic's launch window (0.3 ns to 3 carrier cycles)")
 
 
 def pout():
@@ -65,8 +70,39 @@ def pout():
     print(f"pdc_mw = {p * 1e3:.3f}")
     for s, node in (("vrf", "vdd"), ("vddc", "vddc"), ("vddd", "vddd"), ("vbias", "vddb")):
         print(f"p_{s}_mw = {-spectrum.mean_power(t, v[node], v['i_' + s], t0, t1, FC / 8) * 1e3:.3f}")
+    worst, where = thin_oxide(run_dir() / "stress.txt")
+    print(f"thin_oxide_max_v = {worst:.4f}")
+    print(f"# thin_oxide worst at {where}")
     swing = v["rfp"] - v["rfn"]
     print(f"drain_swing_v = {abs(spectrum.phasor(t, swing, FC, t0, t1)):.3f}")
+
+
+def stress_names():
+    """Vectors of bench/pout.sp's stress.txt, in order, and the thin-oxide devices as
+    (name, gate, drain, source) over them; 'vss' is 0 V."""
+    names, devices = [], []
+    for ax, kp, kn, bm, bl in (("i", "ip", "in", "im0", "il0"), ("q", "qp", "qn", "qm0", "ql0")):
+        for cell, bit in (("l0", bl), ("m0", bm)):
+            for br, k in (("p", kp), ("n", kn)):
+                b = f"{ax}.{cell}.{br}"
+                names += [b + ".s", b + ".m"]
+                devices.append((b + " data", bit, b + ".s", b + ".m"))
+                devices.append((b + " clock", k, b + ".m", "vss"))
+    names += ["ip", "in", "qp", "qn", "im0", "il0", "qm0", "ql0"]
+    return names, devices
+
+
+def thin_oxide(path):
+    names, devices = stress_names()
+    t, v = read_wrdata(path, names)
+    v["vss"] = np.zeros_like(t)
+    worst, where = 0.0, ""
+    for name, g, d, s in devices:
+        for a, b in ((g, d), (g, s), (d, s)):
+            m = float(np.max(np.abs(v[a] - v[b])))
+            if m > worst:
+                worst, where = m, f"{name} {a}-{b}"
+    return worst, where
 
 
 def ripple():
@@ -78,14 +114,14 @@ def ripple():
 
 def _two_windows(bench, t_change):
     t, v = read_wrdata(run_dir() / f"{bench}.txt", ["out", "ckr"])
-    check_mid_frame(t, v["ckr"], t_change, vdd() / 2)
+    check_launch_window(t, v["ckr"], t_change, vdd() / 2)
     a = spectrum.phasor(t, v["out"], FC, t_change - FRAME, t_change)
     b = spectrum.phasor(t, v["out"], FC, t[-1] - FRAME, t[-1])
     return a, b
 
 
 def phase():
-    i_only, q_only = _two_windows("phase", 76e-9)
+    i_only, q_only = _two_windows("phase", T_STEP)
     if abs(i_only) == 0 or abs(q_only) == 0:
         raise MeasError("no carrier in one of the windows")
     d = math.degrees(np.angle(q_only / i_only))
@@ -94,17 +130,19 @@ def phase():
 
 
 def leak():
-    zero, i_only = _two_windows("leak", 76e-9)
+    zero, i_only = _two_windows("leak", T_STEP)
     print(f"carrier_dbc = {spectrum.dbc(abs(zero), abs(i_only)):.2f}")
     print(f"ifull_dbm = {spectrum.dbm(abs(i_only), R_LOAD):.3f}")
 
 
-EN_RISE = [130 * TCK, 190.25 * TCK, 250.5 * TCK, 310.75 * TCK]
-EN_HOLD = 25e-9
+EN_RISE = [80 * TCK, 115.25 * TCK, 150.5 * TCK, 185.75 * TCK]   # bench/start.sp
+EN_HOLD = 15e-9
+DISABLED = (30e-9, 40e-9)
 
 
 def start_cycles(t, v, t_en, t_end, level):
-    """CK periods from EN's rise until the phases rise in order, one CK apart, for good."""
+    """CK periods from EN's rise until all four phases have risen in order, one CK
+    period apart, and go on so: counted to the fourth rise of the ordered run."""
     seq = []
     for k, n in enumerate(("p0", "p90", "p180", "p270")):
         for r in rising(t, v[n], level):
@@ -122,7 +160,7 @@ def start_cycles(t, v, t_en, t_end, level):
             break
     if good_from is None or len(seq) - good_from < 8:
         return None
-    return math.ceil((seq[good_from][0] - t_en) / TCK - 1e-9)
+    return math.ceil((seq[good_from + 3][0] - t_en) / TCK - 1e-9)
 
 
 def start():
@@ -137,7 +175,7 @@ def start():
         print(f"cycles_{k} = {n}")
         worst = max(worst, n)
     print(f"cycles = {worst}")
-    sel = (t >= 60e-9) & (t <= 72e-9)
+    sel = (t >= DISABLED[0]) & (t <= DISABLED[1])
     if not np.any(sel):
         raise MeasError("no samples in the disabled window")
     i = -np.trapezoid(v["i_vrf"][sel], t[sel]) / (t[sel][-1] - t[sel][0])
@@ -161,31 +199,43 @@ def symbols():
 LEAD, STEPS, BURST = 3, 6, 16   # frames of each section (scripts/make_symbols.py)
 
 
-def top():
-    names = ["out", "ckr", "ip", "in", "qp", "qn"]
-    t, v = read_wrdata(run_dir() / "top.txt", names)
-    level = vdd() / 2
-    r = rising(t, v["ckr"], level)
+def score(t, out, ckr, level):
+    """EVM of the burst, every carrier cycle scored against the ideal codes passed
+    through the output network's response fitted on the step frames; and the naive
+    reading (each cycle against the codes alone, first cycle after a load left out).
+    Returns (evm_db, evm_naive_db, start time of frame 0)."""
+    r = rising(t, ckr, level)
     codes = symbols()
     # The source moves to frame k's codes on the k-th falling CKR edge while EN = 1; the
     # encoder samples them on the next rising edge and launches them on the one after;
     # sgen loads them after the following fall. Frame k thus starts at the switches
-    # about 4.5 carrier cycles after rising edge k + 2. The fit's lead and lag taps
+    # about 4.75 carrier cycles after rising edge k + 2 (launch delay
+    # and 4.5 cycles). The fit's lead and lag taps
     # take up what is left of the alignment.
-    if len(r) < len(codes) + 3:
-        raise MeasError(f"only {len(r)} CKR edges for {len(codes)} frames")
-    start = r[2] + 4 * TC          # carrier cycles counted from here, frame by frame
+    if len(r) < 3:
+        raise MeasError(f"only {len(r)} CKR edges: the frame clock did not run")
+    start = r[2] + 4.75 * TC
     n_cyc = len(codes) * 8
     if start + n_cyc * TC > t[-1]:
         raise MeasError("the run ends before the last frame")
-    y = spectrum.cycle_phasors(t, v["out"], FC, start, n_cyc)
+    y = spectrum.cycle_phasors(t, out, FC, start, n_cyc)
     x = np.repeat(np.array(codes), 8)
-    fit_sl = slice(LEAD * 8, (LEAD + STEPS) * 8)
-    resp = evm.fit_response(x[fit_sl.start - 8:fit_sl.stop], y[fit_sl.start - 8:fit_sl.stop], taps=5, lead=1)
+    fit = slice((LEAD - 1) * 8, (LEAD + STEPS) * 8)
+    resp = evm.fit_response(x[fit], y[fit], taps=9, lead=2)
     burst = slice((LEAD + STEPS) * 8, (LEAD + STEPS + BURST) * 8)
     ideal = evm.apply_response(resp, x)[burst]
-    print(f"evm_db = {evm.evm_db(y[burst], ideal):.2f}")
-    print(f"evm_symbol_db = {evm.evm_db(y[burst].reshape(-1, 8)[:, 2:].mean(axis=1), np.array(codes[LEAD + STEPS:LEAD + STEPS + BURST])):.2f}")
+    keep = (np.arange(n_cyc) % 8 != 0)[burst]
+    naive = evm.evm_db(y[burst][keep], x[burst][keep])
+    return evm.evm_db(y[burst], ideal), naive, start
+
+
+def top():
+    names = ["out", "ckr", "ip", "in", "qp", "qn"]
+    t, v = read_wrdata(run_dir() / "top.txt", names)
+    level = vdd() / 2
+    e, naive, start = score(t, v["out"], v["ckr"], level)
+    print(f"evm_db = {e:.2f}")
+    print(f"evm_naive_db = {naive:.2f}")
     t0, t1 = start + (LEAD + STEPS - 1) * FRAME, start + (LEAD + STEPS + BURST) * FRAME
     bad = 0
     for n in ("ip", "in", "qp", "qn"):
@@ -193,12 +243,21 @@ def top():
         if not found:
             raise MeasError(f"no pulse on {n}")
         first = found[0][0]
-        bad += pulses.glitches(t, v[n], level, first - TC / 2, first - TC / 2 + math.floor((t1 - first) / TC) * TC, TC, TCK)
+        n_cyc = math.floor((t1 - first) / TC)
+        bad += pulses.glitches(t, v[n], level, first - TC / 2, first - TC / 2 + n_cyc * TC, TC, TCK)
     print(f"swap_glitches = {bad}")
 
 
+def scoring():
+    t, v = read_wrdata(run_dir() / "scoring.txt", ["out", "ckr"])
+    e, naive, _ = score(t, v["out"], v["ckr"], vdd() / 2)
+    print(f"evm_db = {e:.2f}")
+    print(f"evm_naive_db = {naive:.2f}")
+
+
 def main(argv):
-    benches = {"pout": pout, "ripple": ripple, "phase": phase, "leak": leak, "start": start, "top": top}
+    benches = {"pout": pout, "ripple": ripple, "phase": phase, "leak": leak, "start": start, "top": top,
+               "scoring": scoring}
     if len(argv) != 1 or argv[0] not in benches:
         print(__doc__, file=sys.stderr)
         return 2

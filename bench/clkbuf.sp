@@ -1,0 +1,124 @@
+* VETIQ bench clkbuf: the self-biased input buffer's bias-loop stability and start-up.
+* Two copies: XB, the buffer's core with its bias loop brought out and opened, for the
+* loop gain; XR, the buffer as the IP uses it (vetiq_clkbuf), for the transients.
+* Each drives div4 (held, EN = 0: its clock gates load CK either way) and 100 fF
+* standing in for sgen's clock input and the CK wire. CLKIN: 1735.68 MHz, 0.4 V
+* sine behind 50 ohms.
+*  phase_margin_deg  .ac of the bias loop, opened between the resistor's end A and
+*                    the inverter's gate G by 1 MH, test signal into G through 1 F;
+*                    T = -v(A)/v(G), margin at T's unity crossing
+*  startup_ns        VDDC ramps from 0 to vdd in 100 ns with the clock running: the
+*                    end of the last CK-period window in which CK does not reach both
+*                    10 % and 90 % of the instantaneous VDDC
+*  ck_delay_ps_per_v CLKIN's rising zero crossing to CK's rising 50 %, slope against
+*                    VDDC from vdd - 20 mV to vdd + 20 mV (ripple budget, DR-5)
+*  amp0p2_ck_swing_v CK's swing with a 0.2 V input (margin)
+.param amp=0.4
+.csparam vddn={vdd}
+VB VDDB 0 {vdd}
+VD VDDV 0 {vdd}
+Vsrc src 0 SIN(0 {amp} 1735.68e6)
+VEN EN 0 0
+* loop-gain copy: loop break shorted at DC (the bias loop is closed), open at every
+* .ac frequency
+Rsl src CLKINL 50
+XB VDDV 0 CLKINL A G CKL vetiq_clkbuf_core
+Lbrk A G 1e6
+Cinj G inj 1
+Vac inj 0 dc 0 ac 1
+XDL VDDV 0 CKL EN PL0 PL90 PL180 PL270 CKRL vetiq_div4
+CckL CKL 0 100f
+* the buffer as used, on its own supply VB (ramped for the start-up)
+Rs src CLKIN 50
+XR VDDB 0 CLKIN CK vetiq_clkbuf
+XD VDDB 0 CK EN P0 P90 P180 P270 CKR vetiq_div4
+Cck CK 0 100f
+.control
+set num_threads=1
+let tper = 1/1735.68e6
+
+* ---- loop gain T = -v(A)/v(G) ----
+ac dec 40 1e3 20e9
+let T = -v(A)/v(G)
+let tdb = db(T)
+let tph = 180/pi*cph(T)
+meas ac t0db find tdb at=1e3
+meas ac fcross when tdb=0 fall=1
+meas ac phc find tph when tdb=0 fall=1
+let pm = 180 + phc
+let fcm = fcross/1e6
+echo "loop_gain_dc_db = $&t0db"
+echo "loop_crossover_mhz = $&fcm"
+echo "phase_margin_deg = $&pm"
+
+* ---- delay against VDDC (the buffer as used) ----
+* (numbers kept in control variables: a vector lives in the plot that made it)
+let x = vddn - 0.02
+set vlo = "$&x"
+let x = vddn + 0.02
+set vhi = "$&x"
+let x = vddn
+set vnom = "$&x"
+let x = 1/1735.68e6
+set tper = "$&x"
+save CLKIN CK
+set k = 1
+foreach vv $vlo $vhi
+  alter VB dc = $vv
+  tran 2p 20n
+  let th = $vv/2
+  let dsum = 0
+  let n = 0
+  while n lt 10
+    let tz = (20 + n - 0.25) * $tper
+    meas tran tin when v(CLKIN)=0 rise=1 td=$&tz
+    meas tran tck when v(CK)=$&th rise=1 td=$&tin
+    let dsum = dsum + (tck - tin)
+    let n = n + 1
+  end
+  let d = dsum/10
+  set dly$k = "$&d"
+  set k = 2
+end
+let sens = ($dly2 - $dly1)/0.04*1e12
+echo "ck_delay_ps_per_v = $&sens"
+
+* ---- margin: 0.2 V source amplitude ----
+alter VB dc = $vnom
+alter @Vsrc[sin] = [ 0 0.2 1735.68e6 ]
+tran 2p 20n
+meas tran ckmax max v(CK) from=10n to=20n
+meas tran ckmin min v(CK) from=10n to=20n
+let sw = ckmax - ckmin
+echo "amp0p2_ck_swing_v = $&sw"
+alter @Vsrc[sin] = [ 0 0.4 1735.68e6 ]
+
+* ---- start-up: VDDC ramp 0 -> vdd in 100 ns, clock running ----
+alter VB pwl = [ 0 0 100n $vnom ]
+save CK VDDB
+tran 2p 150n
+linearize CK VDDB
+let hi = v(CK) - 0.9*v(VDDB)
+let lo = v(CK) - 0.1*v(VDDB)
+let npt = length(hi)
+let nw = floor($tper/2e-12)
+let k = 0
+let lastbad = -1
+while (k+1)*nw lt npt
+  let i1 = k*nw
+  let i2 = i1 + nw - 1
+  let mx = vecmax(hi[i1,i2])
+  let mn = vecmin(lo[i1,i2])
+  if (mx lt 0) or (mn gt 0)
+    let lastbad = k
+  end
+  let k = k + 1
+end
+let su = (lastbad + 1) * nw * 2e-12 * 1e9
+if (lastbad + 1) lt k
+  echo "startup_ns = $&su"
+else
+  echo "startup: no full-swing CK by the end of the run"
+end
+.endc
+.end

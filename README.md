@@ -1,0 +1,60 @@
+# VETIQ: 2x7-bit RF-DAC quadrature modulator on SKY130
+
+VETIQ is the transmit modulator of a 433.92 MHz sub-GHz IoT radio: an all-digital
+orthogonal I/Q RF-DAC on SKY130 that delivers at least +3 dBm into 50 ohms with its
+logic on the same die. Two 7-bit sign-magnitude codes, I and Q, each drive 63 unit
+current cells (seven MSB cells of eight units, seven LSB cells of one). 25 % duty-cycle
+quadrature clocks keep the I and Q cells apart in time before their drains are tied,
+and the sign of an axis is set by exchanging its two differential pulses. The
+technique comes from the 65 nm 2x13-bit all-digital I/Q RF-DAC modulator of the
+reference paper; what changed here:
+
+- a sub-GHz carrier, so static dividers make the quadrature from a 1.736 GHz input;
+- an nfet_g5v0d10v5 cascode on each branch in place of series-capacitor swing limiting;
+- 3+3 unary segmentation of the 6-bit magnitude;
+- a lumped 1:2 balun with Q of 8, outside the drawn core.
+
+```
+            VDDC                                      VDDC                               VCAS
+CLKIN ┤├─▶ clkbuf ─CK──▶ div4 ─P0 P90 P180 P270─▶ sgen ───IP IN QP QN (25 %)──▶ array I|Q ═RFP/RFN═▶ balun ─▶ 50 Ω
+(50 Ω sine)    │   EN ─▶   └─CKR (fc/8)──┬──▶    ▲  └─ word registers ─IM IL QM QL─▶   ▲          ║
+               └───────────CK (retiming)─┼──▶    │                                          comb MIM banks, T[3:0]
+                                         ▼       │
+        I[6:0] Q[6:0] ─▶ enc (logic, VDDD, clocked by CKR) ─ launched words ─┘
+```
+
+| block | file | what it is |
+|---|---|---|
+| clkbuf | ip/vetiq_clkbuf.spice | self-biased inverter clock input buffer (MIM coupling, res_high_po feedback) |
+| div4 | ip/vetiq_div4.spice | TSPC twisted-ring divide-by-four (quadrature phases) and the frame clock CKR = fc/8 |
+| sgen | ip/vetiq_sgen.spice | sign multiplexer, AND-gate 25 % pulses retimed on CK, drivers, word registers |
+| array | ip/vetiq_array.spice | 2 x (7 MSB + 7 LSB) cells; each branch cascode, data switch, clock switch |
+| comb | ip/vetiq_comb.spice | MIM shunt banks on RFP and RFN with four trim bits |
+| core | ip/vetiq_core.spice | the five blocks wired, with the wire loads between them |
+| logic | rtl/vetiq_enc.sv | binary-to-thermometer encoder with retiming, clocked by CKR (54.24 MHz) |
+| bench | bench/ | balun, replica bias, harness, one ngspice deck a bench |
+| meas | meas/ | Python: DFT phasors, dBm and dBc, sidebands, EVM, pulse counting |
+
+## Results
+
+RESULTS_TABLE
+
+## Sign-off
+
+`signoff` (installed on the project's machines as /usr/local/bin/signoff; `signoff
+help`) is a tool this project needs: it runs the benches at every corner and holds
+each figure to the specification's locked limits. Only a last line of SIGNOFF PASS is
+signed off. Until every row is met and every part built, a run ends SIGNOFF OPEN, and
+what is not met or not built stands in `signoff/pending`, printed by CI.
+
+## Commands
+
+    make          # the main job: the whole circuit at tt (bench top: EVM; bench pout: output power)
+    make test     # the test command of CI: pytest on meas/, then `signoff run` on each configuration
+
+`.ci/run` installs what the project uses, builds the logic from source (`make rtl`)
+and runs `make test`.
+
+## Run times
+
+RUN_TIMES
