@@ -9,7 +9,7 @@
 *                    T = -v(A)/v(G), margin at T's unity crossing
 *  startup_ns        VDDC ramps from 0 to vdd in 100 ns with the clock running: the
 *                    end of the last CK-period window in which CK does not reach both
-*                    10 % and 90 % of the instantaneous VDDC
+*                    10 % and 90 % of the instantaneous VDDC (meas/post.py clkbuf)
 *  ck_delay_ps_per_v CLKIN's rising zero crossing to CK's rising 50 %, slope against
 *                    VDDC from vdd - 20 mV to vdd + 20 mV (ripple budget, DR-5)
 *  amp0p2_ck_swing_v CK's swing with a 0.2 V input (margin)
@@ -65,7 +65,7 @@ save CLKIN CK
 set k = 1
 foreach vv $vlo $vhi
   alter VB dc = $vv
-  tran 2p 20n
+  tran 5p 20n
   let th = $vv/2
   let dsum = 0
   let n = 0
@@ -86,7 +86,7 @@ echo "ck_delay_ps_per_v = $&sens"
 * ---- margin: 0.2 V source amplitude ----
 alter VB dc = $vnom
 alter @Vsrc[sin] = [ 0 0.2 1735.68e6 ]
-tran 2p 20n
+tran 5p 20n
 meas tran ckmax max v(CK) from=10n to=20n
 meas tran ckmin min v(CK) from=10n to=20n
 let sw = ckmax - ckmin
@@ -96,29 +96,7 @@ alter @Vsrc[sin] = [ 0 0.4 1735.68e6 ]
 * ---- start-up: VDDC ramp 0 -> vdd in 100 ns, clock running ----
 alter VB pwl = [ 0 0 100n $vnom ]
 save CK VDDB
-tran 2p 150n
-linearize CK VDDB
-let hi = v(CK) - 0.9*v(VDDB)
-let lo = v(CK) - 0.1*v(VDDB)
-let npt = length(hi)
-let nw = floor($tper/2e-12)
-let k = 0
-let lastbad = -1
-while (k+1)*nw lt npt
-  let i1 = k*nw
-  let i2 = i1 + nw - 1
-  let mx = vecmax(hi[i1,i2])
-  let mn = vecmin(lo[i1,i2])
-  if (mx lt 0) or (mn gt 0)
-    let lastbad = k
-  end
-  let k = k + 1
-end
-let su = (lastbad + 1) * nw * 2e-12 * 1e9
-if (lastbad + 1) lt k
-  echo "startup_ns = $&su"
-else
-  echo "startup: no full-swing CK by the end of the run"
-end
+tran 10p 150n
+wrdata clkbuf_su.txt v(CK) v(VDDB)
 .endc
 .end

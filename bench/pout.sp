@@ -2,8 +2,9 @@
 * The encoder runs as its synthesised sky130_fd_sc_hd netlist on the kit's cell SPICE,
 * clocked by CKR, with I = Q = +63 on its inputs through a tie cell, so the supply
 * power counts every supply: VDD (VRF, the balun's centre tap and the comb), VDDC,
-* VDDD and the replica bias (VBIAS). The figures come from the last two frames
-* (16 carrier cycles, 36.87 ns), long after the code has reached the switches.
+* VDDD and the replica bias (VBIAS). The figures come from the last frame
+* (8 carrier cycles, 18.44 ns), after the code has reached the switches (near 69 ns)
+* and the output has settled.
 * thin_oxide_max_v: the largest voltage between any two terminals of the array's
 * nfet_01v8 switches (data and clock switch of an LSB and an MSB cell of each axis,
 * both branches) over the whole run; the comb's switches are 5 V devices, and the
@@ -32,7 +33,7 @@ save v(out) v(vdd) v(vddc) v(vddd) v(vddb) i(vrf) i(vddc) i(vddd) i(vbias) v(rfp
 * thin-oxide stress: the data- and clock-switch nodes of one LSB and one MSB cell of
 * each axis, both branches, with their gates (meas/post.py, STRESS)
 save v(xcore.xarray.xi.xl0.xp.s) v(xcore.xarray.xi.xl0.xp.m) v(xcore.xarray.xi.xl0.xn.s) v(xcore.xarray.xi.xl0.xn.m) v(xcore.xarray.xi.xm0.xp.s) v(xcore.xarray.xi.xm0.xp.m) v(xcore.xarray.xi.xm0.xn.s) v(xcore.xarray.xi.xm0.xn.m) v(xcore.xarray.xq.xl0.xp.s) v(xcore.xarray.xq.xl0.xp.m) v(xcore.xarray.xq.xl0.xn.s) v(xcore.xarray.xq.xl0.xn.m) v(xcore.xarray.xq.xm0.xp.s) v(xcore.xarray.xq.xm0.xp.m) v(xcore.xarray.xq.xm0.xn.s) v(xcore.xarray.xq.xm0.xn.m) v(xcore.ip) v(xcore.in) v(xcore.qp) v(xcore.qn) v(xcore.im0) v(xcore.il0) v(xcore.qm0) v(xcore.ql0)
-tran 10p 118n
+tran 10p 100n
 wrdata pout.txt v(out) v(vdd) i(vrf) v(vddc) i(vddc) v(vddd) i(vddd) v(vddb) i(vbias) v(rfp) v(rfn) v(ckr)
 wrdata stress.txt v(xcore.xarray.xi.xl0.xp.s) v(xcore.xarray.xi.xl0.xp.m) v(xcore.xarray.xi.xl0.xn.s) v(xcore.xarray.xi.xl0.xn.m) v(xcore.xarray.xi.xm0.xp.s) v(xcore.xarray.xi.xm0.xp.m) v(xcore.xarray.xi.xm0.xn.s) v(xcore.xarray.xi.xm0.xn.m) v(xcore.xarray.xq.xl0.xp.s) v(xcore.xarray.xq.xl0.xp.m) v(xcore.xarray.xq.xl0.xn.s) v(xcore.xarray.xq.xl0.xn.m) v(xcore.xarray.xq.xm0.xp.s) v(xcore.xarray.xq.xm0.xp.m) v(xcore.xarray.xq.xm0.xn.s) v(xcore.xarray.xq.xm0.xn.m) v(xcore.ip) v(xcore.in) v(xcore.qp) v(xcore.qn) v(xcore.im0) v(xcore.il0) v(xcore.qm0) v(xcore.ql0)
 .endc

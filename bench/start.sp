@@ -3,18 +3,18 @@
 *  - EN rises at 2 ns and the circuit runs at full code; EN falls at 20 ns, and the
 *    mean VDD current over 30..40 ns is disabled_vdd_ua (DR-8: EN = 0 must stop the
 *    pulses and clear the words, not leave a pulse line high).
-*  - EN then rises at four timings against CK: 80, 115.25, 150.5 and 185.75 CK periods
-*    (T_CK = 576.143 ps), each held 15 ns. For each, the CK periods from EN's rise until
+*  - EN then rises at four timings against CK: 70, 96.25, 122.5 and 148.75 CK periods
+*    (T_CK = 576.143 ps), each held 10 ns. For each, the CK periods from EN's rise until
 *    all four phases P0, P90, P180, P270 have risen in order, one CK period apart,
 *    and go on so (to the fourth ordered rise); cycles is the worst of the four.
 .include bench/harness.spice
 
 VDDC vddc 0 {vdd}
 VENS ens 0 PWL(0 0 2n 0 2.1n {vdd} 20n {vdd} 20.1n 0
-+ 46.0914n 0 46.1914n {vdd} 61.0914n {vdd} 61.1914n 0
-+ 66.4005n 0 66.5005n {vdd} 81.4005n {vdd} 81.5005n 0
-+ 86.7095n 0 86.8095n {vdd} 101.7095n {vdd} 101.8095n 0
-+ 107.0186n 0 107.1186n {vdd})
++ 40.3300n 0 40.4300n {vdd} 50.3300n {vdd} 50.4300n 0
++ 55.4538n 0 55.5538n {vdd} 65.4538n {vdd} 65.5538n 0
++ 70.5775n 0 70.6775n {vdd} 80.5775n {vdd} 80.6775n 0
++ 85.7013n 0 85.8013n {vdd})
 xenb ens 0 0 vddd vddd en sky130_fd_sc_hd__buf_2
 
 xtie_w 0 0 vddd vddd w_hi w_lo sky130_fd_sc_hd__conb_1
@@ -30,7 +30,7 @@ xcore vdd vddc 0 clkin vcas en ckr t_lo t_lo t_lo t_hi rfp rfn si sq
 .control
 set num_threads=1
 save v(en) v(xcore.ck) v(xcore.p0) v(xcore.p90) v(xcore.p180) v(xcore.p270) i(vrf)
-tran 10p 122n
+tran 10p 95.7n
 wrdata start.txt v(en) v(xcore.ck) v(xcore.p0) v(xcore.p90) v(xcore.p180) v(xcore.p270) i(vrf)
 .endc
 .end

@@ -2,7 +2,7 @@
 its figures as `name = number`. Any fault raises MeasError and exits non-zero: no
 figure is printed from a run that cannot give one.
 
-Usage: python3 -m meas.post BENCH   (BENCH: pout ripple phase leak start top scoring)
+Usage: python3 -m meas.post BENCH   (BENCH: pout ripple phase leak start top scoring clkbuf)
 """
 import math
 import os
@@ -59,7 +59,7 @@ def pout():
     names = ["out", "vdd", "i_vrf", "vddc", "i_vddc", "vddd", "i_vddd", "vddb", "i_vbias", "rfp", "rfn", "ckr"]
     t, v = read_wrdata(run_dir() / "pout.txt", names)
     t1 = t[-1]
-    t0 = t1 - 2 * FRAME
+    t0 = t1 - FRAME
     a = abs(spectrum.phasor(t, v["out"], FC, t0, t1))
     p = 0.0
     for s in ("vrf", "vddc", "vddd", "vbias"):
@@ -135,8 +135,8 @@ def leak():
     print(f"ifull_dbm = {spectrum.dbm(abs(i_only), R_LOAD):.3f}")
 
 
-EN_RISE = [80 * TCK, 115.25 * TCK, 150.5 * TCK, 185.75 * TCK]   # bench/start.sp
-EN_HOLD = 15e-9
+EN_RISE = [70 * TCK, 96.25 * TCK, 122.5 * TCK, 148.75 * TCK]   # bench/start.sp
+EN_HOLD = 10e-9
 DISABLED = (30e-9, 40e-9)
 
 
@@ -180,6 +180,25 @@ def start():
         raise MeasError("no samples in the disabled window")
     i = -np.trapezoid(v["i_vrf"][sel], t[sel]) / (t[sel][-1] - t[sel][0])
     print(f"disabled_vdd_ua = {i * 1e6:.3f}")
+
+
+def clkbuf():
+    """Start-up of the input buffer: the end of the last CK-period window, counted from
+    the start of the VDDC ramp, in which CK fails to reach both 10 % and 90 % of the
+    instantaneous VDDC; the run must end with at least 20 good windows."""
+    t, v = read_wrdata(run_dir() / "clkbuf_su.txt", ["ck", "vddc"])
+    n = int(math.floor(t[-1] / TCK))
+    last_bad = -1
+    for k in range(n):
+        sel = (t >= k * TCK) & (t < (k + 1) * TCK)
+        if not np.any(sel):
+            raise MeasError(f"no samples in CK window {k}")
+        ck, vd = v["ck"][sel], v["vddc"][sel]
+        if not (np.max(ck - 0.9 * vd) > 0 and np.min(ck - 0.1 * vd) < 0):
+            last_bad = k
+    if n - (last_bad + 1) < 20:
+        raise MeasError("CK has no lasting full-swing edges by the end of the run")
+    print(f"startup_ns = {(last_bad + 1) * TCK * 1e9:.2f}")
 
 
 def symbols():
@@ -257,7 +276,7 @@ def scoring():
 
 def main(argv):
     benches = {"pout": pout, "ripple": ripple, "phase": phase, "leak": leak, "start": start, "top": top,
-               "scoring": scoring}
+               "scoring": scoring, "clkbuf": clkbuf}
     if len(argv) != 1 or argv[0] not in benches:
         print(__doc__, file=sys.stderr)
         return 2

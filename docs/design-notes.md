@@ -42,3 +42,15 @@ limit. Figures name the run that made them (bench, corner, schematic or extracte
 - Fix: the top and scoring benches' logic (the same RTL and baseband source) is now a
   Verilator model built by ngspice's vlnggen (Makefile, build/rtl/top_vl.so) with one
   input and one output vector; the scoring deck keeps Sparse 1.3.
+
+## Ripple row missed at tt, attempt 1 of 3 (first cut)
+
+- Seen (bench ripple, tt, schematic, lead's integration run): sideband -29.57 dBc
+  (limit -30 dBc, budget -38). From the per-cycle carrier phasors of the same run:
+  phase modulation 23.2 ps peak for 30 mV (773 ps/V, -30.0 dBc alone), amplitude
+  modulation 0.67 % (-49.5 dBc).
+- Cause: the timing of the pulse edges follows VDDC through clkbuf (227 ps/V at tt,
+  its block bench; budget 50 ps/V) and sgen's retiming flip-flop and three drivers
+  (about 550 ps/V, the rest; CK to line 289 ps at tt). The plan's budget (DR-5) was
+  200 ps/V for the whole path.
+- Next: clkbuf and sgen reworked for lower delay sensitivity (second cuts).
