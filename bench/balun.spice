@@ -28,7 +28,7 @@
 *   (90 ohm, 1.8 dB before ESR), and they need C to resonate the whole secondary
 *   reactance w Ls. Resonating only the leakage part, Ls (1 - k^2) = 21.6 nH (6.2 pF),
 *   leaves the drains about 31 ohm at 2.5 dB loss.
-* Simulated: AC at 433.92 MHz (/work/runs/h3/balun_ac.cir): Zdiff = 64.4 + j43.5 ohm,
+* Simulated: AC at 433.92 MHz (block-bench deck balun_ac.cir): Zdiff = 64.4 + j43.5 ohm,
 *   i.e. 93.7 ohm in parallel with an inductance that 2.64 pF differential (5.29 pF
 *   from each drain to VSS) tunes; loss to the 50 ohm load 1.95 dB.
 *   Tuning is broad: the loaded Q at the drains is about 0.7, so the drains also carry

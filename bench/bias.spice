@@ -15,10 +15,10 @@
 *   and edge effects) and by width for the switches (1.5 um vs 3 um, both in deep
 *   triode, about 0.09 V each).
 *
-* Simulated (DC, replica with one unit at drain 1.8 V, /work/runs/h3/rep_*.cir, run
+* Simulated (DC, replica with one unit at drain 1.8 V, block-bench deck rep_*.cir, run
 *   at IREF = 170 uA): VCAS 1.39 V tt, 1.62 V ss 85 C 1.62 V, 1.49 V ss -40 C,
 *   1.26 V ff -40 C 1.98 V; unit 0.327 / 0.344 / 0.331 / 0.307 mA. At 182 uA (tt
-*   transient bench /work/runs/h3/tb_tt_states.cir) VCAS is 1.428 V at code zero and
+*   transient bench block-bench deck tb_tt_states.cir) VCAS is 1.428 V at code zero and
 *   1.420 V after a zero-to-full step; the unit carries 0.35 mA. The unit's drain sits at VDD +/- the swing while the
 *   replica's drain sits at VCAS: the cascode's output conductance makes the
 *   difference between corners (+/- 6 %).

@@ -20,7 +20,8 @@
 * both switches in deep triode (0.09 to 0.1 V each at tt); one branch group conducts at
 * a time, so VDD draws 63 units (22 mA, 40 mW at tt, full code).
 *
-* Simulated (first cut, schematic, tt 1.80 V 27 C, /work/runs/h3/tb_tt_states.cir with
+* Simulated (first cut, with each MSB cell as eight unit instances, before the MSB
+* branches became eight-finger devices; schematic, tt 1.80 V 27 C, block-bench deck tb_tt_states.cir with
 * bench/bias.spice, ip/vetiq_comb.spice at T = 1000, bench/balun.spice, 50 ohms; ideal
 * 25 % pulses, 50 ps edges; DFT of OUT over the last 4 of 8 carrier periods a state):
 *   I = Q = +63: Pout +7.20 dBm; VDD 39.3 mW (centre tap 21.6 mA, replica 0.18 mA,
@@ -30,10 +31,10 @@
 *   Largest voltage across an nfet_01v8: 1.80 V (Vgs, Vgd of clock switches); data
 *   switch Vds up to 1.34 V; an off cell's clocked node floats to -0.20 V after its
 *   clock falls (junction slightly forward biased, no overstress).
-*   Drain capacitance a side (AC at fc, drains at 1.8 V, /work/runs/h3/cdrain.cir):
+*   Drain capacitance a side (AC at fc, drains at 1.8 V, block-bench deck cdrain.cir):
 *   0.850 pF with all clocks low, 0.864 pF with one group on (bus wire estimate
 *   included); 63 on units add 2.2 mS a side (cascode output conductance at fc).
-*   DC, unit at drain 1.8 V with the replica's VCAS (/work/runs/h3/rep_*.cir, 1:2
+*   DC, unit at drain 1.8 V with the replica's VCAS (block-bench deck rep_*.cir, 1:2
 *   replica at 170 uA scaled to 182 uA): 0.35 mA tt, about 0.37 ss 85 C, 0.35 ss -40 C,
 *   0.33 ff -40 C.
 * Clock load a line (hand estimate): 63 clock-switch gates, about 0.4 pF, plus 40 fF

@@ -25,14 +25,14 @@
 * Simulated (schematic with junction areas and the wire estimates below; CK loaded
 * by vetiq_div4 (EN = 0) plus 100 fF; 0.4 V input unless stated).
 * Delay = CLKIN rising zero crossing -> CK rising 50 %, mean of 6 cycles, VDDC
-* stepped +/- 20 mV (decks runs/h5/deck_f1_tt.sp, deck_f1_ss_cold.sp, from mk.py):
+* stepped +/- 20 mV (decks block-bench deck deck_f1_tt.sp, deck_f1_ss_cold.sp, from mk.py):
 *   tt 1.80 V 27 C:       181.6 ps, -190 ps/V (first cut 205.6 ps, -226 ps/V)
 *   ss_cold 1.62 V -40 C: 293.7 ps, -510 ps/V from 1.60 to 1.64 V (first cut: no
 *                         CK at 1.60 V, so no slope)
 *   CK 20-80 % rise 50.6 ps, fall 37.6 ps at tt; rise 74 ps at ss_cold
 *   supply power 1.37 mW at tt, 1.02 mW at ss_cold
 * Loop gain (.ac, loop opened by 1 MH between A and G, test signal into G through
-* 1 F; decks runs/h5/bench_f1_<corner>.sp, made by mkb.py):
+* 1 F; decks block-bench deck bench_f1_<corner>.sp, made by mkb.py):
 *   tt 21.6 dB at DC, crossover 293 MHz, phase margin 89.3 deg
 *   ss_cold 24.3 dB, 66.5 MHz, 90.8 deg; ff_cold 18.1 dB, 268 MHz, 95.3 deg
 * Start-up, VDDC ramp 0 -> vdd in 100 ns, clock running, to full-swing CK (10 %

@@ -17,13 +17,13 @@
 *
 * Budget: bank Q >= 20; trim range +/- 15 % of the total primary C; tt code mid-range.
 * Simulated (first cut):
-*   AC at 433.92 MHz, tt, comb alone, RFP at 1.8 V (/work/runs/h3/comb_ac.cir):
+*   AC at 433.92 MHz, tt, comb alone, RFP at 1.8 V (block-bench deck comb_ac.cir):
 *   comb C a side 3.53 pF (T=0) to 5.28 pF (T=15), 0.117 pF a step; with the array's
 *   0.864 pF (AC, clocks low) the primary C a side is 4.39 / 5.33 / 6.15 pF at
 *   T = 0 / 8 / 15: -17.6 % / +15.3 % about T = 8. Bank Q 785 (T=0), 95 (T=8),
 *   65 (T=15); the switches' Ron sets it.
 *   Transient, tt, I = Q = +63, with the array, bias and balun
-*   (/work/runs/h3/tb_tt_trim.cir, T stepped, DFT over 2 of 5 periods a code):
+*   (block-bench deck tb_tt_trim.cir, T stepped, DFT over 2 of 5 periods a code):
 *   Pout +7.18 / 7.20 / 7.19 / 7.15 / 7.10 dBm at T = 0 / 4 / 8 / 12 / 15 (peak at
 *   T = 4..6, T = 8 is 0.01 dB below it); output phase moves -0.84 deg a step
 *   (-121.2 deg at T = 0 to -133.9 at T = 15). The loaded Q at the drains is about

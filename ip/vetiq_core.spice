@@ -6,6 +6,10 @@
 * clkbuf beside div4 and sgen, sgen's four pulse lines and 28 data lines running
 * 150-300 um to the array, the array's drains to the comb and the pads).
 *
+* Block-bench decks named in the blocks' headers were run by the blocks' designers in
+* their own run folders and are not kept in the repository; the project's benches are
+* bench/*.sp, run by signoff.
+*
 * Pins: VDD RF supply (comb's bias; the drains get VDD through the balun's centre
 *   tap, outside), VDDC clock path, VSS, CLKIN 1735.68 MHz sine, VCAS cascode bias,
 *   EN, CKR frame clock out, T0..T3 trim, RFP RFN differential RF out,

@@ -17,7 +17,7 @@
 * Budget: <= 3 mW; >= 2.6 GHz at ss_hot; phases in order <= 5 CK cycles after EN.
 *
 * Simulated (helper first cut, tt 1.80 V 27 C, schematic with junction areas and
-* wire estimates; deck runs/h1/div4_tb.sp; CK from vetiq_clkbuf + 100 fF, 15 fF on
+* wire estimates; deck block-bench deck div4_tb.sp; CK from vetiq_clkbuf + 100 fF, 15 fF on
 * each phase, 30 fF on CKR, EN with 100 ps edges at four timings against CK):
 *   cycles to right order (CK edges after EN, first counts, up to P270's rise
 *   completing 10, 11, 01, 00): 5, 5, 4, 4; worst 5. P0 first rises on the
@@ -30,11 +30,11 @@
 *   power 0.36 mW running (CK drive is clkbuf's)
 *   TSPC output dip: a QB that stays high dips to ~1.17 V for ~50 ps at the CK
 *   edge (y discharging); no runt reaches the phase pins at tt
-* Margin run (runs/h1/div4_ss26.sp): ss, 1.62 V, 85 C, CK a 2.6 GHz pulse (40 ps
+* Margin run (block-bench deck div4_ss26.sp): ss, 1.62 V, 85 C, CK a 2.6 GHz pulse (40 ps
 * edges): divides correctly, P0 period 1538.5 ps = 4 CK periods, P90/P180/P270
 * rise 384/716/1112 ps after P0 (ideal 385/769/1154: the not-Q phases are ~50 ps
 * early), P0 swings -0.03 to 1.67 V (VDDC 1.62 V).
-* Fast check (runs/h1/div4_ff.sp): ff, 1.98 V, -40 C, 1735.68 MHz pulse CK: P0
+* Fast check (block-bench deck div4_ff.sp): ff, 1.98 V, -40 C, 1735.68 MHz pulse CK: P0
 * period 2304.6 ps, P90/P180/P270 576/1120/1697 ps after P0 (ideal 576/1152/1728).
 * Not yet simulated: ss_cold, EN timing at corners, mismatch, ripple.
 

@@ -7,12 +7,12 @@
 * Budget: <= 8 mW at tt; width 25 +/- 1.5 %; 20-80 % edges <= 60 ps (tt),
 * <= 100 ps (ss) at the array; skew <= 4 ps; CK input capacitance minimal.
 *
-* Simulated (schematic, no layout): deck /work/runs/h2/tb_tt.cir, tt 1.80 V
+* Simulated (schematic, no layout): deck block-bench deck tb_tt.cir, tt 1.80 V
 * 27 C, 66 ns transient: CK 1.8 V pulse, 40 ps edges, behind 20 ohm; P0..P270
 * pulse sources 200 ps after their CK edges, 60 ps edges; CKR 400 ps after a
 * P0 rise; words changed 1.5 ns after CKR rises; loads per line 63 nfet
 * 3/0.15 gates + 150 fF, per IM/QM bit 16 gates + 60 fF, per IL/QL bit 2
-* gates + 20 fF. Figures (analysis script /work/runs/h2/analyse.py):
+* gates + 20 fF. Figures (analysis script block-bench deck analyse.py):
 *   pulse width 566.5-567.4 ps = 24.58-24.62 % of the carrier period
 *   20-80 % rise 53.0 ps, fall 47.7 ps at the lines
 *   CK-to-line 289.3 ps (rise), 280.4 ps (fall); skew of the four lines

@@ -255,15 +255,22 @@ def top():
     e, naive, start = score(t, v["out"], v["ckr"], level)
     print(f"evm_db = {e:.2f}")
     print(f"evm_naive_db = {naive:.2f}")
+    # An axis's two lines carry one pulse in each of its two quarters of a carrier
+    # cycle; half cycles are counted from half a CK period before the slot of its
+    # positive line (IP or QP), found in the last step frame, where both codes are
+    # positive.
     t0, t1 = start + (LEAD + STEPS - 1) * FRAME, start + (LEAD + STEPS + BURST) * FRAME
+    last_step = symbols()[LEAD + STEPS - 1]
+    if min(last_step.real, last_step.imag) <= 0:
+        raise MeasError("the last step frame must have both codes positive")
     bad = 0
-    for n in ("ip", "in", "qp", "qn"):
-        found = pulses.pulses(t, v[n], level, t0, t1)
+    for pos, neg in (("ip", "in"), ("qp", "qn")):
+        found = pulses.pulses(t, v[pos], level, t0, t0 + FRAME)
         if not found:
-            raise MeasError(f"no pulse on {n}")
-        first = found[0][0]
-        n_cyc = math.floor((t1 - first) / TC)
-        bad += pulses.glitches(t, v[n], level, first - TC / 2, first - TC / 2 + n_cyc * TC, TC, TCK)
+            raise MeasError(f"no pulse on {pos} in the last step frame")
+        edge = found[0][0] - TCK / 2
+        n_half = math.floor((t1 - edge) / (TC / 2))
+        bad += pulses.axis_glitches(t, (v[pos], v[neg]), level, edge, edge + n_half * TC / 2, TC / 2, TCK)
     print(f"swap_glitches = {bad}")
 
 

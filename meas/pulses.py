@@ -1,8 +1,10 @@
 """Pulse counting on the four clock lines, for the sign-swap glitch figure (DR-4).
 
-Every clock line must carry exactly one pulse in each carrier cycle, one CK period
-wide, whatever the code or sign. Any other pulse (a sliver, a missing or a doubled
-pulse, a stretched one) is counted as a glitch.
+An axis's two lines (IP and IN, or QP and QN) together carry one pulse, one CK period
+wide, in each of the axis's two quarters of every carrier cycle, whatever the code;
+the sign only decides which line carries which. A sign change may move the pulses
+between the lines at any half-cycle boundary. Any other pulse (a sliver, a missing
+or a doubled pulse, a stretched one) is counted as a glitch.
 """
 import numpy as np
 
@@ -43,4 +45,20 @@ def glitches(t, x, level, t0, t1, period, width, tol=0.25):
         n = np.count_nonzero((starts >= a) & (starts < a + period))
         if n != 1:
             bad += abs(n - 1) if n else 1
+    return bad
+
+
+def axis_glitches(t, lines, level, t0, t1, half, width, tol=0.25):
+    """Glitches of one axis: `lines` are its two line waveforms; from t0, every window
+    of `half` (half a carrier cycle) must hold exactly one pulse start, on either line,
+    and every pulse must be `width` wide within tol."""
+    if t1 - t0 < 2 * half:
+        raise MeasError("pulse window shorter than one carrier cycle")
+    found = [p for x in lines for p in pulses(t, x, level, t0, t1)]
+    bad = sum(1 for _, w in found if abs(w - width) > tol * width)
+    starts = np.array([s for s, _ in found])
+    for c in range(int(np.floor((t1 - t0) / half))):
+        a = t0 + c * half
+        n = np.count_nonzero((starts >= a) & (starts < a + half))
+        bad += abs(n - 1) if n else 1
     return bad

@@ -105,6 +105,19 @@ def test_pulse_glitches_found():
     assert pulses.glitches(t, np.where(sliver, 1.8, x), 0.9, 0.5 * period, 9.5 * period, period, width) >= 1
 
 
+def test_axis_glitches_allow_a_clean_sign_swap_and_find_a_sliver():
+    period, width = 2.3046e-9, 0.5761e-9
+    t = np.linspace(0, 12 * period, 200001)
+    slot = (t % period) // width                     # quarter of the cycle: 0..3
+    swapped = t >= 6 * period + 2 * width            # sign change at a half-cycle boundary
+    pos = np.where(np.where(swapped, slot == 2, slot == 0), 1.8, 0.0)
+    neg = np.where(np.where(swapped, slot == 0, slot == 2), 1.8, 0.0)
+    t0, t1 = -width / 2 + period, -width / 2 + 11 * period
+    assert pulses.axis_glitches(t, (pos, neg), 0.9, t0, t1, period / 2, width) == 0
+    sliver = (t > 4.1 * period) & (t < 4.1 * period + 50e-12)
+    assert pulses.axis_glitches(t, (pos, np.where(sliver, 1.8, neg)), 0.9, t0, t1, period / 2, width) >= 1
+
+
 def test_window_of_no_whole_period_raises():
     c = CFG["bad_window"]
     t = np.linspace(0, 20e-9, 20001)

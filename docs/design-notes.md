@@ -54,3 +54,75 @@ limit. Figures name the run that made them (bench, corner, schematic or extracte
   (about 550 ps/V, the rest; CK to line 289 ps at tt). The plan's budget (DR-5) was
   200 ps/V for the whole path.
 - Next: clkbuf and sgen reworked for lower delay sensitivity (second cuts).
+
+## clkbuf (first and second cuts)
+
+- Bias loop too slow at ss_cold: with a 0.53 pF coupling MIM the loop crossed unity at
+  25 MHz at ss_cold, under the 27.12 MHz ripple (DR-5). Cause: the loop's pole is the
+  first inverter's gm charging the coupling capacitor. Fix (first cut): 0.21 pF;
+  crossover 59 MHz at ss_cold (block bench, schematic).
+- CK stopped at ss_cold with VDDC at 1.60 V (inside the ripple's swing): the first
+  inverter's two thresholds add up to nearly the supply, so it has almost no gain at
+  1.7 GHz and node b follows A through the feedback resistor. Fix (second cut): first
+  inverter twice as wide (4/8 um) and the MIM 0.40 pF to keep the loop's speed: CK
+  back at 1.60 V; crossover 66.5 MHz and margin 90.8 deg at ss_cold, 293 MHz and 89.3
+  deg at tt (block bench, schematic).
+- Still open: CK's delay moves -190 ps/V with VDDC at tt and -510 ps/V at ss_cold
+  (second cut; first cut -226 ps/V at tt), against a 50 ps/V budget. Each CMOS stage
+  moves by about -1/V of its own delay. Tried in the second cut and dropped: an NMOS
+  first stage with a resistor load (-213 ps/V at tt, and no full swing at ss_cold); a
+  pMOS capacitor on the third stage's output meant to load it more at higher VDDC
+  (more delay, the same slope); a three times wider first stage (-225 ps/V). A front
+  end whose delay is set by a resistor and a supply-independent current is the next
+  candidate. With 0.2 V input the buffer gives no CK at ss_cold (both cuts).
+
+## div4
+
+- No failure met in the first cut (tt; ss_hot at 2.6 GHz; ff_cold divides). Its
+  phases order within 4-5 CK periods of EN at tt; an EN edge that follows a CK edge
+  too closely misses it (about 170 ps from EN to the flip-flops), which costs one CK
+  period at most.
+
+## sgen (first cut, and a second cut not yet integrated)
+
+- Keepers of L = 0.5 um lost the ratio fight and a clock-gate latch stuck at 0.57 V:
+  replaced by clocked feedback.
+- A bit-clock delay chain of L = 0.5 um inverters made the data lines change about
+  80 ps inside the first pulse of a new word: replaced by four L = 0.15 um inverters.
+- Line rise time 64.5 ps with a 56 um driver pMOS: 72 um gives 53 ps at tt.
+- Releasing the clear near a CK edge on EN's restart gave a 549 ps pulse: the preset
+  now comes from EN directly and D is gated until the synchronised enable.
+- Open: at ss_cold the first cut fails (block bench, schematic): the decode path
+  (about 0.3 ns) plus the divider's clock-to-phase delay leave the end of each window
+  76 ps before the sampling edge, inside the retiming flip-flop's setup; every line
+  stays high for two CK periods and no word loads. The load strobes miss the same way.
+- Second cut (block bench, schematic; not in the product yet, as it still fails at
+  ss_cold): P180 and P270 registered on CK one period late so the divider's delay
+  leaves the setup path; one AOI33 decode gate a line; the sign loaded one CK edge
+  before the bits (two CK periods for the sign path, glitch-free); load strobes from
+  one NAND4 each. At tt it met width, edges and skew, but its data lines changed
+  380-470 ps after the first pulse of a new word had begun (the word path was about
+  680 ps behind CK's falling edge); moved to the rising edge, the word loads work at
+  ss_cold, but the lines still fail there: the decode output settles 467-486 ps after
+  the CK edge, less than the flip-flop's setup leaves. Next: a retiming flip-flop with
+  less setup, registers with both polarities, a wider AOI33.
+- The line path (flip-flop and three drivers) moves 609 ps/V (rising) and 457 ps/V
+  (falling) with VDDC at ss_cold (about 1.4 /V of its 438 ps delay), against the
+  plan's 150 ps/V; the ripple row needs a different way to time the edges, not a
+  faster chain alone.
+
+## array, comb and the bench's balun and bias
+
+- Comb switch overstress (DR-10): with nfet_01v8 switches and a VDD/2 bias, the on
+  switch's drain swung +/- 75 mV around VSS with the drains' harmonic currents, which
+  with a 1.98 V gate at ff_cold puts more than 1.98 V across a 1.8 V gate. Fix: the
+  switches are nfet_g5v0d10v5 with the off node held at VDD through 250 kohm of
+  res_high_po (the architecture allows either).
+- VCAS moved with the code: a cascode holds channel charge only while its unit
+  conducts, so 126 cascode gates draw about 1.3 pC more at full code than at zero.
+  With 20 pF on VCAS it fell 60 mV (10 % of the current) after a zero-to-full step,
+  recovering in about 15 ns. Fix: about 200 pF (bench element), a 6 mV (1 %) step; a
+  low-impedance VCAS source is the better fix, still open.
+- Balun: tuning only the secondary's leakage reactance (6.2 pF) left the drains about
+  31 ohm at 2.5 dB loss; resonating the whole secondary (2.2 pF C0G) gives the
+  architecture's 90 ohm (93.7 ohm in the block bench) at 1.95 dB.
