@@ -126,3 +126,17 @@ limit. Figures name the run that made them (bench, corner, schematic or extracte
 - Balun: tuning only the secondary's leakage reactance (6.2 pF) left the drains about
   31 ohm at 2.5 dB loss; resonating the whole secondary (2.2 pF C0G) gives the
   architecture's 90 ohm (93.7 ohm in the block bench) at 1.95 dB.
+
+## swap_glitches read sign changes as glitches (lead)
+
+- Seen (bench top, tt, schematic, lead's integration run): swap_glitches = 25 with
+  every pulse 562-591 ps wide; the first fix (cycles counted per axis from its
+  positive line's slot) still gave 6, all on the Q lines at the three Q sign changes.
+- Cause (measurement): the count asked each line for one pulse per carrier cycle in
+  fixed windows. A sign change moves an axis's pulses between its two lines, and sgen
+  makes the change at the axis's half-cycle boundary (I before IP's quarter, Q before
+  QN's quarter, where the words load): a line then carries its pulses half a cycle
+  early or late, which is the clean negation of the waveform, not a glitch.
+- Fix (meas/pulses.py, axis_glitches): an axis's two lines together must carry one
+  full-width pulse in each half cycle. Same run: 0. A test case keeps a clean swap at
+  0 and a 50 ps sliver counted.
