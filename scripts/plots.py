@@ -3,9 +3,9 @@
 
 Usage: plots.py RUN_DIR OUT_DIR
   RUN_DIR  a folder holding top.txt, as `signoff sim signoff/vetiq.toml top` leaves it
-  writes   OUT_DIR/top_constellation.png  per-symbol carrier phasors of the burst
-           (mean of each symbol's cycles after the first, normalised by the best-fit
-           gain) against the ideal 64-QAM codes
+  writes   OUT_DIR/top_constellation.png  the burst's carrier phasor a frame (two a
+           symbol: the mean of each frame's cycles after the first, normalised by
+           the best-fit gain, with no response fit) against the ideal 64-QAM codes
            OUT_DIR/top_pulses.png  the four clock lines at the array over two carrier
            cycles of the burst
 """
@@ -34,12 +34,14 @@ def main(run_dir, out_dir):
     fig, ax = plt.subplots(figsize=(4, 4), dpi=100)
     lv = np.arange(-63, 64, 18)
     gx, gy = np.meshgrid(lv, lv)
-    ax.plot(gx, gy, ".", color="0.8", label="64-QAM grid")
+    ax.plot(gx.ravel(), gy.ravel(), ".", color="0.8", label="64-QAM grid")
     ax.plot(ideal.real, ideal.imag, "o", mfc="none", color="k", label="ideal code")
     ax.plot(m.real, m.imag, "x", color="C3", label="measured")
     ax.set_xlabel("I (code units)")
     ax.set_ylabel("Q (code units)")
-    ax.set_title("top bench, tt, schematic")
+    ax.set_title("top bench, tt, schematic: one mark a frame", fontsize=9)
+    ax.set_xlim(-75, 75)
+    ax.set_ylim(-75, 75)
     ax.set_aspect("equal")
     ax.legend(fontsize=7, loc="lower left")
     fig.tight_layout()

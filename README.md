@@ -37,6 +37,11 @@ CLKIN ┤├─▶ clkbuf ─CK──▶ div4 ─P0 P90 P180 P270─▶ sgen ─
 
 ## Results
 
+Every figure below is from the schematic (no block is drawn yet), simulated in ngspice
+with the kit's models by the project's benches under `signoff`. The table is the
+whole sign-off run named under it; rows still open stand in `signoff/pending`, with
+their reasons. The datasheet (docs/datasheet.md) has the main curves.
+
 RESULTS_TABLE
 
 ## Sign-off
@@ -57,4 +62,22 @@ and runs `make test`.
 
 ## Run times
 
-RUN_TIMES
+Each bench at tt, as one `signoff sim signoff/vetiq.toml BENCH --corner tt` while
+designing (lead's integration runs; several ran side by side on the 8 cores, so
+these are upper bounds):
+
+| bench | simulated | run time at tt |
+|---|---|---|
+| top | 545 ns, whole circuit with its logic | 57 min |
+| pout | 100 ns, with the logic as kit cells | 27 min (118 ns version) |
+| ripple | 101 ns | 16 min |
+| phase | 97 ns | 12 min a sample (nine runs: tt and 8 mismatch samples) |
+| leak | 97 ns | 13 min a sample (nine runs) |
+| start | 96 ns | 7 min |
+| clkbuf | loop gain, 3 short transients, 150 ns start-up | 6 min |
+| scoring | 550 ns, ideal modulator and output network | 20 s |
+
+Whole CI (`.ci/run` on a clean clone with an empty HOME, 8 cores): CI_TIME. That is
+over the 30 minutes aimed at: the whole-circuit benches cost about 5 s of CPU a
+simulated nanosecond (sgen alone is 1,052 of the core's 1,385 devices), and the top
+bench's four corners take about an hour each.
