@@ -5,7 +5,8 @@
 * corner and reach sgen through kit buffer cells.
 * Sequence (one line of the codes file a frame of 8 carrier cycles): 3 frames of zero,
 * 6 single-frame steps (to fit the output network's linear response), 8 64-QAM symbols
-* held 2 frames each with sign changes on both axes, 1 frame of zero.
+* held 2 frames each with sign changes on both axes, 1 frame of zero (not simulated: the
+* run ends about 8 ns after the burst at tt).
 * Figures (meas/post.py top): evm_db, every carrier cycle of the 8 symbols scored
 * against the ideal codes passed through the fitted response; swap_glitches, pulses on
 * the four clock lines that are not one CK period wide once a carrier cycle.
@@ -40,7 +41,7 @@ xcore vdd vddc 0 clkin vcas en ckr t_lo t_lo t_lo t_hi rfp rfn si sq
 .control
 set num_threads=1
 save v(out) v(ckr) v(xcore.ip) v(xcore.in) v(xcore.qp) v(xcore.qn)
-tran 10p 545n
+tran 10p 520n
 wrdata top.txt v(out) v(ckr) v(xcore.ip) v(xcore.in) v(xcore.qp) v(xcore.qn)
 .endc
 .end

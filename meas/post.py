@@ -234,11 +234,13 @@ def score(t, out, ckr, level):
     if len(r) < 3:
         raise MeasError(f"only {len(r)} CKR edges: the frame clock did not run")
     start = r[2] + 4.75 * TC
-    n_cyc = len(codes) * 8
+    n_cyc = (LEAD + STEPS + BURST) * 8      # through the burst's last frame
+    if len(codes) < LEAD + STEPS + BURST:
+        raise MeasError("the codes file is shorter than its sections")
     if start + n_cyc * TC > t[-1]:
-        raise MeasError("the run ends before the last frame")
+        raise MeasError("the run ends before the burst's last frame")
     y = spectrum.cycle_phasors(t, out, FC, start, n_cyc)
-    x = np.repeat(np.array(codes), 8)
+    x = np.repeat(np.array(codes[:LEAD + STEPS + BURST]), 8)
     fit = slice((LEAD - 1) * 8, (LEAD + STEPS) * 8)
     resp = evm.fit_response(x[fit], y[fit], taps=9, lead=2)
     burst = slice((LEAD + STEPS) * 8, (LEAD + STEPS + BURST) * 8)

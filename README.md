@@ -68,7 +68,7 @@ these are upper bounds):
 
 | bench | simulated | run time at tt |
 |---|---|---|
-| top | 545 ns, whole circuit with its logic | 57 min |
+| top | 520 ns, whole circuit with its logic | 57 min (545 ns version) |
 | pout | 100 ns, with the logic as kit cells | 27 min (118 ns version) |
 | ripple | 101 ns | 16 min |
 | phase | 97 ns | 12 min a sample (nine runs: tt and 8 mismatch samples) |
