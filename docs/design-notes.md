@@ -140,3 +140,18 @@ limit. Figures name the run that made them (bench, corner, schematic or extracte
 - Fix (meas/pulses.py, axis_glitches): an axis's two lines together must carry one
   full-width pulse in each half cycle. Same run: 0. A test case keeps a clean swap at
   0 and a 50 ps sliver counted.
+
+## Mismatch sample 8 stops at 6.1 ns (phase and leak, tt)
+
+- Seen (whole sign-off run, clean clone, schematic): the eighth mismatch sample at tt
+  of both the phase and the leak bench stops at 6.1 ns, "time step too small", the
+  solver naming the stepped word source's branch; samples 1-7 and the corners run to
+  the end. The same deck by hand with Sparse 1.3 instead of KLU stops at 6.12 ns too,
+  so it is this seed's mismatch, not the solver: about 4 ns after EN rises, while
+  div4 and sgen start.
+- By hand, the same deck with a larger gmin and a 1 Gohm shunt on every node still
+  stops (6.16 ns); with Gear integration (`method=gear`) it runs past 12 ns, which
+  points at trapezoidal ringing on a fast node rather than a real instability.
+- Not fixed yet: the rows iq_phase_mismatch and carrier_leakage_mismatch stay open.
+  Next: Gear integration for these benches (or the node found and damped), then all
+  nine runs of each again.
