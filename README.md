@@ -42,7 +42,38 @@ with the kit's models by the project's benches under `signoff`. The table is the
 whole sign-off run named under it; rows still open stand in `signoff/pending`, with
 their reasons. The datasheet (docs/datasheet.md) has the main curves.
 
-RESULTS_TABLE
+Whole sign-off run of the first circuit (`.ci/run` on a clean clone, commit
+"Top bench ends after the burst"; schematic, every block as transistors). "no output":
+sgen's first cut misses its retiming at the slow corners, so no word loads and the
+bench has no figure or a meaningless one.
+
+| row | limit | tt | ss_hot | ss_cold | ff_cold | state |
+|---|---|---|---|---|---|---|
+| pout (dBm) | >= 3 | +7.43 | no output | no output | +7.76 | pending (slow corners) |
+| supply_power (mW) | <= 70 | 46.2 | | | | met (tt only) |
+| ripple (dBc) | <= -30 | -30.10 | -9.4 | -5.7 | -38.7 | pending (slow corners; no margin at tt) |
+| iq_phase (deg) | 87 to 93 | 90.97 | no output | no output | 90.22 | pending (slow corners) |
+| iq_phase_mismatch (deg) | 87 to 93 | 89.8 to 91.7 (samples 1-7); sample 8 stops at 6.1 ns | | | | pending |
+| carrier_leakage (dBc) | <= -40 | -123.5 | no output | no output | -124.6 | pending (slow corners; no drawn coupling) |
+| carrier_leakage_mismatch (dBc) | <= -40 | -123.3 to -123.6 (samples 1-7); sample 8 stops | | | | pending |
+| divider_start (cycles) | <= 10 | 5 | 6 | 6 | 5 | met |
+| function_tt (dB) | <= -26 | -38.93 | | | | met |
+| function (dB) | <= -26 | -38.93 | no output | no output | see below | pending (slow corners) |
+| clkbuf_stability (deg) | >= 60 | 88.8 | 86.4 | 90.8 | 94.4 | met |
+| clkbuf_startup (ns) | <= 1000 | 71.4 | 78.9 | 91.6 | 65.1 | met |
+| evm, evm_stretch, model_* | | | | | | not built (model) |
+| logic_* | | | | | | not built (logic bench, flow) |
+| thin_oxide (V, own) | <= 1.98 | 1.846 | 1.666 | 1.039 | 2.026 | pending (ff_cold: driver overshoot) |
+| disabled_current (uA, own) | <= 100 | 28.3 | 10.6 | 11.3 | 29.6 | met |
+| swap_glitches (pulses, own) | 0 | 0 | no output | no output | see below | pending (slow corners) |
+| scoring_floor (dB, own) | <= -40 | -56.5 | -56.1 | -56.1 | -56.9 | met |
+
+ff_cold of the top bench: the run was still going when the run limit (then 60 minutes)
+stopped it; the limit is now 100 minutes. The rows pout, iq_phase and carrier_leakage
+are specified on the extracted arrays: no block is drawn yet, so these are schematic
+figures, and the drawn array stands in the pending list. Other figures of the same runs:
+at tt, VDD 39.8 mW, VDDC 6.0 mW, VDDD 0.06 mW, bias 0.33 mW; I-only carrier +4.63 dBm;
+CK's delay moves -192 ps/V with VDDC (clkbuf bench).
 
 ## Sign-off
 
@@ -77,7 +108,7 @@ these are upper bounds):
 | clkbuf | loop gain, 3 short transients, 150 ns start-up | 6 min |
 | scoring | 550 ns, ideal modulator and output network | 20 s |
 
-Whole CI (`.ci/run` on a clean clone with an empty HOME, 8 cores): CI_TIME. That is
+Whole CI (`.ci/run` on a clean clone with an empty HOME, 8 cores): about 110 minutes for this landing's run (from 00:21, the spec check alone 6,072 s, then the planted fault's four start runs). That is
 over the 30 minutes aimed at: the whole-circuit benches cost about 5 s of CPU a
 simulated nanosecond (sgen alone is 1,052 of the core's 1,385 devices), and the top
 bench's four corners take about an hour each.
