@@ -45,7 +45,11 @@ their reasons. The datasheet (docs/datasheet.md) has the main curves.
 Whole sign-off run of the first circuit (`.ci/run` on a clean clone, commit
 "Top bench ends after the burst"; schematic, every block as transistors). "no output":
 sgen's first cut misses its retiming at the slow corners, so no word loads and the
-bench has no figure or a meaningless one.
+bench has no figure or a meaningless one. That run ended SIGNOFF FAIL only because
+mismatch sample 8 of the phase and leak benches gave no figure (time step too small at
+6.1 ns) while their rows were not yet in the pending list; they are now, and every
+other miss was listed, so the same run now ends SIGNOFF OPEN. The planted fault (div4's
+twist from Q2) was caught: 1000 cycles at every corner.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | state |
 |---|---|---|---|---|---|---|
@@ -108,7 +112,7 @@ these are upper bounds):
 | clkbuf | loop gain, 3 short transients, 150 ns start-up | 6 min |
 | scoring | 550 ns, ideal modulator and output network | 20 s |
 
-Whole CI (`.ci/run` on a clean clone with an empty HOME, 8 cores): about 110 minutes for this landing's run (from 00:21, the spec check alone 6,072 s, then the planted fault's four start runs). That is
+Whole CI (`.ci/run` on a clean clone with an empty HOME, 8 cores): 109 minutes 49 s for this landing's run (the spec check 6,072 s, then the planted fault's four start runs, 486 s). That is
 over the 30 minutes aimed at: the whole-circuit benches cost about 5 s of CPU a
 simulated nanosecond (sgen alone is 1,052 of the core's 1,385 devices), and the top
 bench's four corners take about an hour each.
