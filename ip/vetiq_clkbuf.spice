@@ -14,7 +14,7 @@
 * vetiq_clkbuf_core brings the loop's two ends out (A: cap and resistor, G:
 * inverter gate) so the bench can open it; vetiq_clkbuf ties them.
 *
-* Second cut (helper h5): first inverter doubled (2/4 -> 4/8 um) and the MIM
+* Second cut: first inverter doubled (2/4 -> 4/8 um) and the MIM
 * widened with it (10 x 10 -> 14 x 14 um) so the loop crossover gm1/(2 pi Cc)
 * stays put. Why: at ss_cold the first cut's class-A inverter sits with
 * Vtn + |Vtp| close to VDDC; at 1.60 V (ss_cold - 20 mV, inside the ripple's

@@ -16,7 +16,7 @@
 * (0.37 ns at tt), falls after the 5th P0 rise and rises again after the 9th.
 * Budget: <= 3 mW; >= 2.6 GHz at ss_hot; phases in order <= 5 CK cycles after EN.
 *
-* Simulated (helper first cut, tt 1.80 V 27 C, schematic with junction areas and
+* Simulated (first cut, tt 1.80 V 27 C, schematic with junction areas and
 * wire estimates; deck block-bench deck div4_tb.sp; CK from vetiq_clkbuf + 100 fF, 15 fF on
 * each phase, 30 fF on CKR, EN with 100 ps edges at four timings against CK):
 *   cycles to right order (CK edges after EN, first counts, up to P270's rise

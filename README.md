@@ -98,7 +98,7 @@ and runs `make test`.
 ## Run times
 
 Each bench at tt, as one `signoff sim signoff/vetiq.toml BENCH --corner tt` while
-designing (lead's integration runs; several ran side by side on the 8 cores, so
+designing (integration runs; several ran side by side on the 8 cores, so
 these are upper bounds):
 
 | bench | simulated | run time at tt |

@@ -3,7 +3,7 @@
 Each design failure met, with its cause and fix, and each recorded attempt at a missed
 limit. Figures name the run that made them (bench, corner, schematic or extracted).
 
-## Whole-circuit benches too slow to run (lead, first integration)
+## Whole-circuit benches too slow to run (first integration)
 
 - Seen: the first pout run (schematic, tt, 2 ps maximum step, MSB cells as eight unit
   instances, word flip-flops in the phase and leak benches) had not finished 125 ns
@@ -18,10 +18,10 @@ limit. Figures name the run that made them (bench, corner, schematic or extracte
   launch, and meas/post.py checks that they do); 10 ps maximum step; benches cut to
   the length their windows need.
 
-## Second review, case 1: the EVM scoring read the output network as error (lead)
+## Second review, case 1: the EVM scoring read the output network as error
 
 - Seen (bench scoring, ideal modulator behind the comb, balun and 50 ohms, ngspice,
-  tt, lead's run folder): each carrier cycle scored against the codes, first cycle
+  tt, integration run, not kept): each carrier cycle scored against the codes, first cycle
   after a load left out: -20.3 dB, worse than the -26 dB limit with no error at all.
 - Cause: the balun and tuned primary remember a symbol for several carrier cycles.
 - Fix (meas/evm.py, meas/post.py): score every cycle, the first included, against the
@@ -29,7 +29,7 @@ limit. Figures name the run that made them (bench, corner, schematic or extracte
   steps before the burst (9-tap complex FIR with an image term). A 5-tap fit left
   -30.7 dB (the response has a longer tail); 9 taps, two ahead: -56.8 dB.
 
-## d_cosim with Icarus voided runs under sign-off (lead)
+## d_cosim with Icarus voided runs under sign-off
 
 - Seen: bench scoring under `signoff sim` (tt, KLU, then Sparse 1.3 in the deck) printed
   "Error: time reversal (8.4554e-08->8.454999193e-08) in Icarus Shim VPI!" twice, and
@@ -45,7 +45,7 @@ limit. Figures name the run that made them (bench, corner, schematic or extracte
 
 ## Ripple row missed at tt, attempt 1 of 3 (first cut)
 
-- Seen (bench ripple, tt, schematic, lead's integration run): sideband -29.57 dBc
+- Seen (bench ripple, tt, schematic, integration run): sideband -29.57 dBc
   (limit -30 dBc, budget -38). From the per-cycle carrier phasors of the same run:
   phase modulation 23.2 ps peak for 30 mV (773 ps/V, -30.0 dBc alone), amplitude
   modulation 0.67 % (-49.5 dBc).
@@ -127,9 +127,9 @@ limit. Figures name the run that made them (bench, corner, schematic or extracte
   31 ohm at 2.5 dB loss; resonating the whole secondary (2.2 pF C0G) gives the
   architecture's 90 ohm (93.7 ohm in the block bench) at 1.95 dB.
 
-## swap_glitches read sign changes as glitches (lead)
+## swap_glitches read sign changes as glitches
 
-- Seen (bench top, tt, schematic, lead's integration run): swap_glitches = 25 with
+- Seen (bench top, tt, schematic, integration run): swap_glitches = 25 with
   every pulse 562-591 ps wide; the first fix (cycles counted per axis from its
   positive line's slot) still gave 6, all on the Q lines at the three Q sign changes.
 - Cause (measurement): the count asked each line for one pulse per carrier cycle in
