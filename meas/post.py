@@ -61,15 +61,13 @@ def pout():
     t1 = t[-1]
     t0 = t1 - FRAME
     a = abs(spectrum.phasor(t, v["out"], FC, t0, t1))
-    p = 0.0
-    for s in ("vrf", "vddc", "vddd", "vbias"):
-        node = {"vrf": "vdd", "vddc": "vddc", "vddd": "vddd", "vbias": "vddb"}[s]
-        # ngspice's source current flows into the + node: delivered power is -v i
-        p -= spectrum.mean_power(t, v[node], v["i_" + s], t0, t1, FC / 8)
+    # ngspice's source current flows into the + node: delivered power is -v i
+    supplies = (("vrf", "vdd"), ("vddc", "vddc"), ("vddd", "vddd"), ("vbias", "vddb"))
+    power = {s: -spectrum.mean_power(t, v[node], v["i_" + s], t0, t1, FC / 8) for s, node in supplies}
     print(f"pout_dbm = {spectrum.dbm(a, R_LOAD):.3f}")
-    print(f"pdc_mw = {p * 1e3:.3f}")
-    for s, node in (("vrf", "vdd"), ("vddc", "vddc"), ("vddd", "vddd"), ("vbias", "vddb")):
-        print(f"p_{s}_mw = {-spectrum.mean_power(t, v[node], v['i_' + s], t0, t1, FC / 8) * 1e3:.3f}")
+    print(f"pdc_mw = {sum(power.values()) * 1e3:.3f}")
+    for s, p in power.items():
+        print(f"p_{s}_mw = {p * 1e3:.3f}")
     worst, where = thin_oxide(run_dir() / "stress.txt")
     print(f"thin_oxide_max_v = {worst:.4f}")
     print(f"# thin_oxide worst at {where}")
