@@ -22,7 +22,7 @@ main: rtl
 	signoff sim signoff/vetiq.toml top --corner tt
 	signoff sim signoff/vetiq.toml pout --corner tt
 
-rtl: $(B)/vetiq_enc_hd.spice $(B)/hd_cells.spice $(B)/top_vl.so
+rtl: $(B)/vetiq_enc_hd.spice $(B)/hd_cells.spice $(B)/top_vl.so $(B)/launch_delay.spice
 
 $(B)/tt.lib: $(TT_LIB)
 	mkdir -p $(B) && cp $< $@
@@ -36,12 +36,15 @@ $(B)/vetiq_enc_hd.spice: $(B)/vetiq_enc_hd.json scripts/netlist_to_spice.py
 $(B)/hd_cells.spice: $(B)/vetiq_enc_hd.spice scripts/kit_cells.py
 	$(PYTHON) scripts/kit_cells.py $(HD_SPICE) $@ $< -- sky130_fd_sc_hd__conb_1 sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__dfxtp_1
 
-$(B)/launch_delay.vh: $(B)/vetiq_enc_hd.v scripts/launch_delay.tcl
+$(B)/launch_delay.vh $(B)/launch_delay.spice: $(B)/vetiq_enc_hd.v scripts/launch_delay.tcl
 	SS_LIB=$(SS_LIB) sta -no_init -exit scripts/launch_delay.tcl > $(B)/launch_delay.log 2>&1 || { cat $(B)/launch_delay.log; exit 1; }
 	grep -q LAUNCH_PS $@
 
 bench/top_symbols.mem: scripts/make_symbols.py
-	$(PYTHON) $< > $@
+	$(PYTHON) $< mem > $@
+
+bench/reference_codes.spice: scripts/make_symbols.py
+	$(PYTHON) $< pwl > $@
 
 $(B)/symbols_path.vh: bench/top_symbols.mem
 	mkdir -p $(B) && echo '`define SYMBOLS "$(abspath bench/top_symbols.mem)"' > $@

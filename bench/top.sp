@@ -3,14 +3,17 @@
 * clocked by CKR (bench/top_vl.v, top_source.sv; codes in bench/top_symbols.mem). The encoder's
 * outputs leave with the launch delay of the synthesised logic at the slow Liberty
 * corner and reach sgen through kit buffer cells.
-* Sequence (one line of the codes file a frame of 8 carrier cycles): 3 frames of zero,
-* 6 single-frame steps (to fit the output network's linear response), 8 64-QAM symbols
-* held 2 frames each with sign changes on both axes, 1 frame of zero (not simulated: the
-* run ends about 8 ns after the burst at tt).
-* Figures (meas/post.py top): evm_db, every carrier cycle of the 8 symbols scored
-* against the ideal codes passed through the fitted response; swap_glitches, pulses on
-* the four clock lines that are not one CK period wide once a carrier cycle.
+* Sequence (one line of the codes file a frame of 8 carrier cycles): 1 frame of zero,
+* then 8 64-QAM symbols held 2 frames each with sign changes on both axes; the run ends
+* about 3 ns after the burst's last frame at tt.
+* The reference modulator (bench/reference.spice: ideal pulses and unit currents behind
+* its own comb, balun and 50 ohms) runs the same codes at ideal times in the same deck.
+* Figures (meas/post.py top): evm_db, every carrier cycle of the burst, the first after
+* each load included, against the same cycle of the reference, one complex gain fitted;
+* swap_glitches, pulses on the four clock lines that are not one CK period wide once a
+* carrier cycle on each axis, counted at VDDC / 2 and at 0.3 VDDC.
 .include bench/harness.spice
+.include bench/reference.spice
 
 VDDC vddc 0 {vdd}
 VENS ens 0 PWL(0 0 0.5n 0 0.6n {vdd} 1n {vdd} 1.1n 0 2n 0 2.1n {vdd})
@@ -40,8 +43,8 @@ xcore vdd vddc 0 clkin vcas en ckr t_lo t_lo t_lo t_hi rfp rfn si sq
 
 .control
 set num_threads=1
-save v(out) v(ckr) v(xcore.ip) v(xcore.in) v(xcore.qp) v(xcore.qn)
-tran 10p 520n
-wrdata top.txt v(out) v(ckr) v(xcore.ip) v(xcore.in) v(xcore.qp) v(xcore.qn)
+save v(out) v(refout) v(ckr) v(xcore.ip) v(xcore.in) v(xcore.qp) v(xcore.qn) v(refip)
+tran 10p 369n
+wrdata top.txt v(out) v(refout) v(ckr) v(xcore.ip) v(xcore.in) v(xcore.qp) v(xcore.qn) v(refip)
 .endc
 .end

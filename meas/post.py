@@ -20,7 +20,6 @@ TCK = TC / 4               # input clock period, 576.14 ps
 FRAME = 8 * TC             # one CKR period
 FR = 27.12e6               # ripple tone
 R_LOAD = 50.0
-T_STEP = 60e-9            # code change of the phase and leak benches
 
 
 def run_dir():
@@ -110,25 +109,49 @@ def ripple():
     print(f"sideband_dbc = {spectrum.sideband_dbc(t, v['out'], FC, FR, t0, t1):.2f}")
 
 
-def _two_windows(bench, t_change):
+# Phase and leak benches: the code steps at T_STEP, where the logic would launch a
+# word (1.6 ns after CKR's second rise); sgen loads it after CKR's next fall. The first
+# window is the 4 carrier cycles before that fall, the second the 4 carrier cycles from
+# 6 cycles after it, once the output network and VCAS have settled (the network's
+# envelope settles with a time constant under one carrier cycle).
+T_STEP = 23.3e-9
+WINDOW, SETTLE = 4 * TC, 6 * TC
+PRESENT_DBM = -10.0     # a full-scale single-axis carrier is near +4.5 dBm
+
+
+def _two_windows(bench):
     t, v = read_wrdata(run_dir() / f"{bench}.txt", ["out", "ckr"])
-    check_launch_window(t, v["ckr"], t_change, vdd() / 2)
-    a = spectrum.phasor(t, v["out"], FC, t_change - FRAME, t_change)
-    b = spectrum.phasor(t, v["out"], FC, t[-1] - FRAME, t[-1])
+    level = vdd() / 2
+    check_launch_window(t, v["ckr"], T_STEP, level)
+    _, fall = pulses.edges(t, v["ckr"], level)
+    fall = fall[fall > T_STEP]
+    if len(fall) == 0:
+        raise MeasError("CKR does not fall after the code change")
+    tf = fall[0]
+    if tf + SETTLE + WINDOW > t[-1]:
+        raise MeasError("the run ends before the second window")
+    a = spectrum.phasor(t, v["out"], FC, tf - WINDOW, tf)
+    b = spectrum.phasor(t, v["out"], FC, tf + SETTLE, tf + SETTLE + WINDOW)
     return a, b
 
 
 def phase():
-    i_only, q_only = _two_windows("phase", T_STEP)
-    if abs(i_only) == 0 or abs(q_only) == 0:
-        raise MeasError("no carrier in one of the windows")
+    i_only, q_only = _two_windows("phase")
+    for name, p in (("I-only", i_only), ("Q-only", q_only)):
+        if abs(p) == 0 or spectrum.dbm(abs(p), R_LOAD) < PRESENT_DBM:
+            raise MeasError(f"no {name} carrier (under {PRESENT_DBM} dBm): no phase between carriers (R-7)")
+    gain = 20 * math.log10(abs(q_only) / abs(i_only))
+    if abs(gain) > 1.0:
+        raise MeasError(f"the Q-only and I-only carriers differ by {gain:.2f} dB, more than 1 dB (R-7)")
     d = math.degrees(np.angle(q_only / i_only))
     print(f"iq_phase_deg = {d:.3f}")
-    print(f"iq_gain_db = {20 * math.log10(abs(q_only) / abs(i_only)):.3f}")
+    print(f"iq_gain_db = {gain:.3f}")
 
 
 def leak():
-    zero, i_only = _two_windows("leak", T_STEP)
+    zero, i_only = _two_windows("leak")
+    if abs(i_only) == 0 or spectrum.dbm(abs(i_only), R_LOAD) < PRESENT_DBM:
+        raise MeasError(f"no I-only carrier (under {PRESENT_DBM} dBm) to refer the leakage to")
     print(f"carrier_dbc = {spectrum.dbc(abs(zero), abs(i_only)):.2f}")
     print(f"ifull_dbm = {spectrum.dbm(abs(i_only), R_LOAD):.3f}")
 
@@ -213,72 +236,77 @@ def symbols():
     return out
 
 
-LEAD, STEPS, BURST = 3, 6, 16   # frames of each section (scripts/make_symbols.py)
+LEAD, BURST = 1, 16   # frames of each section (scripts/make_symbols.py)
+REF_T0 = 5e-9         # the reference modulator's first IP-slot edge (bench/reference.spice)
+# Where each bench's modulator starts frame k: its IP-slot pulse nearest to CKR's rising
+# edge k + 2 plus this many carrier cycles. The logic launches frame k on rising edge
+# k + 2 (two edges of reset release, then sample, then launch); sgen loads I in the idle
+# quarter before the IP slot that follows CKR's fall, four carrier cycles later.
+# top: measured on the circuit at tt (see the value's note in the design notes); the
+# corners move it by a small part of a cycle, a load one cycle early or late by a whole one.
+# scoring: its modulator's IP edge sits 5.0 TC after the edge by construction.
+NOMINAL_CYCLES = {"top": 5.0, "scoring": 5.0}
 
 
-def score(t, out, ckr, level):
-    """EVM of the burst, every carrier cycle scored against the ideal codes passed
-    through the output network's response fitted on the step frames; and the naive
-    reading (each cycle against the codes alone, first cycle after a load left out).
-    Returns (evm_db, evm_naive_db, start time of frame 0)."""
-    r = rising(t, ckr, level)
-    codes = symbols()
-    # The source moves to frame k's codes on the k-th falling CKR edge while EN = 1; the
-    # encoder samples them on the next rising edge and launches them on the one after;
-    # sgen loads them after the following fall. Frame k thus starts at the switches
-    # about 4.75 carrier cycles after rising edge k + 2 (launch delay
-    # and 4.5 cycles). The fit's lead and lag taps
-    # take up what is left of the alignment.
+def slot_grid(t, line, level, t0, t1):
+    """Time of one IP-slot rising edge, from the pulses of `line` in [t0, t1], which
+    must be one a carrier cycle (the sign is + there, so IP carries the I pulses)."""
+    r = rising(t, line, level)
+    r = r[(r >= t0) & (r <= t1)]
     if len(r) < 3:
-        raise MeasError(f"only {len(r)} CKR edges: the frame clock did not run")
-    start = r[2] + 4.75 * TC
-    n_cyc = (LEAD + STEPS + BURST) * 8      # through the burst's last frame
-    if len(codes) < LEAD + STEPS + BURST:
-        raise MeasError("the codes file is shorter than its sections")
+        raise MeasError(f"fewer than three IP-slot pulses between {t0 * 1e9:.1f} and {t1 * 1e9:.1f} ns")
+    if np.any(np.abs(np.diff(r) - TC) > 0.05 * TC):
+        raise MeasError("the IP-slot pulses are not one a carrier cycle before the first frame")
+    return float(np.mean(r - TC * np.arange(len(r))))
+
+
+def frame_phasors(t, out, t_edge, t_nominal):
+    """Carrier phasor of every carrier cycle of the sequence (LEAD + BURST frames), each
+    cycle from an IP-slot edge; frame 0 from the edge nearest to t_nominal."""
+    n0 = round((t_nominal - t_edge) / TC)
+    start = t_edge + n0 * TC
+    n_cyc = (LEAD + BURST) * 8
     if start + n_cyc * TC > t[-1]:
         raise MeasError("the run ends before the burst's last frame")
-    y = spectrum.cycle_phasors(t, out, FC, start, n_cyc)
-    x = np.repeat(np.array(codes[:LEAD + STEPS + BURST]), 8)
-    fit = slice((LEAD - 1) * 8, (LEAD + STEPS) * 8)
-    resp = evm.fit_response(x[fit], y[fit], taps=9, lead=2)
-    burst = slice((LEAD + STEPS) * 8, (LEAD + STEPS + BURST) * 8)
-    ideal = evm.apply_response(resp, x)[burst]
-    keep = (np.arange(n_cyc) % 8 != 0)[burst]
-    naive = evm.evm_db(y[burst][keep], x[burst][keep])
-    return evm.evm_db(y[burst], ideal), naive, start
+    return spectrum.cycle_phasors(t, out, FC, start, n_cyc), start
+
+
+def score(t, v, bench, level, ip_level):
+    """EVM of the burst: every carrier cycle of the modulator under test against the
+    same cycle of the reference modulator in the same deck (one complex gain; nothing
+    else fitted). Returns (evm_db, start of the test's frame 0)."""
+    r = rising(t, v["ckr"], level)
+    if len(r) < 3:
+        raise MeasError(f"only {len(r)} CKR edges: the frame clock did not run")
+    nominal = r[2] + NOMINAL_CYCLES[bench] * TC
+    edge = slot_grid(t, v["ip"], ip_level, r[1], nominal)
+    y, start = frame_phasors(t, v["out"], edge, nominal)
+    ref_edge = slot_grid(t, v["refip"], 0.5, 0.0, REF_T0 + 4 * TC)
+    y_ref, _ = frame_phasors(t, v["refout"], ref_edge, REF_T0)
+    burst = slice(LEAD * 8, (LEAD + BURST) * 8)
+    return evm.evm_db(y[burst], y_ref[burst]), start
 
 
 def top():
-    names = ["out", "ckr", "ip", "in", "qp", "qn"]
+    names = ["out", "refout", "ckr", "ip", "in", "qp", "qn", "refip"]
     t, v = read_wrdata(run_dir() / "top.txt", names)
     level = vdd() / 2
-    e, naive, start = score(t, v["out"], v["ckr"], level)
+    e, start = score(t, v, "top", level, level)
     print(f"evm_db = {e:.2f}")
-    print(f"evm_naive_db = {naive:.2f}")
     # An axis's two lines carry one pulse in each of its two quarters of a carrier
     # cycle; half cycles are counted from half a CK period before the slot of its
-    # positive line (IP or QP), found in the last step frame, where both codes are
-    # positive.
-    t0, t1 = start + (LEAD + STEPS - 1) * FRAME, start + (LEAD + STEPS + BURST) * FRAME
-    last_step = symbols()[LEAD + STEPS - 1]
-    if min(last_step.real, last_step.imag) <= 0:
-        raise MeasError("the last step frame must have both codes positive")
-    bad = 0
-    for pos, neg in (("ip", "in"), ("qp", "qn")):
-        found = pulses.pulses(t, v[pos], level, t0, t0 + FRAME)
-        if not found:
-            raise MeasError(f"no pulse on {pos} in the last step frame")
-        edge = found[0][0] - TCK / 2
-        n_half = math.floor((t1 - edge) / (TC / 2))
-        bad += pulses.axis_glitches(t, (v[pos], v[neg]), level, edge, edge + n_half * TC / 2, TC / 2, TCK)
-    print(f"swap_glitches = {bad}")
+    # positive line (IP or QP), found in the lead frame (code zero, signs +) (R-4).
+    bad = pulses.swap_glitches(t, ((v["ip"], v["in"]), (v["qp"], v["qn"])), vdd(),
+                               start, start + (LEAD + BURST) * FRAME, TC, TCK)
+    for name, n in bad.items():
+        print(f"swap_glitches_{name} = {n}")
+    print(f"swap_glitches = {sum(bad.values())}")
 
 
 def scoring():
-    t, v = read_wrdata(run_dir() / "scoring.txt", ["out", "ckr"])
-    e, naive, _ = score(t, v["out"], v["ckr"], vdd() / 2)
+    t, v = read_wrdata(run_dir() / "scoring.txt", ["out", "refout", "ckr", "ip", "refip"])
+    e, _ = score(t, v, "scoring", vdd() / 2, 0.5)
     print(f"evm_db = {e:.2f}")
-    print(f"evm_naive_db = {naive:.2f}")
 
 
 def main(argv):

@@ -31,23 +31,6 @@ def pulses(t, x, level, t0, t1):
     return out
 
 
-def glitches(t, x, level, t0, t1, period, width, tol=0.25):
-    """Count pulses whose width is off `width` by more than tol * width, and cycles
-    (of `period`) from t0 to t1 that do not hold exactly one pulse start."""
-    if t1 - t0 < period:
-        raise MeasError("pulse window shorter than one carrier cycle")
-    found = pulses(t, x, level, t0, t1)
-    bad = sum(1 for _, w in found if abs(w - width) > tol * width)
-    ncyc = int(np.floor((t1 - t0) / period))
-    starts = np.array([s for s, _ in found])
-    for c in range(ncyc):
-        a = t0 + c * period
-        n = np.count_nonzero((starts >= a) & (starts < a + period))
-        if n != 1:
-            bad += abs(n - 1) if n else 1
-    return bad
-
-
 def axis_glitches(t, lines, level, t0, t1, half, width, tol=0.25):
     """Glitches of one axis: `lines` are its two line waveforms; from t0, every window
     of `half` (half a carrier cycle) must hold exactly one pulse start, on either line,
@@ -61,4 +44,23 @@ def axis_glitches(t, lines, level, t0, t1, half, width, tol=0.25):
         a = t0 + c * half
         n = np.count_nonzero((starts >= a) & (starts < a + half))
         bad += abs(n - 1) if n else 1
+    return bad
+
+
+def swap_glitches(t, axes, vddc, t0, t1, tc, tck):
+    """Glitches of both axes over [t0, t1], counted at VDDC / 2 and at the clock
+    switch's turn-on level, 0.3 VDDC (a runt that stays under VDDC / 2 still turns
+    the switches on). `axes` holds each axis's (positive line, negative line); between
+    t0 and t0 + tc the signs must be + (the positive line carries the axis's pulses),
+    which sets the axis's half-cycle windows. Returns {level name: count}."""
+    bad = {}
+    for name, level in (("half", vddc / 2), ("turn_on", 0.3 * vddc)):
+        bad[name] = 0
+        for pos, neg in axes:
+            found = pulses(t, pos, level, t0 - tck / 2, t0 + tc + tck)
+            if not found:
+                raise MeasError("no pulse on an axis's positive line where its sign is +")
+            edge = found[0][0] - tck / 2
+            n_half = int(np.floor((t1 - edge) / (tc / 2)))
+            bad[name] += axis_glitches(t, (pos, neg), level, edge, edge + n_half * tc / 2, tc / 2, tck)
     return bad

@@ -5,7 +5,7 @@ Usage: plots.py RUN_DIR OUT_DIR
   RUN_DIR  a folder holding top.txt, as `signoff sim signoff/vetiq.toml top` leaves it
   writes   OUT_DIR/top_constellation.png  the burst's carrier phasor a frame (two a
            symbol: the mean of each frame's cycles after the first, normalised by
-           the best-fit gain, with no response fit) against the ideal 64-QAM codes
+           the best-fit gain) against the ideal 64-QAM codes
            OUT_DIR/top_pulses.png  the four clock lines at the array over two carrier
            cycles of the burst
 """
@@ -21,11 +21,11 @@ from meas.wave import read_wrdata
 
 
 def main(run_dir, out_dir):
-    t, v = read_wrdata(f"{run_dir}/top.txt", ["out", "ckr", "ip", "in", "qp", "qn"])
+    t, v = read_wrdata(f"{run_dir}/top.txt", ["out", "refout", "ckr", "ip", "in", "qp", "qn", "refip"])
     level = 0.9
-    _, _, start = post.score(t, v["out"], v["ckr"], level)
+    _, start = post.score(t, v, "top", level, level)
     codes = post.symbols()
-    first = post.LEAD + post.STEPS
+    first = post.LEAD
     n = post.BURST
     y = spectrum.cycle_phasors(t, v["out"], post.FC, start + first * post.FRAME, n * 8).reshape(n, 8)[:, 1:].mean(axis=1)
     ideal = np.array(codes[first:first + n])

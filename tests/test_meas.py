@@ -7,7 +7,7 @@ import tomllib
 import numpy as np
 import pytest
 
-from meas import evm, pulses, spectrum
+from meas import evm, post, pulses, spectrum
 from meas.wave import MeasError, read_wrdata
 
 CASES = pathlib.Path(__file__).parent / "cases"
@@ -84,27 +84,6 @@ def test_constellation_of_known_evm():
     assert abs(gain - g) < 1e-9
 
 
-def test_response_fit_recovers_a_known_network():
-    rng = np.random.default_rng(3)
-    x = np.repeat(qam64(12, rng), 16)
-    # y[n] = sum over k = -1..4 of h[k] x[n-k], plus a small image term on x[n]
-    h = {-1: 0.05, 0: 0.6 - 0.2j, 1: 0.25, 2: 0.08, 3: 0.02}
-    y = 0.01j * np.conj(x)
-    for k, hk in h.items():
-        y = y + hk * np.roll(x, k) * (np.arange(len(x)) >= k) * (np.arange(len(x)) < len(x) + k)
-    resp = evm.fit_response(x, y, taps=6, lead=1)
-    assert np.max(np.abs(evm.apply_response(resp, x) - y)) < 1e-9
-
-
-def test_pulse_glitches_found():
-    period, width = 2.3046e-9, 0.5761e-9
-    t = np.linspace(0, 10 * period, 100001)
-    x = np.where((t % period) < width, 1.8, 0.0)
-    assert pulses.glitches(t, x, 0.9, 0.5 * period, 9.5 * period, period, width) == 0
-    sliver = (t > 3.6 * period) & (t < 3.6 * period + 40e-12)
-    assert pulses.glitches(t, np.where(sliver, 1.8, x), 0.9, 0.5 * period, 9.5 * period, period, width) >= 1
-
-
 def test_axis_glitches_allow_a_clean_sign_swap_and_find_a_sliver():
     period, width = 2.3046e-9, 0.5761e-9
     t = np.linspace(0, 12 * period, 200001)
@@ -140,3 +119,119 @@ def test_window_outside_the_run_raises():
     t = np.linspace(0, 5e-9, 1001)
     with pytest.raises(MeasError):
         spectrum.phasor(t, np.cos(2 * np.pi * 433.92e6 * t), 433.92e6, 0.0, 2 / 433.92e6 * 3)
+
+
+# ---- the top bench's EVM against the reference modulator (R-1) ----
+
+def burst_cycles():
+    """Per-cycle codes of the top bench's sequence (lead and burst, 8 cycles a frame)."""
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("make_symbols", pathlib.Path(__file__).parent.parent / "scripts" / "make_symbols.py")
+    ms = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(ms)
+    return np.repeat(np.array([complex(i, q) for _, (i, q) in ms.frames()]), 8)
+
+
+def network(x):
+    """A network with memory, as the balun and tuned primary: a few cycles of tail and
+    a small image term at each step."""
+    h = [0.55 - 0.25j, 0.28 + 0.05j, 0.09, 0.03j, 0.01]
+    y = np.zeros(len(x), complex)
+    for k, hk in enumerate(h):
+        y[k:] += hk * x[:len(x) - k]
+    y[1:] += 0.02 * np.conj(np.diff(x))
+    return y
+
+
+def score_case(modulated):
+    x = burst_cycles()
+    burst = slice(post.LEAD * 8, len(x))
+    return evm.evm_db(network(modulated(x))[burst], network(x)[burst])
+
+
+def test_reference_scoring_passes_an_ideal_modulator():
+    # the same network, another complex gain (the circuit's delay and level)
+    assert score_case(lambda x: (0.7 + 0.4j) * x) < -40
+
+
+def test_reference_scoring_fails_a_dead_axis():
+    assert score_case(lambda x: x.real + 0j) > -26
+
+
+def test_reference_scoring_fails_an_iq_error_of_1db_and_3deg():
+    g = 10 ** (1 / 20) * np.exp(1j * math.radians(3))
+    assert score_case(lambda x: x.real + 1j * g * x.imag) > -26
+
+
+def test_reference_scoring_fails_a_sign_one_cycle_late():
+    def late(x):
+        y = x.copy()
+        for n in range(1, len(x)):
+            for part in ("real", "imag"):
+                a, b = getattr(x[n - 1], part), getattr(x[n], part)
+                if a * b < 0 and n % 8 == 0:          # a sign change at a frame's first cycle
+                    v = -b                             # the old sign, the new magnitude
+                    y[n] = complex(v, y[n].imag) if part == "real" else complex(y[n].real, v)
+        return y
+    assert score_case(late) > -26
+
+
+def test_slot_grid_refuses_irregular_pulses():
+    tc = post.TC
+    t = np.linspace(0, 12 * tc, 120001)
+    x = np.where((t % tc) < tc / 4, 1.8, 0.0)
+    got = post.slot_grid(t, x, 0.9, 0.0, 11 * tc)
+    assert abs((got + tc / 2) % tc - tc / 2) < 1e-12
+    gap = (t > 3.9 * tc) & (t < 5 * tc)
+    with pytest.raises(MeasError):
+        post.slot_grid(t, np.where(gap, 0.0, x), 0.9, 0.0, 11 * tc)
+
+
+# ---- swap_glitches counts a runt under VDDC / 2 (R-4) ----
+
+def test_swap_glitches_count_a_runt_of_0p85_v():
+    tc, tck, vddc = post.TC, post.TCK, 1.8
+    t = np.linspace(0, 10 * tc, 200001)
+    slot = (t % tc) // tck
+    lines = [np.where(slot == k, vddc, 0.0) for k in (0, 2, 3, 1)]   # IP IN QP QN
+    runt = (t > 5.3 * tc) & (t < 5.3 * tc + 0.15e-9)
+    clean = pulses.swap_glitches(t, ((lines[0], lines[1]), (lines[2], lines[3])), vddc, tc, 9 * tc, tc, tck)
+    assert clean == {"half": 0, "turn_on": 0}
+    lines[1] = np.where(runt, 0.85, lines[1])
+    got = pulses.swap_glitches(t, ((lines[0], lines[1]), (lines[2], lines[3])), vddc, tc, 9 * tc, tc, tck)
+    assert got["half"] == 0 and got["turn_on"] >= 1
+
+
+# ---- the phase bench gives no figure without both carriers (R-7) ----
+
+def phase_run(tmp_path, monkeypatch, amp_i, amp_q, q_deg):
+    """A synthetic phase.txt: CKR from 3.3 ns, I-only until the load after CKR's fall
+    following the step, then Q-only leading by q_deg."""
+    tc = post.TC
+    t = ngspice_time(56e-9, 5e-12)
+    ckr = np.where(((t - 3.3e-9) % post.FRAME) < post.FRAME / 2, 1.8, 0.0) * (t > 3.3e-9)
+    t_load = 3.3e-9 + 1.5 * post.FRAME + 0.5 * tc
+    w = 2 * np.pi * post.FC
+    out = np.where(t < t_load, amp_i * np.cos(w * t), amp_q * np.cos(w * t + math.radians(q_deg)))
+    write_wrdata(tmp_path / "phase.txt", t, [out, ckr])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+
+
+def test_phase_reads_quadrature(tmp_path, monkeypatch, capsys):
+    phase_run(tmp_path, monkeypatch, 0.5, 0.5, 90.0)
+    post.phase()
+    got = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert abs(float(got["iq_phase_deg"]) - 90.0) < 0.05
+
+
+def test_phase_of_leakage_only_gives_no_figure(tmp_path, monkeypatch):
+    phase_run(tmp_path, monkeypatch, 3e-6, 3e-6, 90.0)      # about -100 dBm in both windows
+    with pytest.raises(MeasError):
+        post.phase()
+
+
+def test_phase_of_carriers_1p5_db_apart_gives_no_figure(tmp_path, monkeypatch):
+    phase_run(tmp_path, monkeypatch, 0.5, 0.5 * 10 ** (-1.5 / 20), 90.0)
+    with pytest.raises(MeasError):
+        post.phase()
