@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Generator of the datasheet's plots (docs/*.png) from a top bench run folder.
+"""Generator of the datasheet's plots (doc/*.png) from a top bench run folder.
 
 Usage: plots.py RUN_DIR OUT_DIR
   RUN_DIR  a folder holding top.txt, as `signoff sim signoff/vetiq.toml top` leaves it

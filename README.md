@@ -40,7 +40,7 @@ CLKIN ┤├─▶ clkbuf ─CK──▶ div4 ─P0 P90 P180 P270─▶ sgen ─
 Every figure below is from the schematic (no block is drawn yet), simulated in ngspice
 with the kit's models by the project's benches under `signoff`. The table is the
 whole sign-off run named under it; rows still open stand in `signoff/pending`, with
-their reasons. The datasheet (docs/datasheet.md) has the main curves.
+their reasons. The datasheet (doc/datasheet.md) has the main curves.
 
 Whole sign-off run of the first circuit (`.ci/run` on a clean clone, commit
 "Top bench ends after the burst"; schematic, every block as transistors). "no output":
