@@ -1,20 +1,20 @@
 * VETIQ bench phase: the phase of the Q-only full-scale output (Q = +63, I = 0) minus
 * that of the I-only one (I = +63, Q = 0), in one run. The words come through kit
-* buffer cells, as static words: I-only from the start; at 23.3 ns, about 1.6 ns after
-* CKR's second rise (where the logic launches a word), they step to Q-only, which
+* buffer cells, as static words: I-only from the start; at 41.5 ns, about 1.6 ns after
+* CKR's third rise (where the logic launches a word), they step to Q-only, which
 * sgen loads after CKR's next fall. Each phasor is taken over 4 carrier cycles: those
-* before that fall, and those from 6 cycles after it; both are referred to t = 0 of
-* the CLKIN source, so arg(Q/I) is the I/Q phase. meas/post.py checks that the change
-* lies where the logic would launch it (0.3 to 6.9 ns after a CKR rise), and gives no
-* figure unless both carriers are present and within 1 dB of each other (R-7).
+* before that fall (26 ns after the first load), and those from 6 cycles after it;
+* both are referred to t = 0 of the CLKIN source, so arg(Q/I) is the I/Q phase.
+* meas/post.py checks that the change lies where the logic would launch it (0.3 to 6.9
+* ns after a CKR rise), and gives no figure unless both carriers are present and within 1 dB of each other (R-7).
 .include bench/harness.spice
 
 VDDC vddc 0 {vdd}
 VENS ens 0 PWL(0 0 2n 0 2.1n {vdd})
 xenb ens 0 0 vddd vddd en sky130_fd_sc_hd__buf_2
-* ion: I bits on until 23.3 ns; qon: Q bits on after it
-VION ion 0 PWL(0 {vdd} 23.3n {vdd} 23.4n 0)
-VQON qon 0 PWL(0 0 23.3n 0 23.4n {vdd})
+* ion: I bits on until 41.5 ns; qon: Q bits on after it
+VION ion 0 PWL(0 {vdd} 41.5n {vdd} 41.6n 0)
+VQON qon 0 PWL(0 0 41.5n 0 41.6n {vdd})
 
 xwi vddd 0 0 ion ion ion ion ion ion ion ion ion ion ion ion ion ion
 + si iw0 iw1 iw2 iw3 iw4 iw5 iw6 iw7 iw8 iw9 iw10 iw11 iw12 iw13 vetiq_axis_words
@@ -28,7 +28,7 @@ xcore vdd vddc 0 clkin vcas en ckr t_lo t_lo t_lo t_hi rfp rfn si sq
 .control
 set num_threads=1
 save v(out) v(ckr)
-tran 10p 56n
+tran 10p 74n
 wrdata phase.txt v(out) v(ckr)
 .endc
 .end

@@ -110,11 +110,15 @@ def ripple():
 
 
 # Phase and leak benches: the code steps at T_STEP, where the logic would launch a
-# word (1.6 ns after CKR's second rise); sgen loads it after CKR's next fall. The first
-# window is the 4 carrier cycles before that fall, the second the 4 carrier cycles from
-# 6 cycles after it, once the output network and VCAS have settled (the network's
-# envelope settles with a time constant under one carrier cycle).
-T_STEP = 23.3e-9
+# word (1.6 ns after a CKR rise); sgen loads it after CKR's next fall. The first window
+# is the 4 carrier cycles before that fall, the second the 4 carrier cycles from 6
+# cycles after it. The phase bench steps after CKR's third rise: after the array's
+# first load (code zero to I-only, near 14 ns) the carrier's phase moves for about 6
+# carrier cycles (3 deg, then 1.9, 0.7, 0.2, 0.03 a cycle: bench phase, tt,
+# schematic), so its first window starts 26 ns after that load. The leak bench steps
+# after CKR's second rise: its first window holds code zero, settled since the clocks
+# started, and the I-only carrier's amplitude is within 0.1 dB after 3 cycles.
+T_STEP = {"phase": 41.5e-9, "leak": 23.3e-9}
 WINDOW, SETTLE = 4 * TC, 6 * TC
 PRESENT_DBM = -10.0     # a full-scale single-axis carrier is near +4.5 dBm
 
@@ -122,9 +126,9 @@ PRESENT_DBM = -10.0     # a full-scale single-axis carrier is near +4.5 dBm
 def _two_windows(bench):
     t, v = read_wrdata(run_dir() / f"{bench}.txt", ["out", "ckr"])
     level = vdd() / 2
-    check_launch_window(t, v["ckr"], T_STEP, level)
+    check_launch_window(t, v["ckr"], T_STEP[bench], level)
     _, fall = pulses.edges(t, v["ckr"], level)
-    fall = fall[fall > T_STEP]
+    fall = fall[fall > T_STEP[bench]]
     if len(fall) == 0:
         raise MeasError("CKR does not fall after the code change")
     tf = fall[0]
