@@ -6,7 +6,8 @@
 * before that fall (26 ns after the first load), and those from 6 cycles after it;
 * both are referred to t = 0 of the CLKIN source, so arg(Q/I) is the I/Q phase.
 * meas/post.py checks that the change lies where the logic would launch it (0.3 to 6.9
-* ns after a CKR rise), and gives no figure unless both carriers are present and within 1 dB of each other (R-7).
+* ns after a CKR rise), and gives no figure unless both carriers are present and
+* within 1 dB of each other (R-7).
 .include bench/harness.spice
 
 VDDC vddc 0 {vdd}
