@@ -3,7 +3,7 @@
 * buffer cells, as static words: I-only from the start; at 41.5 ns, about 1.6 ns after
 * CKR's third rise (where the logic launches a word), they step to Q-only, which
 * sgen loads after CKR's next fall. Each phasor is taken over 4 carrier cycles: those
-* before that fall (26 ns after the first load), and those from 6 cycles after it;
+* before that fall (26 ns after the first load), and those from 8 cycles after it;
 * both are referred to t = 0 of the CLKIN source, so arg(Q/I) is the I/Q phase.
 * meas/post.py checks that the change lies where the logic would launch it (0.3 to 6.9
 * ns after a CKR rise), and gives no figure unless both carriers are present and
@@ -29,7 +29,7 @@ xcore vdd vddc 0 clkin vcas en ckr t_lo t_lo t_lo t_hi rfp rfn si sq
 .control
 set num_threads=1
 save v(out) v(ckr)
-tran 10p 74n
+tran 10p 79n
 wrdata phase.txt v(out) v(ckr)
 .endc
 .end
