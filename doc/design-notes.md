@@ -155,3 +155,39 @@ limit. Figures name the run that made them (bench, corner, schematic or extracte
 - Not fixed yet: the rows iq_phase_mismatch and carrier_leakage_mismatch stay open.
   Next: Gear integration for these benches (or the node found and damped), then all
   nine runs of each again.
+
+## The top bench's EVM could not see a modulator's own errors (R-1, RP-3)
+
+- Seen (review of the first circuit, synthetic phasors through meas/evm.py): the
+  response fitted on the circuit's own step frames had an image term, so a dead Q axis
+  read -301 dB and a 1 dB, 3 deg I/Q error -298 dB.
+- Cause (measurement): a response fitted on the modulator under test absorbs whatever
+  that modulator does, errors included.
+- Fix (bench/top.sp, bench/reference.spice, meas/post.py): a reference modulator in the
+  same deck, ideal pulses and unit currents behind its own comb, balun and 50 ohms,
+  runs the same codes at ideal times (bench/reference_codes.spice, generated with the
+  codes file); every carrier cycle of the circuit's burst, the first after each load
+  included, is scored against the same cycle of the reference with one complex gain.
+  Cycles are counted from the circuit's own IP-slot pulses, frame 0 at the IP-slot
+  edge nearest to a fixed offset after CKR's launching edge, so a load one cycle late
+  scores against the wrong cycle. The step frames (no longer needed for a fit) left
+  the sequence: 17 frames, 369 ns (was 520 ns).
+- Checked: pytest cases of known answer (a dead axis, a 1 dB and 3 deg I/Q error, a
+  sign one cycle late read worse than -26 dB; an ideal modulator better than -40 dB).
+  Bench scoring (tt, ideal modulator timed by the logic, 2 ns ahead of the reference):
+  -103.7 dB; the same deck with the I code loaded one carrier cycle late (by hand, not
+  kept): -15.4 dB.
+
+## Phase bench windows (run time, R-6)
+
+- The phase and leak decks ran 97 ns with two 8-cycle windows. Cut to 4-cycle windows
+  placed from CKR's fall after the code step. First try (56 ns, windows 4 cycles before
+  the Q load and 6 cycles after it): 90.28 deg at tt against 90.97 deg in the old deck.
+- Cause: after the array's first load (code zero to I-only, near 14 ns) the carrier's
+  phase moves for about 6 cycles (3, 1.9, 0.7, 0.2, 0.03 deg a cycle: per-cycle
+  phasors of the same run), and the first window began only 3.3 cycles after it; after
+  the I-only to Q-only step the phase still moved 0.4 deg a cycle 6 cycles on.
+- Fix: the phase bench steps after CKR's third rise (first window 26 ns after the first
+  load) and both benches take their second window from 8 cycles after the load: phase
+  79 ns, leak 61 ns. Phase at tt then 90.70 deg (run by hand on signoff's deck,
+  trapezoidal, 10 ps cap).
