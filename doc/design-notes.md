@@ -191,3 +191,22 @@ limit. Figures name the run that made them (bench, corner, schematic or extracte
   load) and both benches take their second window from 8 cycles after the load: phase
   79 ns, leak 61 ns. Phase at tt then 90.70 deg (run by hand on signoff's deck,
   trapezoidal, 10 ps cap).
+
+## Run-time levers measured on the phase bench (R-6)
+
+The same deck (phase, tt, schematic, first-cut sgen, 79 ns), run by hand on signoff's
+netlist with one option changed at a time; CPU seconds of ngspice on a machine shared
+with other runs (so a little high):
+
+| lever | iq_phase_deg | iq_gain_db | CPU s |
+|---|---|---|---|
+| trapezoidal, 10 ps cap (as the benches run) | 90.697 | -0.130 | 397 |
+| trapezoidal, 5 ps cap (accuracy reference) | 90.662 | -0.125 | 682 |
+| trapezoidal, 20 ps cap | 90.893 | -0.159 | 299 |
+| Gear, 10 ps cap | 90.882 | -0.157 | 414 |
+| trapezoidal, 10 ps cap, bypass=1 | 90.681 | -0.130 | 380 |
+
+- The 10 ps cap is within 0.04 deg of the 5 ps one; a 20 ps cap saves 25 % and moves
+  the phase 0.23 deg; Gear moves it as much and saves nothing; bypass saves 4 % here.
+  So the phase, leak and ripple benches keep the 10 ps trapezoidal step; a 20 ps cap
+  is taken only where a bench's figure is shown to move less than 0.1 dB by it.
