@@ -15,7 +15,8 @@ RTL  := rtl/vetiq_enc.sv
 B    := build/rtl
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all main rtl test pytest signoff clean
+.PHONY: all main rtl test pytest signoff clean comb-ac
+CORNERS := tt ss_hot ss_cold ff_cold
 all: main
 
 main: rtl
@@ -64,6 +65,11 @@ pytest:
 
 signoff: rtl
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
+
+# Block benches (bench/blocks/, run by scripts/blockbench.py at each corner; outside CI).
+comb-ac:
+	@set -o pipefail; for c in $(CORNERS); do echo "== comb_ac $$c"; \
+	  $(PYTHON) scripts/blockbench.py bench/blocks/comb_ac.sp $$c | grep -E '^comb_|^cpu_s'; done
 
 clean:
 	rm -rf build
