@@ -15,7 +15,7 @@ RTL  := rtl/vetiq_enc.sv
 B    := build/rtl
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all main rtl test pytest signoff clean comb-ac
+.PHONY: all main rtl test pytest signoff clean comb-ac balun-ac bias-dc
 CORNERS := tt ss_hot ss_cold ff_cold
 all: main
 
@@ -70,6 +70,13 @@ signoff: rtl
 comb-ac:
 	@set -o pipefail; for c in $(CORNERS); do echo "== comb_ac $$c"; \
 	  $(PYTHON) scripts/blockbench.py bench/blocks/comb_ac.sp $$c | grep -E '^comb_|^cpu_s'; done
+
+balun-ac:
+	@set -o pipefail; $(PYTHON) scripts/blockbench.py bench/blocks/balun_ac.sp tt | grep -E '^balun_|^cpu_s'
+
+bias-dc:
+	@set -o pipefail; for c in $(CORNERS); do echo "== bias_dc $$c"; \
+	  $(PYTHON) scripts/blockbench.py bench/blocks/bias_dc.sp $$c | grep -E '^vcas_v|^unit_ma|^cpu_s'; done
 
 clean:
 	rm -rf build

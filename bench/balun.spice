@@ -1,5 +1,7 @@
-* vetiq_balun: bench output network (outside the IP): lumped 1:2 balun, series-tuned
-* secondary, into the bench's 50 ohm load (DR-7).
+*==============================================================================
+* vetiq_balun -- bench output network (outside the IP): lumped 1:2 balun,
+* series-tuned secondary, into the bench's 50 ohm load (DR-7)
+*==============================================================================
 *
 * Pins: RFP RFN CT OUT VSS
 *   RFP, RFN: primary ends (the array's drains); CT: primary centre tap (the bench
@@ -28,7 +30,8 @@
 *   (90 ohm, 1.8 dB before ESR), and they need C to resonate the whole secondary
 *   reactance w Ls. Resonating only the leakage part, Ls (1 - k^2) = 21.6 nH (6.2 pF),
 *   leaves the drains about 31 ohm at 2.5 dB loss.
-* Simulated: AC at 433.92 MHz (block-bench deck balun_ac.cir): Zdiff = 64.4 + j43.5 ohm,
+* Simulated: block bench bench/blocks/balun_ac.sp (`make balun-ac`; AC at 433.92 MHz,
+*   ideal elements, so the same at every corner): Zdiff = 64.4 + j43.5 ohm,
 *   i.e. 93.7 ohm in parallel with an inductance that 2.64 pF differential (5.29 pF
 *   from each drain to VSS) tunes; loss to the 50 ohm load 1.95 dB.
 *   Tuning is broad: the loaded Q at the drains is about 0.7, so the drains also carry

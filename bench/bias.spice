@@ -1,4 +1,6 @@
-* vetiq_bias: bench replica bias for the array's cascodes (outside the IP).
+*==============================================================================
+* vetiq_bias -- bench replica bias for the array's cascodes (outside the IP)
+*==============================================================================
 *
 * What it does: a reference current IREF (ideal source from VDD, the same at every
 * corner, as a bandgap-derived reference gives) flows into a diode-connected replica
@@ -15,15 +17,15 @@
 *   and edge effects) and by width for the switches (1.5 um vs 3 um, both in deep
 *   triode, about 0.09 V each).
 *
-* Simulated (DC, replica with one unit at drain 1.8 V, block-bench deck rep_*.cir, run
-*   at IREF = 170 uA): VCAS 1.39 V tt, 1.62 V ss 85 C 1.62 V, 1.49 V ss -40 C,
-*   1.26 V ff -40 C 1.98 V; unit 0.327 / 0.344 / 0.331 / 0.307 mA. At 182 uA (tt
-*   transient bench block-bench deck tb_tt_states.cir) VCAS is 1.428 V at code zero and
-*   1.420 V after a zero-to-full step; the unit carries 0.35 mA. The unit's drain sits at VDD +/- the swing while the
-*   replica's drain sits at VCAS: the cascode's output conductance makes the
-*   difference between corners (+/- 6 %).
-* Open: VCAS reaches VDD at ss_hot (1.62 V); a real reference source needs headroom
-*   above VCAS (a 3.3 V rail or a cascode-free mirror) - bench issue, not the IP's.
+* Simulated: block bench bench/blocks/bias_dc.sp (`make bias-dc`; the replica and one
+*   unit branch of the array, bit and clock on VDD, drain at VDD, DC):
+*   VCAS 1.428 V, unit 0.351 mA tt; 1.677 V, 0.367 mA ss_hot; 1.524 V, 0.352 mA
+*   ss_cold; 1.282 V, 0.333 mA ff_cold. The unit's drain swings about VDD in use while
+*   the replica's sits at VCAS: the cascode's output conductance makes the difference
+*   between corners (about +/- 5 %).
+* Open: VCAS stands above VDD at ss_hot (1.68 V against 1.62 V): a real reference
+*   source needs headroom above VCAS (a 3.3 V rail or a cascode-free mirror); this is
+*   the bench's source, not the IP's.
 
 .subckt vetiq_bias VDD VSS VCAS
 * reference current: ideal, corner-independent (bench only)
@@ -36,10 +38,11 @@ XRD rs VDD rm VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd
 XRK rm VDD VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 * VCAS decoupling: 10 x 100 x 100 um MIM, about 200 pF. Sized by charge, not by
 * ripple: a cascode's channel exists only while its unit conducts, so the 126
-* cascode gates hold about 1.3 pC more at full code than at code zero. With 20 pF
-* VCAS fell 60 mV (10 % of the current) after a zero-to-full step and came back with
-* the replica's tau = C / gm = 15 ns (a frame); with 200 pF the step is about 6 mV
-* (1 %), recovering with tau about 150 ns.
+* cascode gates hold about 1.3 pC more at full code than at code zero (hand
+* estimate: 126 x 16 um x 0.5 um of thick-oxide gate at about 3 fF/um2, two thirds
+* of it in saturation, times about 0.65 V of overdrive). With 20 pF that is a 65 mV step (about 10 % of the current) after a
+* zero-to-full step, recovering with the replica's tau = C / gm (about 15 ns, a
+* frame); with 200 pF about 6.5 mV (1 %), recovering with tau about 150 ns.
 XCD0 VCAS VSS sky130_fd_pr__cap_mim_m3_1 W=100 L=100 MF=1
 XCD1 VCAS VSS sky130_fd_pr__cap_mim_m3_1 W=100 L=100 MF=1
 XCD2 VCAS VSS sky130_fd_pr__cap_mim_m3_1 W=100 L=100 MF=1

@@ -1,4 +1,7 @@
-* vetiq_core: the VETIQ analog core, the five blocks wired (architecture, Block diagram).
+*==============================================================================
+* vetiq_core -- the VETIQ analog core: the five blocks wired (architecture, Block
+* diagram)
+*==============================================================================
 * Not a listed cell: benches .include it, so that a drawn block's extraction is used
 * beneath it. The logic (encoder) is not in here: each bench puts the encoder's
 * synthesised netlist, its RTL by d_cosim, or kit tie/buffer cells on SI, SQ, IW*, QW*.
@@ -6,9 +9,8 @@
 * clkbuf beside div4 and sgen, sgen's four pulse lines and 28 data lines running
 * 150-300 um to the array, the array's drains to the comb and the pads).
 *
-* Block-bench decks named in the blocks' headers were run by the blocks' designers in
-* their own run folders and are not kept in the repository; the project's benches are
-* bench/*.sp, run by signoff.
+* Figures in the blocks' headers come from the project's benches: bench/*.sp, run by
+* signoff, and the block benches bench/blocks/*.sp, run by make targets.
 *
 * Pins: VDD RF supply (comb's bias; the drains get VDD through the balun's centre
 *   tap, outside), VDDC clock path, VSS, CLKIN 1735.68 MHz sine, VCAS cascode bias,
