@@ -1,31 +1,208 @@
-Second review of the plan: cases
-================================
+VETIQ review table
+==================
 
-Cases found by reading the plan and the specification (VETIQ specification;
-VETIQ architecture), each checked here by the shortest simulation that shows it.
-Each case that held for the plan is stated briefly, with what the project changed
-and the row of the project's configuration that keeps it.
+Every finding of the project's design reviews (VETIQ design reviews: the review of
+the plan, DR-1 to DR-11; the second review of the plan, case 1; the review of the
+first circuit, R-1 to R-9; the review of the revised plan, RP-1 to RP-5), what
+answers it in the design, the test or run that keeps it, and its state: what has
+been run, at which corner, on which netlist, with what result. A row whose run has
+not been made says so.
 
-Case 1: the function row's EVM scored the balun's settling
------------------------------------------------------------
+Review of the plan
+------------------
 
-*Held.* The output network (balun, tuned primary and the comb) remembers a symbol
-for several carrier cycles. Scoring each carrier cycle of the burst against the
-codes alone then reads the network's settling as modulator error, and dropping
-the first cycle after each load hides exactly the cycle where a late sign or word
-load shows.
+.. list-table::
+   :header-rows: 1
+   :widths: 6 20 28 20 26
 
-Shown by bench ``scoring`` (an ideal modulator of ideal 25 % pulses and ideal unit
-currents behind the real comb, the balun and 50 ohms, with the top bench's codes;
-ngspice, tt): scored cycle by cycle against the codes with the first cycle left
-out, the ideal modulator reads -20.3 dB, worse than the -26 dB limit.
+   * - id
+     - finding (short)
+     - what answers it
+     - test or run
+     - state
+   * - DR-1
+     - data reached the switches at a corner-dependent time
+     - sgen takes each axis's word after CKR falls, in an idle quarter of that axis,
+       sign and bits on the same pulse (architecture, Timing)
+     - bench top (rows function_tt, function): every carrier cycle scored, the first
+       after each load included; block bench sgen_timing (``make sgen-margins``)
+     - see the README's results table (whole sign-off run)
+   * - DR-2
+     - asynchronous hand-off from logic to sgen
+     - CKR made by div4 clocks the logic; launch delay of the synthesised netlist at
+       the slow Liberty corner in the top and scoring benches
+     - bench top at every corner; flow rows logic_setup, logic_hold
+     - top: see the results table; launch delay 772 ps (OpenSTA, ss_100C_1v60,
+       synthesised netlist); the flow is the next issue's (pending)
+   * - DR-3
+     - clock coupling adds in the differential output
+     - each clock line in a spine between the drain buses, shielded by VSS
+     - bench array_leak (configuration vetiq_array) and bench leak, every corner and
+       8 mismatch samples
+     - see the results table
+   * - DR-4
+     - sign swap races the AND gates
+     - the sign exchange acts only in the axis's idle quarters
+     - bench top, own row swap_glitches = 0, counted at VDDC / 2 and 0.3 VDDC
+     - see the results table
+   * - DR-5
+     - ripple phase modulation over budget
+     - clkbuf and sgen's line path reworked for lower delay sensitivity
+     - bench ripple (row ripple); block bench slopes (``make slopes``)
+     - see the results table and the design notes (ripple attempts)
+   * - DR-6
+     - fixed VCAS lets the current follow the corner
+     - VCAS from the bench's replica bias (bench/bias.spice)
+     - bench pout at every corner; block bench bias_dc (``make bias-dc``)
+     - bias_dc: unit 0.333 to 0.367 mA over the four corners (schematic)
+   * - DR-7
+     - the output network could not give the budgeted power
+     - balun with the whole secondary series-tuned (bench/balun.spice)
+     - bench pout (rows pout, supply_power); block bench balun_ac (``make balun-ac``)
+     - balun_ac: 93.7 ohm at the drains, 1.95 dB to the load
+   * - DR-8
+     - disable left a pulse stuck high
+     - EN = 0 forces the four pulses low and clears the words in sgen
+     - bench start, own row disabled_current
+     - see the results table
+   * - DR-9
+     - phase budget summed as RSS
+     - quadrature from CK-retimed pulses, one CK period apart
+     - bench phase (rows iq_phase, iq_phase_mismatch)
+     - see the results table
+   * - DR-10
+     - trim switch overstress
+     - comb switches are nfet_g5v0d10v5, off node held at VDD
+     - bench pout, own row thin_oxide (array switches and sgen's line drivers)
+     - see the results table
+   * - DR-11
+     - CI time over budget
+     - one code-stepped transient a bench and seed; decks cut to their windows
+     - CI time and each bench's CPU, tallied in the README
+     - see the README's run-time tally
 
-Fix (measurement, meas/post.py and meas/evm.py): every carrier cycle of the burst,
-the first after each load included, is scored against the ideal codes passed
-through the output network's linear response. The response, a short complex FIR
-with an image term (9 taps, two of them ahead), is fitted once a run from a
-separate section of six single-frame steps before the burst. The same ideal
-modulator then reads -56.8 dB. No limit moved.
+Second review of the plan
+-------------------------
 
-Row: ``scoring_floor`` (scoring.evm_db at most -40 dB at every corner) keeps the
-scoring honest; the function rows use the same code.
+.. list-table::
+   :header-rows: 1
+   :widths: 6 20 28 20 26
+
+   * - id
+     - finding (short)
+     - what answers it
+     - test or run
+     - state
+   * - case 1
+     - the function row's EVM scored the balun's settling
+     - every carrier cycle scored against a reference modulator behind its own copy
+       of the output network in the same deck (see R-1)
+     - bench scoring, own row scoring_floor
+     - scoring at tt: -103.7 dB (ideal modulator timed by the logic); the same deck
+       with the I code one cycle late, by hand: -15.4 dB
+
+Review of the first circuit
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 20 28 20 26
+
+   * - id
+     - finding (short)
+     - what answers it
+     - test or run
+     - state
+   * - R-1
+     - the top bench's EVM could not see an I/Q error or a dead axis
+     - reference modulator in the same deck (bench/reference.spice), one complex gain
+     - pytest (tests/test_meas.py: dead axis, 1 dB and 3 deg, sign one cycle late
+       worse than -26 dB; ideal better than -40 dB); rows function_tt, function,
+       scoring_floor
+     - the pytest cases pass
+   * - R-2
+     - ripple fails at ss_cold even with sgen mended
+     - clkbuf's first stages and sgen's line path on RC-filtered local supplies
+     - block bench slopes (``make slopes``); row ripple; attempts recorded in the
+       design notes
+     - see the results table and the design notes
+   * - R-3
+     - sgen's retiming had no margin at nominal VDDC
+     - sgen's second cut: decode in one gate before the retiming flip-flops, sign
+       exchange behind them
+     - block bench sgen_timing (``make sgen-margins``) at every corner and at VDDC
+       1.59 V; the crossings VDDC 1.62 V under VDD 1.98 V and the reverse
+     - see the design notes (sgen second cut) and the crossed-corner table
+   * - R-4
+     - swap_glitches counted at VDD / 2 only
+     - pulses counted at VDDC / 2 and at 0.3 VDDC
+     - pytest (a 0.85 V runt is counted); row swap_glitches
+     - the pytest case passes
+   * - R-5
+     - the drawn array multiplies the simulated devices
+     - the project's extraction merges each device's parallel fingers
+       (scripts/merge_fingers.py)
+     - CI time against 240 CPU-minutes
+     - see the README's run-time tally
+   * - R-6
+     - CI at 7,078 s of its 7,200 s limit
+     - sgen at most 700 transistors with literal sizes; decks cut to their windows;
+       levers measured (design notes, run-time levers)
+     - CI time and each bench's CPU in the README
+     - see the README's run-time tally
+   * - R-7
+     - the phase bench printed a figure with no output
+     - no figure unless both carriers are above -10 dBm and within 1 dB
+     - pytest (a window of leakage only, and carriers 1.5 dB apart, give no figure)
+     - the pytest cases pass
+   * - R-8
+     - thin_oxide left out sgen's line drivers
+     - the figure includes the line drivers' devices
+     - row thin_oxide at every corner
+     - see the results table
+   * - R-9
+     - the documents could not be rerun
+     - one documentation folder (doc/); block headers quote only figures of decks in
+       the repository (bench/, bench/blocks/ with make targets); this one table
+     - this table
+     - headers of comb, bias, balun and core rewritten; the others with their cuts
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 20 28 20 26
+
+   * - id
+     - finding (short)
+     - what answers it
+     - test or run
+     - state
+   * - RP-1
+     - the drawn MSB cells could not match the schematic
+     - each MSB branch drawn as one eight-finger stack with shared inner nodes;
+       dummies with every terminal on VSS
+     - LVS of vetiq_array (configuration vetiq_array)
+     - not built in this landing (the drawn array comes with the next one)
+   * - RP-2
+     - the run-time table could not be met and left items out
+     - every item tallied from measured costs
+     - CI time and the README's tally
+     - see the README's run-time tally
+   * - RP-3
+     - scoring the settled cycles only passed a late sign
+     - every cycle scored against the reference modulator
+     - pytest (sign one cycle late); bench scoring by hand with a late load
+     - as case 1 and R-1
+   * - RP-4
+     - the ripple remedies carried no numbers
+     - remedies sized in the design notes (ripple attempts 2 and 3)
+     - row ripple at every corner; block bench slopes
+     - see the design notes
+   * - RP-5
+     - the planted faults missed "two in circuits"
+     - the second circuit fault crosses an MSB and an LSB data line at sgen's word
+       store and moves the model's figure
+     - [[fault]] failing spec:evm
+     - not built: it comes with the model (next issue; pending)
