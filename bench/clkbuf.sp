@@ -10,12 +10,19 @@
 *  startup_ns        VDDC ramps from 0 to vdd in 100 ns with the clock running: the
 *                    end of the last CK-period window in which CK does not reach both
 *                    10 % and 90 % of the instantaneous VDDC (meas/post.py clkbuf)
-*  ck_delay_ps_per_v CLKIN's rising zero crossing to CK's rising 50 %, slope against
-*                    VDDC from vdd - 20 mV to vdd + 20 mV (ripple budget, DR-5)
+*  ck_ripple_ps_per_v the ripple row's part in the buffer: a 30 mV 27.12 MHz sine on VDDC
+*                    (series source VR) moves the delay from CLKIN's rising zero crossing
+*                    to CK's rising crossing of VDDC / 2; its 27.12 MHz component over one
+*                    ripple period (64 CK periods, 60 ns after the ripple starts, so that
+*                    the local supply filter has settled), peak ps / 30 mV (DR-5, R-2);
+*                    ck_ripple_phase_deg its phase against the ripple (180: the delay
+*                    falls as VDDC rises); ck_delay_ps the mean delay
 *  amp0p2_ck_swing_v CK's swing with a 0.2 V input (margin)
 .param amp=0.4
 .csparam vddn={vdd}
-VB VDDB 0 {vdd}
+VB VDDB vr {vdd}
+* ripple on the buffer's supply, 0 V but in the ripple transient
+VR vr 0 SIN(0 0 27.12e6)
 VD VDDV 0 {vdd}
 Vsrc src 0 SIN(0 {amp} 1735.68e6)
 VEN EN 0 0
@@ -51,37 +58,40 @@ echo "loop_gain_dc_db = $&t0db"
 echo "loop_crossover_mhz = $&fcm"
 echo "phase_margin_deg = $&pm"
 
-* ---- delay against VDDC (the buffer as used) ----
+* ---- delay's 27.12 MHz ripple sensitivity (the buffer as used) ----
 * (numbers kept in control variables: a vector lives in the plot that made it)
-let x = vddn - 0.02
-set vlo = "$&x"
-let x = vddn + 0.02
-set vhi = "$&x"
 let x = vddn
 set vnom = "$&x"
 let x = 1/1735.68e6
 set tper = "$&x"
-save CLKIN CK
-set k = 1
-foreach vv $vlo $vhi
-  alter VB dc = $vv
-  tran 5p 20n
-  let th = $vv/2
-  let dsum = 0
-  let n = 0
-  while n lt 10
-    let tz = (20 + n - 0.25) * $tper
-    meas tran tin when v(CLKIN)=0 rise=1 td=$&tz
-    meas tran tck when v(CK)=$&th rise=1 td=$&tin
-    let dsum = dsum + (tck - tin)
-    let n = n + 1
-  end
-  let d = dsum/10
-  set dly$k = "$&d"
-  set k = 2
+save CLKIN CK VDDB
+alter @VR[sin] = [ 0 0.03 27.12e6 ]
+tran 10p 98n
+let ckh = v(CK) - v(VDDB)/2
+let wr = 2*pi*27.12e6
+let ss = 0
+let sc = 0
+let dsum = 0
+let n = 0
+while n lt 64
+  let tz = (104 + n - 0.25) * $tper
+  meas tran tin when v(CLKIN)=0 rise=1 td=$&tz
+  meas tran tck when ckh=0 rise=1 td=$&tin
+  let dd = tck - tin
+  let dsum = dsum + dd
+  let ss = ss + dd*sin(wr*tin)
+  let sc = sc + dd*cos(wr*tin)
+  let n = n + 1
 end
-let sens = ($dly2 - $dly1)/0.04*1e12
-echo "ck_delay_ps_per_v = $&sens"
+let dmean = dsum/64*1e12
+let pk = 2/64*sqrt(ss*ss + sc*sc)
+let sens = pk/0.03*1e12
+let z = ss + j(sc)
+let ph = 180/pi*ph(z)
+echo "ck_delay_ps = $&dmean"
+echo "ck_ripple_ps_per_v = $&sens"
+echo "ck_ripple_phase_deg = $&ph"
+alter @VR[sin] = [ 0 0 27.12e6 ]
 
 * ---- margin: 0.2 V source amplitude ----
 alter VB dc = $vnom

@@ -45,6 +45,21 @@
 * ripple transient, mismatch, noise.
 
 .subckt vetiq_clkbuf_core VDDC VSS CLKIN A G CK
+XRF0 VDDC vf VSS sky130_fd_pr__res_high_po_5p73 L=1.0
+XRF1 VDDC vf VSS sky130_fd_pr__res_high_po_5p73 L=1.0
+XCF0 VSS vf VSS VSS sky130_fd_pr__nfet_01v8 W=100.0 L=20.0 nf=10 ad=14.50 as=17.40 pd=2.90 ps=23.48
+XCF1 VSS vf VSS VSS sky130_fd_pr__nfet_01v8 W=100.0 L=20.0 nf=10 ad=14.50 as=17.40 pd=2.90 ps=23.48
+XCF2 VSS vf VSS VSS sky130_fd_pr__nfet_01v8 W=100.0 L=20.0 nf=10 ad=14.50 as=17.40 pd=2.90 ps=23.48
+XCF3 VSS vf VSS VSS sky130_fd_pr__nfet_01v8 W=100.0 L=20.0 nf=10 ad=14.50 as=17.40 pd=2.90 ps=23.48
+XCF4 VSS vf VSS VSS sky130_fd_pr__nfet_01v8 W=100.0 L=20.0 nf=10 ad=14.50 as=17.40 pd=2.90 ps=23.48
+XCF5 VSS vf VSS VSS sky130_fd_pr__nfet_01v8 W=100.0 L=20.0 nf=10 ad=14.50 as=17.40 pd=2.90 ps=23.48
+XCF6 VSS vf VSS VSS sky130_fd_pr__nfet_01v8 W=100.0 L=20.0 nf=10 ad=14.50 as=17.40 pd=2.90 ps=23.48
+XCF7 VSS vf VSS VSS sky130_fd_pr__nfet_01v8 W=100.0 L=20.0 nf=10 ad=14.50 as=17.40 pd=2.90 ps=23.48
+XCF8 VSS vf VSS VSS sky130_fd_pr__nfet_01v8 W=100.0 L=20.0 nf=10 ad=14.50 as=17.40 pd=2.90 ps=23.48
+XCF9 VSS vf VSS VSS sky130_fd_pr__nfet_01v8 W=100.0 L=20.0 nf=10 ad=14.50 as=17.40 pd=2.90 ps=23.48
+XCF10 VSS vf VSS VSS sky130_fd_pr__nfet_01v8 W=100.0 L=20.0 nf=10 ad=14.50 as=17.40 pd=2.90 ps=23.48
+XCF11 VSS vf VSS VSS sky130_fd_pr__nfet_01v8 W=100.0 L=20.0 nf=10 ad=14.50 as=17.40 pd=2.90 ps=23.48
+XCF12 VSS vf VSS VSS sky130_fd_pr__nfet_01v8 W=100.0 L=20.0 nf=10 ad=14.50 as=17.40 pd=2.90 ps=23.48
 * coupling MIM, 14 x 14 um = 0.40 pF (2.06 fF/um2). It also sets the bias loop's
 * speed: the first inverter's gm charging it gives the crossover (gm/2 pi Cc), so
 * it grows only with gm1: 66 MHz at ss_cold, above the 27 MHz ripple.
@@ -55,7 +70,7 @@ XC1 A CLKIN sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1
 * self-biased inverter: R from output to input holds A at the trip point.
 * Wp = 2 Wn puts the trip near mid-supply; W sets gm (bias ~0.85 V at tt): 4/8 um
 * keeps gain at 1.7 GHz at ss_cold 1.60 V, where 2/4 um let CK stop
-XMP1 b G VDDC VDDC sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMP1 b G vf vf sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XMN1 b G VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * feedback resistor, res_high_po 0.35 x 8 um, ~11 kohm: well under the inverter's
 * output resistance, so it hardly sets the loop pole; carries no DC current; its
@@ -63,12 +78,12 @@ XMN1 b G VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58
 XR1 b A VSS sky130_fd_pr__res_high_po_0p35 L=8
 * second inverter, same P/N ratio and L as the first: its trip point is
 * the first stage's output bias
-XMP2 c b VDDC VDDC sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP2 c b vf vf sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN2 c b VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * taper x2 then x2.5 to the ~130 fF CK load
-XMP3 d c VDDC VDDC sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMP3 d c vf vf sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XMN3 d c VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMP4 CK d VDDC VDDC sky130_fd_pr__pfet_01v8 W=20 L=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XMP4 CK d VDDC VDDC sky130_fd_pr__pfet_01v8 W=30 L=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
 XMN4 CK d VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 * wire estimate
 Cw1 A VSS 3f
