@@ -1,4 +1,5 @@
-* VETIQ bench clkbuf: the self-biased input buffer's bias-loop stability and start-up.
+* VETIQ bench clkbuf: the self-biased input buffer's bias-loop stability and start-up,
+* and its part of the ripple row.
 * Two copies: XB, the buffer's core with its bias loop brought out and opened, for the
 * loop gain; XR, the buffer as the IP uses it (vetiq_clkbuf), for the transients.
 * Each drives div4 (held, EN = 0: its clock gates load CK either way) and 100 fF
@@ -66,18 +67,29 @@ let x = 1/1735.68e6
 set tper = "$&x"
 save CLKIN CK VDDB
 alter @VR[sin] = [ 0 0.03 27.12e6 ]
+* 10 ps step: 5 ps gave the same figure within 0.2 ps/V (third cut, ss_cold)
 tran 10p 98n
 let ckh = v(CK) - v(VDDB)/2
 let wr = 2*pi*27.12e6
 let ss = 0
 let sc = 0
 let dsum = 0
+let bad = 0
+let tp = 1/1735.68e6
 let n = 0
 while n lt 64
   let tz = (104 + n - 0.25) * $tper
+  let tin = 0
+  let tck = 0
   meas tran tin when v(CLKIN)=0 rise=1 td=$&tz
   meas tran tck when ckh=0 rise=1 td=$&tin
   let dd = tck - tin
+  if dd le 0
+    let bad = 1
+  end
+  if dd ge tp
+    let bad = 1
+  end
   let dsum = dsum + dd
   let ss = ss + dd*sin(wr*tin)
   let sc = sc + dd*cos(wr*tin)
@@ -88,9 +100,14 @@ let pk = 2/64*sqrt(ss*ss + sc*sc)
 let sens = pk/0.03*1e12
 let z = ss + j(sc)
 let ph = 180/pi*ph(z)
-echo "ck_delay_ps = $&dmean"
-echo "ck_ripple_ps_per_v = $&sens"
-echo "ck_ripple_phase_deg = $&ph"
+* a failed measure keeps its old value: no figure unless every CK edge was found
+if bad eq 0
+  echo "ck_delay_ps = $&dmean"
+  echo "ck_ripple_ps_per_v = $&sens"
+  echo "ck_ripple_phase_deg = $&ph"
+else
+  echo "# no ripple figure: a CK rising edge is missing within a period of CLKIN's crossing"
+end
 alter @VR[sin] = [ 0 0 27.12e6 ]
 
 * ---- margin: 0.2 V source amplitude ----

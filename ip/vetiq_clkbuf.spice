@@ -21,34 +21,62 @@
 * inverter gate) so the bench can open it; vetiq_clkbuf ties them.
 *
 * Third cut (ripple row, attempt 2): each CMOS stage's delay moves by about -1.5 /V of
-* itself at ss_cold (second cut, block bench: -115, -142, -95 and -135 ps/V for the
-* four stages, -495 ps/V in all), so shorter chains alone cannot reach 250 ps/V, and a
+* itself at ss_cold (docs/design-notes.md), so shorter chains alone cannot reach
+* 250 ps/V, and a
 * rising-delay stage or a current-defined front end needs a supply-independent
 * reference that this block has no pin for. The filter divides the slope of every stage
 * on vf by |H(27.12 MHz)| at every corner with no new bias, start-up or slow edge;
 * its cost is area (26,000 um2 of MOS gate) and about 20 mV of DC drop on vf. The
 * output stage is left on VDDC because filtering its 0.35 mA as well would double the
-* capacitance for the same figure (block bench: 208 ps/V at ss_cold with all four
-* stages on 408 pF, 209 ps/V with three on 204 pF); its pull-up is 30 um (was 20) to
-* shorten the edge the divider and sgen use. The filter does not act at DC: the
-* delay's slope against a slow VDDC change is still about -470 ps/V at ss_cold.
+* capacitance for about the same figure (docs/design-notes.md); its pull-up is 30 um
+* (was 20) to shorten the edge the divider and sgen use. The filter does not act at
+* DC: the delay's slope against a slow VDDC change stays near -460 ps/V at ss_cold.
 *
 * Simulated (schematic with junction areas and the wire estimates below; CK loaded
 * by vetiq_div4 (EN = 0) plus 100 fF; 0.4 V input unless stated). Deck bench/clkbuf.sp
 * (signoff sim ... clkbuf --samples 0) at each corner:
-FIGURES
+*   corner   phase margin  crossover  start-up  CK delay  27.12 MHz ripple  0.2 V input
+*   tt       90.4 deg      300 MHz    83.0 ns   183.5 ps   79 ps/V          CK 1.90 V swing
+*   ss_hot   87.3 deg      206 MHz    92.2 ns   257.0 ps  114 ps/V          CK 1.72 V swing
+*   ss_cold  91.0 deg       57 MHz   106.0 ns   294.7 ps  183 ps/V          NO CK (18 mV)
+*   ff_cold  96.3 deg      353 MHz    76.6 ns   121.7 ps   54 ps/V          CK 2.07 V swing
+*   Delay: CLKIN rising zero crossing -> CK rising through VDDC / 2, mean of 64 CK
+*   periods. Ripple: 30 mV 27.12 MHz on VDDC, the delay's 27.12 MHz component, peak
+*   / 30 mV; its phase is 131-134 deg against the ripple at every corner (the delay
+*   falls as VDDC rises, lagged by the filter). Second cut: 510 ps/V at ss_cold and
+*   190 ps/V at tt (DC steps, which then equal the 27.12 MHz figure).
+*   Start-up: VDDC ramp 0 -> vdd in 100 ns with the clock running, to full-swing CK
+*   (10 % and 90 % of the instantaneous VDDC in every later period).
+*   Loop gain: .ac, loop opened by 1 MH between A and G, test signal into G through 1 F.
+*   More figures, from block benches kept in the repository (scripts/slopes.py on
+*   bench/slopes.sp; scripts/cross.py on this bench and bench/div4_start.sp):
+*   slopes (whole core: CK loaded by div4, sgen and its wire): CK delay 280.7 ps,
+*     27.12 MHz 173 ps/V, DC slope -459 ps/V at ss_cold; 175.6 ps, 75 ps/V, -183 ps/V
+*     at tt
+*   cross (this bench on VDDC): margin 89.7-94.4 deg, start-up 76.6-91.0 ns,
+*     27.12 MHz 49-124 ps/V at ff_hot_lv, tt_rc_high, tt_rc_low, tt_vddc_lo
+*     (VDDC 1.62 V, 124 ps/V) and tt_vddc_hi
+*   supply (bench/clkbuf_supply.sp, VDDC -/+ 20 mV, load as in the clkbuf bench):
+*     ss_cold_159 and ss_hot_159 (VDDC 1.59 V): CK -0.05 V to above VDDC at 1.57 V;
+*     drop on vf 10-16 mV there (1.57-1.61 V), 20-22 mV at tt, 25-27 mV at ff_cold;
+*     supply power with the divider's clock load 0.79-0.96 mW there, 1.32-1.43 mW at
+*     tt, 1.87-2.01 mW at ff_cold (1.96-2.00 V). CK's high level shows a bump of up to
+*     75 mV over VDDC as its fall begins (the output stage's gate-drain coupling; the
+*     second cut's header shows it too: CK to 1.86 V on 1.80 V at tt).
+* Open: 0.2 V input at ss_cold (no CK, as in both earlier cuts), mismatch, noise
+* (.noise not run; the filter adds no slow edge), layout.
 *
 .subckt vetiq_clkbuf_core VDDC VSS CLKIN A G CK
 * local supply vf for the first three stages: R, two res_high_po 5.73 x 1 um in
-* parallel (each 129 ohm at tt, 144 at ss_cold, 110 at ff_cold, most of it the
-* contacts), 65 ohm; they carry the three stages' 0.26 mA (ss_cold) to 0.43 mA
-* (ff_cold), about 20 mV of drop. Two strips, not one: one would drop 40 mV and
-* leave the first stage short of gain at the 1.59 V trough
+* parallel, about 65 ohm (a 1 um strip is mostly its contacts' resistance); they
+* carry the three stages' current, about 20 mV of drop (vf_drop_mv of
+* bench/clkbuf_supply.sp). Two strips, not one: one would double the drop at the
+* 1.59 V trough, where the first stage's gain is what keeps CK running
 XRF0 VDDC vf VSS sky130_fd_pr__res_high_po_5p73 L=1
 XRF1 VDDC vf VSS sky130_fd_pr__res_high_po_5p73 L=1
-* C: 13 nfet_01v8 MOS capacitors, gate on vf, 100 x 20 um each (15.7 pF; 7.9 fF/um2,
-* L = 20 um is the model's longest), 204 pF: tau = 13 ns (tt) to 15 ns (ss_cold),
-* |H| = 0.41 to 0.37 at 27.12 MHz. Also the three stages' local decoupling at 1.7 GHz.
+* C: 13 nfet_01v8 MOS capacitors, gate on vf, 100 x 20 um each (about 15.7 pF at the
+* thin oxide's 7.9 fF/um2; L = 20 um is the model's longest), 204 pF: tau about 13 ns,
+* |H| about 0.4 at 27.12 MHz. Also the three stages' local decoupling at 1.7 GHz.
 * In layout a MIM over these can add capacitance in the same area
 XCF0 VSS vf VSS VSS sky130_fd_pr__nfet_01v8 W=100 L=20 nf=10 ad=14.50 as=17.40 pd=2.90 ps=23.48
 XCF1 VSS vf VSS VSS sky130_fd_pr__nfet_01v8 W=100 L=20 nf=10 ad=14.50 as=17.40 pd=2.90 ps=23.48
@@ -65,7 +93,7 @@ XCF11 VSS vf VSS VSS sky130_fd_pr__nfet_01v8 W=100 L=20 nf=10 ad=14.50 as=17.40 
 XCF12 VSS vf VSS VSS sky130_fd_pr__nfet_01v8 W=100 L=20 nf=10 ad=14.50 as=17.40 pd=2.90 ps=23.48
 * coupling MIM, 14 x 14 um = 0.40 pF (2.06 fF/um2). It also sets the bias loop's
 * speed: the first inverter's gm charging it gives the crossover (gm/2 pi Cc), so
-* it grows only with gm1: 58 MHz at ss_cold (third cut, vf about 20 mV under
+* it grows only with gm1: 57 MHz at ss_cold (third cut, vf about 20 mV under
 * VDDC; 66.5 MHz in the second), above the 27 MHz ripple.
 * Several times the gate and wire capacitance at A, so most of the sine
 * reaches the gate (first cut, 0.21 pF: A swung +/- 0.39 V at tt). Top plate on
@@ -90,7 +118,7 @@ XMN2 c b VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58
 XMP3 d c vf vf sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XMN3 d c VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * output stage, on VDDC: CK's rising edge is its pull-up's, so the pMOS is three
-* times the nMOS (30 um; 20 um in the second cut: -10 ps/V at ss_cold, block bench);
+* times the nMOS (30 um; 20 um in the second cut);
 * CK's falling edge, which nothing times, is the slower one
 XMP4 CK d VDDC VDDC sky130_fd_pr__pfet_01v8 W=30 L=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
 XMN4 CK d VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16

@@ -147,12 +147,13 @@ def main():
     ap.add_argument("--blocks", nargs="+", default=["clkbuf", "div4"])
     ap.add_argument("--out", default=str(ROOT / "build" / "cross"))
     ap.add_argument("--reuse", action="store_true")
+    ap.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time (at most 2)")
     a = ap.parse_args()
     out = pathlib.Path(a.out).resolve()
     jobs = [(b, c) for c in a.corners for b in a.blocks]
     fn = {"clkbuf": clkbuf, "div4": div4}
     bad = 0
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as ex:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, min(a.jobs, 2))) as ex:
         for (b, c), (lines, fails) in zip(jobs, ex.map(lambda j: fn[j[0]](j[1], out, a.reuse), jobs)):
             print("\n".join(lines))
             print(f"# {c} {b}: {'PASS' if not fails else 'FAIL: ' + '; '.join(fails)}", flush=True)

@@ -143,10 +143,11 @@ def main():
     ap.add_argument("--sgen", default=str(ROOT / "ip" / "vetiq_sgen.spice"))
     ap.add_argument("--out", default=str(ROOT / "build" / "slopes"))
     ap.add_argument("--reuse", action="store_true", help="measure the waveforms of an earlier run")
+    ap.add_argument("--jobs", type=int, default=2, help="ngspice runs at a time (at most 2)")
     a = ap.parse_args()
     sgen = pathlib.Path(a.sgen).resolve()
     out = pathlib.Path(a.out).resolve()
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as ex:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, min(a.jobs, 2))) as ex:
         results = list(ex.map(lambda c: run_corner(c, sgen, out, a.reuse), a.corners))
     print(f"# bench/slopes.sp, schematic; sgen from {sgen.relative_to(ROOT) if sgen.is_relative_to(ROOT) else sgen}")
     print("# delay: mean of VDDC -/+ 20 mV (ps); dc: slope over those 40 mV (ps/V); "
