@@ -78,9 +78,10 @@ limit. Figures name the run that made them (bench, corner, schematic or extracte
 
 ## Ripple row, attempt 2 of 3: clkbuf third cut (filtered local supply)
 
-- Seen (second cut, block bench, schematic): CLKIN -> CK moved -190 ps/V at tt and
-  -495 to -510 ps/V at ss_cold, against the clkbuf's part of the ripple budget (<= 150
-  ps/V at tt, <= 250 ps/V at ss_cold; whole path <= 400 and <= 550). Stage by stage at
+- Seen (second cut, block bench, schematic; stage figures from a scratch deck, not
+  kept): CLKIN -> CK moved -190 ps/V at tt and -495 to -510 ps/V at ss_cold, against
+  the clkbuf's part of the ripple budget (<= 150 ps/V at tt, <= 250 ps/V at ss_cold;
+  whole path <= 400 and <= 550). Stage by stage at
   ss_cold (VDDC 1.62 V +/- 20 mV): -115, -142, -95 and -135 ps/V for delays of 71, 80,
   54 and 79 ps, about -1.5 to -1.8 /V of each stage's own delay.
 - Cause: every CMOS stage's drive falls with VDDC, most at ss_cold where VDDC is
@@ -95,9 +96,9 @@ limit. Figures name the run that made them (bench, corner, schematic or extracte
   183 ps/V at ss_cold, 114 ss_hot, 79 tt, 54 ff_cold at 27.12 MHz; margin 87-96 deg,
   start-up 77-106 ns at the four corners. Block bench slopes (whole core, I = Q = +32):
   173 ps/V at ss_cold and 75 ps/V at tt at 27.12 MHz.
-- Tried and dropped: all four stages on the filter (408 pF for 208 ps/V at ss_cold,
-  the same as three stages on 204 pF); one resistor strip instead of two (about 40 mV
-  of drop). The stronger pull-up gained 10-20 ps/V at ss_cold.
+- Tried and dropped: all four stages on the filter (twice the capacitance for the
+  same figure, below); one resistor strip instead of two (twice the drop, by the
+  resistor's value).
 - Measurement trap: a DC step of VDDC cannot see a supply filter (the third cut still
   moves -459 ps/V at ss_cold for slow changes of VDDC). bench/clkbuf.sp and
   scripts/slopes.py now measure the delay's 27.12 MHz component under a 30 mV sine,
@@ -108,8 +109,8 @@ limit. Figures name the run that made them (bench, corner, schematic or extracte
   capacitance in the same area); about 20 mV lower supply for the first three stages
   (bench/clkbuf_supply.sp: CK full swing at VDDC 1.57 V at ss_cold and ss_hot; drop
   10-27 mV over the corners; supply power with the divider's clock load at most 2.01 mW,
-  ff_cold at 2.00 V). The filter adds no slow edge, so no new
-  jitter source in transient; noise was not simulated (.noise not run).
+  ff_cold at 2.00 V). The filter adds no slow edge, so no new jitter source in
+  transient; noise was not simulated (.noise not run).
 - Whole path at tt (slopes, current sgen): CLKIN -> line 298-344 ps/V on the rising
   edges and the IP, QP falls, but IN's fall 1082 ps/V and QN's fall 518 ps/V (sgen's
   falling edges on those two lines move 1034 and 469 ps/V, against 249 on IP and QP):
@@ -123,7 +124,7 @@ limit. Figures name the run that made them (bench, corner, schematic or extracte
   at ss_cold, decks not kept): all four stages on 408 pF, 208 ps/V; three on 204 pF,
   209 ps/V; three on 940 pF, 132 ps/V (the unfiltered output stage's share); three on
   204 pF with the 30 um pull-up, 190 ps/V (the kept bench: 183). Second cut stage by
-  stage at ss_cold as in the first bullet (DC steps, same deck family).
+  stage: the first bullet.
 
 ## div4
 
