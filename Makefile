@@ -15,7 +15,7 @@ RTL  := rtl/vetiq_enc.sv
 B    := build/rtl
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all main rtl test pytest signoff clean comb-ac balun-ac bias-dc
+.PHONY: all main rtl test pytest signoff clean comb-ac balun-ac bias-dc slopes cross clkbuf-supply
 CORNERS := tt ss_hot ss_cold ff_cold
 all: main
 
@@ -70,6 +70,19 @@ signoff: rtl
 comb-ac:
 	@set -o pipefail; for c in $(CORNERS); do echo "== comb_ac $$c"; \
 	  $(PYTHON) scripts/blockbench.py bench/blocks/comb_ac.sp $$c | grep -E '^comb_|^cpu_s'; done
+
+# each block's delay and its slope against VDDC (ripple budget), at tt and ss_cold
+slopes: rtl
+	$(PYTHON) scripts/slopes.py
+
+# crossed corners of clkbuf and div4 (ff 85 C 1.62 V, tt with high and low R and C,
+# VDDC and VDD 0.36 V apart either way)
+cross:
+	$(PYTHON) scripts/cross.py
+
+clkbuf-supply:
+	@set -o pipefail; for c in $(CORNERS) ss_cold_159 ss_hot_159; do echo "== clkbuf_supply $$c"; \
+	  $(PYTHON) scripts/blockbench.py bench/blocks/clkbuf_supply.sp $$c | grep -vE '^(Circuit|Note|Doing|Using|No\.|Total|Reference)'; done
 
 balun-ac:
 	@set -o pipefail; $(PYTHON) scripts/blockbench.py bench/blocks/balun_ac.sp tt | grep -E '^balun_|^cpu_s'

@@ -49,14 +49,14 @@
 *   (10 % and 90 % of the instantaneous VDDC in every later period).
 *   Loop gain: .ac, loop opened by 1 MH between A and G, test signal into G through 1 F.
 *   More figures, from block benches kept in the repository (scripts/slopes.py on
-*   bench/slopes.sp; scripts/cross.py on this bench and bench/div4_start.sp):
+*   bench/blocks/slopes.sp; scripts/cross.py on this bench and bench/blocks/div4_start.sp):
 *   slopes (whole core: CK loaded by div4, sgen and its wire): CK delay 280.7 ps,
 *     27.12 MHz 173 ps/V, DC slope -459 ps/V at ss_cold; 175.6 ps, 75 ps/V, -183 ps/V
 *     at tt
 *   cross (this bench on VDDC): margin 89.7-94.4 deg, start-up 76.6-91.0 ns,
 *     27.12 MHz 49-124 ps/V at ff_hot_lv, tt_rc_high, tt_rc_low, tt_vddc_lo
 *     (VDDC 1.62 V, 124 ps/V) and tt_vddc_hi
-*   supply (bench/clkbuf_supply.sp, VDDC -/+ 20 mV, load as in the clkbuf bench):
+*   supply (bench/blocks/clkbuf_supply.sp, VDDC -/+ 20 mV, load as in the clkbuf bench):
 *     ss_cold_159 and ss_hot_159 (VDDC 1.59 V): CK -0.05 V to above VDDC at 1.57 V;
 *     drop on vf 10-16 mV there (1.57-1.61 V), 20-22 mV at tt, 25-27 mV at ff_cold;
 *     supply power with the divider's clock load 0.79-0.96 mW there, 1.32-1.43 mW at
@@ -70,7 +70,7 @@
 * local supply vf for the first three stages: R, two res_high_po 5.73 x 1 um in
 * parallel, about 65 ohm (a 1 um strip is mostly its contacts' resistance); they
 * carry the three stages' current, about 20 mV of drop (vf_drop_mv of
-* bench/clkbuf_supply.sp). Two strips, not one: one would double the drop at the
+* bench/blocks/clkbuf_supply.sp). Two strips, not one: one would double the drop at the
 * 1.59 V trough, where the first stage's gain is what keeps CK running
 XRF0 VDDC vf VSS sky130_fd_pr__res_high_po_5p73 L=1
 XRF1 VDDC vf VSS sky130_fd_pr__res_high_po_5p73 L=1

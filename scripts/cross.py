@@ -5,7 +5,7 @@ tt_vddc_lo tt_vddc_hi unless told), through scripts/blockbench.py, two runs at a
   clkbuf  bench/clkbuf.sp (signoff's clkbuf bench) on VDDC: the deck's {vdd} becomes {vddc}
           and the two blocks' netlists are included. Loop gain and phase margin (>= 60 deg),
           27.12 MHz ripple sensitivity, 0.2 V input swing, start-up (<= 1000 ns, meas/post.py)
-  div4    bench/div4_start.sp: CK edges from EN to the phases' order at four EN timings
+  div4    bench/blocks/div4_start.sp: CK edges from EN to the phases' order at four EN timings
           (<= 10, budget 5), CKR's period (8 carrier periods, 18.437 ns) and duty
 
 Usage: python3 scripts/cross.py [--corners ...] [--blocks clkbuf div4] [--out build/cross] [--reuse]
@@ -93,7 +93,7 @@ def div4(corner, out, reuse):
     d.mkdir(parents=True, exist_ok=True)
     ok = True
     if not (reuse and all((d / f"div4_en{k}.txt").exists() for k in range(4))):
-        ok, _ = blockbench(ROOT / "bench" / "div4_start.sp", corner, d)
+        ok, _ = blockbench(ROOT / "bench" / "blocks" / "div4_start.sp", corner, d)
     lines, fails = [], []
     if not ok:
         return lines, ["ngspice failed"]

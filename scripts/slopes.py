@@ -1,6 +1,6 @@
 """Clock-path delays and their VDDC sensitivity, block by block (make slopes; DR-5, R-2, RP-4).
 
-Runs bench/slopes.sp through scripts/blockbench.py at each corner (tt and ss_cold unless
+Runs bench/blocks/slopes.sp through scripts/blockbench.py at each corner (tt and ss_cold unless
 told; two ngspice runs at a time at most) and measures, from its three transients:
 
   clkbuf  CLKIN's rising zero crossing -> CK's rising crossing of VDDC / 2
@@ -111,7 +111,7 @@ def run_corner(corner, sgen, out, reuse):
     d = out / corner
     d.mkdir(parents=True, exist_ok=True)
     if not (reuse and all((d / f"slopes_{k}.txt").exists() for k in ("lo", "hi", "rip"))):
-        deck = (ROOT / "bench" / "slopes.sp").read_text().replace("$SGEN", str(sgen))
+        deck = (ROOT / "bench" / "blocks" / "slopes.sp").read_text().replace("$SGEN", str(sgen))
         (d / "slopes.sp").write_text(deck)
         r = subprocess.run([sys.executable, str(ROOT / "scripts" / "blockbench.py"), str(d / "slopes.sp"),
                             corner, "--out", str(d)], capture_output=True, text=True)
@@ -149,7 +149,7 @@ def main():
     out = pathlib.Path(a.out).resolve()
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, min(a.jobs, 2))) as ex:
         results = list(ex.map(lambda c: run_corner(c, sgen, out, a.reuse), a.corners))
-    print(f"# bench/slopes.sp, schematic; sgen from {sgen.relative_to(ROOT) if sgen.is_relative_to(ROOT) else sgen}")
+    print(f"# bench/blocks/slopes.sp, schematic; sgen from {sgen.relative_to(ROOT) if sgen.is_relative_to(ROOT) else sgen}")
     print("# delay: mean of VDDC -/+ 20 mV (ps); dc: slope over those 40 mV (ps/V); "
           "27MHz: |S| from a 30 mV 27.12 MHz ripple (ps/V) and its phase (deg, 180 = delay falls as VDDC rises); "
           "spread: largest standard deviation of the delay over the DC window (ps)")

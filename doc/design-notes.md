@@ -107,7 +107,7 @@ limit. Figures name the run that made them (bench, corner, schematic or extracte
   ps/V at ss_cold).
 - Cost: 26,000 um2 of MOS gate (a MIM above it could add about a quarter more
   capacitance in the same area); about 20 mV lower supply for the first three stages
-  (bench/clkbuf_supply.sp: CK full swing at VDDC 1.57 V at ss_cold and ss_hot; drop
+  (bench/blocks/clkbuf_supply.sp: CK full swing at VDDC 1.57 V at ss_cold and ss_hot; drop
   10-27 mV over the corners; supply power with the divider's clock load at most 2.01 mW,
   ff_cold at 2.00 V). The filter adds no slow edge, so no new jitter source in
   transient; noise was not simulated (.noise not run).
