@@ -2,6 +2,7 @@
 #   make        the main job: the whole circuit at tt (bench top: EVM; bench pout: output power)
 #   make test   the test command of CI: pytest on meas/, then `signoff run` on every configuration
 #   make rtl    the logic's builds: synthesised netlist, its SPICE, launch delay, Icarus images
+#   make gds    the drawn arrays' GDS (layout/vetiq_array.py, klayout.db)
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 HD      := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
@@ -9,13 +10,14 @@ TT_LIB  := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 SS_LIB  := $(HD)/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
 HD_SPICE := $(HD)/spice/sky130_fd_sc_hd.spice
 PYTHON  ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 export TMPDIR := /tmp
 
 RTL  := rtl/vetiq_enc.sv
 B    := build/rtl
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all main rtl test pytest signoff clean
+.PHONY: all main rtl gds test pytest signoff clean
 all: main
 
 main: rtl
@@ -23,6 +25,11 @@ main: rtl
 	signoff sim signoff/vetiq.toml pout --corner tt
 
 rtl: $(B)/vetiq_enc_hd.spice $(B)/hd_cells.spice $(B)/top_vl.so
+
+gds: build/gds/vetiq_array.gds
+
+build/gds/vetiq_array.gds: layout/vetiq_array.py
+	mkdir -p build/gds && $(PYTHON_EXE) layout/vetiq_array.py $@
 
 $(B)/tt.lib: $(TT_LIB)
 	mkdir -p $(B) && cp $< $@
@@ -59,7 +66,7 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl gds
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
 clean:

@@ -58,10 +58,6 @@ XMC D VCAS s VSS sky130_fd_pr__nfet_g5v0d10v5 W=16 L=0.5 nf=2 ad=2.32 as=4.64 pd
 XMD s B m VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * clock switch: 25 % pulse, source on VSS
 XMK m K VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* wire estimate
-Cws s VSS 0.3f
-* wire estimate
-Cwm m VSS 0.2f
 .ends vetiq_ubr
 
 * ---------------------------------------------------------------------------
@@ -86,18 +82,12 @@ XMC D VCAS s VSS sky130_fd_pr__nfet_g5v0d10v5 W=128 L=0.5 nf=16 ad=18.56 as=20.8
 XMD s B m VSS sky130_fd_pr__nfet_01v8 W=24 L=0.15 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9
 * clock switch: 8 fingers of 3 um, source on VSS
 XMK m K VSS VSS sky130_fd_pr__nfet_01v8 W=24 L=0.15 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9
-* wire estimate
-Cws s VSS 2.4f
-* wire estimate
-Cwm m VSS 1.6f
 .ends vetiq_mbr
 
 * MSB cell (weight 8): a P and an N MSB branch sharing one bit.
 .subckt vetiq_mcell VSS VCAS B KP KN DP DN
 XP VSS VCAS B KP DP vetiq_mbr
 XN VSS VCAS B KN DN vetiq_mbr
-* wire estimate (bit line across the eight-unit cell)
-Cwb B VSS 4f
 .ends vetiq_mcell
 
 * ---------------------------------------------------------------------------
@@ -117,21 +107,6 @@ XL3 VSS VCAS L3 KP KN DP DN vetiq_ucell
 XL4 VSS VCAS L4 KP KN DP DN vetiq_ucell
 XL5 VSS VCAS L5 KP KN DP DN vetiq_ucell
 XL6 VSS VCAS L6 KP KN DP DN vetiq_ucell
-* wire estimate (bit routing into the array, 14 lines)
-Cwm0 M0 VSS 10f
-Cwm1 M1 VSS 10f
-Cwm2 M2 VSS 10f
-Cwm3 M3 VSS 10f
-Cwm4 M4 VSS 10f
-Cwm5 M5 VSS 10f
-Cwm6 M6 VSS 10f
-Cwl0 L0 VSS 10f
-Cwl1 L1 VSS 10f
-Cwl2 L2 VSS 10f
-Cwl3 L3 VSS 10f
-Cwl4 L4 VSS 10f
-Cwl5 L5 VSS 10f
-Cwl6 L6 VSS 10f
 .ends vetiq_axis
 
 * ---------------------------------------------------------------------------
@@ -141,14 +116,4 @@ Cwl6 L6 VSS 10f
 XI VSS VCAS IP IN IM0 IM1 IM2 IM3 IM4 IM5 IM6 IL0 IL1 IL2 IL3 IL4 IL5 IL6 RFP RFN vetiq_axis
 * Q axis: P branches clocked by QP, N branches by QN
 XQ VSS VCAS QP QN QM0 QM1 QM2 QM3 QM4 QM5 QM6 QL0 QL1 QL2 QL3 QL4 QL5 QL6 RFP RFN vetiq_axis
-* wire estimate (clock spine, about 400 um a line)
-Cwip IP VSS 40f
-Cwin IN VSS 40f
-Cwqp QP VSS 40f
-Cwqn QN VSS 40f
-* wire estimate (drain buses, about 400 um each)
-Cwdp RFP VSS 50f
-Cwdn RFN VSS 50f
-* wire estimate (VCAS distribution)
-Cwvc VCAS VSS 50f
 .ends vetiq_array

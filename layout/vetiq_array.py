@@ -1,0 +1,514 @@
+"""vetiq_array: the drawn I and Q unit arrays of the VETIQ RF-DAC (klayout.db).
+
+Run by $PYTHON_EXE (KLayout's Python): `make gds` writes build/gds/vetiq_array.gds.
+Every device is drawn here (sky130A's KLayout PCells lack their Python modules).
+
+Floorplan (architecture, Drawn array):
+- Two rows of 14 cells (7 MSB, 7 LSB each) with the clock spine between them; row B is
+  row A turned by 180 degrees about the array's centre, with I and Q exchanged, so the
+  placement is point-symmetric: the I and Q groups are interleaved and their centroids
+  are mirror images about the centre (printed when run).
+- Unit cell: P branch and N branch side by side (N mirrored), each branch from the row's
+  outer edge inwards to the spine: drain bar, cascode (nfet_g5v0d10v5, gate bar VCAS),
+  source bar s, data switch (nfet_01v8, gate = the cell's bit), bar m, clock switch
+  (nfet_01v8, gate = its pulse), VSS bar on a substrate tap row.
+- An MSB branch is one stack a device: a 16-finger cascode and 8-finger switches whose
+  fingers share the inner nodes s and m through one bar each (design review RP-1).
+- The drains go up to the two drain buses on metal 3 at the row's outer edge (RFN
+  inner, RFP outer); the rows' buses are joined by metal 4 straps at both ends.
+- The spine: IP, IN, QP, QN on metal 3, each with a VSS line on both sides; each
+  branch's clock gate is tapped from its line by one metal 2 drop, of the same length
+  for the four lines at a given cell position. The lines are fed from the left end.
+- The 28 data lines enter from the left (sgen side) on metal 3, 14 over each row's
+  cascodes, and drop on metal 2 in the gap between a cell's P and N branches to the
+  shared data-switch gate bar.
+- VCAS: a metal 2 line over each row's cascode gate bars, joined at both ends (a ring).
+  No MIM decoupling in the array: the bench's replica bias carries its own 200 pF MIM
+  (bench/bias.spice), and a local MIM would sit on metal 3 under the drain buses.
+- Dummies: a dummy cell at each end of each row, and a row of dummy fingers along the
+  outer edge of each row, every terminal (gate, drain, source, body) on VSS.
+"""
+import os
+import sys
+
+import klayout.db as db
+
+GRID = 0.005
+
+# sky130 GDS layers
+L = {
+    "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44), "li": (67, 20),
+    "mcon": (67, 44), "m1": (68, 20), "via": (68, 44), "m2": (69, 20), "via2": (69, 44),
+    "m3": (70, 20), "via3": (70, 44), "m4": (71, 20), "nsdm": (93, 44), "psdm": (94, 20),
+    "hvi": (75, 20), "hvntm": (125, 20), "npc": (95, 20),
+    "m1lbl": (68, 5), "m2lbl": (69, 5), "m3lbl": (70, 5), "m4lbl": (71, 5),
+    "m1pin": (68, 16), "m2pin": (69, 16), "m3pin": (70, 16), "m4pin": (71, 16),
+}
+
+
+def s(v):
+    return round(v / GRID) * GRID
+
+
+class Drawer:
+    def __init__(self, ly):
+        self.ly = ly
+        self.idx = {k: ly.layer(*v) for k, v in L.items()}
+
+    def box(self, cell, layer, x1, y1, x2, y2):
+        x1, x2 = sorted((s(x1), s(x2)))
+        y1, y2 = sorted((s(y1), s(y2)))
+        if x2 - x1 < GRID / 2 or y2 - y1 < GRID / 2:
+            raise ValueError(f"empty box on {layer}: {x1} {y1} {x2} {y2}")
+        cell.shapes(self.idx[layer]).insert(db.DBox(x1, y1, x2, y2))
+
+    def text(self, cell, layer, name, x, y):
+        cell.shapes(self.idx[layer]).insert(db.DText(name, db.DTrans(db.DVector(s(x), s(y)))))
+
+    def cuts(self, cell, layer, x1, y1, x2, y2, size, space):
+        """As many square cuts as fit in [x1,x2] x [y1,y2], centred."""
+        pitch = size + space
+        nx = max(1, int((x2 - x1 - size) / pitch + 1e-9) + 1)
+        ny = max(1, int((y2 - y1 - size) / pitch + 1e-9) + 1)
+        wx = nx * size + (nx - 1) * space
+        wy = ny * size + (ny - 1) * space
+        ox = s((x1 + x2 - wx) / 2)
+        oy = s((y1 + y2 - wy) / 2)
+        for i in range(nx):
+            for j in range(ny):
+                x = ox + i * pitch
+                y = oy + j * pitch
+                self.box(cell, layer, x, y, x + size, y + size)
+
+    # one contact of each kind, centred at (x, y)
+    def poly_contact(self, cell, x, y, to_m2=True):
+        """poly pad with licon (npc), li, mcon, met1 pad and (to_m2) via1 + met2 pad."""
+        self.box(cell, "poly", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+        self.box(cell, "licon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+        self.box(cell, "npc", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+        self.box(cell, "li", x - 0.175, y - 0.175, x + 0.175, y + 0.175)
+        self.box(cell, "mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+        self.box(cell, "m1", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+        if to_m2:
+            self.via1(cell, x, y)
+
+    def via1(self, cell, x, y):
+        self.box(cell, "via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+        self.box(cell, "m1", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+        self.box(cell, "m2", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+    def via2(self, cell, x, y):
+        self.box(cell, "via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+        self.box(cell, "m2", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+        self.box(cell, "m3", x - 0.18, y - 0.18, x + 0.18, y + 0.18)
+
+    def via3(self, cell, x, y):
+        self.box(cell, "via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+        self.box(cell, "m3", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+        self.box(cell, "m4", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+
+# ---------------------------------------------------------------------------
+# Device geometry (from the kit's Magic device generator: finger pitch, diffusion
+# extension and contact placement of nfet_g5v0d10v5 and nfet_01v8)
+HV = dict(l=0.5, gap=0.29, ext=0.29, pitch=0.79)    # nfet_g5v0d10v5
+LV = dict(l=0.15, gap=0.33, ext=0.31, pitch=0.48)   # nfet_01v8
+STRIP_OFF = 0.145   # diffusion edge to the centre of the outer contact strip
+
+
+def diff_width(dev, nf):
+    return nf * dev["pitch"] - dev["gap"] + 2 * dev["ext"]
+
+
+def strips(dev, xd, nf):
+    """x centres of the nf + 1 source/drain strips of a device whose diffusion starts at xd."""
+    return [s(xd + STRIP_OFF + i * dev["pitch"]) if i < nf else s(xd + diff_width(dev, nf) - STRIP_OFF)
+            for i in range(nf + 1)]
+
+
+def draw_mos(d, cell, dev, xd, yd, nf, w, bar_y, strip_ext):
+    """Fingered nfet: diffusion [xd, xd+width] x [yd, yd+w], gates joined by a poly bar
+    [bar_y]; strip_ext[i] = (y_lo, y_hi) of strip i's metal 1 (beyond the diffusion to
+    its bar). Returns the strip centres and the gate x ranges."""
+    wd = diff_width(dev, nf)
+    d.box(cell, "diff", xd, yd, xd + wd, yd + w)
+    gates = []
+    for i in range(nf):
+        gx = s(xd + dev["ext"] + i * dev["pitch"])
+        gates.append((gx, gx + dev["l"]))
+        y_lo = min(yd - 0.2, bar_y[0])
+        y_hi = max(yd + w + 0.2, bar_y[1])
+        d.box(cell, "poly", gx, y_lo, gx + dev["l"], y_hi)
+    xs = strips(dev, xd, nf)
+    for i, xc in enumerate(xs):
+        # licons along the strip, li over them, mcons, metal 1
+        y1, y2 = yd + 0.12, yd + w - 0.12
+        d.cuts(cell, "licon", xc - 0.085, y1, xc + 0.085, y2, 0.17, 0.17)
+        d.box(cell, "li", xc - 0.085, yd + 0.04, xc + 0.085, yd + w - 0.04)
+        d.cuts(cell, "mcon", xc - 0.085, yd + 0.1, xc + 0.085, yd + w - 0.1, 0.17, 0.19)
+        lo, hi = strip_ext[i]
+        d.box(cell, "m1", xc - 0.115, min(lo, yd + 0.04), xc + 0.115, max(hi, yd + w - 0.04))
+    return xs, gates
+
+
+# ---------------------------------------------------------------------------
+# Branch (row-A orientation: y = 0 at the spine side, the drain side up; x = 0 at the
+# branch's outer edge, the cell's gap on the right).
+Y = dict(
+    tap=(0.25, 0.66), vss=(0.10, 0.72),
+    kbar=(1.00, 1.37), kdiff=1.62, w_lv=3.0,
+    mbar=(4.90, 5.30), ddiff=5.60, dbar=(8.85, 9.22),
+    sbar=(9.50, 9.90), hvi=(10.0, 19.85), cdiff=10.60, w_hv=8.0,
+    vbar=(18.85, 19.35), dtop=(19.60, 20.00),
+    vcas=(18.85, 19.35),            # metal 2 VCAS line
+    tap_top=(20.45, 20.86), vss_top=(20.30, 21.00),   # substrate taps at the drain side (LU.2)
+    rfn=(21.30, 23.30), rfp=(23.90, 25.90),
+    track0=9.60, track_w=0.36, track_pitch=0.66,
+)
+OUT = 1.0     # outer zone: VCAS gate pad
+GAP = 1.6     # between the P and N branch of a cell: the bit drop
+
+
+class Branch:
+    """Geometry of one branch kind (MSB: 16/8/8 fingers; LSB: 2/1/1)."""
+
+    def __init__(self, nf_hv, nf_lv):
+        self.nf_hv, self.nf_lv = nf_hv, nf_lv
+        self.w_hv = diff_width(HV, nf_hv)
+        self.w_lv = diff_width(LV, nf_lv)
+        self.width = s(OUT + self.w_hv)
+        self.x_hv = OUT
+        self.x_lv = s(OUT + (self.w_hv - self.w_lv) / 2)
+        self.k_pad = (s(self.x_lv - 0.55), s(sum(Y["kbar"]) / 2))
+        # second clock-gate pad at the inner end: row B's drops use it, so that no drop
+        # of one row lies over a drop of the other where both cross the spine
+        self.k_pad_in = (s(self.x_lv + self.w_lv + 0.55), s(sum(Y["kbar"]) / 2))
+        self.v_pad = (s(OUT - 0.45), s(sum(Y["vbar"]) / 2))
+        self.d_pad_out = (s(self.x_lv - 0.55), s(sum(Y["dbar"]) / 2))
+        self.vss_x = s(self.x_lv + self.w_lv / 2)
+        # drain stubs on the drain bar
+        if nf_hv >= 8:
+            self.stub_x = [s(self.x_hv + self.w_hv * f) for f in (0.2, 0.5, 0.8)]
+        else:
+            self.stub_x = [s(self.x_hv + self.w_hv / 2)]
+
+
+def draw_branch(d, cell, b, dummy=False):
+    """Draw one branch into `cell` (origin at its outer-bottom corner)."""
+    # clock switch: strips even = VSS (down to the VSS bar), odd = m (up to the m bar)
+    kd = Y["kdiff"]
+    ext = []
+    for i in range(b.nf_lv + 1):
+        ext.append((Y["vss"][0], kd) if i % 2 == 0 else (kd, Y["mbar"][1]))
+    draw_mos(d, cell, LV, b.x_lv, kd, b.nf_lv, Y["w_lv"], Y["kbar"], ext)
+    # data switch: strips even = m (down), odd = s (up to the s bar)
+    dd = Y["ddiff"]
+    ext = []
+    for i in range(b.nf_lv + 1):
+        ext.append((Y["mbar"][0], dd) if i % 2 == 0 else (dd, Y["sbar"][1]))
+    draw_mos(d, cell, LV, b.x_lv, dd, b.nf_lv, Y["w_lv"], Y["dbar"], ext)
+    # cascode: strips even = s (down to the s bar), odd = drain (up to the drain bar)
+    cd = Y["cdiff"]
+    ext = []
+    for i in range(b.nf_hv + 1):
+        ext.append((Y["sbar"][0], cd) if i % 2 == 0 else (cd, Y["dtop"][1]))
+    draw_mos(d, cell, HV, b.x_hv, cd, b.nf_hv, Y["w_hv"], Y["vbar"], ext)
+
+    x_lv_end = b.x_lv + b.w_lv
+    x_hv_end = b.x_hv + b.w_hv
+    left = 0.05 if dummy else None
+    # gate bars (poly)
+    d.box(cell, "poly", b.k_pad[0] - 0.2, Y["kbar"][0],
+          (x_lv_end - LV["ext"]) if dummy else b.k_pad_in[0] + 0.2, Y["kbar"][1])
+    d.box(cell, "poly", (b.d_pad_out[0] - 0.2) if dummy else b.x_lv + LV["ext"], Y["dbar"][0],
+          b.width + GAP / 2, Y["dbar"][1])
+    d.box(cell, "poly", b.v_pad[0] - 0.2, Y["vbar"][0], x_hv_end - HV["ext"], Y["vbar"][1])
+    # gate contacts
+    d.poly_contact(cell, *b.k_pad, to_m2=not dummy)
+    if not dummy:
+        d.poly_contact(cell, *b.k_pad_in)
+    d.poly_contact(cell, *b.v_pad, to_m2=not dummy)
+    if dummy:
+        d.poly_contact(cell, *b.d_pad_out, to_m2=False)
+    # metal 1 bars
+    d.box(cell, "m1", left if dummy else b.x_lv, Y["mbar"][0], x_lv_end, Y["mbar"][1])
+    d.box(cell, "m1", left if dummy else b.x_hv, Y["sbar"][0], x_hv_end, Y["sbar"][1])
+    d.box(cell, "m1", left if dummy else b.x_hv, Y["dtop"][0], x_hv_end, Y["dtop"][1])
+    if dummy:
+        # every terminal on VSS: a metal 1 strap along the outer edge ties the bars and
+        # the three gate pads to the VSS bar
+        d.box(cell, "m1", 0.05, Y["vss"][0], 0.35, Y["vss_top"][1])
+        d.box(cell, "m1", 0.05, b.k_pad[1] - 0.2, b.k_pad[0], b.k_pad[1] + 0.2)
+        d.box(cell, "m1", 0.05, b.d_pad_out[1] - 0.2, b.d_pad_out[0], b.d_pad_out[1] + 0.2)
+        d.box(cell, "m1", 0.05, b.v_pad[1] - 0.2, b.v_pad[0], b.v_pad[1] + 0.2)
+    else:
+        # drain stubs: via1 on the drain bar (metal 2 goes on at the row level)
+        for x in b.stub_x:
+            d.via1(cell, x, sum(Y["dtop"]) / 2)
+        # VSS: via1 on the VSS bar for the stub to the spine
+        d.via1(cell, b.vss_x, sum(Y["vss"]) / 2)
+
+
+# ---------------------------------------------------------------------------
+# Placement
+ROW_TYPES = "MMMLLLMLLLLMMM"      # the same local sequence in both rows
+# axes of row A's MSB and LSB positions in order; row B takes the other axis
+ROWA_MSB = "IQIQIQI"
+ROWA_LSB = "QIQIQIQ"
+CELL_SPACE = 0.6
+DUMMY_ROW_GAP = 0.8
+
+
+def cell_width(br):
+    return 2 * br.width + GAP
+
+
+def row_layout(bm, bl, bd):
+    """x of each cell in a row (left dummy, 14 cells, right dummy)."""
+    xs = []
+    x = 0.0
+    kinds = ["D"] + list(ROW_TYPES) + ["D"]
+    for k in kinds:
+        br = {"M": bm, "L": bl, "D": bd}[k]
+        xs.append((k, s(x), br))
+        x += cell_width(br) + CELL_SPACE
+    return xs, s(x - CELL_SPACE)
+
+
+def assign(rows_axes):
+    """Thermometer indices: for each axis and kind, bits 0.. from the centre outwards."""
+    pass
+
+
+def main(out):
+    ly = db.Layout()
+    ly.dbu = 0.001
+    d = Drawer(ly)
+    top = ly.create_cell("vetiq_array")
+
+    bm = Branch(16, 8)
+    bl = Branch(2, 1)
+    bd = Branch(2, 1)
+    c_m = ly.create_cell("vetiq_array_bm")
+    draw_branch(d, c_m, bm)
+    c_l = ly.create_cell("vetiq_array_bl")
+    draw_branch(d, c_l, bl)
+    c_d = ly.create_cell("vetiq_array_bd")
+    draw_branch(d, c_d, bd, dummy=True)
+    bcell = {"M": c_m, "L": c_l, "D": c_d}
+
+    cells, w_row = row_layout(bm, bl, bd)
+
+    # spine (global y, centred on 0), top to bottom
+    spine = [("VSS", 0.5), ("IP", 1.0), ("VSS", 0.5), ("IN", 1.0), ("VSS", 0.5),
+             ("QP", 1.0), ("VSS", 0.5), ("QN", 1.0), ("VSS", 0.5)]
+    sp_space = 0.35
+    h = sum(w for _, w in spine) + sp_space * (len(spine) - 1)
+    y = h / 2
+    lines = []
+    for name, w in spine:
+        lines.append((name, s(y - w), s(y)))
+        y -= w + sp_space
+    y0a = s(h / 2 + 0.6)
+
+    # row placement: row A at (0, y0a); row B = row A mirrored about the spine's centre
+    # line (y -> -y), with I and Q exchanged
+    ta = db.DTrans(db.DTrans.R0, db.DVector(0, y0a))
+    tb = db.DTrans(db.DTrans.M0, db.DVector(0, -y0a))
+
+    # cell assignment: (row, position) -> (kind, axis)
+    plan = []
+    for r in (0, 1):
+        mi = li = 0
+        for k, x, br in cells:
+            if k == "M":
+                ax = ROWA_MSB[mi]
+                mi += 1
+            elif k == "L":
+                ax = ROWA_LSB[li]
+                li += 1
+            else:
+                ax = None
+            if r == 1 and ax:
+                ax = "Q" if ax == "I" else "I"
+            plan.append(dict(row=r, kind=k, x=x, br=br, axis=ax))
+    # global centre of each cell, thermometer indices from the centre outwards
+    for p in plan:
+        xc = p["x"] + cell_width(p["br"]) / 2
+        yc = y0a + 12.0
+        gx, gy = (xc, yc) if p["row"] == 0 else (xc, -yc)
+        p["gx"], p["gy"] = gx, gy
+    for ax in "IQ":
+        for k in "ML":
+            grp = [p for p in plan if p["axis"] == ax and p["kind"] == k]
+            grp.sort(key=lambda p: (abs(p["gx"] - w_row / 2), p["row"], p["gx"]))
+            for i, p in enumerate(grp):
+                p["bit"] = f"{ax}{k}{i}"
+
+    # centroids (weighted by units)
+    for ax in "IQ":
+        grp = [p for p in plan if p["axis"] == ax]
+        wsum = sum(8 if p["kind"] == "M" else 1 for p in grp)
+        cx = sum((8 if p["kind"] == "M" else 1) * p["gx"] for p in grp) / wsum
+        cy = sum((8 if p["kind"] == "M" else 1) * p["gy"] for p in grp) / wsum
+        print(f"# centroid {ax}: x {cx - w_row / 2:+.3f} um, y {cy:+.3f} um from the array centre ({wsum} units)")
+
+    rows = []
+    for r, trans in ((0, ta), (1, tb)):
+        rc = ly.create_cell(f"vetiq_array_row{'AB'[r]}")
+        rows.append(rc)
+        # spine lines in the row's local frame
+        def local_y(gy1, gy2):
+            if r == 0:
+                return gy1 - y0a, gy2 - y0a
+            return -gy2 - y0a, -gy1 - y0a
+        line_y = {}
+        vss_near = None
+        for name, y1, y2 in lines:
+            ly1, ly2 = local_y(y1, y2)
+            if name != "VSS":
+                line_y[name] = (ly1, ly2)
+            elif vss_near is None or ly2 > vss_near[1]:
+                vss_near = (ly1, ly2)
+        mine = [p for p in plan if p["row"] == r]
+        bits = [p["bit"] for p in mine if p["axis"]]
+        track = {b: i for i, b in enumerate(bits)}
+        draw_row(d, rc, mine, bcell, line_y, vss_near, track, w_row, inner=(r == 1))
+        top.insert(db.DCellInstArray(rc.cell_index(), trans))
+
+    # the spine
+    x_port = -14.0
+    x_end = w_row + 2.0
+    for name, y1, y2 in lines:
+        x2 = x_end + 2.0 if name == "VSS" else x_end
+        d.box(top, "m3", x_port, y1, x2, y2)
+    # VSS lines joined at the right end
+    d.box(top, "m3", x_end + 1.0, lines[-1][1], x_end + 2.0, lines[0][2])
+    for name, y1, y2 in lines:
+        if name in ("IP", "IN", "QP", "QN"):
+            label(d, top, "m3", name, x_port + 0.5, (y1 + y2) / 2, 0.4)
+    label(d, top, "m3", "VSS", x_port + 0.5, (lines[0][1] + lines[0][2]) / 2, 0.2)
+
+    # data tracks: ports at the left end of each row's tracks (drawn in the row cells)
+    for r, trans in ((0, ta), (1, tb)):
+        mine = [p for p in plan if p["row"] == r and p["axis"]]
+        for i, p in enumerate(mine):
+            y1 = Y["track0"] + i * Y["track_pitch"]
+            pt = trans * db.DPoint(X_TRACK_START + 0.5, y1 + Y["track_w"] / 2)
+            name = p["bit"]
+            port = {"IM": "IM", "IL": "IL", "QM": "QM", "QL": "QL"}[name[:2]] + name[2:]
+            label(d, top, "m3", port, pt.x, pt.y, 0.15)
+
+    # VCAS: the rows' metal 2 lines joined at both ends by metal 2 verticals
+    vy_a = y0a + sum(Y["vcas"]) / 2
+    for xv in (X_VCAS, w_row - X_VCAS):
+        d.box(top, "m2", xv - 0.3, -vy_a - 0.25, xv + 0.3, vy_a + 0.25)
+    label(d, top, "m2", "VCAS", X_VCAS, 0.0, 0.25)
+
+    # drain buses joined by metal 4 straps at both ends
+    for xs in (X_STRAP, w_row - X_STRAP):
+        for net, off in (("RFP", -1.4), ("RFN", 1.4)):
+            xc = xs + off if xs < 0 else xs - off
+            bus = Y["rfp"] if net == "RFP" else Y["rfn"]
+            ya = y0a + bus[1]
+            d.box(top, "m4", xc - 1.0, -ya, xc + 1.0, ya)
+            for sign in (1, -1):
+                yb = sign * (y0a + sum(bus) / 2)
+                for dy in (-0.6, 0.0, 0.6):
+                    for dx in (-0.6, 0.0, 0.6):
+                        d.via3(top, xc + dx, yb + dy)
+            if xs < 0:
+                label(d, top, "m4", net, xc, 0.0, 0.5)
+
+    ly.write(out)
+    print(f"# {out}: {w_row:.2f} um rows")
+
+
+X_TRACK_START = -14.0     # row frame: where the data tracks begin (the sgen side)
+X_VCAS = -4.0             # row frame: the VCAS joins
+X_STRAP = -9.0            # row frame: the drain straps
+
+
+def label(d, cell, layer, name, x, y, half):
+    d.text(cell, layer + "lbl", name, x, y)
+    d.box(cell, layer + "pin", x - half, y - half, x + half, y + half)
+
+
+def draw_row(d, rc, mine, bcell, line_y, vss_near, track, w_row, inner):
+    """One row in its own frame: branches, bit drops and tracks, drain stubs and buses,
+    clock drops to the spine, VSS stubs, VCAS line, substrate tap row, implants."""
+    x_first = mine[0]["x"]
+    x_last = mine[-1]["x"] + cell_width(mine[-1]["br"])
+    # row-wide layers
+    d.box(rc, "tap", x_first + 0.2, Y["tap"][0], x_last - 0.2, Y["tap"][1])
+    d.box(rc, "psdm", x_first + 0.075, Y["tap"][0] - 0.125, x_last - 0.075, Y["tap"][1] + 0.125)
+    d.cuts(rc, "licon", x_first + 0.3, Y["tap"][0] + 0.12, x_last - 0.3, Y["tap"][1] - 0.12, 0.17, 0.17)
+    d.box(rc, "li", x_first + 0.2, Y["tap"][0] + 0.04, x_last - 0.2, Y["tap"][1] - 0.04)
+    d.cuts(rc, "mcon", x_first + 0.3, Y["tap"][0] + 0.12, x_last - 0.3, Y["tap"][1] - 0.12, 0.17, 0.19)
+    d.box(rc, "m1", x_first, Y["vss"][0], x_last, Y["vss"][1])
+    # second tap row at the drain side: every n diffusion within 15 um of a tap (LU.2)
+    tt = Y["tap_top"]
+    d.box(rc, "tap", x_first + 0.2, tt[0], x_last - 0.2, tt[1])
+    d.box(rc, "psdm", x_first + 0.075, tt[0] - 0.125, x_last - 0.075, tt[1] + 0.125)
+    d.cuts(rc, "licon", x_first + 0.3, tt[0] + 0.12, x_last - 0.3, tt[1] - 0.12, 0.17, 0.17)
+    d.box(rc, "li", x_first + 0.2, tt[0] + 0.04, x_last - 0.2, tt[1] - 0.04)
+    d.cuts(rc, "mcon", x_first + 0.3, tt[0] + 0.12, x_last - 0.3, tt[1] - 0.12, 0.17, 0.19)
+    d.box(rc, "m1", x_first, Y["vss_top"][0], x_last, Y["vss_top"][1])
+    d.box(rc, "nsdm", x_first + 0.3, Y["kdiff"] - 0.125, x_last - 0.3, Y["ddiff"] + Y["w_lv"] + 0.125)
+    d.box(rc, "hvi", x_first, Y["hvi"][0], x_last, Y["hvi"][1])
+    d.box(rc, "hvntm", x_first + OUT - 0.185, Y["cdiff"] - 0.185, x_last - OUT + 0.185,
+          Y["cdiff"] + Y["w_hv"] + 0.185)
+    d.box(rc, "nsdm", x_first + OUT - 0.125, Y["cdiff"] - 0.125, x_last - OUT + 0.125,
+          Y["cdiff"] + Y["w_hv"] + 0.125)
+    # VCAS line and drain buses (from the left joins to past the right end)
+    d.box(rc, "m2", X_VCAS - 0.3, Y["vcas"][0], w_row - X_VCAS + 0.3, Y["vcas"][1])
+    d.box(rc, "m3", X_STRAP - 2.6, Y["rfn"][0], w_row - X_STRAP + 2.6, Y["rfn"][1])
+    d.box(rc, "m3", X_STRAP - 2.6, Y["rfp"][0], w_row - X_STRAP + 2.6, Y["rfp"][1])
+    vss_y = (vss_near[0] + vss_near[1]) / 2
+    for p in mine:
+        br = p["br"]
+        xp = p["x"]
+        xn = s(xp + 2 * br.width + GAP)
+        c = bcell[p["kind"]]
+        rc.insert(db.DCellInstArray(c.cell_index(), db.DTrans(db.DTrans.R0, db.DVector(xp, 0))))
+        rc.insert(db.DCellInstArray(c.cell_index(), db.DTrans(db.DTrans.M90, db.DVector(xn, 0))))
+        if not p["axis"]:
+            continue
+        ax = p["axis"]
+        for side, xo, mirror in (("P", xp, False), ("N", xn, True)):
+            def gx(x):
+                return s(xn - x) if mirror else s(xp + x)
+            # clock drop: metal 2 from the pad down to its spine line
+            kx, ky = gx(br.k_pad_in[0] if inner else br.k_pad[0]), br.k_pad[1]
+            ln = line_y[ax + side]
+            lyc = (ln[0] + ln[1]) / 2
+            d.box(rc, "m2", kx - 0.2, lyc - 0.2, kx + 0.2, ky + 0.2)
+            d.via2(rc, kx, lyc)
+            # VSS stub to the nearest VSS line of the spine
+            vx = gx(br.vss_x)
+            d.box(rc, "m2", vx - 0.2, vss_y - 0.2, vx + 0.2, sum(Y["vss"]) / 2 + 0.2)
+            d.via2(rc, vx, vss_y)
+            # VCAS: via1 from the cascode gate pad to the VCAS line
+            # (the pad's via1 and metal 2 sit inside the line)
+            # drain stubs to RFP (P) or RFN (N)
+            bus = Y["rfp"] if side == "P" else Y["rfn"]
+            for x in br.stub_x:
+                xx = gx(x)
+                d.box(rc, "m2", xx - 0.2, Y["dtop"][0], xx + 0.2, sum(bus) / 2 + 0.2)
+                d.via2(rc, xx, sum(bus) / 2)
+        # bit: poly contact in the gap, metal 2 up to its track, track to the left end
+        bx = s(xp + br.width + GAP / 2)
+        by = s(sum(Y["dbar"]) / 2)
+        d.poly_contact(rc, bx, by)
+        t = track[p["bit"]]
+        ty1 = Y["track0"] + t * Y["track_pitch"]
+        tyc = ty1 + Y["track_w"] / 2
+        d.box(rc, "m2", bx - 0.2, by - 0.2, bx + 0.2, tyc + 0.2)
+        d.via2(rc, bx, tyc)
+        d.box(rc, "m3", X_TRACK_START, ty1, bx + 0.2, ty1 + Y["track_w"])
+
+
+if __name__ == "__main__":
+    out = sys.argv[1] if len(sys.argv) > 1 else "build/gds/vetiq_array.gds"
+    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
+    main(out)
