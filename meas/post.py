@@ -2,7 +2,7 @@
 its figures as `name = number`. Any fault raises MeasError and exits non-zero: no
 figure is printed from a run that cannot give one.
 
-Usage: python3 -m meas.post BENCH   (BENCH: pout ripple phase leak start top scoring clkbuf)
+Usage: python3 -m meas.post BENCH   (BENCH: pout ripple phase leak start top scoring clkbuf array_leak)
 """
 import math
 import os
@@ -131,6 +131,29 @@ def leak():
     zero, i_only = _two_windows("leak", T_STEP)
     print(f"carrier_dbc = {spectrum.dbc(abs(zero), abs(i_only)):.2f}")
     print(f"ifull_dbm = {spectrum.dbm(abs(i_only), R_LOAD):.3f}")
+
+
+# bench/array_leak.sp: the I lines step at 16.875 carrier periods (in I's idle quarter),
+# the run ends 16 periods later
+ARRAY_STEP = 16.875 * TC
+ARRAY_END = 32.875 * TC
+ARRAY_MIN_DBM = -10.0      # an I-only carrier below this is a dead array, not a figure
+
+
+def array_leak():
+    """Carrier at code zero (8 carrier cycles before the step) relative to the I-only
+    carrier (the last 8 cycles), the drawn array alone with bench pulses."""
+    t, v = read_wrdata(run_dir() / "array_leak.txt", ["out"])
+    if t[-1] < ARRAY_END - 1e-12:
+        raise MeasError(f"the run ends at {t[-1] * 1e9:.3f} ns, before {ARRAY_END * 1e9:.3f} ns")
+    zero = spectrum.phasor(t, v["out"], FC, ARRAY_STEP - FRAME, ARRAY_STEP)
+    i_only = spectrum.phasor(t, v["out"], FC, ARRAY_END - FRAME, ARRAY_END)
+    ifull = spectrum.dbm(abs(i_only), R_LOAD)
+    if ifull < ARRAY_MIN_DBM:
+        raise MeasError(f"no I-only carrier: {ifull:.2f} dBm")
+    print(f"carrier_dbc = {spectrum.dbc(abs(zero), abs(i_only)):.2f}")
+    print(f"ifull_dbm = {ifull:.3f}")
+    print(f"zero_dbm = {spectrum.dbm(abs(zero), R_LOAD) if abs(zero) > 0 else -300.0:.2f}")
 
 
 EN_RISE = [70 * TCK, 96.25 * TCK, 122.5 * TCK, 148.75 * TCK]   # bench/start.sp
@@ -283,7 +306,7 @@ def scoring():
 
 def main(argv):
     benches = {"pout": pout, "ripple": ripple, "phase": phase, "leak": leak, "start": start, "top": top,
-               "scoring": scoring, "clkbuf": clkbuf}
+               "scoring": scoring, "clkbuf": clkbuf, "array_leak": array_leak}
     if len(argv) != 1 or argv[0] not in benches:
         print(__doc__, file=sys.stderr)
         return 2
