@@ -2,7 +2,8 @@
 #   make        the main job: the whole circuit at tt (bench top: EVM; bench pout: output power)
 #   make test   the test command of CI: pytest on meas/, then `signoff run` on every configuration
 #   make rtl    the logic's builds: synthesised netlist, its SPICE, launch delay, Icarus images
-#   make gds    the drawn arrays' GDS (layout/vetiq_array.py, klayout.db)
+#   make gds    the drawn arrays' GDS (layout/vetiq_array.py, klayout.db) and their extraction
+#               with the fingers merged (the netlist that the benches simulate)
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 HD      := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
@@ -26,10 +27,20 @@ main: rtl
 
 rtl: $(B)/vetiq_enc_hd.spice $(B)/hd_cells.spice $(B)/top_vl.so
 
-gds: build/gds/vetiq_array.gds
+gds: build/gds/vetiq_array.gds build/extracted/vetiq_array_merged.spice
 
 build/gds/vetiq_array.gds: layout/vetiq_array.py
 	mkdir -p build/gds && $(PYTHON_EXE) layout/vetiq_array.py $@
+
+# Magic's extraction (signoff extract: one device a finger), then the parallel fingers
+# merged into the schematic's devices, every capacitor kept (R-5; signoff checks that it
+# matches the schematic and keeps Magic's capacitance)
+build/extracted/vetiq_array_merged.spice: build/gds/vetiq_array.gds scripts/merge_fingers.py ip/vetiq_array.spice
+	signoff extract signoff/vetiq_array.toml vetiq_array
+	$(PYTHON) scripts/merge_fingers.py build/extracted/vetiq_array.spice $@
+
+doc/array_layout.png: build/gds/vetiq_array.gds scripts/array_png.py
+	$(PYTHON_EXE) scripts/array_png.py $< $@
 
 $(B)/tt.lib: $(TT_LIB)
 	mkdir -p $(B) && cp $< $@

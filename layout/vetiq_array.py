@@ -162,7 +162,8 @@ Y = dict(
     vbar=(18.85, 19.35), dtop=(19.60, 20.00),
     vcas=(18.85, 19.35),            # metal 2 VCAS line
     tap_top=(20.45, 20.86), vss_top=(20.30, 21.00),   # substrate taps at the drain side (LU.2)
-    rfn=(21.30, 23.30), rfp=(23.90, 25.90),
+    edge=(21.30, 22.60), edge_gate=(21.70, 22.20),     # the ring's dummy row at the outer edge
+    rfn=(23.00, 25.00), rfp=(25.60, 27.60),
     track0=9.60, track_w=0.36, track_pitch=0.66,
 )
 OUT = 1.0     # outer zone: VCAS gate pad
@@ -434,6 +435,39 @@ def label(d, cell, layer, name, x, y, half):
     d.box(cell, layer + "pin", x - half, y - half, x + half, y + half)
 
 
+EDGE_SEG = 7.0      # width of one edge dummy (nfet_01v8 W = 7 um, L = 0.5 um: a model bin)
+EDGE_GAP = 0.6
+
+
+def draw_edge_dummies(d, rc, x_first, x_last):
+    """The ring's dummy row along the row's outer edge: nfet_01v8 segments of W = 7 um
+    under one horizontal gate, source (next to the tap row), drain and gate on VSS."""
+    e, g = Y["edge"], Y["edge_gate"]
+    x1, x2 = x_first + 1.6, x_last - 1.6
+    n = int((x2 - x1 + EDGE_GAP) / (EDGE_SEG + EDGE_GAP))
+    used = n * EDGE_SEG + (n - 1) * EDGE_GAP
+    x = s(x1 + (x2 - x1 - used) / 2)
+    src = (e[0] + 0.06, e[0] + 0.23)       # licon rows
+    drn = (e[1] - 0.23, e[1] - 0.06)
+    for _ in range(n):
+        d.box(rc, "diff", x, e[0], x + EDGE_SEG, e[1])
+        for r in (src, drn):
+            d.cuts(rc, "licon", x + 0.1, r[0], x + EDGE_SEG - 0.1, r[1], 0.17, 0.17)
+            d.box(rc, "li", x + 0.02, r[0], x + EDGE_SEG - 0.02, r[1])
+            d.cuts(rc, "mcon", x + 0.1, r[0], x + EDGE_SEG - 0.1, r[1], 0.17, 0.19)
+        x = s(x + EDGE_SEG + EDGE_GAP)
+    d.box(rc, "nsdm", x1 - 0.125, e[0] - 0.125, x2 + 0.125, e[1] + 0.125)
+    d.box(rc, "poly", x_first + 0.6, g[0], x_last - 0.6, g[1])
+    # metal 1: the source row joins the VSS bar; the drain row and the gate pads join
+    # it through a block at each end
+    d.box(rc, "m1", x_first, Y["vss_top"][0], x_last, src[1] + 0.06)
+    d.box(rc, "m1", x_first, drn[0] - 0.06, x_last, e[1])
+    for xc in (x_first + 0.8, x_last - 0.8):
+        d.poly_contact(rc, xc, sum(g) / 2, to_m2=False)
+    d.box(rc, "m1", x_first, Y["vss_top"][0], x_first + 1.0, e[1])
+    d.box(rc, "m1", x_last - 1.0, Y["vss_top"][0], x_last, e[1])
+
+
 def draw_row(d, rc, mine, bcell, line_y, vss_near, track, w_row, inner):
     """One row in its own frame: branches, bit drops and tracks, drain stubs and buses,
     clock drops to the spine, VSS stubs, VCAS line, substrate tap row, implants."""
@@ -454,6 +488,7 @@ def draw_row(d, rc, mine, bcell, line_y, vss_near, track, w_row, inner):
     d.box(rc, "li", x_first + 0.2, tt[0] + 0.04, x_last - 0.2, tt[1] - 0.04)
     d.cuts(rc, "mcon", x_first + 0.3, tt[0] + 0.12, x_last - 0.3, tt[1] - 0.12, 0.17, 0.19)
     d.box(rc, "m1", x_first, Y["vss_top"][0], x_last, Y["vss_top"][1])
+    draw_edge_dummies(d, rc, x_first, x_last)
     d.box(rc, "nsdm", x_first + 0.3, Y["kdiff"] - 0.125, x_last - 0.3, Y["ddiff"] + Y["w_lv"] + 0.125)
     d.box(rc, "hvi", x_first, Y["hvi"][0], x_last, Y["hvi"][1])
     d.box(rc, "hvntm", x_first + OUT - 0.185, Y["cdiff"] - 0.185, x_last - OUT + 0.185,
