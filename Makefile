@@ -36,7 +36,7 @@ build/gds/vetiq_array.gds: layout/vetiq_array.py
 # merged into the schematic's devices, every capacitor kept (R-5; signoff checks that it
 # matches the schematic and keeps Magic's capacitance)
 build/extracted/vetiq_array_merged.spice: build/gds/vetiq_array.gds scripts/merge_fingers.py ip/vetiq_array.spice
-	signoff extract signoff/vetiq_array.toml vetiq_array
+	signoff extract -D merged= signoff/vetiq_array.toml vetiq_array
 	$(PYTHON) scripts/merge_fingers.py build/extracted/vetiq_array.spice $@
 
 doc/array_layout.png: build/gds/vetiq_array.gds scripts/array_png.py

@@ -40,7 +40,7 @@ L = {
     "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44), "li": (67, 20),
     "mcon": (67, 44), "m1": (68, 20), "via": (68, 44), "m2": (69, 20), "via2": (69, 44),
     "m3": (70, 20), "via3": (70, 44), "m4": (71, 20), "nsdm": (93, 44), "psdm": (94, 20),
-    "hvi": (75, 20), "hvntm": (125, 20), "npc": (95, 20),
+    "hvi": (75, 20), "hvntm": (125, 20), "npc": (95, 20), "capm": (89, 44),
     "m1lbl": (68, 5), "m2lbl": (69, 5), "m3lbl": (70, 5), "m4lbl": (71, 5),
     "m1pin": (68, 16), "m2pin": (69, 16), "m3pin": (70, 16), "m4pin": (71, 16),
 }
@@ -163,6 +163,7 @@ Y = dict(
     vcas=(18.85, 19.35),            # metal 2 VCAS line
     tap_top=(20.45, 20.86), vss_top=(20.30, 21.00),   # substrate taps at the drain side (LU.2)
     edge=(21.30, 22.60), edge_gate=(21.70, 22.20),     # the ring's dummy row at the outer edge
+    mim_m3=(0.90, 8.40), mim=(1.10, 8.20),             # VCAS decoupling over the switches
     rfn=(23.00, 25.00), rfp=(25.60, 27.60),
     track0=9.60, track_w=0.36, track_pitch=0.66,
 )
@@ -299,6 +300,7 @@ def main(out):
     bcell = {"M": c_m, "L": c_l, "D": c_d}
 
     cells, w_row = row_layout(bm, bl, bd)
+    ROW_W[0] = w_row
 
     # spine (global y, centred on 0), top to bottom
     spine = [("VSS", 0.5), ("IP", 1.0), ("VSS", 0.5), ("IN", 1.0), ("VSS", 0.5),
@@ -468,6 +470,41 @@ def draw_edge_dummies(d, rc, x_first, x_last):
     d.box(rc, "m1", x_last - 1.0, Y["vss_top"][0], x_last, e[1])
 
 
+MIM_W = 30.0        # one decoupling MIM: cap_mim_m3_1 W = 30 um, L = 7.1 um
+MIM_N = 9           # a row
+MIM_GAP = 1.0
+
+
+def draw_vcas_mim(d, rc, x_first, x_last, vss_near):
+    """VCAS decoupling: MIM_N cap_mim_m3_1 over the row's switches, bottom plate
+    (metal 3) on VSS, joined to the spine's nearest VSS line over the end dummies; top
+    plates (metal 4) joined by one metal 4 strip that reaches the VCAS joins at both
+    ends. The capm keeps 1.34 um from the data tracks (capm.11)."""
+    m3, cm = Y["mim_m3"], Y["mim"]
+    d.box(rc, "m3", x_first + 0.3, m3[0], x_last - 0.3, m3[1])
+    for xa in (x_first + 1.0, x_last - 4.0):
+        d.box(rc, "m3", xa, vss_near[0], xa + 3.0, m3[0] + 0.5)
+    used = MIM_N * MIM_W + (MIM_N - 1) * MIM_GAP
+    x = s((x_first + x_last - used) / 2)
+    for _ in range(MIM_N):
+        d.box(rc, "capm", x, cm[0], x + MIM_W, cm[1])
+        d.cuts(rc, "via3", x + 0.3, cm[0] + 0.3, x + MIM_W - 0.3, cm[1] - 0.3, 0.2, 0.2)
+        x = s(x + MIM_W + MIM_GAP)
+    d.box(rc, "m4", s((x_first + x_last - used) / 2) + 0.2, cm[0] + 0.2,
+          s((x_first + x_last + used) / 2) - 0.2, cm[1] - 0.2)
+    # arms to the VCAS joins (metal 4, via3, metal 3 pad, via2 onto the metal 2 join)
+    yc = sum(cm) / 2
+    for xv, xe in ((X_VCAS, x_first + 3.0), (ROW_W[0] - X_VCAS, x_last - 3.0)):
+        d.box(rc, "m4", min(xv, xe) - 0.3, yc - 1.0, max(xv, xe) + 0.3, yc + 1.0)
+        for dy in (-0.6, 0.0, 0.6):
+            d.via3(rc, xv, yc + dy)
+            d.via2(rc, xv, yc + dy)
+        d.box(rc, "m3", xv - 0.3, yc - 0.9, xv + 0.3, yc + 0.9)
+
+
+ROW_W = [0.0]
+
+
 def draw_row(d, rc, mine, bcell, line_y, vss_near, track, w_row, inner):
     """One row in its own frame: branches, bit drops and tracks, drain stubs and buses,
     clock drops to the spine, VSS stubs, VCAS line, substrate tap row, implants."""
@@ -489,6 +526,7 @@ def draw_row(d, rc, mine, bcell, line_y, vss_near, track, w_row, inner):
     d.cuts(rc, "mcon", x_first + 0.3, tt[0] + 0.12, x_last - 0.3, tt[1] - 0.12, 0.17, 0.19)
     d.box(rc, "m1", x_first, Y["vss_top"][0], x_last, Y["vss_top"][1])
     draw_edge_dummies(d, rc, x_first, x_last)
+    draw_vcas_mim(d, rc, x_first, x_last, vss_near)
     d.box(rc, "nsdm", x_first + 0.3, Y["kdiff"] - 0.125, x_last - 0.3, Y["ddiff"] + Y["w_lv"] + 0.125)
     d.box(rc, "hvi", x_first, Y["hvi"][0], x_last, Y["hvi"][1])
     d.box(rc, "hvntm", x_first + OUT - 0.185, Y["cdiff"] - 0.185, x_last - OUT + 0.185,

@@ -69,8 +69,10 @@ def main(src, dst):
             continue
         caps.append(ln)
     out = list(out_head)
-    out.insert(1, f"* fingers merged by scripts/merge_fingers.py: {n_dev} extracted devices, "
-                  f"{n_dummy} dummies dropped, {len(groups)} devices; {len(caps)} capacitors kept")
+    n_mim = sum(1 for c in caps if c[0] in "Xx")
+    out.insert(1, f"* fingers merged by scripts/merge_fingers.py: {n_dev} extracted transistors, "
+                  f"{n_dummy} dummies dropped, {len(groups)} transistors; {n_mim} MIM capacitors and "
+                  f"{len(caps) - n_mim} wiring capacitors kept")
     for i, (key, gr) in enumerate(groups.items()):
         model, g, b, l = key[:4]
         out.append(f"XM{i} {gr['d']} {g} {gr['s']} {b} {model} w={gr['w']:.6g} l={l} nf={gr['nf']} "
@@ -78,7 +80,8 @@ def main(src, dst):
     out += caps
     out += out_tail
     open(dst, "w").write("\n".join(out) + "\n")
-    print(f"{src}: {n_dev} devices ({n_dummy} dummies) -> {len(groups)}; {len(caps)} capacitors")
+    print(f"{src}: {n_dev} transistors ({n_dummy} dummies) -> {len(groups)}; "
+          f"{n_mim} MIM and {len(caps) - n_mim} wiring capacitors")
 
 
 if __name__ == "__main__":
