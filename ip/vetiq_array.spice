@@ -1,4 +1,4 @@
-* vetiq_array: the I and Q unit arrays of the VETIQ RF-DAC (schematic, first cut).
+* vetiq_array: the I and Q unit arrays of the VETIQ RF-DAC (schematic of the drawn arrays).
 *
 * What it does: for I and for Q, seven MSB cells (weight 8) and seven LSB cells
 * (weight 1), 63 units a side, 126 in all. A cell has a P branch (clock IP or QP,
@@ -20,25 +20,28 @@
 * both switches in deep triode (0.09 to 0.1 V each at tt); one branch group conducts at
 * a time, so VDD draws 63 units (22 mA, 40 mW at tt, full code).
 *
-* Simulated (first cut, with each MSB cell as eight unit instances, before the MSB
-* branches became eight-finger devices; schematic, tt 1.80 V 27 C, block-bench deck tb_tt_states.cir with
-* bench/bias.spice, ip/vetiq_comb.spice at T = 1000, bench/balun.spice, 50 ohms; ideal
-* 25 % pulses, 50 ps edges; DFT of OUT over the last 4 of 8 carrier periods a state):
-*   I = Q = +63: Pout +7.20 dBm; VDD 39.3 mW (centre tap 21.6 mA, replica 0.18 mA,
-*   comb 0.01 mA); drains 1.19 .. 2.36 V, 1.24 V pk differential at fc.
-*   I-only +63: +4.25 dBm; Q-only: +4.22 dBm; arg(Q/I) = +90.6 deg, |Q/I| = -0.03 dB.
-*   Code zero: carrier -122 dBc re I-only (schematic: no clock-to-drain wiring coupling).
-*   Largest voltage across an nfet_01v8: 1.80 V (Vgs, Vgd of clock switches); data
-*   switch Vds up to 1.34 V; an off cell's clocked node floats to -0.20 V after its
-*   clock falls (junction slightly forward biased, no overstress).
-*   Drain capacitance a side (AC at fc, drains at 1.8 V, block-bench deck cdrain.cir):
-*   0.850 pF with all clocks low, 0.864 pF with one group on (bus wire estimate
-*   included); 63 on units add 2.2 mS a side (cascode output conductance at fc).
-*   DC, unit at drain 1.8 V with the replica's VCAS (block-bench deck rep_*.cir, 1:2
-*   replica at 170 uA scaled to 182 uA): 0.35 mA tt, about 0.37 ss 85 C, 0.35 ss -40 C,
-*   0.33 ff -40 C.
-* Clock load a line (hand estimate): 63 clock-switch gates, about 0.4 pF, plus 40 fF
-*   wire estimate. Bit load: 16 data gates (MSB) or 2 (LSB) plus wire estimate.
+* Drawn: layout/vetiq_array.py (klayout.db, `make gds`); this schematic is what netgen
+* matches the layout against. The first cut's wire-estimate capacitors are removed
+* (LVS refuses ideal elements; the extraction carries the wiring), and the array's own
+* VCAS decoupling is added: 18 cap_mim_m3_1 of 30 x 7.1 um over the switches (about
+* 0.44 pF each, hand estimate at 2 fF/um2). The first cut's block-bench figures are
+* dropped from this header: their decks are not in the repository (R-9).
+*
+* Extracted (signoff run signoff/vetiq_array.toml; Magic, capacitance only): 1,112
+* transistors, 104 of them dummies with every terminal on VSS, merged by
+* scripts/merge_fingers.py into the schematic's 168; 18 MIMs; 3,116 fF of wiring
+* capacitance (vetiq_array.wiring_fF); drawn area 20,162 um2 (limit 40,000).
+*   Clock lines: about 113 fF each in the array (100 fF of it to VSS: the shields),
+*   each line 0.33 fF to RFP and 0.34 fF to RFN (DR-3: equal, net 0.01 fF).
+*   Drains: about 500 fF each: 190 fF to the cascodes' own source nodes, 110 fF to
+*   VSS, 100 fF to VCAS, 75 fF between RFP and RFN (the buses side by side).
+*   Data lines: about 41 fF each, mostly to the neighbouring tracks.
+* Carrier leakage, bench array_leak (bench/array_leak.sp: the extracted array alone,
+* bench pulses with 50 ps edges through 30 ohms, comb at T = 1000, balun, 50 ohms):
+*   -78.91 dBc tt, -80.40 ss_hot, -79.62 ss_cold, -78.23 ff_cold (limit -40 dBc);
+*   I-only carrier +4.79 dBm tt, +4.55 ss_hot, +4.61 ss_cold, +5.03 ff_cold.
+* Clock load a line: 63 clock-switch gates and the extracted wiring above; sgen's line
+* drivers also see the 150 fF of line wire that vetiq_core adds.
 *
 * Device sizes (um):
 *   clock and data switch: nfet_01v8 W=3 L=0.15 (fixed by the lead for the drivers):

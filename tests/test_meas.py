@@ -140,3 +140,24 @@ def test_window_outside_the_run_raises():
     t = np.linspace(0, 5e-9, 1001)
     with pytest.raises(MeasError):
         spectrum.phasor(t, np.cos(2 * np.pi * 433.92e6 * t), 433.92e6, 0.0, 2 / 433.92e6 * 3)
+
+
+def test_array_leak_reads_a_known_leak_and_refuses_a_dead_array(tmp_path, monkeypatch, capsys):
+    """array_leak: a carrier 60 dB down before the step reads -60 dBc; an I-only
+    carrier below -10 dBm is a dead array and gives no figure."""
+    from meas import post
+    fc = post.FC
+    t = ngspice_time(76e-9, 10e-12)
+    step = post.ARRAY_STEP
+    for full, expect in ((1.0, -60.0), (0.05, None)):
+        x = np.where(t < step, full * 1e-3, full) * np.cos(2 * np.pi * fc * t + 0.3)
+        write_wrdata(tmp_path / "array_leak.txt", t, [x])
+        monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+        if expect is None:
+            with pytest.raises(MeasError):
+                post.array_leak()
+        else:
+            post.array_leak()
+            out = capsys.readouterr().out
+            figs = dict(line.split(" = ") for line in out.strip().splitlines())
+            assert abs(float(figs["carrier_dbc"]) - expect) < 0.05
