@@ -5,28 +5,35 @@ Every device is drawn here (sky130A's KLayout PCells lack their Python modules).
 
 Floorplan (architecture, Drawn array):
 - Two rows of 14 cells (7 MSB, 7 LSB each) with the clock spine between them; row B is
-  row A turned by 180 degrees about the array's centre, with I and Q exchanged, so the
-  placement is point-symmetric: the I and Q groups are interleaved and their centroids
-  are mirror images about the centre (printed when run).
-- Unit cell: P branch and N branch side by side (N mirrored), each branch from the row's
-  outer edge inwards to the spine: drain bar, cascode (nfet_g5v0d10v5, gate bar VCAS),
-  source bar s, data switch (nfet_01v8, gate = the cell's bit), bar m, clock switch
-  (nfet_01v8, gate = its pulse), VSS bar on a substrate tap row.
+  row A mirrored about the spine's centre line, with I and Q exchanged. The I and Q
+  cells alternate along each row, so the I and Q groups have the same x centroid and
+  y centroids mirrored about the centre (+/-1.9 um: 7 cells a group cannot split
+  evenly over two rows); printed when run. Thermometer bits fill from the centre out.
+- Unit cell: P branch and N branch side by side (N mirrored), each branch from the
+  spine outwards: VSS bar on a substrate tap row, clock switch (nfet_01v8, gate = its
+  pulse), bar m, data switch (nfet_01v8, gate = the cell's bit), bar s, cascode
+  (nfet_g5v0d10v5, gate bar VCAS), drain bar, a second tap row (LU.2).
 - An MSB branch is one stack a device: a 16-finger cascode and 8-finger switches whose
-  fingers share the inner nodes s and m through one bar each (design review RP-1).
-- The drains go up to the two drain buses on metal 3 at the row's outer edge (RFN
+  fingers share the inner nodes s and m through one bar each (design review RP-1), so
+  netgen sees the schematic's W x 8, nf x 8 devices.
+- The drains go out to the two drain buses on metal 3 at the row's outer edge (RFN
   inner, RFP outer); the rows' buses are joined by metal 4 straps at both ends.
-- The spine: IP, IN, QP, QN on metal 3, each with a VSS line on both sides; each
-  branch's clock gate is tapped from its line by one metal 2 drop, of the same length
-  for the four lines at a given cell position. The lines are fed from the left end.
+- The spine: IP, IN, QP, QN on metal 3, 1 um wide, each with a VSS line on both sides,
+  between the two rows and so between their drain buses (DR-3). Each branch's clock
+  gate hangs from its line by one metal 2 drop (row A from the gate bar's outer end,
+  row B from its inner end, so no drop of one row crosses the spine beside one of the
+  other). The four lines run side by side from the same (left) end, so they reach a
+  cell position over the same length of spine; a cell's P and N drops lie one cell
+  width apart and differ in length by the lines' pitch in the spine (at most 8 um).
 - The 28 data lines enter from the left (sgen side) on metal 3, 14 over each row's
   cascodes, and drop on metal 2 in the gap between a cell's P and N branches to the
-  shared data-switch gate bar.
-- VCAS: a metal 2 line over each row's cascode gate bars, joined at both ends (a ring).
-  No MIM decoupling in the array: the bench's replica bias carries its own 200 pF MIM
-  (bench/bias.spice), and a local MIM would sit on metal 3 under the drain buses.
-- Dummies: a dummy cell at each end of each row, and a row of dummy fingers along the
-  outer edge of each row, every terminal (gate, drain, source, body) on VSS.
+  data-switch gate bar that the two branches share.
+- VCAS: a metal 2 line over each row's cascode gate bars and the metal 4 top plates of
+  the decoupling MIMs over each row's switches (18 cap_mim_m3_1, bottom plates on
+  VSS), all joined at both ends: a grid with its own decoupling.
+- Dummies, every terminal (gate, drain, source, body) on VSS, so that netgen drops them:
+  a dummy cell at each end of each row, and a row of nfet_01v8 dummies along each
+  row's outer edge (beyond the drain-side tap row): a ring round the array.
 """
 import os
 import sys
