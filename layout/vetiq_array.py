@@ -170,9 +170,9 @@ Y = dict(
     vcas=(18.85, 19.35),            # metal 2 VCAS line
     tap_top=(20.45, 20.86), vss_top=(20.30, 21.00),   # substrate taps at the drain side (LU.2)
     edge=(21.30, 22.60), edge_gate=(21.70, 22.20),     # the ring's dummy row at the outer edge
-    mim_m3=(0.90, 8.40), mim=(1.10, 8.20),             # VCAS decoupling over the switches
+    mim_m3=(0.90, 6.60), mim=(1.10, 6.40),             # VCAS decoupling over the switches
     rfn=(23.00, 25.00), rfp=(25.60, 27.60),
-    track0=9.60, track_w=0.36, track_pitch=0.66,
+    track0=7.80, track_w=0.36, shield_w=0.30, track_gap=0.30,   # data tracks (metal 3)
 )
 OUT = 1.0     # outer zone: VCAS gate pad
 GAP = 1.6     # between the P and N branch of a cell: the bit drop
@@ -364,6 +364,7 @@ def main(out):
         print(f"# centroid {ax}: x {cx - w_row / 2:+.3f} um, y {cy:+.3f} um from the array centre ({wsum} units)")
 
     rows = []
+    tracks_of_row = []
     for r, trans in ((0, ta), (1, tb)):
         rc = ly.create_cell(f"vetiq_array_row{'AB'[r]}")
         rows.append(rc)
@@ -381,9 +382,9 @@ def main(out):
             elif vss_near is None or ly2 > vss_near[1]:
                 vss_near = (ly1, ly2)
         mine = [p for p in plan if p["row"] == r]
-        bits = [p["bit"] for p in mine if p["axis"]]
-        track = {b: i for i, b in enumerate(bits)}
-        draw_row(d, rc, mine, bcell, line_y, vss_near, track, w_row, inner=(r == 1))
+        track, shields = track_layout(mine)
+        tracks_of_row.append(track)
+        draw_row(d, rc, mine, bcell, line_y, vss_near, track, shields, w_row, inner=(r == 1))
         top.insert(db.DCellInstArray(rc.cell_index(), trans))
 
     # the spine
@@ -402,9 +403,9 @@ def main(out):
     # data tracks: ports at the left end of each row's tracks (drawn in the row cells)
     for r, trans in ((0, ta), (1, tb)):
         mine = [p for p in plan if p["row"] == r and p["axis"]]
-        for i, p in enumerate(mine):
-            y1 = Y["track0"] + i * Y["track_pitch"]
-            pt = trans * db.DPoint(X_TRACK_START + 0.5, y1 + Y["track_w"] / 2)
+        for p in mine:
+            y1, y2 = tracks_of_row[r][p["bit"]]
+            pt = trans * db.DPoint(X_TRACK_START + 0.5, (y1 + y2) / 2)
             name = p["bit"]
             port = {"IM": "IM", "IL": "IL", "QM": "QM", "QL": "QL"}[name[:2]] + name[2:]
             label(d, top, "m3", port, pt.x, pt.y, 0.15)
@@ -512,7 +513,32 @@ def draw_vcas_mim(d, rc, x_first, x_last, vss_near):
 ROW_W = [0.0]
 
 
-def draw_row(d, rc, mine, bcell, line_y, vss_near, track, w_row, inner):
+GROUPS = ("IM", "IL", "QL", "QM")
+
+
+def track_layout(mine):
+    """The row's data tracks, bottom up, in four groups (I MSB, I LSB, Q LSB, Q MSB) with
+    a VSS shield between groups: the lines of a group always switch the same way at
+    the same load (thermometer bits of one segment), and a group's neighbour, which
+    loads in another idle quarter or the other way at a carry, is behind a shield.
+    Returns {bit: (y1, y2)} and the shields' (y1, y2)."""
+    y = Y["track0"]
+    track, shields = {}, []
+    for gi, g in enumerate(GROUPS):
+        if gi:
+            shields.append((s(y), s(y + Y["shield_w"])))
+            y += Y["shield_w"] + Y["track_gap"]
+        bits = sorted((p["bit"] for p in mine if p["axis"] and p["bit"][:2] == g), key=lambda b: int(b[2:]))
+        for b in bits:
+            track[b] = (s(y), s(y + Y["track_w"]))
+            y += Y["track_w"] + Y["track_gap"]
+    top = y - Y["track_gap"]
+    if top > 18.56:
+        raise ValueError(f"data tracks reach {top:.2f} um, into the VCAS line's space")
+    return track, shields
+
+
+def draw_row(d, rc, mine, bcell, line_y, vss_near, track, shields, w_row, inner):
     """One row in its own frame: branches, bit drops and tracks, drain stubs and buses,
     clock drops to the spine, VSS stubs, VCAS line, substrate tap row, implants."""
     x_first = mine[0]["x"]
@@ -580,12 +606,18 @@ def draw_row(d, rc, mine, bcell, line_y, vss_near, track, w_row, inner):
         bx = s(xp + br.width + GAP / 2)
         by = s(sum(Y["dbar"]) / 2)
         d.poly_contact(rc, bx, by)
-        t = track[p["bit"]]
-        ty1 = Y["track0"] + t * Y["track_pitch"]
-        tyc = ty1 + Y["track_w"] / 2
-        d.box(rc, "m2", bx - 0.2, by - 0.2, bx + 0.2, tyc + 0.2)
+        ty1, ty2 = track[p["bit"]]
+        tyc = (ty1 + ty2) / 2
+        d.box(rc, "m2", bx - 0.2, min(by, tyc) - 0.2, bx + 0.2, max(by, tyc) + 0.2)
         d.via2(rc, bx, tyc)
-        d.box(rc, "m3", X_TRACK_START, ty1, bx + 0.2, ty1 + Y["track_w"])
+        d.box(rc, "m3", X_TRACK_START, ty1, bx + 0.2, ty2)
+    # the shields between the track groups: from the data ports to the row's right end,
+    # tied there to the right dummy cell's VSS strap (via2 and via1 stacked on it)
+    for y1, y2 in shields:
+        d.box(rc, "m3", X_TRACK_START, y1, x_last, y2)
+        xs = x_last - 0.2
+        d.via2(rc, xs, (y1 + y2) / 2)
+        d.via1(rc, xs, (y1 + y2) / 2)
 
 
 if __name__ == "__main__":
