@@ -119,24 +119,14 @@ XL6 VSS VCAS L6 KP KN DP DN vetiq_ucell
 XI VSS VCAS IP IN IM0 IM1 IM2 IM3 IM4 IM5 IM6 IL0 IL1 IL2 IL3 IL4 IL5 IL6 RFP RFN vetiq_axis
 * Q axis: P branches clocked by QP, N branches by QN
 XQ VSS VCAS QP QN QM0 QM1 QM2 QM3 QM4 QM5 QM6 QL0 QL1 QL2 QL3 QL4 QL5 QL6 RFP RFN vetiq_axis
-* VCAS decoupling in the array: 18 MIMs of 30 x 7.1 um (about 0.44 pF each), nine over
-* each row's switches, top plate on VCAS (the bench's replica keeps its own 200 pF)
-XCV0 VCAS VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=5.3 MF=1
-XCV1 VCAS VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=5.3 MF=1
-XCV2 VCAS VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=5.3 MF=1
-XCV3 VCAS VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=5.3 MF=1
-XCV4 VCAS VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=5.3 MF=1
-XCV5 VCAS VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=5.3 MF=1
-XCV6 VCAS VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=5.3 MF=1
-XCV7 VCAS VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=5.3 MF=1
-XCV8 VCAS VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=5.3 MF=1
-XCV9 VCAS VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=5.3 MF=1
-XCV10 VCAS VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=5.3 MF=1
-XCV11 VCAS VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=5.3 MF=1
-XCV12 VCAS VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=5.3 MF=1
-XCV13 VCAS VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=5.3 MF=1
-XCV14 VCAS VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=5.3 MF=1
-XCV15 VCAS VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=5.3 MF=1
-XCV16 VCAS VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=5.3 MF=1
-XCV17 VCAS VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=5.3 MF=1
+* VCAS decoupling in the array: 8 MIMs of 15 x 15.5 um, a block beyond the right end of
+* the rows, top plate on VCAS (the bench's replica keeps its own 200 pF)
+XCV0 VCAS VSS sky130_fd_pr__cap_mim_m3_1 W=15 L=15.5 MF=1
+XCV1 VCAS VSS sky130_fd_pr__cap_mim_m3_1 W=15 L=15.5 MF=1
+XCV2 VCAS VSS sky130_fd_pr__cap_mim_m3_1 W=15 L=15.5 MF=1
+XCV3 VCAS VSS sky130_fd_pr__cap_mim_m3_1 W=15 L=15.5 MF=1
+XCV4 VCAS VSS sky130_fd_pr__cap_mim_m3_1 W=15 L=15.5 MF=1
+XCV5 VCAS VSS sky130_fd_pr__cap_mim_m3_1 W=15 L=15.5 MF=1
+XCV6 VCAS VSS sky130_fd_pr__cap_mim_m3_1 W=15 L=15.5 MF=1
+XCV7 VCAS VSS sky130_fd_pr__cap_mim_m3_1 W=15 L=15.5 MF=1
 .ends vetiq_array

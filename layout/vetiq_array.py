@@ -25,12 +25,12 @@ Floorplan (architecture, Drawn array):
   other). The four lines run side by side from the same (left) end, so they reach a
   cell position over the same length of spine; a cell's P and N drops lie one cell
   width apart and differ in length by the lines' pitch in the spine (at most 8 um).
-- The 28 data lines enter from the left (sgen side) on metal 3, 14 over each row's
-  cascodes, and drop on metal 2 in the gap between a cell's P and N branches to the
-  data-switch gate bar that the two branches share.
-- VCAS: a metal 2 line over each row's cascode gate bars and the metal 4 top plates of
-  the decoupling MIMs over each row's switches (18 cap_mim_m3_1, bottom plates on
-  VSS), all joined at both ends: a grid with its own decoupling.
+- The 28 data lines enter from the left (sgen side) on metal 3, 14 over each row, each
+  between two VSS shields, and drop on metal 2 in the gap between a cell's P and N
+  branches to the data-switch gate bar that the two branches share.
+- VCAS: a metal 2 line over each row's cascode gate bars, the two joined at both
+  ends; its own decoupling, 8 cap_mim_m3_1 (bottom plates on VSS), stands beyond the
+  right end, where no data track runs, and hangs off the right join.
 - Dummies, every terminal (gate, drain, source, body) on VSS, so that netgen drops them:
   a dummy cell at each end of each row, and a row of nfet_01v8 dummies along each
   row's outer edge (beyond the drain-side tap row): a ring round the array.
@@ -170,9 +170,8 @@ Y = dict(
     vcas=(18.85, 19.35),            # metal 2 VCAS line
     tap_top=(20.45, 20.86), vss_top=(20.30, 21.00),   # substrate taps at the drain side (LU.2)
     edge=(21.30, 22.60), edge_gate=(21.70, 22.20),     # the ring's dummy row at the outer edge
-    mim_m3=(0.90, 6.60), mim=(1.10, 6.40),             # VCAS decoupling over the switches
     rfn=(23.00, 25.00), rfp=(25.60, 27.60),
-    track0=7.80, track_w=0.36, shield_w=0.30, track_gap=0.30,   # data tracks (metal 3)
+    track0=-0.30, track_w=0.36, shield_w=0.30, track_gap=0.35,  # data tracks (metal 3)
 )
 OUT = 1.0     # outer zone: VCAS gate pad
 GAP = 1.6     # between the P and N branch of a cell: the bit drop
@@ -410,6 +409,8 @@ def main(out):
             port = {"IM": "IM", "IL": "IL", "QM": "QM", "QL": "QL"}[name[:2]] + name[2:]
             label(d, top, "m3", port, pt.x, pt.y, 0.15)
 
+    draw_vcas_mim(d, top, w_row, lines)
+
     # VCAS: the rows' metal 2 lines joined at both ends by metal 2 verticals
     vy_a = y0a + sum(Y["vcas"]) / 2
     for xv in (X_VCAS, w_row - X_VCAS):
@@ -478,36 +479,43 @@ def draw_edge_dummies(d, rc, x_first, x_last):
     d.box(rc, "m1", x_last - 1.0, Y["vss_top"][0], x_last, e[1])
 
 
-MIM_W = 30.0        # one decoupling MIM: cap_mim_m3_1 W = 30 um, L = 7.1 um
-MIM_N = 9           # a row
+MIM_W, MIM_L = 15.0, 15.5   # one decoupling MIM: cap_mim_m3_1 W = 15 um, L = 15.5 um
+MIM_ROWS, MIM_COLS = 4, 2
 MIM_GAP = 1.0
+X_MIM = 13.0                  # from the rows' right end: past the drain straps and buses
 
 
-def draw_vcas_mim(d, rc, x_first, x_last, vss_near):
-    """VCAS decoupling: MIM_N cap_mim_m3_1 over the row's switches, bottom plate
-    (metal 3) on VSS, joined to the spine's nearest VSS line over the end dummies; top
-    plates (metal 4) joined by one metal 4 strip that reaches the VCAS joins at both
-    ends. The capm keeps 1.34 um from the data tracks (capm.11)."""
-    m3, cm = Y["mim_m3"], Y["mim"]
-    d.box(rc, "m3", x_first + 0.3, m3[0], x_last - 0.3, m3[1])
-    for xa in (x_first + 1.0, x_last - 4.0):
-        d.box(rc, "m3", xa, vss_near[0], xa + 3.0, m3[0] + 0.5)
-    used = MIM_N * MIM_W + (MIM_N - 1) * MIM_GAP
-    x = s((x_first + x_last - used) / 2)
-    for _ in range(MIM_N):
-        d.box(rc, "capm", x, cm[0], x + MIM_W, cm[1])
-        d.cuts(rc, "via3", x + 0.3, cm[0] + 0.3, x + MIM_W - 0.3, cm[1] - 0.3, 0.2, 0.2)
-        x = s(x + MIM_W + MIM_GAP)
-    d.box(rc, "m4", s((x_first + x_last - used) / 2) + 0.2, cm[0] + 0.2,
-          s((x_first + x_last + used) / 2) - 0.2, cm[1] - 0.2)
-    # arms to the VCAS joins (metal 4, via3, metal 3 pad, via2 onto the metal 2 join)
-    yc = sum(cm) / 2
-    for xv, xe in ((X_VCAS, x_first + 3.0), (ROW_W[0] - X_VCAS, x_last - 3.0)):
-        d.box(rc, "m4", min(xv, xe) - 0.3, yc - 1.0, max(xv, xe) + 0.3, yc + 1.0)
-        for dy in (-0.6, 0.0, 0.6):
-            d.via3(rc, xv, yc + dy)
-            d.via2(rc, xv, yc + dy)
-        d.box(rc, "m3", xv - 0.3, yc - 0.9, xv + 0.3, yc + 0.9)
+def draw_vcas_mim(d, top, w_row, lines):
+    """VCAS decoupling: a block of MIM_ROWS x MIM_COLS cap_mim_m3_1 beyond the right end
+    of the array (the rows' metal 3 holds the shielded data tracks). Bottom plate
+    (metal 3) on VSS, joined to the spine's VSS lines; top plates (metal 4) joined by
+    one sheet and taken by via3, via2 and a metal 2 line under the drain straps to the
+    right VCAS join. capm keeps 1.34 um from unrelated metal 3 (capm.11)."""
+    h = MIM_ROWS * MIM_L + (MIM_ROWS - 1) * MIM_GAP
+    w = MIM_COLS * MIM_W + (MIM_COLS - 1) * MIM_GAP
+    x0 = w_row + X_MIM            # bottom plate's left edge
+    xc0 = x0 + 1.1                # first capm
+    d.box(top, "m3", x0, -h / 2 - 0.2, xc0 + w + 0.2, h / 2 + 0.2)
+    for i in range(MIM_COLS):
+        for j in range(MIM_ROWS):
+            x = s(xc0 + i * (MIM_W + MIM_GAP))
+            y = s(-h / 2 + j * (MIM_L + MIM_GAP))
+            d.box(top, "capm", x, y, x + MIM_W, y + MIM_L)
+            d.cuts(top, "via3", x + 0.3, y + 0.3, x + MIM_W - 0.3, y + MIM_L - 0.3, 0.2, 0.2)
+    d.box(top, "m4", xc0 + 0.2, -h / 2 + 0.2, xc0 + w - 0.2, h / 2 - 0.2)
+    # bottom plate to the spine's VSS join bar (metal 3 along the middle VSS line)
+    mid = lines[len(lines) // 2]
+    d.box(top, "m3", w_row + 3.0, mid[1], x0 + 0.5, mid[2])
+    # top plates to VCAS: metal 4 arm, via3 and via2 stack left of the plate, metal 2 to
+    # the right VCAS join
+    yv = s(mid[2] + 2.5)
+    xv = x0 - 0.7                 # metal 3 pad 0.5 um from the plate (met3.3d)
+    d.box(top, "m4", xv - 0.3, yv - 0.6, xc0 + 1.0, yv + 0.6)
+    d.box(top, "m3", xv - 0.2, yv - 0.55, xv + 0.2, yv + 0.55)
+    for dy in (-0.3, 0.3):
+        d.via3(top, xv, yv + dy)
+        d.via2(top, xv, yv + dy)
+    d.box(top, "m2", w_row - X_VCAS - 0.3, yv - 0.6, xv + 0.3, yv + 0.6)
 
 
 ROW_W = [0.0]
@@ -517,19 +525,22 @@ GROUPS = ("IM", "IL", "QL", "QM")
 
 
 def track_layout(mine):
-    """The row's data tracks, bottom up, in four groups (I MSB, I LSB, Q LSB, Q MSB) with
-    a VSS shield between groups: the lines of a group always switch the same way at
-    the same load (thermometer bits of one segment), and a group's neighbour, which
-    loads in another idle quarter or the other way at a carry, is behind a shield.
+    """The row's 14 data tracks, bottom up (I MSB, I LSB, Q LSB, Q MSB, each by bit),
+    each between two VSS lines: a VSS shield between every two tracks, and below the
+    first the spine's outer VSS line. A data line then couples to VSS, not to another
+    data line that loads in another idle quarter or switches the other way (a whole-
+    circuit pout run at tt with the tracks side by side pushed IL0 to 2.07 V).
     Returns {bit: (y1, y2)} and the shields' (y1, y2)."""
     y = Y["track0"]
     track, shields = {}, []
-    for gi, g in enumerate(GROUPS):
-        if gi:
-            shields.append((s(y), s(y + Y["shield_w"])))
-            y += Y["shield_w"] + Y["track_gap"]
+    first = True
+    for g in GROUPS:
         bits = sorted((p["bit"] for p in mine if p["axis"] and p["bit"][:2] == g), key=lambda b: int(b[2:]))
         for b in bits:
+            if not first:
+                shields.append((s(y), s(y + Y["shield_w"])))
+                y += Y["shield_w"] + Y["track_gap"]
+            first = False
             track[b] = (s(y), s(y + Y["track_w"]))
             y += Y["track_w"] + Y["track_gap"]
     top = y - Y["track_gap"]
@@ -559,7 +570,6 @@ def draw_row(d, rc, mine, bcell, line_y, vss_near, track, shields, w_row, inner)
     d.cuts(rc, "mcon", x_first + 0.3, tt[0] + 0.12, x_last - 0.3, tt[1] - 0.12, 0.17, 0.19)
     d.box(rc, "m1", x_first, Y["vss_top"][0], x_last, Y["vss_top"][1])
     draw_edge_dummies(d, rc, x_first, x_last)
-    draw_vcas_mim(d, rc, x_first, x_last, vss_near)
     d.box(rc, "nsdm", x_first + 0.3, Y["kdiff"] - 0.125, x_last - 0.3, Y["ddiff"] + Y["w_lv"] + 0.125)
     d.box(rc, "hvi", x_first, Y["hvi"][0], x_last, Y["hvi"][1])
     d.box(rc, "hvntm", x_first + OUT - 0.185, Y["cdiff"] - 0.185, x_last - OUT + 0.185,
@@ -611,13 +621,16 @@ def draw_row(d, rc, mine, bcell, line_y, vss_near, track, shields, w_row, inner)
         d.box(rc, "m2", bx - 0.2, min(by, tyc) - 0.2, bx + 0.2, max(by, tyc) + 0.2)
         d.via2(rc, bx, tyc)
         d.box(rc, "m3", X_TRACK_START, ty1, bx + 0.2, ty2)
-    # the shields between the track groups: from the data ports to the row's right end,
-    # tied there to the right dummy cell's VSS strap (via2 and via1 stacked on it)
+    # the shields between the tracks: from the data ports to the row's right end, tied
+    # at both ends to the end dummy cells' VSS straps (via2 and via1 stacked on them)
     for y1, y2 in shields:
         d.box(rc, "m3", X_TRACK_START, y1, x_last, y2)
-        xs = x_last - 0.2
-        d.via2(rc, xs, (y1 + y2) / 2)
-        d.via1(rc, xs, (y1 + y2) / 2)
+        for xs in (x_first + 0.2, x_last - 0.2):
+            yc = (y1 + y2) / 2
+            d.via2(rc, xs, yc)
+            # via1 with its metal 1 inside the 0.3 um strap, so it adds no edge
+            d.box(rc, "via", xs - 0.075, yc - 0.075, xs + 0.075, yc + 0.075)
+            d.box(rc, "m1", xs - 0.13, yc - 0.16, xs + 0.13, yc + 0.16)
 
 
 if __name__ == "__main__":
