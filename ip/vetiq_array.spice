@@ -23,23 +23,26 @@
 * Drawn: layout/vetiq_array.py (klayout.db, `make gds`); this schematic is what netgen
 * matches the layout against. The first cut's wire-estimate capacitors are removed
 * (LVS refuses ideal elements; the extraction carries the wiring), and the array's own
-* VCAS decoupling is added: 18 cap_mim_m3_1 of 30 x 7.1 um over the switches (about
-* 0.44 pF each, hand estimate at 2 fF/um2). The first cut's block-bench figures are
-* dropped from this header: their decks are not in the repository (R-9).
+* VCAS decoupling is added: 8 cap_mim_m3_1 of 15 x 15.5 um in a block beyond the right
+* end of the rows (about 0.5 pF each, hand estimate at 2 fF/um2). The first cut's
+* block-bench figures are dropped from this header: their decks are not in the
+* repository (R-9).
 *
 * Extracted (signoff run signoff/vetiq_array.toml; Magic, capacitance only): 1,112
 * transistors, 104 of them dummies with every terminal on VSS, merged by
-* scripts/merge_fingers.py into the schematic's 168; 18 MIMs; 3,116 fF of wiring
-* capacitance (vetiq_array.wiring_fF); drawn area 20,162 um2 (limit 40,000).
-*   Clock lines: about 113 fF each in the array (100 fF of it to VSS: the shields),
+* scripts/merge_fingers.py into the schematic's 168; 8 MIMs; 3,370 fF of wiring
+* capacitance (vetiq_array.wiring_fF); drawn area 22,376 um2 (limit 40,000).
+*   Clock lines: about 112 fF each in the array (98 fF of it to VSS: the shields),
 *   each line 0.33 fF to RFP and 0.34 fF to RFN (DR-3: equal, net 0.01 fF).
-*   Drains: about 500 fF each: 190 fF to the cascodes' own source nodes, 110 fF to
-*   VSS, 100 fF to VCAS, 75 fF between RFP and RFN (the buses side by side).
-*   Data lines: about 41 fF each, mostly to the neighbouring tracks.
+*   Drains: about 508 fF each: 188 fF to the cascodes' own source nodes, 129 fF to
+*   VSS, 104 fF to VCAS, 75 fF between RFP and RFN (the buses side by side).
+*   Data lines: 14 to 41 fF each, almost all to their VSS shields; at most 0.63 fF
+*   to another data line (side by side, unshielded, they had 16 to 18 fF).
 * Carrier leakage, bench array_leak (bench/array_leak.sp: the extracted array alone,
 * bench pulses with 50 ps edges through 30 ohms, comb at T = 1000, balun, 50 ohms):
-*   -78.91 dBc tt, -80.40 ss_hot, -79.62 ss_cold, -78.23 ff_cold (limit -40 dBc);
-*   I-only carrier +4.79 dBm tt, +4.55 ss_hot, +4.61 ss_cold, +5.03 ff_cold.
+*   -78.89 dBc tt, -80.39 ss_hot, -79.60 ss_cold, -78.20 ff_cold (limit -40 dBc);
+*   I-only carrier +4.78 dBm tt, +4.55 ss_hot, +4.60 ss_cold, +5.02 ff_cold.
+*   The same deck on this schematic (signoff sim --schematic, tt): -121.0 dBc.
 * Clock load a line: 63 clock-switch gates and the extracted wiring above; sgen's line
 * drivers also see the 150 fF of line wire that vetiq_core adds.
 *
@@ -120,7 +123,8 @@ XI VSS VCAS IP IN IM0 IM1 IM2 IM3 IM4 IM5 IM6 IL0 IL1 IL2 IL3 IL4 IL5 IL6 RFP RF
 * Q axis: P branches clocked by QP, N branches by QN
 XQ VSS VCAS QP QN QM0 QM1 QM2 QM3 QM4 QM5 QM6 QL0 QL1 QL2 QL3 QL4 QL5 QL6 RFP RFN vetiq_axis
 * VCAS decoupling in the array: 8 MIMs of 15 x 15.5 um, a block beyond the right end of
-* the rows, top plate on VCAS (the bench's replica keeps its own 200 pF)
+* the rows (the rows' metal 3 carries the shielded data tracks), top plate on VCAS;
+* the bench's replica keeps its own 200 pF
 XCV0 VCAS VSS sky130_fd_pr__cap_mim_m3_1 W=15 L=15.5 MF=1
 XCV1 VCAS VSS sky130_fd_pr__cap_mim_m3_1 W=15 L=15.5 MF=1
 XCV2 VCAS VSS sky130_fd_pr__cap_mim_m3_1 W=15 L=15.5 MF=1
