@@ -2,6 +2,8 @@
 #   make        the main job: the whole circuit at tt (bench top: EVM; bench pout: output power)
 #   make test   the test command of CI: pytest on meas/, then `signoff run` on every configuration
 #   make rtl    the logic's builds: synthesised netlist, its SPICE, launch delay, Icarus images
+#   make gds    the drawn arrays' GDS (layout/vetiq_array.py, klayout.db) and their extraction
+#               with the fingers merged (the netlist that the benches simulate)
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
 HD      := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
@@ -9,13 +11,14 @@ TT_LIB  := $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 SS_LIB  := $(HD)/lib/sky130_fd_sc_hd__ss_100C_1v60.lib
 HD_SPICE := $(HD)/spice/sky130_fd_sc_hd.spice
 PYTHON  ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 export TMPDIR := /tmp
 
 RTL  := rtl/vetiq_enc.sv
 B    := build/rtl
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all main rtl test pytest signoff clean comb-ac balun-ac bias-dc slopes cross clkbuf-supply
+.PHONY: all main rtl gds test pytest signoff clean comb-ac balun-ac bias-dc slopes cross clkbuf-supply
 CORNERS := tt ss_hot ss_cold ff_cold
 all: main
 
@@ -24,6 +27,21 @@ main: rtl
 	signoff sim signoff/vetiq.toml pout --corner tt
 
 rtl: $(B)/vetiq_enc_hd.spice $(B)/hd_cells.spice $(B)/top_vl.so $(B)/launch_delay.spice
+
+gds: build/gds/vetiq_array.gds build/extracted/vetiq_array_merged.spice
+
+build/gds/vetiq_array.gds: layout/vetiq_array.py
+	mkdir -p build/gds && $(PYTHON_EXE) layout/vetiq_array.py $@
+
+# Magic's extraction (signoff extract: one device a finger), then the parallel fingers
+# merged into the schematic's devices, every capacitor kept (R-5; signoff checks that it
+# matches the schematic and keeps Magic's capacitance)
+build/extracted/vetiq_array_merged.spice: build/gds/vetiq_array.gds scripts/merge_fingers.py ip/vetiq_array.spice
+	signoff extract -D merged= signoff/vetiq_array.toml vetiq_array
+	$(PYTHON) scripts/merge_fingers.py build/extracted/vetiq_array.spice $@
+
+doc/array_layout.png: build/gds/vetiq_array.gds scripts/array_png.py
+	$(PYTHON_EXE) scripts/array_png.py $< $@
 
 $(B)/tt.lib: $(TT_LIB)
 	mkdir -p $(B) && cp $< $@
@@ -63,7 +81,7 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl gds
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
 
 # Block benches (bench/blocks/, run by scripts/blockbench.py at each corner; outside CI).

@@ -1,4 +1,4 @@
-* vetiq_array: the I and Q unit arrays of the VETIQ RF-DAC (schematic, first cut).
+* vetiq_array: the I and Q unit arrays of the VETIQ RF-DAC (schematic of the drawn arrays).
 *
 * What it does: for I and for Q, seven MSB cells (weight 8) and seven LSB cells
 * (weight 1), 63 units a side, 126 in all. A cell has a P branch (clock IP or QP,
@@ -20,25 +20,31 @@
 * both switches in deep triode (0.09 to 0.1 V each at tt); one branch group conducts at
 * a time, so VDD draws 63 units (22 mA, 40 mW at tt, full code).
 *
-* Simulated (first cut, with each MSB cell as eight unit instances, before the MSB
-* branches became eight-finger devices; schematic, tt 1.80 V 27 C, block-bench deck tb_tt_states.cir with
-* bench/bias.spice, ip/vetiq_comb.spice at T = 1000, bench/balun.spice, 50 ohms; ideal
-* 25 % pulses, 50 ps edges; DFT of OUT over the last 4 of 8 carrier periods a state):
-*   I = Q = +63: Pout +7.20 dBm; VDD 39.3 mW (centre tap 21.6 mA, replica 0.18 mA,
-*   comb 0.01 mA); drains 1.19 .. 2.36 V, 1.24 V pk differential at fc.
-*   I-only +63: +4.25 dBm; Q-only: +4.22 dBm; arg(Q/I) = +90.6 deg, |Q/I| = -0.03 dB.
-*   Code zero: carrier -122 dBc re I-only (schematic: no clock-to-drain wiring coupling).
-*   Largest voltage across an nfet_01v8: 1.80 V (Vgs, Vgd of clock switches); data
-*   switch Vds up to 1.34 V; an off cell's clocked node floats to -0.20 V after its
-*   clock falls (junction slightly forward biased, no overstress).
-*   Drain capacitance a side (AC at fc, drains at 1.8 V, block-bench deck cdrain.cir):
-*   0.850 pF with all clocks low, 0.864 pF with one group on (bus wire estimate
-*   included); 63 on units add 2.2 mS a side (cascode output conductance at fc).
-*   DC, unit at drain 1.8 V with the replica's VCAS (block-bench deck rep_*.cir, 1:2
-*   replica at 170 uA scaled to 182 uA): 0.35 mA tt, about 0.37 ss 85 C, 0.35 ss -40 C,
-*   0.33 ff -40 C.
-* Clock load a line (hand estimate): 63 clock-switch gates, about 0.4 pF, plus 40 fF
-*   wire estimate. Bit load: 16 data gates (MSB) or 2 (LSB) plus wire estimate.
+* Drawn: layout/vetiq_array.py (klayout.db, `make gds`); this schematic is what netgen
+* matches the layout against. The first cut's wire-estimate capacitors are removed
+* (LVS refuses ideal elements; the extraction carries the wiring), and the array's own
+* VCAS decoupling is added: 8 cap_mim_m3_1 of 15 x 15.5 um in a block beyond the right
+* end of the rows (about 0.5 pF each, hand estimate at 2 fF/um2). The first cut's
+* block-bench figures are dropped from this header: their decks are not in the
+* repository (R-9).
+*
+* Extracted (signoff run signoff/vetiq_array.toml; Magic, capacitance only): 1,112
+* transistors, 104 of them dummies with every terminal on VSS, merged by
+* scripts/merge_fingers.py into the schematic's 168; 8 MIMs; 3,370 fF of wiring
+* capacitance (vetiq_array.wiring_fF); drawn area 22,376 um2 (limit 40,000).
+*   Clock lines: about 112 fF each in the array (98 fF of it to VSS: the shields),
+*   each line 0.33 fF to RFP and 0.34 fF to RFN (DR-3: equal, net 0.01 fF).
+*   Drains: about 508 fF each: 188 fF to the cascodes' own source nodes, 129 fF to
+*   VSS, 104 fF to VCAS, 75 fF between RFP and RFN (the buses side by side).
+*   Data lines: 14 to 41 fF each, almost all to their VSS shields; at most 0.63 fF
+*   to another data line (side by side, unshielded, they had 16 to 18 fF).
+* Carrier leakage, bench array_leak (bench/array_leak.sp: the extracted array alone,
+* bench pulses with 50 ps edges through 30 ohms, comb at T = 1000, balun, 50 ohms):
+*   -78.89 dBc tt, -80.39 ss_hot, -79.60 ss_cold, -78.20 ff_cold (limit -40 dBc);
+*   I-only carrier +4.78 dBm tt, +4.55 ss_hot, +4.60 ss_cold, +5.02 ff_cold.
+*   The same deck on this schematic (signoff sim --schematic, tt): -121.0 dBc.
+* Clock load a line: 63 clock-switch gates and the extracted wiring above; sgen's line
+* drivers also see the 150 fF of line wire that vetiq_core adds.
 *
 * Device sizes (um):
 *   clock and data switch: nfet_01v8 W=3 L=0.15 (fixed by the lead for the drivers):
@@ -58,10 +64,6 @@ XMC D VCAS s VSS sky130_fd_pr__nfet_g5v0d10v5 W=16 L=0.5 nf=2 ad=2.32 as=4.64 pd
 XMD s B m VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * clock switch: 25 % pulse, source on VSS
 XMK m K VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* wire estimate
-Cws s VSS 0.3f
-* wire estimate
-Cwm m VSS 0.2f
 .ends vetiq_ubr
 
 * ---------------------------------------------------------------------------
@@ -86,18 +88,12 @@ XMC D VCAS s VSS sky130_fd_pr__nfet_g5v0d10v5 W=128 L=0.5 nf=16 ad=18.56 as=20.8
 XMD s B m VSS sky130_fd_pr__nfet_01v8 W=24 L=0.15 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9
 * clock switch: 8 fingers of 3 um, source on VSS
 XMK m K VSS VSS sky130_fd_pr__nfet_01v8 W=24 L=0.15 nf=8 ad=3.48 as=4.35 pd=26.32 ps=32.9
-* wire estimate
-Cws s VSS 2.4f
-* wire estimate
-Cwm m VSS 1.6f
 .ends vetiq_mbr
 
 * MSB cell (weight 8): a P and an N MSB branch sharing one bit.
 .subckt vetiq_mcell VSS VCAS B KP KN DP DN
 XP VSS VCAS B KP DP vetiq_mbr
 XN VSS VCAS B KN DN vetiq_mbr
-* wire estimate (bit line across the eight-unit cell)
-Cwb B VSS 4f
 .ends vetiq_mcell
 
 * ---------------------------------------------------------------------------
@@ -117,21 +113,6 @@ XL3 VSS VCAS L3 KP KN DP DN vetiq_ucell
 XL4 VSS VCAS L4 KP KN DP DN vetiq_ucell
 XL5 VSS VCAS L5 KP KN DP DN vetiq_ucell
 XL6 VSS VCAS L6 KP KN DP DN vetiq_ucell
-* wire estimate (bit routing into the array, 14 lines)
-Cwm0 M0 VSS 10f
-Cwm1 M1 VSS 10f
-Cwm2 M2 VSS 10f
-Cwm3 M3 VSS 10f
-Cwm4 M4 VSS 10f
-Cwm5 M5 VSS 10f
-Cwm6 M6 VSS 10f
-Cwl0 L0 VSS 10f
-Cwl1 L1 VSS 10f
-Cwl2 L2 VSS 10f
-Cwl3 L3 VSS 10f
-Cwl4 L4 VSS 10f
-Cwl5 L5 VSS 10f
-Cwl6 L6 VSS 10f
 .ends vetiq_axis
 
 * ---------------------------------------------------------------------------
@@ -141,14 +122,15 @@ Cwl6 L6 VSS 10f
 XI VSS VCAS IP IN IM0 IM1 IM2 IM3 IM4 IM5 IM6 IL0 IL1 IL2 IL3 IL4 IL5 IL6 RFP RFN vetiq_axis
 * Q axis: P branches clocked by QP, N branches by QN
 XQ VSS VCAS QP QN QM0 QM1 QM2 QM3 QM4 QM5 QM6 QL0 QL1 QL2 QL3 QL4 QL5 QL6 RFP RFN vetiq_axis
-* wire estimate (clock spine, about 400 um a line)
-Cwip IP VSS 40f
-Cwin IN VSS 40f
-Cwqp QP VSS 40f
-Cwqn QN VSS 40f
-* wire estimate (drain buses, about 400 um each)
-Cwdp RFP VSS 50f
-Cwdn RFN VSS 50f
-* wire estimate (VCAS distribution)
-Cwvc VCAS VSS 50f
+* VCAS decoupling in the array: 8 MIMs of 15 x 15.5 um, a block beyond the right end of
+* the rows (the rows' metal 3 carries the shielded data tracks), top plate on VCAS;
+* the bench's replica keeps its own 200 pF
+XCV0 VCAS VSS sky130_fd_pr__cap_mim_m3_1 W=15 L=15.5 MF=1
+XCV1 VCAS VSS sky130_fd_pr__cap_mim_m3_1 W=15 L=15.5 MF=1
+XCV2 VCAS VSS sky130_fd_pr__cap_mim_m3_1 W=15 L=15.5 MF=1
+XCV3 VCAS VSS sky130_fd_pr__cap_mim_m3_1 W=15 L=15.5 MF=1
+XCV4 VCAS VSS sky130_fd_pr__cap_mim_m3_1 W=15 L=15.5 MF=1
+XCV5 VCAS VSS sky130_fd_pr__cap_mim_m3_1 W=15 L=15.5 MF=1
+XCV6 VCAS VSS sky130_fd_pr__cap_mim_m3_1 W=15 L=15.5 MF=1
+XCV7 VCAS VSS sky130_fd_pr__cap_mim_m3_1 W=15 L=15.5 MF=1
 .ends vetiq_array

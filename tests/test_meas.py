@@ -235,3 +235,24 @@ def test_phase_of_carriers_1p5_db_apart_gives_no_figure(tmp_path, monkeypatch):
     phase_run(tmp_path, monkeypatch, 0.5, 0.5 * 10 ** (-1.5 / 20), 90.0)
     with pytest.raises(MeasError):
         post.phase()
+
+
+def test_array_leak_reads_a_known_leak_and_refuses_a_dead_array(tmp_path, monkeypatch, capsys):
+    """array_leak: a carrier 60 dB down before the step reads -60 dBc; an I-only
+    carrier below -10 dBm is a dead array and gives no figure."""
+    from meas import post
+    fc = post.FC
+    t = ngspice_time(76e-9, 10e-12)
+    step = post.ARRAY_STEP
+    for full, expect in ((1.0, -60.0), (0.05, None)):
+        x = np.where(t < step, full * 1e-3, full) * np.cos(2 * np.pi * fc * t + 0.3)
+        write_wrdata(tmp_path / "array_leak.txt", t, [x])
+        monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+        if expect is None:
+            with pytest.raises(MeasError):
+                post.array_leak()
+        else:
+            post.array_leak()
+            out = capsys.readouterr().out
+            figs = dict(line.split(" = ") for line in out.strip().splitlines())
+            assert abs(float(figs["carrier_dbc"]) - expect) < 0.05
