@@ -31,10 +31,11 @@ xcore vdd vddc 0 clkin vcas en ckr t_lo t_lo t_lo t_hi rfp rfn si sq
 set num_threads=1
 save v(out) v(vdd) v(vddc) v(vddd) v(vddb) i(vrf) i(vddc) i(vddd) i(vbias) v(rfp) v(rfn) v(ckr)
 * thin-oxide stress: the data- and clock-switch nodes of one LSB and one MSB cell of
-* each axis, both branches, with their gates (meas/post.py, STRESS)
-save v(xcore.xarray.xi.xl0.xp.s) v(xcore.xarray.xi.xl0.xp.m) v(xcore.xarray.xi.xl0.xn.s) v(xcore.xarray.xi.xl0.xn.m) v(xcore.xarray.xi.xm0.xp.s) v(xcore.xarray.xi.xm0.xp.m) v(xcore.xarray.xi.xm0.xn.s) v(xcore.xarray.xi.xm0.xn.m) v(xcore.xarray.xq.xl0.xp.s) v(xcore.xarray.xq.xl0.xp.m) v(xcore.xarray.xq.xl0.xn.s) v(xcore.xarray.xq.xl0.xn.m) v(xcore.xarray.xq.xm0.xp.s) v(xcore.xarray.xq.xm0.xp.m) v(xcore.xarray.xq.xm0.xn.s) v(xcore.xarray.xq.xm0.xn.m) v(xcore.ip) v(xcore.in) v(xcore.qp) v(xcore.qn) v(xcore.im0) v(xcore.il0) v(xcore.qm0) v(xcore.ql0)
+* each axis, both branches, with their gates (meas/post.py, stress_names). The array is
+* its flat extraction (signoff/vetiq.toml), whose inner nets are named x1_x2_n.
+save v(xcore.xarray.xi_xl0_xp_s) v(xcore.xarray.xi_xl0_xp_m) v(xcore.xarray.xi_xl0_xn_s) v(xcore.xarray.xi_xl0_xn_m) v(xcore.xarray.xi_xm0_xp_s) v(xcore.xarray.xi_xm0_xp_m) v(xcore.xarray.xi_xm0_xn_s) v(xcore.xarray.xi_xm0_xn_m) v(xcore.xarray.xq_xl0_xp_s) v(xcore.xarray.xq_xl0_xp_m) v(xcore.xarray.xq_xl0_xn_s) v(xcore.xarray.xq_xl0_xn_m) v(xcore.xarray.xq_xm0_xp_s) v(xcore.xarray.xq_xm0_xp_m) v(xcore.xarray.xq_xm0_xn_s) v(xcore.xarray.xq_xm0_xn_m) v(xcore.ip) v(xcore.in) v(xcore.qp) v(xcore.qn) v(xcore.im0) v(xcore.il0) v(xcore.qm0) v(xcore.ql0)
 tran 10p 100n
 wrdata pout.txt v(out) v(vdd) i(vrf) v(vddc) i(vddc) v(vddd) i(vddd) v(vddb) i(vbias) v(rfp) v(rfn) v(ckr)
-wrdata stress.txt v(xcore.xarray.xi.xl0.xp.s) v(xcore.xarray.xi.xl0.xp.m) v(xcore.xarray.xi.xl0.xn.s) v(xcore.xarray.xi.xl0.xn.m) v(xcore.xarray.xi.xm0.xp.s) v(xcore.xarray.xi.xm0.xp.m) v(xcore.xarray.xi.xm0.xn.s) v(xcore.xarray.xi.xm0.xn.m) v(xcore.xarray.xq.xl0.xp.s) v(xcore.xarray.xq.xl0.xp.m) v(xcore.xarray.xq.xl0.xn.s) v(xcore.xarray.xq.xl0.xn.m) v(xcore.xarray.xq.xm0.xp.s) v(xcore.xarray.xq.xm0.xp.m) v(xcore.xarray.xq.xm0.xn.s) v(xcore.xarray.xq.xm0.xn.m) v(xcore.ip) v(xcore.in) v(xcore.qp) v(xcore.qn) v(xcore.im0) v(xcore.il0) v(xcore.qm0) v(xcore.ql0)
+wrdata stress.txt v(xcore.xarray.xi_xl0_xp_s) v(xcore.xarray.xi_xl0_xp_m) v(xcore.xarray.xi_xl0_xn_s) v(xcore.xarray.xi_xl0_xn_m) v(xcore.xarray.xi_xm0_xp_s) v(xcore.xarray.xi_xm0_xp_m) v(xcore.xarray.xi_xm0_xn_s) v(xcore.xarray.xi_xm0_xn_m) v(xcore.xarray.xq_xl0_xp_s) v(xcore.xarray.xq_xl0_xp_m) v(xcore.xarray.xq_xl0_xn_s) v(xcore.xarray.xq_xl0_xn_m) v(xcore.xarray.xq_xm0_xp_s) v(xcore.xarray.xq_xm0_xp_m) v(xcore.xarray.xq_xm0_xn_s) v(xcore.xarray.xq_xm0_xn_m) v(xcore.ip) v(xcore.in) v(xcore.qp) v(xcore.qn) v(xcore.im0) v(xcore.il0) v(xcore.qm0) v(xcore.ql0)
 .endc
 .end
