@@ -15,7 +15,7 @@ RTL  := rtl/vetiq_enc.sv
 B    := build/rtl
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all main rtl test pytest signoff clean
+.PHONY: all main rtl test pytest signoff clean sgen-margins sgen-crossings
 all: main
 
 main: rtl
@@ -53,6 +53,14 @@ $(B)/top_vl.so: $(VL_SRC) $(B)/symbols_path.vh $(B)/launch_delay.vh
 	rm -rf $(B)/top_vl_obj_dir $@
 	cd $(B) && ngspice vlnggen -- --timing -Wno-fatal -I$(abspath $(B)) --top-module top_vl $(abspath $(VL_SRC)) > vlnggen.log 2>&1
 	test -f $@ || { cat $(B)/vlnggen.log; exit 1; }
+
+# sgen's block bench (bench/sgen_timing.sp, bench/sgen_ff_setup.sp): margins, pulses,
+# edges, stress, size, power and CK -> line slope at the corners; the crossings once
+sgen-margins: rtl
+	$(PYTHON) scripts/sgen_margins.py
+
+sgen-crossings: rtl
+	$(PYTHON) scripts/sgen_margins.py --corners ff_hot_lv,tt_rc_high,tt_rc_low,tt_vddc_lo,tt_vddc_hi --slope "" --out build/sgen_x
 
 test: pytest signoff
 

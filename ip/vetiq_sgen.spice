@@ -1,219 +1,338 @@
-* vetiq_sgen -- sign multiplexer, 25 % pulse generator, CK retiming, drivers
-*              and word registers of VETIQ (SKY130, VDDC 1.8 V domain)
-*
-* Pins: VDDC VSS CK EN P0 P90 P180 P270 CKR SI SQ IW0..IW13 QW0..QW13
-*       IP IN QP QN IM0..IM6 IL0..IL6 QM0..QM6 QL0..QL6
-*
-* Budget: <= 8 mW at tt; width 25 +/- 1.5 %; 20-80 % edges <= 60 ps (tt),
-* <= 100 ps (ss) at the array; skew <= 4 ps; CK input capacitance minimal.
-*
-* Simulated (schematic, no layout): deck block-bench deck tb_tt.cir, tt 1.80 V
-* 27 C, 66 ns transient: CK 1.8 V pulse, 40 ps edges, behind 20 ohm; P0..P270
-* pulse sources 200 ps after their CK edges, 60 ps edges; CKR 400 ps after a
-* P0 rise; words changed 1.5 ns after CKR rises; loads per line 63 nfet
-* 3/0.15 gates + 150 fF, per IM/QM bit 16 gates + 60 fF, per IL/QL bit 2
-* gates + 20 fF. Figures (analysis script block-bench deck analyse.py):
-*   pulse width 566.5-567.4 ps = 24.58-24.62 % of the carrier period
-*   20-80 % rise 53.0 ps, fall 47.7 ps at the lines
-*   CK-to-line 289.3 ps (rise), 280.4 ps (fall); skew of the four lines
-*   0.04 ps (rise), 0.6 ps (fall), schematic only
-*   word loads: sign registers on CK edge 28 (I) and 29 (Q) of the frame
-*   (CKR rises after edge 8, falls after edge 24); data lines change 288 ps
-*   or more after the previous pulse ends and 193 ps or more before the next
-*   one starts; SI 0 -> 1 -> 0 with magnitude 9 -> 63 -> 5 (and SQ with Q):
-*   the first pulse after each load carries new sign and new magnitude,
-*   no partial pulse on any line over the run, except the one that EN = 0
-*   cuts (a QN pulse launched 0.17 ns after EN fell is cut to 44 ps)
-*   EN = 0: lines below 10 % 305 ps, data lines 637 ps after EN falls; the
-*   restart after EN = 1 gives full pulses only
-*   VDDC power 4.31 mW (one frame, loads included); CK input 37.8 fF
-*   (charge drawn from CK per rising edge / 1.8 V)
-* Corners: ss_cold (1.62 V, -40 C, deck tb_ss_cold.cir, 20 ns) FAILS in this
-* cut: each line is high for two CK periods and no word is loaded. Cause: the
-* decode path (NAND2, inverter, multiplexer, NAND2: about 0.3 ns at ss_cold)
-* plus the divider delay puts the end of each 1-T window 76 ps before the
-* sampling edge, inside the flip-flop's setup; the load strobes (NAND2,
-* inverter, NAND3, inverter into the latch) miss likewise. ff_cold not run.
-*
-* Signal path (one CK period is T = 576.1 ps; slot s = the quarter after CK
-* edge 4n+s, with P0 rising just after edge 4n):
-*   NAND2 of two phases: A0 = P0.P270 (high after edge 4n), A1 = P90.P0
-*   (4n+1), A2 = P180.P90 (4n+2), A3 = P270.P180 (4n+3).
-*   Inverters give A0..A3; transmission-gate sign multiplexer: SI = 1
-*   exchanges IP and IN, SQ = 1 exchanges QP and QN; a NAND2 with the
-*   synchronised enable makes D (inverted pulse) of each retiming flip-flop.
-*   One retiming flip-flop per line on CK's rising edge, then three inverters
-*   into the line: CK -> flip-flop -> 3 drivers -> switch gate (four stages).
-*   The array sees IP in slot 1, QN in slot 2, IN in slot 3, QP in slot 0,
-*   each exactly one CK period wide; divider, AND and multiplexer delays drop
-*   out as long as their sum stays inside (hold, T - setup) of the sampling
-*   edge. The four line cells (vetiq_sgen_line) are identical.
-* Word registers (DR-1, DR-2, DR-4):
-*   CKR is sampled once a carrier cycle, at CK edge 4n+3 (a clock gated by A2),
-*   where it is at least 0.9 ns from its own edges (it moves 0.45-0.75 ns after
-*   edge 4n). Two samples give "CKR has fallen" (c2 & !c1) for edges 4n0+4 ..
-*   4n0+7. I loads on edge 4n0+4 (gated by A3), the first edge of an idle I
-*   quarter; Q loads on edge 4n0+5 (gated by A0), the first edge of an idle Q
-*   quarter. The sign register is clocked by the gated clock itself; its
-*   output is sampled by the retiming flip-flop one CK period later, so the new
-*   sign governs the axis's next pulse. The 14 bit registers are clocked by the
-*   same gated clock delayed by about 0.15 ns, so the data lines change inside
-*   the idle quarter, after the previous pulse has ended and before the next
-*   one. Any race in the multiplexer settles between two samples of the
-*   retiming flip-flops: no sliver pulse can reach a line.
-*   All gated clocks are latch-based gates (transparent while CK is low): no
-*   clock glitch, no asynchronous crossing.
-* EN: EN = 0 presets the four retiming flip-flops at once (lines low) and
-*   clears, through a two-flop synchroniser with asynchronous clear (RST,
-*   RSTB), the word registers and the frame state. EN = 1 is taken on the
-*   second CK edge 4n+3 after EN rises (RSTB); until then D of every retiming
-*   flip-flop is held at "no pulse", so the asynchronous preset release cannot
-*   upset it, and the lines restart with whole pulses.
-
-*======================================================================
-* Leaf cells (junction areas: nf=1 ad=as=0.29*W, pd=ps=2*(W+0.29);
-* fingered devices with even nf, drain on the inner strips)
-*======================================================================
-
-.subckt vetiq_sgen_inv A Y VDDC VSS wn=0.42 wp=0.84 l=0.15
-XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 W={wn} L={l} nf=1 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-XMP Y A VDDC VDDC sky130_fd_pr__pfet_01v8 W={wp} L={l} nf=1 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-.ends
-
-* fingered inverter: nfn, nfp even
-.subckt vetiq_sgen_invf A Y VDDC VSS wn=2 wp=4 nfn=2 nfp=2
-XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 W={wn} L=0.15 nf={nfn} ad={0.145*wn} as={0.29*wn*(nfn/2+1)/nfn} pd={0.29*nfn} ps={0.58*(nfn/2-1)+2*(wn/nfn+0.58)}
-XMP Y A VDDC VDDC sky130_fd_pr__pfet_01v8 W={wp} L=0.15 nf={nfp} ad={0.145*wp} as={0.29*wp*(nfp/2+1)/nfp} pd={0.29*nfp} ps={0.58*(nfp/2-1)+2*(wp/nfp+0.58)}
-.ends
-
-* Y = !(A.B); A on the transistor next to the output
-.subckt vetiq_sgen_nand2 A B Y VDDC VSS wn=0.84 wp=0.84
-XMN1 Y A n1 VSS sky130_fd_pr__nfet_01v8 W={wn} L=0.15 nf=1 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-XMN2 n1 B VSS VSS sky130_fd_pr__nfet_01v8 W={wn} L=0.15 nf=1 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-XMP1 Y A VDDC VDDC sky130_fd_pr__pfet_01v8 W={wp} L=0.15 nf=1 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-XMP2 Y B VDDC VDDC sky130_fd_pr__pfet_01v8 W={wp} L=0.15 nf=1 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-.ends
-
-* Y = !(A.B.C)
-.subckt vetiq_sgen_nand3 A B C Y VDDC VSS wn=0.84 wp=0.84
-XMN1 Y A n1 VSS sky130_fd_pr__nfet_01v8 W={wn} L=0.15 nf=1 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-XMN2 n1 B n2 VSS sky130_fd_pr__nfet_01v8 W={wn} L=0.15 nf=1 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-XMN3 n2 C VSS VSS sky130_fd_pr__nfet_01v8 W={wn} L=0.15 nf=1 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-XMP1 Y A VDDC VDDC sky130_fd_pr__pfet_01v8 W={wp} L=0.15 nf=1 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-XMP2 Y B VDDC VDDC sky130_fd_pr__pfet_01v8 W={wp} L=0.15 nf=1 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-XMP3 Y C VDDC VDDC sky130_fd_pr__pfet_01v8 W={wp} L=0.15 nf=1 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-.ends
-
-* Y = !(A+B); A on the transistor next to the output
-.subckt vetiq_sgen_nor2 A B Y VDDC VSS wn=0.42 wp=1.68
-XMN1 Y A VSS VSS sky130_fd_pr__nfet_01v8 W={wn} L=0.15 nf=1 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-XMN2 Y B VSS VSS sky130_fd_pr__nfet_01v8 W={wn} L=0.15 nf=1 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-XMP1 Y A p1 VDDC sky130_fd_pr__pfet_01v8 W={wp} L=0.15 nf=1 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-XMP2 p1 B VDDC VDDC sky130_fd_pr__pfet_01v8 W={wp} L=0.15 nf=1 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-.ends
-
-* transmission gate A <-> B, on while C = 1 (CB = !C)
-.subckt vetiq_sgen_tg A B C CB VDDC VSS wn=0.42 wp=0.42
-XMN A C B VSS sky130_fd_pr__nfet_01v8 W={wn} L=0.15 nf=1 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-XMP A CB B VDDC sky130_fd_pr__pfet_01v8 W={wp} L=0.15 nf=1 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-.ends
-
-* clocked (tristate) inverter Y = !A while C = 1 (CB = !C); feedback of latches
-.subckt vetiq_sgen_tinv A Y C CB VDDC VSS wn=0.42 wp=0.42
-XMN1 Y C n1 VSS sky130_fd_pr__nfet_01v8 W={wn} L=0.15 nf=1 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-XMN2 n1 A VSS VSS sky130_fd_pr__nfet_01v8 W={wn} L=0.15 nf=1 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}
-XMP1 Y CB p1 VDDC sky130_fd_pr__pfet_01v8 W={wp} L=0.15 nf=1 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-XMP2 p1 A VDDC VDDC sky130_fd_pr__pfet_01v8 W={wp} L=0.15 nf=1 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}
-.ends
-
-* 2:1 multiplexer, Y = S ? I1 : I0 (passive, driven by the NAND2 outputs)
-.subckt vetiq_sgen_mux2 I0 I1 S SB Y VDDC VSS
-XT0 I0 Y SB S VDDC VSS vetiq_sgen_tg wn=0.84 wp=0.84
-XT1 I1 Y S SB VDDC VSS vetiq_sgen_tg wn=0.84 wp=0.84
-.ends
+* vetiq_sgen -- 25 % pulse generator, sign exchange, drivers and word store of VETIQ
+*               (second cut; SKY130, VDDC domain)
+* (header: draft)
 
 *----------------------------------------------------------------------
-* Static master-slave flip-flop, rising edge of CK (CKB = !CK supplied),
-* asynchronous clear: R = 1 / RB = 0 gives Q = 0. Used for the frame state,
-* the EN synchroniser and the word registers (clocked once a frame or once a
-* carrier cycle by gated clocks). Clocked feedback holds both latches.
+* Retiming flip-flop, one per quarter (four alike), rising edge of CK, no reset:
+* R = D sampled on CK's rise, S = !R (the slave node). Master-slave with transmission
+* gates and clocked keepers. The slave gate's nMOS, on CK itself, passes MB's fall to S:
+* R's rise (a line's rising edge) follows CK by one pass gate and one inverter.
 *----------------------------------------------------------------------
-.subckt vetiq_sgen_dffr D CK CKB RB R Q VDDC VSS
-XT1 D M CKB CK VDDC VSS vetiq_sgen_tg wn=0.42 wp=0.42
-XG1 M RB MB VDDC VSS vetiq_sgen_nand2 wn=0.42 wp=0.42
-XK1 MB M CK CKB VDDC VSS vetiq_sgen_tinv
-XT2 MB S CK CKB VDDC VSS vetiq_sgen_tg wn=0.42 wp=0.42
-XG2 S R Q VDDC VSS vetiq_sgen_nor2 wn=0.64 wp=1.26
-XK2 Q S CKB CK VDDC VSS vetiq_sgen_tinv
-.ends
+.subckt vetiq_sgen_rff D CK R S VDDF VSS
+* local CK inverter: each of the four flip-flops loads CK alike
+XMN0 CKB CK VSS VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMP0 CKB CK VDDF VDDF sky130_fd_pr__pfet_01v8 W=2.52 L=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+* master gate, open while CK is low: D reaches M through one transmission gate
+XMT1N D CKB M VSS sky130_fd_pr__nfet_01v8 W=2.52 L=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+XMT1P D CK M VDDF sky130_fd_pr__pfet_01v8 W=3.36 L=0.15 nf=2 ad=0.4872 as=0.9744 pd=0.58 ps=4.52
+XMN1 MB M VSS VSS sky130_fd_pr__nfet_01v8 W=2.52 L=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+XMP1 MB M VDDF VDDF sky130_fd_pr__pfet_01v8 W=4.2 L=0.15 nf=2 ad=0.609 as=1.218 pd=0.58 ps=5.36
+* master keeper (clocked, no ratio fight): on while CK is high
+XMK1N M CK k1n VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMK1NA k1n MB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMK1P M CKB k1p VDDF sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMK1PA k1p MB VDDF VDDF sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* slave gate: its nMOS, on CK itself, passes MB's fall (the line's rising edge)
+* with no inverter in the way
+XMT2N MB CK S VSS sky130_fd_pr__nfet_01v8 W=2.52 L=0.15 nf=2 ad=0.3654 as=0.7308 pd=0.58 ps=3.68
+XMT2P MB CKB S VDDF sky130_fd_pr__pfet_01v8 W=6.3 L=0.15 nf=2 ad=0.9135 as=1.827 pd=0.58 ps=7.46
+* output inverter: drives two AOI22 inputs and one strobe (or dummy) gate
+XMN2 R S VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
+XMP2 R S VDDF VDDF sky130_fd_pr__pfet_01v8 W=14 L=0.15 nf=4 ad=2.03 as=3.045 pd=1.16 ps=8.74
+* slave keeper, on while CK is low
+XMK2N S CKB k2n VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMK2NA k2n R VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMK2P S CK k2p VDDF sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMK2PA k2p R VDDF VDDF sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* wire estimates
+CwM M VSS 0.5f
+CwS S VSS 0.5f
+CwR R VSS 3f
+.ends vetiq_sgen_rff
 
 *----------------------------------------------------------------------
-* Retiming flip-flop (one per line, all four alike). Local CK inverter so
-* that each line sees the same CK load and CKB timing. Asynchronous preset:
-* R = 1 / RB = 0 gives Q = 1, which holds the line low (the line is !Q).
-* Slave transmission gate and output NAND sized for a fast CK-to-Q.
+* Seed flip-flop: samples the divider's decode (A1) on CK's rise, R = D. Small and
+* lightly loaded (it drives one flip-flop's D only), so its master settles quickly:
+* the divider-to-CK setup path ends here, not in a line flip-flop.
 *----------------------------------------------------------------------
-.subckt vetiq_sgen_rff D CK RB R Q VDDC VSS
-XI0 CK CKB VDDC VSS vetiq_sgen_inv wn=0.64 wp=1.26
-XT1 D M CKB CK VDDC VSS vetiq_sgen_tg wn=0.84 wp=0.84
-XG1 M R MB VDDC VSS vetiq_sgen_nor2 wn=0.84 wp=2.52
-XK1 MB M CK CKB VDDC VSS vetiq_sgen_tinv
-XT2 MB S CK CKB VDDC VSS vetiq_sgen_tg wn=1.26 wp=1.26
-XG2 S RB Q VDDC VSS vetiq_sgen_nand2 wn=2.0 wp=2.0
-XK2 Q S CKB CK VDDC VSS vetiq_sgen_tinv
-.ends
-
-*----------------------------------------------------------------------
-* One pulse line: retiming flip-flop + three drivers. D = !(pulse wanted).
-* Load: 63 clock-switch gates (nfet 3/0.15) + 150 fF wire, about 0.5 pF.
-* Stage ratio about 3.5; last stage sized for 20-80 % edges <= 60 ps at tt.
-*----------------------------------------------------------------------
-.subckt vetiq_sgen_line D CK RB R OUT VDDC VSS
-XF D CK RB R Q VDDC VSS vetiq_sgen_rff
-XD1 Q d1 VDDC VSS vetiq_sgen_inv wn=2 wp=4
-XD2 d1 d2 VDDC VSS vetiq_sgen_invf wn=8 wp=16 nfn=2 nfp=4
-XD3 d2 OUT VDDC VSS vetiq_sgen_invf wn=28 wp=72 nfn=8 nfp=24
+.subckt vetiq_sgen_sff D CK R VDDF VSS
+XMN0 CKB CK VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMP0 CKB CK VDDF VDDF sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMT1N D CKB M VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMT1P D CK M VDDF sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMN1 MB M VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMP1 MB M VDDF VDDF sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMK1N M CK k1n VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMK1NA k1n MB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMK1P M CKB k1p VDDF sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMK1PA k1p MB VDDF VDDF sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMT2N MB CK S VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMT2P MB CKB S VDDF sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMN2 R S VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMP2 R S VDDF VDDF sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMK2N S CKB k2n VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMK2NA k2n R VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMK2P S CK k2p VDDF sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMK2PA k2p R VDDF VDDF sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * wire estimate
-Cw1 d1 VSS 2f
+CwR R VSS 2f
+.ends vetiq_sgen_sff
+
+*----------------------------------------------------------------------
+* Sign exchange and first driver of a line: an AOI22 behind the retiming flip-flops
+* (the exchange acts only in the axis's idle quarters, where both of its R inputs are
+* low, so it cannot cut or stretch a pulse; DR-4).
+*----------------------------------------------------------------------
+.subckt vetiq_sgen_aoi A1 B1 A2 B2 Y VDDF VSS
+* Y = !(A1.B1 + A2.B2); A = the sign select (static around a pulse), next to the
+* rail; B = a quarter R, next to the output. n 8 um a device: Y's fall (the line's
+* rise) into the 92 um driver; p 24 um a device, two in series on Y's rise
+XMNB1 Y B1 n1 VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16
+XMNA1 n1 A1 VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16
+XMNB2 Y B2 n2 VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16
+XMNA2 n2 A2 VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16
+XMPB1 Y B1 p1 VDDF sky130_fd_pr__pfet_01v8 W=36 L=0.15 nf=4 ad=5.22 as=7.83 pd=1.16 ps=19.74
+XMPA1 Y A1 p1 VDDF sky130_fd_pr__pfet_01v8 W=36 L=0.15 nf=4 ad=5.22 as=7.83 pd=1.16 ps=19.74
+XMPB2 p1 B2 VDDF VDDF sky130_fd_pr__pfet_01v8 W=36 L=0.15 nf=4 ad=5.22 as=7.83 pd=1.16 ps=19.74
+XMPA2 p1 A2 VDDF VDDF sky130_fd_pr__pfet_01v8 W=36 L=0.15 nf=4 ad=5.22 as=7.83 pd=1.16 ps=19.74
 * wire estimate
-Cw2 d2 VSS 5f
-.ends
+CwY Y VSS 3f
+.ends vetiq_sgen_aoi
 
 *----------------------------------------------------------------------
-* Latch-based clock gate: E is taken while CK is low (latch), G = CK.E,
-* GB = !G. E may change only while CK is high or low away from CK's rising
-* edge, which all its sources do (they change 0.1-0.3 ns after an edge).
+* Line driver: one inverter into the clock spine.
 *----------------------------------------------------------------------
-.subckt vetiq_sgen_icg E CK CKB G GB VDDC VSS
-XT1 E L CKB CK VDDC VSS vetiq_sgen_tg wn=0.42 wp=0.42
-XI1 L LB VDDC VSS vetiq_sgen_inv wn=0.42 wp=0.84
-XK1 LB L CK CKB VDDC VSS vetiq_sgen_tinv
-XG1 CK L GB VDDC VSS vetiq_sgen_nand2 wn=0.84 wp=0.84
-XI2 GB G VDDC VSS vetiq_sgen_inv wn=0.84 wp=1.68
-.ends
+.subckt vetiq_sgen_drv A Y VDDC VSS
+* 20-80 % edges <= 60 ps (tt) into about 0.55 pF (63 clock-switch gates, spine
+* and wire estimates)
+XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 W=52 L=0.15 nf=8 ad=7.54 as=9.425 pd=2.32 ps=15.9
+XMP Y A VDDC VDDC sky130_fd_pr__pfet_01v8 W=96 L=0.15 nf=24 ad=13.92 as=15.08 pd=6.96 ps=15.54
+.ends vetiq_sgen_drv
 
-* Delay of a gated clock for the bit registers: GD = G late by about 0.15 ns
-* (four inverters), so the data lines change near the middle of the idle quarter
-.subckt vetiq_sgen_cdel G GD GDB VDDC VSS
-XI1 G x1 VDDC VSS vetiq_sgen_inv wn=0.42 wp=0.84
-XI2 x1 x2 VDDC VSS vetiq_sgen_inv wn=0.42 wp=0.84
-XI3 x2 GDB VDDC VSS vetiq_sgen_inv wn=0.84 wp=1.68
-XI4 GDB GD VDDC VSS vetiq_sgen_inv wn=1.26 wp=2.52
-.ends
+*----------------------------------------------------------------------
+* Quarter decode: Y = !(A + B), the only gate between the divider and the seeded
+* flip-flop's D; its rise (two pMOS in series, 5 um each) follows P270's fall.
+*----------------------------------------------------------------------
+.subckt vetiq_sgen_nor2 A B Y VDDC VSS
+XMNA Y A VSS VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMNB Y B VSS VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMPB Y B p1 VDDC sky130_fd_pr__pfet_01v8 W=5.04 L=0.15 nf=2 ad=0.7308 as=1.4616 pd=0.58 ps=6.2
+XMPA p1 A VDDC VDDC sky130_fd_pr__pfet_01v8 W=5.04 L=0.15 nf=2 ad=0.7308 as=1.4616 pd=0.58 ps=6.2
+* wire estimate
+CwY Y VSS 1f
+.ends vetiq_sgen_nor2
 
-* Word bit to an MSB data line: 16 data-switch gates + 60 fF
-.subckt vetiq_sgen_wbm D CK CKB RB R OUT VDDC VSS
-XF D CK CKB RB R q VDDC VSS vetiq_sgen_dffr
-XD1 q qb VDDC VSS vetiq_sgen_inv wn=0.84 wp=1.68
-XD2 qb OUT VDDC VSS vetiq_sgen_invf wn=4 wp=8 nfn=2 nfp=2
-.ends
+*----------------------------------------------------------------------
+* Word-store latch: transparent while L = 1 (one CK period in the axis's idle
+* quarter, once a frame), cleared by CLRB = 0 (EN = 0). X = the stored bit, Y = !X;
+* both 0 / 1 while cleared.
+*----------------------------------------------------------------------
+.subckt vetiq_sgen_wl D L LB CLRB X Y VDDC VSS
+* input gate, open while L = 1 (the load strobe)
+XMTN D L X VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMTP D LB X VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Y = !(X.CLRB): !D when loaded, 1 while cleared
+XMN1 Y X n1 VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMN2 n1 CLRB VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMP1 Y X VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMP2 Y CLRB VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* clocked keeper X = !Y while L = 0 (X = 0 while cleared)
+XMKN X LB kn VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMKNA kn Y VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMKP X L kp VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMKPA kp Y VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends vetiq_sgen_wl
 
-* Word bit to an LSB data line: 2 data-switch gates + 20 fF
-.subckt vetiq_sgen_wbl D CK CKB RB R OUT VDDC VSS
-XF D CK CKB RB R q VDDC VSS vetiq_sgen_dffr
-XD1 q qb VDDC VSS vetiq_sgen_inv wn=0.42 wp=0.84
-XD2 qb OUT VDDC VSS vetiq_sgen_inv wn=0.84 wp=1.68
-.ends
+*----------------------------------------------------------------------
+* Sign and "loaded" latch: vetiq_sgen_wl with a wider input gate (its X drives the
+* select gates, which must settle inside the idle quarter).
+*----------------------------------------------------------------------
+.subckt vetiq_sgen_wls D L LB CLRB X Y VDDC VSS
+XMTN D L X VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMTP D LB X VDDC sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMN1 Y X n1 VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMN2 n1 CLRB VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMP1 Y X VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMP2 Y CLRB VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMKN X LB kn VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMKNA kn Y VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMKP X L kp VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMKPA kp Y VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends vetiq_sgen_wls
+
+*----------------------------------------------------------------------
+* Word bit to an MSB data line.
+*----------------------------------------------------------------------
+.subckt vetiq_sgen_wlm D L LB CLRB OUT VDDC VSS
+XL D L LB CLRB X Y VDDC VSS vetiq_sgen_wl
+* MSB line: 16 data-switch gates (2 x 8 fingers of 3 um) + 74 fF of wire, about 0.17 pF
+XMND OUT Y VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMPD OUT Y VDDC VDDC sky130_fd_pr__pfet_01v8 W=6 L=0.15 nf=2 ad=0.87 as=1.74 pd=0.58 ps=7.16
+.ends vetiq_sgen_wlm
+
+*----------------------------------------------------------------------
+* Word bit to an LSB data line.
+*----------------------------------------------------------------------
+.subckt vetiq_sgen_wll D L LB CLRB OUT VDDC VSS
+XL D L LB CLRB X Y VDDC VSS vetiq_sgen_wl
+* LSB line: 2 data-switch gates + 30 fF of wire
+XMND OUT Y VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMPD OUT Y VDDC VDDC sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+.ends vetiq_sgen_wll
+
+*----------------------------------------------------------------------
+* Sign select of one line pair: Y = A.B, into two AOI22 select inputs (about 0.12 pF);
+* it must settle inside the idle quarter in which the strobe opens the latch.
+*----------------------------------------------------------------------
+.subckt vetiq_sgen_and A B Y VDDC VSS
+XMN1 yb A n1 VSS sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMN2 n1 B VSS VSS sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMP1 yb A VDDC VDDC sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMP2 yb B VDDC VDDC sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMNO Y yb VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPO Y yb VDDC VDDC sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
+* wire estimate (to two AOI22s)
+CwY Y VSS 4f
+.ends vetiq_sgen_and
+
+*----------------------------------------------------------------------
+* Load strobe of one axis's word store: L = W.R, one CK period (R is a retimed
+* quarter: the axis's idle quarter), once a frame (W).
+*----------------------------------------------------------------------
+.subckt vetiq_sgen_strobe W R L LB VDDC VSS
+XMN1 LB R n1 VSS sky130_fd_pr__nfet_01v8 W=2.52 L=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+XMN2 n1 W VSS VSS sky130_fd_pr__nfet_01v8 W=2.52 L=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+XMP1 LB R VDDC VDDC sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMP2 LB W VDDC VDDC sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMNL L LB VSS VSS sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMPL L LB VDDC VDDC sky130_fd_pr__pfet_01v8 W=3.36 L=0.15 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+* wire estimates (along the axis's 16 latches)
+CwL L VSS 8f
+CwLB LB VSS 8f
+.ends vetiq_sgen_strobe
+
+*----------------------------------------------------------------------
+* Sign strobe of one axis: L = W.!S = !(WB + S), open from the fall of the slave node S of
+* the axis's idle-quarter flip-flop (a pass gate after CK), one CK period, once a frame:
+* the sign and "loaded" latches then settle well inside the idle quarter.
+*----------------------------------------------------------------------
+.subckt vetiq_sgen_strobes WB S L LB VDDC VSS
+XMNA L S VSS VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMNB L WB VSS VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMPB L WB p1 VDDC sky130_fd_pr__pfet_01v8 W=5.04 L=0.15 nf=2 ad=0.7308 as=1.4616 pd=0.58 ps=6.2
+XMPA p1 S VDDC VDDC sky130_fd_pr__pfet_01v8 W=5.04 L=0.15 nf=2 ad=0.7308 as=1.4616 pd=0.58 ps=6.2
+XMNL LB L VSS VSS sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMPL LB L VDDC VDDC sky130_fd_pr__pfet_01v8 W=3.36 L=0.15 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
+* wire estimates
+CwL L VSS 4f
+CwLB LB VSS 4f
+.ends vetiq_sgen_strobes
+
+*----------------------------------------------------------------------
+* Dummy gate load equal to a strobe NAND2 input, on the quarters without a strobe.
+*----------------------------------------------------------------------
+.subckt vetiq_sgen_dload A VDDC VSS
+XMN VSS A VSS VSS sky130_fd_pr__nfet_01v8 W=2.52 L=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+XMP VDDC A VDDC VDDC sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+.ends vetiq_sgen_dload
+
+*----------------------------------------------------------------------
+* Dummy load close to a retiming flip-flop's D input (its master node's inverter), on
+* R1, which feeds no flip-flop.
+*----------------------------------------------------------------------
+.subckt vetiq_sgen_dloadff A VDDF VSS
+XMN VSS A VSS VSS sky130_fd_pr__nfet_01v8 W=2.52 L=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+XMP VDDF A VDDF VDDF sky130_fd_pr__pfet_01v8 W=4.2 L=0.15 nf=2 ad=0.609 as=1.218 pd=0.58 ps=5.36
+.ends vetiq_sgen_dloadff
+
+*----------------------------------------------------------------------
+* Dummy gate load equal to a decode NOR2 input (P0 and P90 feed no decode).
+*----------------------------------------------------------------------
+.subckt vetiq_sgen_dloadn A VDDC VSS
+XMN VSS A VSS VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMP VDDC A VDDC VDDC sky130_fd_pr__pfet_01v8 W=5.04 L=0.15 nf=2 ad=0.7308 as=1.4616 pd=0.58 ps=6.2
+.ends vetiq_sgen_dloadn
+
+*----------------------------------------------------------------------
+* Dummy gate load equal to a sign-strobe NOR2 input, on S0 and S3.
+*----------------------------------------------------------------------
+.subckt vetiq_sgen_dloads A VDDF VSS
+XMN VSS A VSS VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMP VDDF A VDDF VDDF sky130_fd_pr__pfet_01v8 W=5.04 L=0.15 nf=2 ad=0.7308 as=1.4616 pd=0.58 ps=6.2
+.ends vetiq_sgen_dloads
+
+*----------------------------------------------------------------------
+* Frame flip-flop on the rising edge of C (P270), CB = !C: Q = D.
+*----------------------------------------------------------------------
+.subckt vetiq_sgen_pff D C CB Q VDDC VSS
+XMT1N D CB M VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMT1P D C M VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMN1 MB M VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP1 MB M VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMK1N M C k1n VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMK1NA k1n MB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMK1P M CB k1p VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMK1PA k1p MB VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMT2N MB C S VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMT2P MB CB S VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMN2 Q S VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP2 Q S VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMK2N S CB k2n VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMK2NA k2n Q VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMK2P S C k2p VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMK2PA k2p Q VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends vetiq_sgen_pff
+
+*----------------------------------------------------------------------
+* Frame flip-flop with set: as vetiq_sgen_pff, Q = 1 while SET = 1 (master and slave
+* both forced, so no state left from before EN = 0 survives its release).
+*----------------------------------------------------------------------
+.subckt vetiq_sgen_pffs D C CB SET Q VDDC VSS
+XMT1N D CB M VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMT1P D C M VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* MB = !(M + SET): SET = 1 (EN = 0) forces MB low, so Q = 1 through the slave, which
+* is open while the divider holds P270 high
+XMN1 MB M VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMN1S MB SET VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP1 MB M p1 VDDC sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMP1S p1 SET VDDC VDDC sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMK1N M C k1n VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMK1NA k1n MB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMK1P M CB k1p VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMK1PA k1p MB VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMT2N MB C S VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMT2P MB CB S VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMN2 Q S VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP2 Q S VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMK2N S CB k2n VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMK2NA k2n Q VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMK2P S C k2p VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMK2PA k2p Q VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends vetiq_sgen_pffs
+
+*----------------------------------------------------------------------
+* Small inverter (frame logic, phase loads).
+*----------------------------------------------------------------------
+.subckt vetiq_sgen_inv1 A Y VDDC VSS
+XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP Y A VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+.ends vetiq_sgen_inv1
+
+*----------------------------------------------------------------------
+* Inverter, twice the small one.
+*----------------------------------------------------------------------
+.subckt vetiq_sgen_inv2 A Y VDDC VSS
+XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMP Y A VDDC VDDC sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+.ends vetiq_sgen_inv2
+
+*----------------------------------------------------------------------
+* Inverter for the clear net (32 latch gates).
+*----------------------------------------------------------------------
+.subckt vetiq_sgen_inv4 A Y VDDC VSS
+XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP Y A VDDC VDDC sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends vetiq_sgen_inv4
+
+*----------------------------------------------------------------------
+* Small NOR2 (frame window W).
+*----------------------------------------------------------------------
+.subckt vetiq_sgen_nor2s A B Y VDDC VSS
+XMNA Y A VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNB Y B VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPB Y B p1 VDDC sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMPA p1 A VDDC VDDC sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+.ends vetiq_sgen_nor2s
 
 *======================================================================
 * The block
@@ -223,109 +342,116 @@ XD2 qb OUT VDDC VSS vetiq_sgen_inv wn=0.84 wp=1.68
 + QW12 QW13 IP IN QP QN IM0 IM1 IM2 IM3 IM4 IM5 IM6 IL0 IL1 IL2 IL3 IL4 IL5 IL6 QM0 QM1
 + QM2 QM3 QM4 QM5 QM6 QL0 QL1 QL2 QL3 QL4 QL5 QL6
 
-* ---- quarter decode: each phase sees two NAND2 inputs (equal divider loads)
-XNA0 P0 P270 NA0 VDDC VSS vetiq_sgen_nand2 wn=0.84 wp=0.84
-XNA1 P90 P0 NA1 VDDC VSS vetiq_sgen_nand2 wn=0.84 wp=0.84
-XNA2 P180 P90 NA2 VDDC VSS vetiq_sgen_nand2 wn=0.84 wp=0.84
-XNA3 P270 P180 NA3 VDDC VSS vetiq_sgen_nand2 wn=0.84 wp=0.84
-* true quarters: multiplexer inputs, and A0, A2, A3 also gate the load strobes
-XIA0 NA0 A0 VDDC VSS vetiq_sgen_inv wn=0.84 wp=1.68
-XIA1 NA1 A1 VDDC VSS vetiq_sgen_inv wn=0.84 wp=1.68
-XIA2 NA2 A2 VDDC VSS vetiq_sgen_inv wn=0.84 wp=1.68
-XIA3 NA3 A3 VDDC VSS vetiq_sgen_inv wn=0.84 wp=1.68
+* ---- local supply VDDF of the retiming flip-flops and the AOI22s (the line
+* drivers stay on VDDC): RC low-pass, 20 ohm and 500 pF
+XRF VDDC VDDF sky130_fd_pr__res_generic_po w=12 l=5
+XCF VSS VDDF VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=5 nf=1 ad=0 as=0 pd=0 ps=0 m=1984
 
-* ---- sign multiplexer, then the run gate: D of each retiming flip-flop is the
-* inverted pulse, forced to "no pulse" until the synchronised enable (RSTB)
-XMIP A0 A2 SIR SIRB MIP VDDC VSS vetiq_sgen_mux2
-XMIN A2 A0 SIR SIRB MIN VDDC VSS vetiq_sgen_mux2
-XMQP A3 A1 SQR SQRB MQP VDDC VSS vetiq_sgen_mux2
-XMQN A1 A3 SQR SQRB MQN VDDC VSS vetiq_sgen_mux2
-XDIP MIP RSTB DIP VDDC VSS vetiq_sgen_nand2 wn=0.84 wp=0.84
-XDIN MIN RSTB DIN VDDC VSS vetiq_sgen_nand2 wn=0.84 wp=0.84
-XDQP MQP RSTB DQP VDDC VSS vetiq_sgen_nand2 wn=0.84 wp=0.84
-XDQN MQN RSTB DQN VDDC VSS vetiq_sgen_nand2 wn=0.84 wp=0.84
-
-* ---- retiming and drivers: four identical line cells. Their preset comes
-* from EN directly (lines low at once); its release, asynchronous, meets a
-* flip-flop whose D already equals the preset state (RSTB still low), so it
-* cannot upset it. The lines restart when RSTB rises, on a whole CK period.
-XEP1 EN PRE VDDC VSS vetiq_sgen_inv wn=1.68 wp=3.36
-XEP2 PRE PREB VDDC VSS vetiq_sgen_inv wn=1.68 wp=3.36
-XLIP DIP CK PREB PRE IP VDDC VSS vetiq_sgen_line
-XLQN DQN CK PREB PRE QN VDDC VSS vetiq_sgen_line
-XLIN DIN CK PREB PRE IN VDDC VSS vetiq_sgen_line
-XLQP DQP CK PREB PRE QP VDDC VSS vetiq_sgen_line
-* wire estimate (CK spine to the four line cells and three clock gates)
+* ---- quarter decode, seed and retiming chain. Only slot 1 is decoded from the divider:
+* A1 = P90.P0 = !(P180 + P270), which rises after P270's fall and falls after P180's
+* rise: the divider's fast-settling phases (its TSPC outputs' quick edge, or two
+* inverters after the slow one), so the setup path is one NOR2 into a small seed
+* flip-flop FS (architecture, Timing). FS's token (high in slot 2) passes through the
+* four line flip-flops F3, F0, F1, F2 (D = the previous one's R): each is high for
+* exactly one CK period in its slot. The chain is open (F2 feeds nothing), so the
+* divider refreshes it every carrier cycle and any disturbed state leaves in four CK
+* periods.
+XA1 P180 P270 A1 VDDC VSS vetiq_sgen_nor2
+* equal loads on the phases that feed no decode
+XDP0 P0 VDDC VSS vetiq_sgen_dloadn
+XDP90 P90 VDDC VSS vetiq_sgen_dloadn
+XFS A1 CK RS VDDF VSS vetiq_sgen_sff
+* retiming on CK: Rs is high in slot s (s = 0..3), exactly one CK period; Ss = !Rs
+XF3 RS CK R3 S3 VDDF VSS vetiq_sgen_rff
+XF0 R3 CK R0 S0 VDDF VSS vetiq_sgen_rff
+XF1 R0 CK R1 S1 VDDF VSS vetiq_sgen_rff
+XF2 R1 CK R2 S2 VDDF VSS vetiq_sgen_rff
+* R2 feeds no flip-flop: a dummy D load; S0 and S3 feed no sign strobe: dummy loads
+XDR2 R2 VDDF VSS vetiq_sgen_dloadff
+XDS0 S0 VDDF VSS vetiq_sgen_dloads
+XDS3 S3 VDDF VSS vetiq_sgen_dloads
+* wire estimate (CK spine to the four flip-flops)
 Cwck CK VSS 8f
 
-* ---- control clock: CKB for the three clock gates
-XCKB CK CKBL VDDC VSS vetiq_sgen_inv wn=0.42 wp=0.84
+* ---- sign exchange and drivers: IP = !SI.R1 + SI.R3, IN = !SI.R3 + SI.R1,
+* QP = !SQ.R0 + SQ.R2, QN = !SQ.R2 + SQ.R0 (unsigned: IP slot 1, QN 2, IN 3, QP 0)
+XAIP SIN R1 SIS R3 IPB VDDF VSS vetiq_sgen_aoi
+XAIN SIN R3 SIS R1 INB VDDF VSS vetiq_sgen_aoi
+XAQP SQN R0 SQS R2 QPB VDDF VSS vetiq_sgen_aoi
+XAQN SQN R2 SQS R0 QNB VDDF VSS vetiq_sgen_aoi
+XDIP IPB IP VDDC VSS vetiq_sgen_drv
+XDIN INB IN VDDC VSS vetiq_sgen_drv
+XDQP QPB QP VDDC VSS vetiq_sgen_drv
+XDQN QNB QN VDDC VSS vetiq_sgen_drv
 
-* ---- once a carrier cycle: gated clock GS on edge 4n+3 (A2 high)
-XGS A2 CK CKBL GS GSB VDDC VSS vetiq_sgen_icg
-
-* ---- EN synchroniser, asynchronous clear by EN = 0
-XIEN EN ENR VDDC VSS vetiq_sgen_inv
-XS1 VDDC GS GSB EN ENR S1 VDDC VSS vetiq_sgen_dffr
-XS2 S1 GS GSB EN ENR ENS VDDC VSS vetiq_sgen_dffr
-XRS1 ENS RST VDDC VSS vetiq_sgen_inv wn=1.68 wp=3.36
-XRS2 RST RSTB VDDC VSS vetiq_sgen_inv wn=1.68 wp=3.36
+* ---- EN: CLR = !EN, CLRB = EN (buffered)
+XE1 EN CLR VDDC VSS vetiq_sgen_inv2
+XE2 CLR CLRB VDDC VSS vetiq_sgen_inv4
 * wire estimate
-Cwr1 RST VSS 10f
-* wire estimate
-Cwr2 RSTB VSS 10f
+CwCLRB CLRB VSS 10f
 
-* ---- frame state: c1 = CKR at edge 4n+3, c2 = c1 one carrier cycle before
-XC1 CKR GS GSB RSTB RST C1 VDDC VSS vetiq_sgen_dffr
-XC2 C1 GS GSB RSTB RST C2 VDDC VSS vetiq_sgen_dffr
-XIC1 C1 C1B VDDC VSS vetiq_sgen_inv
-* I loads on edge 4n0+4 (A3 covers it), Q on edge 4n0+5 (A0 covers it)
-XFI C2 C1B A3 NLI VDDC VSS vetiq_sgen_nand3
-XFQ C2 C1B A0 NLQ VDDC VSS vetiq_sgen_nand3
-XILI NLI LDI VDDC VSS vetiq_sgen_inv
-XILQ NLQ LDQ VDDC VSS vetiq_sgen_inv
-XGI LDI CK CKBL GI GIB VDDC VSS vetiq_sgen_icg
-XGQ LDQ CK CKBL GQ GQB VDDC VSS vetiq_sgen_icg
-XDI GI GID GIDB VDDC VSS vetiq_sgen_cdel
-XDQ GQ GQD GQDB VDDC VSS vetiq_sgen_cdel
-* wire estimate
-Cwgi GID VSS 10f
-* wire estimate
-Cwgq GQD VSS 10f
+* ---- frame window W = "CKR has fallen": CKR sampled on P270's rise (about 1 ns
+* from CKR's own edges at every corner), W = C2.!C1 for one carrier cycle
+XPB P270 P270B VDDC VSS vetiq_sgen_inv1
+XPC P270B P270C VDDC VSS vetiq_sgen_inv1
+* equal loads on the other phases
+XPD0 P0 pd0 VDDC VSS vetiq_sgen_inv1
+XPD1 P90 pd1 VDDC VSS vetiq_sgen_inv1
+XPD2 P180 pd2 VDDC VSS vetiq_sgen_inv1
+XC1 CKR P270C P270B CLR C1 VDDC VSS vetiq_sgen_pffs
+XC2 C1 P270C P270B C2 VDDC VSS vetiq_sgen_pff
+XC2N C2 C2B VDDC VSS vetiq_sgen_inv1
+XW C2B C1 W VDDC VSS vetiq_sgen_nor2s
 
-* ---- sign registers (on the gated clock itself)
-XRSI SI GI GIB RSTB RST SIR VDDC VSS vetiq_sgen_dffr
-XRSQ SQ GQ GQB RSTB RST SQR VDDC VSS vetiq_sgen_dffr
-XISI SIR SIRB VDDC VSS vetiq_sgen_inv
-XISQ SQR SQRB VDDC VSS vetiq_sgen_inv
+* ---- load strobes. Magnitude: I in slot 2 (L = W.R2), Q in slot 1 (W.R1), so the data
+* lines change after the axis's previous pulse has ended at the array. Sign and
+* "loaded": the same slots, opened from the slave node's fall (W.!S2, W.!S1), so the
+* select gates settle while both of the axis's R inputs are low. Dummy loads on R0, R3.
+XWB W WB VDDC VSS vetiq_sgen_inv1
+XSTI W R2 LI LIB VDDC VSS vetiq_sgen_strobe
+XSTQ W R1 LQ LQB VDDC VSS vetiq_sgen_strobe
+XSSI WB S2 LSI LSIB VDDC VSS vetiq_sgen_strobes
+XSSQ WB S1 LSQ LSQB VDDC VSS vetiq_sgen_strobes
+XDL0 R0 VDDC VSS vetiq_sgen_dload
+XDL3 R3 VDDC VSS vetiq_sgen_dload
 
-* ---- bit registers and data drivers (on the delayed gated clock)
-XWI0 IW0 GID GIDB RSTB RST IL0 VDDC VSS vetiq_sgen_wbl
-XWI1 IW1 GID GIDB RSTB RST IL1 VDDC VSS vetiq_sgen_wbl
-XWI2 IW2 GID GIDB RSTB RST IL2 VDDC VSS vetiq_sgen_wbl
-XWI3 IW3 GID GIDB RSTB RST IL3 VDDC VSS vetiq_sgen_wbl
-XWI4 IW4 GID GIDB RSTB RST IL4 VDDC VSS vetiq_sgen_wbl
-XWI5 IW5 GID GIDB RSTB RST IL5 VDDC VSS vetiq_sgen_wbl
-XWI6 IW6 GID GIDB RSTB RST IL6 VDDC VSS vetiq_sgen_wbl
-XWI7 IW7 GID GIDB RSTB RST IM0 VDDC VSS vetiq_sgen_wbm
-XWI8 IW8 GID GIDB RSTB RST IM1 VDDC VSS vetiq_sgen_wbm
-XWI9 IW9 GID GIDB RSTB RST IM2 VDDC VSS vetiq_sgen_wbm
-XWI10 IW10 GID GIDB RSTB RST IM3 VDDC VSS vetiq_sgen_wbm
-XWI11 IW11 GID GIDB RSTB RST IM4 VDDC VSS vetiq_sgen_wbm
-XWI12 IW12 GID GIDB RSTB RST IM5 VDDC VSS vetiq_sgen_wbm
-XWI13 IW13 GID GIDB RSTB RST IM6 VDDC VSS vetiq_sgen_wbm
-XWQ0 QW0 GQD GQDB RSTB RST QL0 VDDC VSS vetiq_sgen_wbl
-XWQ1 QW1 GQD GQDB RSTB RST QL1 VDDC VSS vetiq_sgen_wbl
-XWQ2 QW2 GQD GQDB RSTB RST QL2 VDDC VSS vetiq_sgen_wbl
-XWQ3 QW3 GQD GQDB RSTB RST QL3 VDDC VSS vetiq_sgen_wbl
-XWQ4 QW4 GQD GQDB RSTB RST QL4 VDDC VSS vetiq_sgen_wbl
-XWQ5 QW5 GQD GQDB RSTB RST QL5 VDDC VSS vetiq_sgen_wbl
-XWQ6 QW6 GQD GQDB RSTB RST QL6 VDDC VSS vetiq_sgen_wbl
-XWQ7 QW7 GQD GQDB RSTB RST QM0 VDDC VSS vetiq_sgen_wbm
-XWQ8 QW8 GQD GQDB RSTB RST QM1 VDDC VSS vetiq_sgen_wbm
-XWQ9 QW9 GQD GQDB RSTB RST QM2 VDDC VSS vetiq_sgen_wbm
-XWQ10 QW10 GQD GQDB RSTB RST QM3 VDDC VSS vetiq_sgen_wbm
-XWQ11 QW11 GQD GQDB RSTB RST QM4 VDDC VSS vetiq_sgen_wbm
-XWQ12 QW12 GQD GQDB RSTB RST QM5 VDDC VSS vetiq_sgen_wbm
-XWQ13 QW13 GQD GQDB RSTB RST QM6 VDDC VSS vetiq_sgen_wbm
+* ---- sign and "loaded" latches; selects forced low (lines off) until the first load
+XSI SI LSI LSIB CLRB SIX SIY VDDC VSS vetiq_sgen_wls
+XZI VDDC LSI LSIB CLRB ZIX ZIY VDDC VSS vetiq_sgen_wls
+XSIS SIX ZIX SIS VDDC VSS vetiq_sgen_and
+XSIN SIY ZIX SIN VDDC VSS vetiq_sgen_and
+XSQ SQ LSQ LSQB CLRB SQX SQY VDDC VSS vetiq_sgen_wls
+XZQ VDDC LSQ LSQB CLRB ZQX ZQY VDDC VSS vetiq_sgen_wls
+XSQS SQX ZQX SQS VDDC VSS vetiq_sgen_and
+XSQN SQY ZQX SQN VDDC VSS vetiq_sgen_and
+
+* ---- word store: IW0..6 -> IL0..6 (LSB), IW7..13 -> IM0..6 (MSB); Q likewise
+XWI0 IW0 LI LIB CLRB IL0 VDDC VSS vetiq_sgen_wll
+XWI1 IW1 LI LIB CLRB IL1 VDDC VSS vetiq_sgen_wll
+XWI2 IW2 LI LIB CLRB IL2 VDDC VSS vetiq_sgen_wll
+XWI3 IW3 LI LIB CLRB IL3 VDDC VSS vetiq_sgen_wll
+XWI4 IW4 LI LIB CLRB IL4 VDDC VSS vetiq_sgen_wll
+XWI5 IW5 LI LIB CLRB IL5 VDDC VSS vetiq_sgen_wll
+XWI6 IW6 LI LIB CLRB IL6 VDDC VSS vetiq_sgen_wll
+XWI7 IW7 LI LIB CLRB IM0 VDDC VSS vetiq_sgen_wlm
+XWI8 IW8 LI LIB CLRB IM1 VDDC VSS vetiq_sgen_wlm
+XWI9 IW9 LI LIB CLRB IM2 VDDC VSS vetiq_sgen_wlm
+XWI10 IW10 LI LIB CLRB IM3 VDDC VSS vetiq_sgen_wlm
+XWI11 IW11 LI LIB CLRB IM4 VDDC VSS vetiq_sgen_wlm
+XWI12 IW12 LI LIB CLRB IM5 VDDC VSS vetiq_sgen_wlm
+XWI13 IW13 LI LIB CLRB IM6 VDDC VSS vetiq_sgen_wlm
+XWQ0 QW0 LQ LQB CLRB QL0 VDDC VSS vetiq_sgen_wll
+XWQ1 QW1 LQ LQB CLRB QL1 VDDC VSS vetiq_sgen_wll
+XWQ2 QW2 LQ LQB CLRB QL2 VDDC VSS vetiq_sgen_wll
+XWQ3 QW3 LQ LQB CLRB QL3 VDDC VSS vetiq_sgen_wll
+XWQ4 QW4 LQ LQB CLRB QL4 VDDC VSS vetiq_sgen_wll
+XWQ5 QW5 LQ LQB CLRB QL5 VDDC VSS vetiq_sgen_wll
+XWQ6 QW6 LQ LQB CLRB QL6 VDDC VSS vetiq_sgen_wll
+XWQ7 QW7 LQ LQB CLRB QM0 VDDC VSS vetiq_sgen_wlm
+XWQ8 QW8 LQ LQB CLRB QM1 VDDC VSS vetiq_sgen_wlm
+XWQ9 QW9 LQ LQB CLRB QM2 VDDC VSS vetiq_sgen_wlm
+XWQ10 QW10 LQ LQB CLRB QM3 VDDC VSS vetiq_sgen_wlm
+XWQ11 QW11 LQ LQB CLRB QM4 VDDC VSS vetiq_sgen_wlm
+XWQ12 QW12 LQ LQB CLRB QM5 VDDC VSS vetiq_sgen_wlm
+XWQ13 QW13 LQ LQB CLRB QM6 VDDC VSS vetiq_sgen_wlm
 .ends vetiq_sgen
