@@ -1,9 +1,10 @@
 * VETIQ block bench sgen_ff_setup: setup and hold of sgen's retiming flip-flop
 *
 * Run by scripts/sgen_margins.py (through scripts/blockbench.py) at each corner. One
-* vetiq_sgen_rff on VDDC - 20 mV, its D from a vetiq_sgen_nor2 (the decode gate, one input
-* held low), CK a 1735.68/2 MHz square wave shaped by two kit-sized inverters of sgen's
-* own kind into the flip-flop and 30 fF. D's source steps once a CK period at an
+* vetiq_sgen_rff on VDDC - 20 mV, its D from a vetiq_sgen_nor2f (sgen's seed gate, one
+* input held low; it drives like the R inverters that feed the other line flip-flops),
+* CK a 1735.68/2 MHz square wave shaped by two of sgen's inverters into the flip-flop
+* and 30 fF. D's source steps once a CK period at an
 * offset from CK's rising edge that the script sweeps (@DPWL@: time-value pairs). The
 * script reads CK -> R for each edge; setup time = the smallest D-to-CK time at which
 * R is right and CK -> R is at most 10 % over its value with D long settled; hold time
@@ -17,7 +18,7 @@ xck1 cks ckb vddc 0 vetiq_sgen_inv2
 xck2 ckb ck vddc 0 vetiq_sgen_inv4
 Cck ck 0 30f
 VDS ds 0 PWL(@DPWL@)
-xd ds 0 d vddc 0 vetiq_sgen_nor2
+xd ds 0 d vddf 0 vetiq_sgen_nor2f
 xff d ck r s vddf 0 vetiq_sgen_rff
 * load on R and S as in sgen: two AOI22 B inputs, a strobe gate and the next D on R, a
 * sign-strobe input on S

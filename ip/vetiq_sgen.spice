@@ -1,6 +1,55 @@
-* vetiq_sgen -- 25 % pulse generator, sign exchange, drivers and word store of VETIQ
-*               (second cut; SKY130, VDDC domain)
-* (header: draft)
+* vetiq_sgen -- 25 % pulse generator, sign exchange, line drivers and word store of
+*               VETIQ (second cut; SKY130, VDDC domain)
+*
+* Pins (order fixed by vetiq_core): VDDC VSS CK EN P0 P90 P180 P270 CKR SI SQ
+*   IW0..IW13 QW0..QW13 IP IN QP QN IM0..IM6 IL0..IL6 QM0..QM6 QL0..QL6
+*   CK        clkbuf's full-swing clock; only its rising edges are used
+*   P0..P270  div4's phases (P0 = Q1, P90 = Q2, P180 = !Q1, P270 = !Q2); P0 rises just
+*             after CK edge 4n, P90 after 4n+1, P180 after 4n+2, P270 after 4n+3
+*   CKR       the frame clock (P0 / 8), sampled here to find the frame
+*   SI, IW    the I word as the logic launches it on CKR's rise: sign, LSB thermometer
+*             IW0..6 (-> IL0..6), MSB thermometer IW7..13 (-> IM0..6); SQ, QW for Q
+*   IP IN QP QN  25 % pulses to the array's clock switches. Slot s is the CK period
+*             after edge 4n+s: unsigned, IP is high in slot 1, QN in 2, IN in 3, QP in 0
+*             (Q leads I by 90 degrees); SI = 1 exchanges IP and IN, SQ = 1 QP and QN
+*   IM IL QM QL  the 28 data lines, high = cell on
+* Budget (architecture, Blocks): <= 8 mW at tt; width 25 +/- 1.5 %; 20-80 % edges at
+* the array <= 60 ps (tt), <= 100 ps (ss); skew <= 4 ps (ss_cold); no device over
+* 1.98 V at ff_cold; <= 700 transistors with literal sizes; CK -> line <= 300 ps/V of
+* VDDC at ss_cold, <= 250 ps/V at tt; the timing rows of the architecture's Timing.
+*
+* How it works
+*  Pulses. No quarter is decoded: a small seed flip-flop FS samples P270 on CK, which
+*  settles through one of the divider's fast paths (a TSPC output's quick edge, or two
+*  inverters after its slow one) about 0.3 ns before the sampling edge at ss_cold;
+*  FT delays FS by one CK period, and NOR(!RS, RT) = RS.!RT is a one-slot token (slot
+*  0). The token runs through four identical line flip-flops F1 -> F2 -> F3 -> F0 on
+*  CK (D = the previous one's R), so Rs is high in slot s for exactly one CK period and
+*  every line edge is a CK edge plus one flip-flop, one AOI22 and one driver. The
+*  divider's delay ends at FS (setup path: the divider alone; a decode gate merged
+*  into the first of a chain of retiming flip-flops). The chain is open (F0 feeds
+*  nothing), refreshed from the divider every carrier cycle.
+*  Sign. Behind the flip-flops: IP = !SI.R1 + SI.R3, IN = !SI.R3 + SI.R1, QP = !SQ.R0 +
+*  SQ.R2, QN = !SQ.R2 + SQ.R0, one AOI22 a line. A select changes only while both of
+*  its axis's R inputs are low (the idle quarter), so the exchange can neither cut nor
+*  stretch nor add a pulse (DR-4). Chosen over a decode from the divider's flip-flop
+*  nodes (which needs div4 and vetiq_core pin changes and still leaves a decode and a
+*  multiplexer before the flip-flops) because the setup path keeps no gate at all and
+*  the sign acts, like the magnitude, in the idle quarter before the pulse it governs.
+*  Word store. Latches (a pass gate, a NAND2 with the clear, a clocked keeper),
+*  transparent for one CK period once a frame. W = "CKR has fallen" (CKR sampled on
+*  P270's rise, about 1 ns from CKR's own edges at every corner; W = C2.!C1, one carrier
+*  cycle). Magnitude latches open on W.R2 (I, slot 2) and W.R1 (Q, slot 1), so the data
+*  lines change in the axis's idle quarter after its previous pulse has ended at the
+*  array; the sign latch and a "loaded" latch open in the same slot from the fall of
+*  the flip-flop's slave node (W.!S2, W.!S1), about 0.15 ns earlier, so the selects
+*  settle inside the idle quarter too. Sign and magnitude act on the same, next pulse.
+*  EN = 0 clears every latch (data lines low; both selects of each axis low: all four
+*  lines low about 1 ns after EN falls, DR-8) and sets the frame flip-flop C1 (no stale
+*  W survives). After EN rises the lines stay low until each axis's first load (about
+*  10 ns, after CKR's first fall), which lands in an idle quarter: whole pulses only.
+*  Supply. The flip-flops and AOI22s run on VDDF (see the filter below); the line drivers
+*  on VDDC.
 
 *----------------------------------------------------------------------
 * Retiming flip-flop, one per quarter (four alike), rising edge of CK, no reset:
@@ -10,8 +59,8 @@
 *----------------------------------------------------------------------
 .subckt vetiq_sgen_rff D CK R S VDDF VSS
 * local CK inverter: each of the four flip-flops loads CK alike
-XMN0 CKB CK VSS VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XMP0 CKB CK VDDF VDDF sky130_fd_pr__pfet_01v8 W=2.52 L=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+XMN0 CKB CK VSS VSS sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMP0 CKB CK VDDF VDDF sky130_fd_pr__pfet_01v8 W=3.36 L=0.15 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 * master gate, open while CK is low: D reaches M through one transmission gate
 XMT1N D CKB M VSS sky130_fd_pr__nfet_01v8 W=2.52 L=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 XMT1P D CK M VDDF sky130_fd_pr__pfet_01v8 W=3.36 L=0.15 nf=2 ad=0.4872 as=0.9744 pd=0.58 ps=4.52
@@ -25,10 +74,11 @@ XMK1PA k1p MB VDDF VDDF sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=
 * slave gate: its nMOS, on CK itself, passes MB's fall (the line's rising edge)
 * with no inverter in the way
 XMT2N MB CK S VSS sky130_fd_pr__nfet_01v8 W=2.52 L=0.15 nf=2 ad=0.3654 as=0.7308 pd=0.58 ps=3.68
-XMT2P MB CKB S VDDF sky130_fd_pr__pfet_01v8 W=6.3 L=0.15 nf=2 ad=0.9135 as=1.827 pd=0.58 ps=7.46
-* output inverter: drives two AOI22 inputs and one strobe (or dummy) gate
+XMT2P MB CKB S VDDF sky130_fd_pr__pfet_01v8 W=8.4 L=0.15 nf=4 ad=1.218 as=1.827 pd=1.16 ps=5.94
+* output inverter: drives two AOI22 B inputs (2 x 58 um), one strobe (or dummy)
+* gate and the next flip-flop's D
 XMN2 R S VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
-XMP2 R S VDDF VDDF sky130_fd_pr__pfet_01v8 W=14 L=0.15 nf=4 ad=2.03 as=3.045 pd=1.16 ps=8.74
+XMP2 R S VDDF VDDF sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=1.16 ps=9.74
 * slave keeper, on while CK is low
 XMK2N S CKB k2n VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMK2NA k2n R VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -41,11 +91,11 @@ CwR R VSS 3f
 .ends vetiq_sgen_rff
 
 *----------------------------------------------------------------------
-* Seed flip-flop: samples the divider's decode (A1) on CK's rise, R = D. Small and
-* lightly loaded (it drives one flip-flop's D only), so its master settles quickly:
-* the divider-to-CK setup path ends here, not in a line flip-flop.
+* Seed flip-flop (FS, FT): R = D sampled on CK's rise, S = !R. Small and lightly
+* loaded, so its master settles quickly: the divider-to-CK setup path ends here, not in
+* a line flip-flop.
 *----------------------------------------------------------------------
-.subckt vetiq_sgen_sff D CK R VDDF VSS
+.subckt vetiq_sgen_sff D CK R S VDDF VSS
 XMN0 CKB CK VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMP0 CKB CK VDDF VDDF sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMT1N D CKB M VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
@@ -58,8 +108,8 @@ XMK1P M CKB k1p VDDF sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1
 XMK1PA k1p MB VDDF VDDF sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMT2N MB CK S VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMT2P MB CKB S VDDF sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMN2 R S VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMP2 R S VDDF VDDF sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMN2 R S VSS VSS sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMP2 R S VDDF VDDF sky130_fd_pr__pfet_01v8 W=3.36 L=0.15 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 XMK2N S CKB k2n VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMK2NA k2n R VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMK2P S CK k2p VDDF sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -69,48 +119,63 @@ CwR R VSS 2f
 .ends vetiq_sgen_sff
 
 *----------------------------------------------------------------------
+* Seed gate: Y = !(A + B) = RS.!RT, high in slot 0 only; it settles about 0.2 ns after
+* CK's edge. Its drive matches the R inverters that feed the other line flip-flops'
+* D: a weak seed (0.84/2.52 um) left F1's master node short of the rail at CK's edge
+* and F1's output 35 ps late at ss_cold.
+*----------------------------------------------------------------------
+.subckt vetiq_sgen_nor2f A B Y VDDF VSS
+XMNA Y A VSS VSS sky130_fd_pr__nfet_01v8 W=2.52 L=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+XMNB Y B VSS VSS sky130_fd_pr__nfet_01v8 W=2.52 L=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+XMPB Y B p1 VDDF sky130_fd_pr__pfet_01v8 W=12 L=0.15 nf=4 ad=1.74 as=2.61 pd=1.16 ps=7.74
+XMPA p1 A VDDF VDDF sky130_fd_pr__pfet_01v8 W=12 L=0.15 nf=4 ad=1.74 as=2.61 pd=1.16 ps=7.74
+* wire estimate
+CwY Y VSS 1f
+.ends vetiq_sgen_nor2f
+
+*----------------------------------------------------------------------
+* Dummy load on P0, P90 and P180 close to FS's D (its master inverter's gates).
+*----------------------------------------------------------------------
+.subckt vetiq_sgen_dloadsff A VDDF VSS
+XMN VSS A VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMP VDDF A VDDF VDDF sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+.ends vetiq_sgen_dloadsff
+
+*----------------------------------------------------------------------
 * Sign exchange and first driver of a line: an AOI22 behind the retiming flip-flops
 * (the exchange acts only in the axis's idle quarters, where both of its R inputs are
 * low, so it cannot cut or stretch a pulse; DR-4).
 *----------------------------------------------------------------------
 .subckt vetiq_sgen_aoi A1 B1 A2 B2 Y VDDF VSS
 * Y = !(A1.B1 + A2.B2); A = the sign select (static around a pulse), next to the
-* rail; B = a quarter R, next to the output. n 8 um a device: Y's fall (the line's
-* rise) into the 92 um driver; p 24 um a device, two in series on Y's rise
-XMNB1 Y B1 n1 VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16
-XMNA1 n1 A1 VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16
-XMNB2 Y B2 n2 VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16
-XMNA2 n2 A2 VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16
-XMPB1 Y B1 p1 VDDF sky130_fd_pr__pfet_01v8 W=36 L=0.15 nf=4 ad=5.22 as=7.83 pd=1.16 ps=19.74
-XMPA1 Y A1 p1 VDDF sky130_fd_pr__pfet_01v8 W=36 L=0.15 nf=4 ad=5.22 as=7.83 pd=1.16 ps=19.74
-XMPB2 p1 B2 VDDF VDDF sky130_fd_pr__pfet_01v8 W=36 L=0.15 nf=4 ad=5.22 as=7.83 pd=1.16 ps=19.74
-XMPA2 p1 A2 VDDF VDDF sky130_fd_pr__pfet_01v8 W=36 L=0.15 nf=4 ad=5.22 as=7.83 pd=1.16 ps=19.74
+* rail; B = a quarter R, next to the output. n 12 um a device: Y's fall (the line's
+* rise) into the 156 um driver; p 46 um a device, two in series on Y's rise (the
+* line's fall). The line's rise path (S fall, R rise, Y fall, line rise) and its fall
+* path (S rise, R fall, Y rise, line fall) are sized to hold equal nMOS-driven and
+* equal pMOS-driven delay, so the pulse width tracks from hot to cold
+XMNB1 Y B1 n1 VSS sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=2 ad=1.74 as=3.48 pd=0.58 ps=13.16
+XMNA1 n1 A1 VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=2 ad=1.74 as=3.48 pd=0.58 ps=13.16
+XMNB2 Y B2 n2 VSS sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=2 ad=1.74 as=3.48 pd=0.58 ps=13.16
+XMNA2 n2 A2 VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=2 ad=1.74 as=3.48 pd=0.58 ps=13.16
+XMPB1 Y B1 p1 VDDF sky130_fd_pr__pfet_01v8 W=46 L=0.15 nf=4 ad=6.67 as=10.005 pd=1.16 ps=24.74
+XMPA1 Y A1 p1 VDDF sky130_fd_pr__pfet_01v8 W=46 L=0.15 nf=4 ad=6.67 as=10.005 pd=1.16 ps=24.74
+XMPB2 p1 B2 VDDF VDDF sky130_fd_pr__pfet_01v8 W=46 L=0.15 nf=4 ad=6.67 as=10.005 pd=1.16 ps=24.74
+XMPA2 p1 A2 VDDF VDDF sky130_fd_pr__pfet_01v8 W=46 L=0.15 nf=4 ad=6.67 as=10.005 pd=1.16 ps=24.74
 * wire estimate
 CwY Y VSS 3f
 .ends vetiq_sgen_aoi
 
 *----------------------------------------------------------------------
-* Line driver: one inverter into the clock spine.
+* Line driver: one inverter into the clock spine. p 108 um (24 fingers) for the rise,
+* n 48 um (8 fingers) for the fall.
 *----------------------------------------------------------------------
 .subckt vetiq_sgen_drv A Y VDDC VSS
 * 20-80 % edges <= 60 ps (tt) into about 0.55 pF (63 clock-switch gates, spine
-* and wire estimates)
-XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 W=52 L=0.15 nf=8 ad=7.54 as=9.425 pd=2.32 ps=15.9
-XMP Y A VDDC VDDC sky130_fd_pr__pfet_01v8 W=96 L=0.15 nf=24 ad=13.92 as=15.08 pd=6.96 ps=15.54
+* and wire estimates); on VDDC, not the filtered VDDF: its 1.7 mA would cost the
+* filter's resistor 35 mV and the edges their speed
+XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 W=48 L=0.15 nf=8 ad=6.96 as=8.7 pd=2.32 ps=14.9
+XMP Y A VDDC VDDC sky130_fd_pr__pfet_01v8 W=108 L=0.15 nf=24 ad=15.66 as=16.965 pd=6.96 ps=16.54
 .ends vetiq_sgen_drv
-
-*----------------------------------------------------------------------
-* Quarter decode: Y = !(A + B), the only gate between the divider and the seeded
-* flip-flop's D; its rise (two pMOS in series, 5 um each) follows P270's fall.
-*----------------------------------------------------------------------
-.subckt vetiq_sgen_nor2 A B Y VDDC VSS
-XMNA Y A VSS VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XMNB Y B VSS VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XMPB Y B p1 VDDC sky130_fd_pr__pfet_01v8 W=5.04 L=0.15 nf=2 ad=0.7308 as=1.4616 pd=0.58 ps=6.2
-XMPA p1 A VDDC VDDC sky130_fd_pr__pfet_01v8 W=5.04 L=0.15 nf=2 ad=0.7308 as=1.4616 pd=0.58 ps=6.2
-* wire estimate
-CwY Y VSS 1f
-.ends vetiq_sgen_nor2
 
 *----------------------------------------------------------------------
 * Word-store latch: transparent while L = 1 (one CK period in the axis's idle
@@ -236,14 +301,6 @@ XMP VDDF A VDDF VDDF sky130_fd_pr__pfet_01v8 W=4.2 L=0.15 nf=2 ad=0.609 as=1.218
 .ends vetiq_sgen_dloadff
 
 *----------------------------------------------------------------------
-* Dummy gate load equal to a decode NOR2 input (P0 and P90 feed no decode).
-*----------------------------------------------------------------------
-.subckt vetiq_sgen_dloadn A VDDC VSS
-XMN VSS A VSS VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XMP VDDC A VDDC VDDC sky130_fd_pr__pfet_01v8 W=5.04 L=0.15 nf=2 ad=0.7308 as=1.4616 pd=0.58 ps=6.2
-.ends vetiq_sgen_dloadn
-
-*----------------------------------------------------------------------
 * Dummy gate load equal to a sign-strobe NOR2 input, on S0 and S3.
 *----------------------------------------------------------------------
 .subckt vetiq_sgen_dloads A VDDF VSS
@@ -342,32 +399,36 @@ XMPA p1 A VDDC VDDC sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.36
 + QW12 QW13 IP IN QP QN IM0 IM1 IM2 IM3 IM4 IM5 IM6 IL0 IL1 IL2 IL3 IL4 IL5 IL6 QM0 QM1
 + QM2 QM3 QM4 QM5 QM6 QL0 QL1 QL2 QL3 QL4 QL5 QL6
 
-* ---- local supply VDDF of the retiming flip-flops and the AOI22s (the line
-* drivers stay on VDDC): RC low-pass, 20 ohm and 500 pF
+* ---- local supply VDDF of the seed and retiming flip-flops and the AOI22s (the line
+* drivers stay on VDDC): RC low-pass, 20 ohm (res_generic_po 12 x 5 um) and 500 pF
+* (nfet_01v8 gate, 1984 x 6 x 5 um, about 0.06 mm2), a 10 ns pole: the 27.12 MHz
+* ripple reaches them at about half its amplitude, 30 mV of drop at tt
 XRF VDDC VDDF sky130_fd_pr__res_generic_po w=12 l=5
 XCF VSS VDDF VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=5 nf=1 ad=0 as=0 pd=0 ps=0 m=1984
 
-* ---- quarter decode, seed and retiming chain. Only slot 1 is decoded from the divider:
-* A1 = P90.P0 = !(P180 + P270), which rises after P270's fall and falls after P180's
-* rise: the divider's fast-settling phases (its TSPC outputs' quick edge, or two
-* inverters after the slow one), so the setup path is one NOR2 into a small seed
-* flip-flop FS (architecture, Timing). FS's token (high in slot 2) passes through the
-* four line flip-flops F3, F0, F1, F2 (D = the previous one's R): each is high for
-* exactly one CK period in its slot. The chain is open (F2 feeds nothing), so the
-* divider refreshes it every carrier cycle and any disturbed state leaves in four CK
-* periods.
-XA1 P180 P270 A1 VDDC VSS vetiq_sgen_nor2
-* equal loads on the phases that feed no decode
-XDP0 P0 VDDC VSS vetiq_sgen_dloadn
-XDP90 P90 VDDC VSS vetiq_sgen_dloadn
-XFS A1 CK RS VDDF VSS vetiq_sgen_sff
+* ---- seed and retiming chain. No decode gate: the seed flip-flop FS samples P270
+* itself, which is high from after CK edge 4n+3 to after edge 4n+5 and settles one of
+* the divider's fast-settling paths (a TSPC output's quick edge, or two inverters
+* after the slow one), about 0.3 ns before the edge at ss_cold (architecture, Timing).
+* RS is high in slots 0 and 1; FT delays it by one CK period; the seed
+* NOR(SS, RT) = RS.!RT is high in slot 0 only. Its token runs through the four line
+* flip-flops F1, F2, F3, F0 (D = the previous one's R), each high for exactly one CK
+* period in its slot. The chain is open (F0 feeds nothing): the divider refreshes it
+* every carrier cycle and a disturbed state leaves within six CK periods.
+XFS P270 CK RS SS VDDF VSS vetiq_sgen_sff
+XFT RS CK RT ST VDDF VSS vetiq_sgen_sff
+XSD SS RT SD VDDF VSS vetiq_sgen_nor2f
+* equal loads on the phases: P270 carries FS's D, the others a dummy of it
+XDP0 P0 VDDF VSS vetiq_sgen_dloadsff
+XDP90 P90 VDDF VSS vetiq_sgen_dloadsff
+XDP180 P180 VDDF VSS vetiq_sgen_dloadsff
 * retiming on CK: Rs is high in slot s (s = 0..3), exactly one CK period; Ss = !Rs
-XF3 RS CK R3 S3 VDDF VSS vetiq_sgen_rff
-XF0 R3 CK R0 S0 VDDF VSS vetiq_sgen_rff
-XF1 R0 CK R1 S1 VDDF VSS vetiq_sgen_rff
+XF1 SD CK R1 S1 VDDF VSS vetiq_sgen_rff
 XF2 R1 CK R2 S2 VDDF VSS vetiq_sgen_rff
-* R2 feeds no flip-flop: a dummy D load; S0 and S3 feed no sign strobe: dummy loads
-XDR2 R2 VDDF VSS vetiq_sgen_dloadff
+XF3 R2 CK R3 S3 VDDF VSS vetiq_sgen_rff
+XF0 R3 CK R0 S0 VDDF VSS vetiq_sgen_rff
+* R0 feeds no flip-flop: a dummy D load; S0 and S3 feed no sign strobe: dummy loads
+XDR0 R0 VDDF VSS vetiq_sgen_dloadff
 XDS0 S0 VDDF VSS vetiq_sgen_dloads
 XDS3 S3 VDDF VSS vetiq_sgen_dloads
 * wire estimate (CK spine to the four flip-flops)

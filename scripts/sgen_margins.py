@@ -39,7 +39,7 @@ FR = 27.12e6               # ripple tone
 MAIN = ("ck p0 p90 p180 p270 ckr en si sq iw0 iw7 ip in qp qn "
         "im0 im1 im2 im3 im4 im5 im6 il0 il1 il2 il3 il4 il5 il6 "
         "qm0 qm1 qm2 qm3 qm4 qm5 qm6 ql0 ql1 ql2 ql3 ql4 ql5 ql6 "
-        "a1 rs s1 s2 r0 r1 r2 r3 li lq w vddf sis sin sqs sqn "
+        "sd rs s1 s2 r0 r1 r2 r3 li lq w vddf sis sin sqs sqn "
         "ipb inb qpb qnb vdds i_vdds").split()
 LINES = ["ip", "in", "qp", "qn"]
 DATA = {"I": [f"im{k}" for k in range(7)] + [f"il{k}" for k in range(7)],
@@ -170,10 +170,11 @@ def main_figures(d, corner, t_setup, t_hold):
     def inrun(x, pad=0.0):
         return any(a - pad <= x <= b for a, b in run)
 
-    # setup and hold of the seed flip-flop (D = A1, from the divider) and of the four
-    # line flip-flops (D = RS of F3, R3 of F0, R0 of F1, R1 of F2)
+    # setup and hold of the seed flip-flops (FS: D = P270 from the divider; FT: D = RS)
+    # and of the four line flip-flops (D = the seed SD of F1, R1 of F2, R2 of F3, R3
+    # of F0)
     su, ho = [], []
-    for net in ("a1", "rs", "r3", "r0", "r1"):
+    for net in ("p270", "rs", "sd", "r1", "r2", "r3"):
         dx = crossings(t, v[net], h)
         for te in ck:
             if not (first - 3 * TC < te < T_EN_OFF):

@@ -111,6 +111,53 @@ limit. Figures name the run that made them (bench, corner, schematic or extracte
   plan's 150 ps/V; the ripple row needs a different way to time the edges, not a
   faster chain alone.
 
+## sgen, second cut (block bench `make sgen-margins`, schematic)
+
+- Decode after the divider missed the retiming setup at ss_cold (trial with one NOR2 a
+  quarter from the four phases): P0 and P90 leave div4 three inverters after the TSPC
+  output and fall after its slow QB rise, 373 ps after CK at ss_cold; with the NOR2's
+  rise the quarters settled 488 ps after CK and two of the four flip-flops never
+  toggled. A NAND2 decode (phases rising) still settled at 405 ps. Fix: no decode
+  before the line flip-flops. A small seed flip-flop samples P270 itself (settled
+  about 0.3 ns before the edge at ss_cold: the divider's fast paths), a second one
+  delays it a CK period, one NOR2 makes a one-slot token, and the token runs through
+  the four line flip-flops on CK. No div4 or vetiq_core change.
+- A shorter div4 output chain (P0 = one inverter of QB1) was tried and dropped: it
+  moves the late edge to P180/P270 (two inverters after the slow QB rise) and changes
+  another block.
+- Clocked-inverter master: setup about 220 ps at ss_cold (bench sgen_ff_setup),
+  because M rose through two pMOS in series and was still at 1.3 V when CK rose, so
+  the slave's pull-down of S was slow. A transmission-gate master driven by a strong
+  gate fixes it; the line flip-flop's D now always comes from a strong gate (an R
+  inverter or the seed NOR2). With the first seed NOR2 (0.84/2.52 um) F1's output
+  came 35 ps late at ss_cold: 28 ps of skew and 27.3 % pulses (fixed: seed NOR2 sized
+  like the R inverters).
+- A frame flip-flop kept a state from the transient's operating point through EN = 0
+  (its slave is open while the divider holds P270 high), so W rose 0.4 ns after EN and
+  the words loaded before the divider was in order: pulses of 704 to 1,789 ps at
+  ss_cold. Fix: EN = 0 sets C1 through its master (a NOR2 in place of the inverter).
+- The sign select (latch, then an AND2 into two AOI22 inputs) settled 124 ps inside
+  the next R pulse at ss_cold. Fix: the sign and "loaded" latches open from the fall
+  of the flip-flop's slave node S, one pass gate after CK, instead of from R.
+- A filter on the whole line path (20 ohm, 500 pF) dropped VDDF by 50 mV with the
+  drivers' 1.7 mA: line rise 79 ps at tt (limit 60). 100 ohm and 250 pF on the
+  flip-flops and AOI22s alone dropped 75 mV and broke the pulses at ss_cold. Kept: 20
+  ohm and 500 pF on the flip-flops and AOI22s (about 30 mV at tt), drivers on VDDC.
+- Pulse width drifts with temperature: the line's fall path (slave pass gate's pMOS
+  on CKB, AOI22's pMOS pair) is pMOS-heavy, its rise path nMOS-heavy, so the pulse
+  is narrow at ss_hot and wide at ss_cold. Sizes now split the pMOS and nMOS delay
+  evenly between the two paths; the spread that is left is in the figures below. The
+  array's clock load also depends on the code (a conducting cell's clock switch
+  drain swings), which moves a line's delay by up to about 60 ps at ss_hot between
+  code +5 and +63.
+- Kit bins: nfet_01v8 with a total width of 5 to 7 um (W=6 or 7, nf=2) stops the run
+  at ff_cold ("Pclm is not positive", bin 16); a MOS capacitor of W=14,880 um in one
+  instance has no bin (binning is by total width). Fixes: other widths; the capacitor
+  as m=1984 devices of 6 x 5 um.
+- ngspice: `tran` in a .control block takes no {parameter}; a `--set` of
+  blockbench.py is overridden by a later `.param` of the same name in the deck, so the
+  deck sets no default for dv and rip.
+
 ## array, comb and the bench's balun and bias
 
 - Comb switch overstress (DR-10): with nfet_01v8 switches and a VDD/2 bias, the on
