@@ -100,14 +100,14 @@ XMN0 CKB CK VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.24
 XMP0 CKB CK VDDF VDDF sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMT1N D CKB M VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XMT1P D CK M VDDF sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XMN1 MB M VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMP1 MB M VDDF VDDF sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMN1 MB M VSS VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMP1 MB M VDDF VDDF sky130_fd_pr__pfet_01v8 W=2.52 L=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 XMK1N M CK k1n VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMK1NA k1n MB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMK1P M CKB k1p VDDF sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMK1PA k1p MB VDDF VDDF sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMT2N MB CK S VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMT2P MB CKB S VDDF sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMT2N MB CK S VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XMT2P MB CKB S VDDF sky130_fd_pr__pfet_01v8 W=2.52 L=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 XMN2 R S VSS VSS sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMP2 R S VDDF VDDF sky130_fd_pr__pfet_01v8 W=3.36 L=0.15 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 XMK2N S CKB k2n VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -120,15 +120,15 @@ CwR R VSS 2f
 
 *----------------------------------------------------------------------
 * Seed gate: Y = !(A + B) = RS.!RT, high in slot 0 only; it settles about 0.2 ns after
-* CK's edge. Its drive matches the R inverters that feed the other line flip-flops'
+* CK's edge. Its drive is close to the R inverters that feed the other line flip-flops'
 * D: a weak seed (0.84/2.52 um) left F1's master node short of the rail at CK's edge
 * and F1's output 35 ps late at ss_cold.
 *----------------------------------------------------------------------
 .subckt vetiq_sgen_nor2f A B Y VDDF VSS
-XMNA Y A VSS VSS sky130_fd_pr__nfet_01v8 W=2.52 L=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-XMNB Y B VSS VSS sky130_fd_pr__nfet_01v8 W=2.52 L=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-XMPB Y B p1 VDDF sky130_fd_pr__pfet_01v8 W=12 L=0.15 nf=4 ad=1.74 as=2.61 pd=1.16 ps=7.74
-XMPA p1 A VDDF VDDF sky130_fd_pr__pfet_01v8 W=12 L=0.15 nf=4 ad=1.74 as=2.61 pd=1.16 ps=7.74
+XMNA Y A VSS VSS sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMNB Y B VSS VSS sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMPB Y B p1 VDDF sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
+XMPA p1 A VDDF VDDF sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
 * wire estimate
 CwY Y VSS 1f
 .ends vetiq_sgen_nor2f
@@ -142,13 +142,18 @@ XMP VDDF A VDDF VDDF sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4
 .ends vetiq_sgen_dloadsff
 
 *----------------------------------------------------------------------
-* Sign exchange and first driver of a line: an AOI22 behind the retiming flip-flops
-* (the exchange acts only in the axis's idle quarters, where both of its R inputs are
-* low, so it cannot cut or stretch a pulse; DR-4).
+* Sign exchange and first driver of a line, behind the retiming flip-flops: Y = !(A1.B1 +
+* A2.B2) while A1, A2 are complementary (the exchange acts only in the axis's idle
+* quarters, where both of its R inputs are low, so it cannot cut or stretch a pulse;
+* DR-4); Y high (line low) while both selects are low (not loaded, EN = 0).
 *----------------------------------------------------------------------
 .subckt vetiq_sgen_aoi A1 B1 A2 B2 Y VDDF VSS
-* Y = !(A1.B1 + A2.B2); A = the sign select (static around a pulse), next to the
-* rail; B = a quarter R, next to the output. n 12 um a device: Y's fall (the line's
+* pull-down A1.B1 + A2.B2 (as an AOI22), pull-up !B1.!A2 + !B2.!A1: each R (B) device
+* sits next to Y in both networks, so a line's edges see the same gate whichever sign
+* is selected (an AOI22's shared pull-up left Y tied to its inner node for one sign:
+* +45 ps on that sign's rise at tt). Y floats only while both selects are high,
+* for tens of ps inside an idle quarter. A = the sign select, next to the rail;
+* B = a quarter R. n 12 um a device: Y's fall (the line's
 * rise) into the 156 um driver; p 46 um a device, two in series on Y's rise (the
 * line's fall). The line's rise path (S fall, R rise, Y fall, line rise) and its fall
 * path (S rise, R fall, Y rise, line fall) are sized to hold equal nMOS-driven and
@@ -158,9 +163,9 @@ XMNA1 n1 A1 VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=2 ad=1.74 as=3.48 pd=
 XMNB2 Y B2 n2 VSS sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=2 ad=1.74 as=3.48 pd=0.58 ps=13.16
 XMNA2 n2 A2 VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=2 ad=1.74 as=3.48 pd=0.58 ps=13.16
 XMPB1 Y B1 p1 VDDF sky130_fd_pr__pfet_01v8 W=46 L=0.15 nf=4 ad=6.67 as=10.005 pd=1.16 ps=24.74
-XMPA1 Y A1 p1 VDDF sky130_fd_pr__pfet_01v8 W=46 L=0.15 nf=4 ad=6.67 as=10.005 pd=1.16 ps=24.74
-XMPB2 p1 B2 VDDF VDDF sky130_fd_pr__pfet_01v8 W=46 L=0.15 nf=4 ad=6.67 as=10.005 pd=1.16 ps=24.74
 XMPA2 p1 A2 VDDF VDDF sky130_fd_pr__pfet_01v8 W=46 L=0.15 nf=4 ad=6.67 as=10.005 pd=1.16 ps=24.74
+XMPB2 Y B2 p2 VDDF sky130_fd_pr__pfet_01v8 W=46 L=0.15 nf=4 ad=6.67 as=10.005 pd=1.16 ps=24.74
+XMPA1 p2 A1 VDDF VDDF sky130_fd_pr__pfet_01v8 W=46 L=0.15 nf=4 ad=6.67 as=10.005 pd=1.16 ps=24.74
 * wire estimate
 CwY Y VSS 3f
 .ends vetiq_sgen_aoi

@@ -329,10 +329,13 @@ def main_figures(d, corner, t_setup, t_hold):
     # stress: the lines (clock-switch gates) and the drivers' devices
     vmax = max(v[n].max() for n in LINES)
     vmin = min(v[n].min() for n in LINES)
-    across = [vmax - min(0.0, vmin)]
+    # pointwise, across each terminal pair of the driver (inverter on VDDC, input nb
+    # from the AOI22 on VDDF) and of the clock switches (gate = line, source = VSS)
+    across = []
     for n, nb in zip(LINES, ("ipb", "inb", "qpb", "qnb")):
-        across += [np.max(v["vddf"] - v[n]), np.max(np.abs(v[nb] - v[n])), np.max(v[nb]),
-                   np.max(v["vddf"] - v[nb])]
+        across += [np.max(np.abs(v[n])), np.max(np.abs(v["vdds"] - v[n])),
+                   np.max(np.abs(v[nb] - v[n])), np.max(np.abs(v[nb])),
+                   np.max(np.abs(v["vdds"] - v[nb])), np.max(np.abs(v["vddf"] - v[nb]))]
     dmax = max(v[n].max() for names in DATA.values() for n in names)
     fig["line_max_v"] = vmax
     fig["line_min_v"] = vmin
