@@ -25,14 +25,15 @@
 *  FT delays FS by one CK period, and NOR(!RS, RT) = RS.!RT is a one-slot token (slot
 *  0). The token runs through four identical line flip-flops F1 -> F2 -> F3 -> F0 on
 *  CK (D = the previous one's R), so Rs is high in slot s for exactly one CK period and
-*  every line edge is a CK edge plus one flip-flop, one AOI22 and one driver. The
+*  every line edge is a CK edge plus one flip-flop, one sign gate and one driver. The
 *  divider's delay ends at FS (setup path: the divider alone; a decode gate merged
 *  into the first of a chain of retiming flip-flops). The chain is open (F0 feeds
 *  nothing), refreshed from the divider every carrier cycle.
 *  Sign. Behind the flip-flops: IP = !SI.R1 + SI.R3, IN = !SI.R3 + SI.R1, QP = !SQ.R0 +
-*  SQ.R2, QN = !SQ.R2 + SQ.R0, one AOI22 a line. A select changes only while both of
-*  its axis's R inputs are low (the idle quarter), so the exchange can neither cut nor
-*  stretch nor add a pulse (DR-4). Chosen over a decode from the divider's flip-flop
+*  SQ.R2, QN = !SQ.R2 + SQ.R0, one sign gate a line (an AOI22's pull-down; its pull-up
+*  split so that each R device sits next to the output whichever sign is selected). A
+*  select changes only while both of its axis's R inputs are low (the idle quarter), so
+*  the exchange can neither cut nor stretch nor add a pulse (DR-4). Chosen over a decode from the divider's flip-flop
 *  nodes (which needs div4 and vetiq_core pin changes and still leaves a decode and a
 *  multiplexer before the flip-flops) because the setup path keeps no gate at all and
 *  the sign acts, like the magnitude, in the idle quarter before the pulse it governs.
@@ -48,8 +49,48 @@
 *  lines low about 1 ns after EN falls, DR-8) and sets the frame flip-flop C1 (no stale
 *  W survives). After EN rises the lines stay low until each axis's first load (about
 *  10 ns, after CKR's first fall), which lands in an idle quarter: whole pulses only.
-*  Supply. The flip-flops and AOI22s run on VDDF (see the filter below); the line drivers
-*  on VDDC.
+*  Supply. The flip-flops and sign gates run on VDDF (VDDC through a 20 ohm, 500 pF
+*  low-pass, below); the line drivers on VDDC.
+*
+* Size: 649 MOS instances, literal sizes (the filter capacitor is one instance of
+* m = 1984); word store 28 x 12 + 4 x 10 = 376 (first cut 672). CK input: the gates of
+* four line flip-flops and two seed flip-flops, about 60 um of gate (about 0.1 pF,
+* first cut 38 fF).
+*
+* Simulated (schematic; block bench `make sgen-margins`: bench/sgen_timing.sp with the
+* real clkbuf, div4 and array, vetiq_core's wire estimates, words through kit cells,
+* and bench/sgen_ff_setup.sp for the flip-flop's setup and hold; crossings at half the
+* corner's nominal VDDC; figures: tt / ss_hot / ss_cold / ff_cold):
+*   line flip-flop setup (10 % push-out) 95 / 134 / 178 / 84 ps; hold 7 / 15 / 20 / 11 ps
+*   setup margin (worst of the seed's P270 and the chain's D nets) 295 / 176 / 121 /
+*     355 ps; hold margin 104 / 152 / 144 / 66 ps
+*   load strobes: W settled 805 / 619 / 558 / 890 ps before and held 322 / 537 / 520 /
+*     219 ps after the R pulse it gates; words stable >= 5.57 ns around every strobe
+*   data lines: >= 179 / 274 / 232 / 131 ps after the axis's previous pulse ends and
+*     >= 322 / 222 / 175 / 367 ps before its next one starts; sign selects >= 205 /
+*     113 / 96 / 194 ps from the R edges around them
+*   pulse width 24.56-24.85 / 23.65-24.52 / 26.23-27.77 (FAILS) / 25.19-25.37 % of
+*     the carrier period, no glitch; 20-80 % edges rise/fall 57.9/48.8, 77.0/65.6,
+*     72.2/56.7, 42.3/35.5 ps; CK -> line rise/fall 344/337, 494/475, 464/508, 233/240
+*     ps; skew between the four lines 2.8, 2.8, 2.0, 2.4 ps
+*   largest line voltage 1.846 / 1.671 / 1.695 / 2.027 V (FAILS at ff_cold: the
+*     driver's input rises slowly through the sign gate's pMOS pairs and kicks the line
+*     through the driver's Cgd); largest across a driver device 2.060 V at ff_cold
+*   EN = 0: lines below 1 mV, last line fall 0.97 / 1.28 / 1.32 / 0.71 ns after EN
+*   power (sgen's VDDC, lines running, words loading) 6.49 / 5.09 / 4.88 / 7.95 mW
+*   VDDF (lowest) 1.760 / 1.577 / 1.584 / 1.943 V
+*   VDDC 1.59 V (ss_cold_159 / ss_hot_159): setup margin 100 / 163 ps, hold 152 / 163
+*     ps, data lines >= 237/155 and 284/210 ps, selects >= 68 / 95 ps, width
+*     26.50-28.20 (FAILS) / 23.63-24.57 %, edges 75.1/58.6 and 79.6/67.2 ps, skew 2.8 /
+*     3.4 ps
+*   CK -> line against VDDC (sgen's and clkbuf's supply moved together; CK and line
+*     taken at fixed levels), DC +/- 20 mV: tt rise -302, fall -284 ps/V; ss_cold rise
+*     -643, fall -841 ps/V. At 27.12 MHz (20 mV sine, two ripple periods): see the
+*     block bench's slope_27mhz figures (the filter halves the flip-flops' and sign
+*     gates' share; the drivers' is unfiltered).
+* Open: pulse width at ss_cold (26.2-27.8 %) and ss_cold_159 (26.5-28.2 %): the fall
+*   path's pMOS pairs slow at cold; line overshoot at ff_cold (2.027 V, R-8); the
+*   ripple slope at ss_cold; mismatch, layout.
 
 *----------------------------------------------------------------------
 * Retiming flip-flop, one per quarter (four alike), rising edge of CK, no reset:

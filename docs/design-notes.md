@@ -150,10 +150,29 @@ limit. Figures name the run that made them (bench, corner, schematic or extracte
   array's clock load also depends on the code (a conducting cell's clock switch
   drain swings), which moves a line's delay by up to about 60 ps at ss_hot between
   code +5 and +63.
+- The AOI22 made a line's delay depend on the sign: its pull-up is (A1 | B1) in
+  series with (A2 | B2), so for one sign the always-on select pMOS tied the output
+  to the gate's inner node and its 184 um of pMOS drains; that line rose 40 to 47 ps
+  later (366 against 320 ps at tt, 530 against 457 ps at ss_hot), which alone put the
+  pulses at 22.4 % at ss_hot. Fix: the pull-up as two series pairs, each with its R
+  device next to the output (!B1.!A2 + !B2.!A1); the output floats only while both
+  selects are high, for tens of ps in an idle quarter.
+- Enlarging the seed flip-flops' output inverter without their slave pass gate left
+  RS falling 0.6 ns after CK at ss_hot, past the next edge. Fix: the slave pass gate
+  and master inverter sized with the output (1.26/2.52 um).
 - Kit bins: nfet_01v8 with a total width of 5 to 7 um (W=6 or 7, nf=2) stops the run
   at ff_cold ("Pclm is not positive", bin 16); a MOS capacitor of W=14,880 um in one
   instance has no bin (binning is by total width). Fixes: other widths; the capacitor
   as m=1984 devices of 6 x 5 um.
+- Open after the second cut (block bench, schematic): pulses 26.2-27.8 % at ss_cold and
+  26.5-28.2 % at ss_cold_159 (the fall path's pMOS pairs slow down at cold: CK ->
+  line fall 508 ps against rise 464 ps; ss_hot is 23.65-24.52 %); lines at 2.027 V at
+  ff_cold (R-8 not met: the driver's input, pulled up through two pMOS in series, rises
+  slowly and kicks the line through the driver's gate-drain capacitance); CK -> line
+  moves -643 (rise) and -841 (fall) ps/V with VDDC at ss_cold (DC), -302 and -284 at
+  tt. Next: a larger pMOS share in the sign gate with the rise path slowed to match
+  (narrows the hot-cold spread), the driver split so that its nMOS gate rises before
+  its pMOS gate (no kick with the pMOS still on), and more filter capacitance.
 - ngspice: `tran` in a .control block takes no {parameter}; a `--set` of
   blockbench.py is overridden by a later `.param` of the same name in the deck, so the
   deck sets no default for dv and rip.
