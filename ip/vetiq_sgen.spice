@@ -85,9 +85,10 @@
 *     3.4 ps
 *   CK -> line against VDDC (sgen's and clkbuf's supply moved together; CK and line
 *     taken at fixed levels), DC +/- 20 mV: tt rise -302, fall -284 ps/V; ss_cold rise
-*     -643, fall -841 ps/V. At 27.12 MHz (20 mV sine, two ripple periods): see the
-*     block bench's slope_27mhz figures (the filter halves the flip-flops' and sign
-*     gates' share; the drivers' is unfiltered).
+*     -643, fall -841 ps/V. At 27.12 MHz (20 mV sine on VDDC, fit over two ripple
+*     periods): tt rise 227, fall 156 ps/V; ss_cold rise 461, fall 448 ps/V (FAILS the
+*     300 ps/V budget; the filter halves the flip-flops' and sign gates' share, the
+*     drivers' is unfiltered).
 * Open: pulse width at ss_cold (26.2-27.8 %) and ss_cold_159 (26.5-28.2 %): the fall
 *   path's pMOS pairs slow at cold; line overshoot at ff_cold (2.027 V, R-8); the
 *   ripple slope at ss_cold; mismatch, layout.

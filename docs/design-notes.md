@@ -170,7 +170,7 @@ limit. Figures name the run that made them (bench, corner, schematic or extracte
   ff_cold (R-8 not met: the driver's input, pulled up through two pMOS in series, rises
   slowly and kicks the line through the driver's gate-drain capacitance); CK -> line
   moves -643 (rise) and -841 (fall) ps/V with VDDC at ss_cold (DC), -302 and -284 at
-  tt. Next: a larger pMOS share in the sign gate with the rise path slowed to match
+  tt; at 27.12 MHz 461 and 448 ps/V at ss_cold (budget 300), 227 and 156 at tt. Next: a larger pMOS share in the sign gate with the rise path slowed to match
   (narrows the hot-cold spread), the driver split so that its nMOS gate rises before
   its pMOS gate (no kick with the pMOS still on), and more filter capacitance.
 - ngspice: `tran` in a .control block takes no {parameter}; a `--set` of
