@@ -7,8 +7,9 @@
 * and the output has settled.
 * thin_oxide_max_v: the largest voltage between any two terminals of the array's
 * nfet_01v8 switches (data and clock switch of an LSB and an MSB cell of each axis,
-* both branches) over the whole run; the comb's switches are 5 V devices, and the
-* clock path's devices see at most VDDC.
+* both branches), of the nMOS and pMOS of sgen's four line drivers and of clkbuf's
+* output stage (which drives CK), over the whole run; the comb's switches are 5 V
+* devices.
 .include bench/harness.spice
 .include build/rtl/vetiq_enc_hd.spice
 
@@ -31,11 +32,13 @@ xcore vdd vddc 0 clkin vcas en ckr t_lo t_lo t_lo t_hi rfp rfn si sq
 set num_threads=1
 save v(out) v(vdd) v(vddc) v(vddd) v(vddb) i(vrf) i(vddc) i(vddd) i(vbias) v(rfp) v(rfn) v(ckr)
 * thin-oxide stress: the data- and clock-switch nodes of one LSB and one MSB cell of
-* each axis, both branches, with their gates (meas/post.py, stress_names). The array is
+* each axis, both branches, with their gates; the four line drivers of sgen (input,
+* line, VDDC) and clkbuf's output stage (input, CK) (R-8; meas/post.py, stress_names).
+* The array is
 * its flat extraction (signoff/vetiq.toml), whose inner nets are named x1_x2_n.
-save v(xcore.xarray.xi_xl0_xp_s) v(xcore.xarray.xi_xl0_xp_m) v(xcore.xarray.xi_xl0_xn_s) v(xcore.xarray.xi_xl0_xn_m) v(xcore.xarray.xi_xm0_xp_s) v(xcore.xarray.xi_xm0_xp_m) v(xcore.xarray.xi_xm0_xn_s) v(xcore.xarray.xi_xm0_xn_m) v(xcore.xarray.xq_xl0_xp_s) v(xcore.xarray.xq_xl0_xp_m) v(xcore.xarray.xq_xl0_xn_s) v(xcore.xarray.xq_xl0_xn_m) v(xcore.xarray.xq_xm0_xp_s) v(xcore.xarray.xq_xm0_xp_m) v(xcore.xarray.xq_xm0_xn_s) v(xcore.xarray.xq_xm0_xn_m) v(xcore.ip) v(xcore.in) v(xcore.qp) v(xcore.qn) v(xcore.im0) v(xcore.il0) v(xcore.qm0) v(xcore.ql0)
+save v(xcore.xarray.xi_xl0_xp_s) v(xcore.xarray.xi_xl0_xp_m) v(xcore.xarray.xi_xl0_xn_s) v(xcore.xarray.xi_xl0_xn_m) v(xcore.xarray.xi_xm0_xp_s) v(xcore.xarray.xi_xm0_xp_m) v(xcore.xarray.xi_xm0_xn_s) v(xcore.xarray.xi_xm0_xn_m) v(xcore.xarray.xq_xl0_xp_s) v(xcore.xarray.xq_xl0_xp_m) v(xcore.xarray.xq_xl0_xn_s) v(xcore.xarray.xq_xl0_xn_m) v(xcore.xarray.xq_xm0_xp_s) v(xcore.xarray.xq_xm0_xp_m) v(xcore.xarray.xq_xm0_xn_s) v(xcore.xarray.xq_xm0_xn_m) v(xcore.ip) v(xcore.in) v(xcore.qp) v(xcore.qn) v(xcore.im0) v(xcore.il0) v(xcore.qm0) v(xcore.ql0) v(vddc) v(xcore.xsgen.ipb) v(xcore.xsgen.inb) v(xcore.xsgen.qpb) v(xcore.xsgen.qnb) v(xcore.ck) v(xcore.xclkbuf.xcore.d)
 tran 10p 100n
 wrdata pout.txt v(out) v(vdd) i(vrf) v(vddc) i(vddc) v(vddd) i(vddd) v(vddb) i(vbias) v(rfp) v(rfn) v(ckr)
-wrdata stress.txt v(xcore.xarray.xi_xl0_xp_s) v(xcore.xarray.xi_xl0_xp_m) v(xcore.xarray.xi_xl0_xn_s) v(xcore.xarray.xi_xl0_xn_m) v(xcore.xarray.xi_xm0_xp_s) v(xcore.xarray.xi_xm0_xp_m) v(xcore.xarray.xi_xm0_xn_s) v(xcore.xarray.xi_xm0_xn_m) v(xcore.xarray.xq_xl0_xp_s) v(xcore.xarray.xq_xl0_xp_m) v(xcore.xarray.xq_xl0_xn_s) v(xcore.xarray.xq_xl0_xn_m) v(xcore.xarray.xq_xm0_xp_s) v(xcore.xarray.xq_xm0_xp_m) v(xcore.xarray.xq_xm0_xn_s) v(xcore.xarray.xq_xm0_xn_m) v(xcore.ip) v(xcore.in) v(xcore.qp) v(xcore.qn) v(xcore.im0) v(xcore.il0) v(xcore.qm0) v(xcore.ql0)
+wrdata stress.txt v(xcore.xarray.xi_xl0_xp_s) v(xcore.xarray.xi_xl0_xp_m) v(xcore.xarray.xi_xl0_xn_s) v(xcore.xarray.xi_xl0_xn_m) v(xcore.xarray.xi_xm0_xp_s) v(xcore.xarray.xi_xm0_xp_m) v(xcore.xarray.xi_xm0_xn_s) v(xcore.xarray.xi_xm0_xn_m) v(xcore.xarray.xq_xl0_xp_s) v(xcore.xarray.xq_xl0_xp_m) v(xcore.xarray.xq_xl0_xn_s) v(xcore.xarray.xq_xl0_xn_m) v(xcore.xarray.xq_xm0_xp_s) v(xcore.xarray.xq_xm0_xp_m) v(xcore.xarray.xq_xm0_xn_s) v(xcore.xarray.xq_xm0_xn_m) v(xcore.ip) v(xcore.in) v(xcore.qp) v(xcore.qn) v(xcore.im0) v(xcore.il0) v(xcore.qm0) v(xcore.ql0) v(vddc) v(xcore.xsgen.ipb) v(xcore.xsgen.inb) v(xcore.xsgen.qpb) v(xcore.xsgen.qnb) v(xcore.ck) v(xcore.xclkbuf.xcore.d)
 .endc
 .end
