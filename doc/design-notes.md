@@ -133,7 +133,7 @@ limit. Figures name the run that made them (bench, corner, schematic or extracte
   too closely misses it (about 170 ps from EN to the flip-flops), which costs one CK
   period at most.
 
-## sgen (first cut, and a second cut not yet integrated)
+## sgen (first cut, and a first try at a second cut that was not kept)
 
 - Keepers of L = 0.5 um lost the ratio fight and a clock-gate latch stuck at 0.57 V:
   replaced by clocked feedback.
@@ -226,6 +226,43 @@ limit. Figures name the run that made them (bench, corner, schematic or extracte
 - ngspice: `tran` in a .control block takes no {parameter}; a `--set` of
   blockbench.py is overridden by a later `.param` of the same name in the deck, so the
   deck sets no default for dv and rip.
+
+## Drawn array, first cut (layout/vetiq_array.py)
+
+- Seen: Magic LU.2, "N-diff distance to P-tap must be < 15 um", 586 markers. Cause: one
+  substrate tap row a row, on the spine side; the cascodes' far edge was 17.9 um away.
+  Fix: a second tap row on the drain side.
+- Seen: met3.2 and m3.2 spacing errors. Cause: 0.4 um via2 landing pads on 0.36 um data
+  tracks at 0.3 um spacing left 0.28 um. Fix: a via2 metal-3 pad of 0.36 um.
+- Seen: LVS, two MIM top-plate nets unmatched. Cause: the metal-4 arm from the VCAS join
+  stopped 0.5 um short of the top-plate sheet. Fix: the arm overlaps the sheet.
+- Seen: `signoff extract` refuses to run while the configuration's `extracted` netlist
+  is missing or stale, so the merged netlist could not be rebuilt after a layout
+  change. Fix: `extracted = "$merged"` in [vars]; make runs `signoff extract -D merged=`
+  and then merges the fingers.
+- Seen (whole-circuit pout at tt, extracted array, data tracks side by side): thin_oxide
+  1.966 V against 1.848 V on the schematic: data line IL0 was pushed to 2.07 V by the Q
+  lines beside it (16 to 18 fF each) when the Q word loaded. Fix: every data track
+  between two VSS shields, tied at both row ends; coupling between data lines at most
+  0.63 fF; the VCAS MIMs moved to a block past the right end to free metal 3. After the
+  fix: thin_oxide 1.843 V, IL0 at most 1.811 V (pout, tt, extracted, first-cut sgen).
+- Caught in planning: with row B as row A turned by 180 deg, clock drops of the two rows
+  would lie at the same x across the spine and short. Fix: row B mirrored, and each
+  clock gate bar given a pad at both ends (row A uses the outer pad, row B the inner).
+- Run cost (R-5): Magic's per-finger netlist (1,112 transistors) took 226 s of CPU for
+  array_leak at tt. Fix: scripts/merge_fingers.py merges each device's parallel fingers
+  (168 transistors, every capacitor kept; signoff checks that it matches the schematic
+  and keeps Magic's capacitance): 39 s, -78.75 against -79.39 dBc.
+- Seen: the array_leak post failed because its window ended about 1 fs past the last
+  time point (the run stopped at a rounded 75.7628 ns). Fix: run to 76 ns.
+- Seen: pout with the extracted array stopped with "no such vector
+  xcore.xarray.xi.xl0.xp.s": the extracted netlist is flat (xi_xl0_xp_s), and signoff
+  does not rename probes of a cell inside xcore. Fix: bench/pout.sp probes the flat
+  names now that signoff/vetiq.toml takes the array's extraction.
+- Not yet checked: the trim code T = 1000 was chosen on the schematic; the drawn drains
+  carry about 508 fF of wiring each against the schematic's 150 fF estimate. pout at tt
+  moved from +7.457 to +7.433 dBm with the extraction (same deck, first-cut sgen), so
+  the code is kept; a trim search on the drawn array comes with the model's sweeps.
 
 ## array, comb and the bench's balun and bias
 
