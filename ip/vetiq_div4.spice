@@ -1,5 +1,7 @@
+*==============================================================================
 * vetiq_div4 -- TSPC divide-by-four twisted ring with quadrature phases and CKR
 * (VETIQ, clock path, VDDC)
+*==============================================================================
 *
 * Pins: VDDC VSS CK EN P0 P90 P180 P270 CKR
 *   CK    clkbuf's full-swing 1735.68 MHz clock; the ring moves on its rising edges
@@ -12,31 +14,20 @@
 * (Q1,Q2) 00 -> 10 -> 11 -> 01 -> 00. A two-bit twisted ring has no illegal
 * state, so any disturbed state rejoins the sequence.
 * CKR: ripple divide-by-eight of Q1. From reset 000 the first P0 rise after EN
-* toggles all three stages, so CKR rises a fixed delay after the first P0 rise
-* (0.37 ns at tt), falls after the 5th P0 rise and rises again after the 9th.
+* toggles all three stages, so CKR rises a fixed delay after the first P0 rise,
+* falls after the 5th P0 rise and rises again after the 9th.
 * Budget: <= 3 mW; >= 2.6 GHz at ss_hot; phases in order <= 5 CK cycles after EN.
 *
-* Simulated (first cut, tt 1.80 V 27 C, schematic with junction areas and
-* wire estimates; deck block-bench deck div4_tb.sp; CK from vetiq_clkbuf + 100 fF, 15 fF on
-* each phase, 30 fF on CKR, EN with 100 ps edges at four timings against CK):
-*   cycles to right order (CK edges after EN, first counts, up to P270's rise
-*   completing 10, 11, 01, 00): 5, 5, 4, 4; worst 5. P0 first rises on the
-*   1st or 2nd CK edge after EN (EN's ~170 ps path to the flip-flops misses an
-*   edge that follows EN too closely).
-*   phase delay CK rise -> P rise: ~237 ps (P0, P90), ~210 ps (P180, P270);
-*   skew between the four 42 ps (sgen retimes all four on CK)
-*   CKR: period 18.435 ns, duty 50.2 %, first rise 367 ps after the first P0
-*   rise, 604 ps after the CK edge that makes that P0 rise; CKR < 1 uV with EN = 0
-*   power 0.36 mW running (CK drive is clkbuf's)
-*   TSPC output dip: a QB that stays high dips to ~1.17 V for ~50 ps at the CK
-*   edge (y discharging); no runt reaches the phase pins at tt
-* Margin run (block-bench deck div4_ss26.sp): ss, 1.62 V, 85 C, CK a 2.6 GHz pulse (40 ps
-* edges): divides correctly, P0 period 1538.5 ps = 4 CK periods, P90/P180/P270
-* rise 384/716/1112 ps after P0 (ideal 385/769/1154: the not-Q phases are ~50 ps
-* early), P0 swings -0.03 to 1.67 V (VDDC 1.62 V).
-* Fast check (block-bench deck div4_ff.sp): ff, 1.98 V, -40 C, 1735.68 MHz pulse CK: P0
-* period 2304.6 ps, P90/P180/P270 576/1120/1697 ps after P0 (ideal 576/1152/1728).
-* Not yet simulated: ss_cold, EN timing at corners, mismatch, ripple.
+* Simulated (schematic): block bench bench/blocks/div4_start.sp (`make cross`, or
+* scripts/cross.py --corners tt ss_hot ss_cold ff_cold --blocks div4): div4 from the real
+* clkbuf (0.4 V CLKIN behind 50 ohms), vetiq_core's wire loads plus estimates of sgen's
+* and the logic's inputs, EN rising at four timings a quarter of a CK period apart:
+*   CK edges after EN (the first counts) until the phases complete 10, 11, 01, 00 and
+*   stay in order: 5, 4, 4, 5 at tt, ss_hot and ss_cold; 4, 4, 4, 5 at ff_cold
+*   (row divider_start: limit 10, budget 5); the same deck at the crossings ff_hot_lv,
+*   tt_rc_high, tt_rc_low, tt_vddc_lo, tt_vddc_hi: 4 to 5.
+*   CKR period 18.433 to 18.438 ns, duty 50.0 to 50.3 % at the four corners.
+* In the whole circuit the row divider_start (bench start) holds it at every corner.
 
 * ---------------------------------------------------------------------------
 * TSPC D flip-flop, rising edge, inverting: QB = not D sampled on CK rise.
