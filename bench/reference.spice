@@ -5,8 +5,9 @@
 * array, 0.86 pF a side for the array's drain capacitance, then the comb at the trim
 * code of the circuit, a balun and 50 ohms like the bench's, at the same corner.
 * Its codes (bench/reference_codes.spice, generated with bench/top_symbols.mem by
-* scripts/make_symbols.py) step at ideal times: frame k's I code from the first IP-slot
-* pulse of cycle 8 k, its Q code from the first QN-slot pulse, whatever the circuit does.
+* scripts/make_symbols.py) step at ideal times, as sgen loads its words: frame k's Q
+* code in the middle of the IP slot of cycle 8 k, its I code in the middle of the QN
+* slot, so its first pulses are QN and IN, whatever the circuit does.
 * Timing: IP-slot pulse of cycle n rises (50 %) at 5 ns + n TC, QN one CK period later,
 * IN two, QP three (0-90, 90-180, 180-270, 270-360 deg), each one CK period wide.
 * Needs from the deck: node vdd (the RF supply), t_lo, t_hi (trim ties), .param vdd.
@@ -18,9 +19,11 @@ VREFQN refqn 0 PULSE(0 1 {ref_t0+ref_tck-25p} 50p 50p {ref_tck-50p} {ref_tc})
 VREFIN refin 0 PULSE(0 1 {ref_t0+2*ref_tck-25p} 50p 50p {ref_tck-50p} {ref_tc})
 VREFQP refqp 0 PULSE(0 1 {ref_t0+3*ref_tck-25p} 50p 50p {ref_tck-50p} {ref_tc})
 * unit currents (0.35 mA) sunk from the drains: a positive code draws RFP in the
-* axis's P slot and RFN in its N slot; the sign exchanges the slots
-BREFP refrfp 0 I = 0.35e-3*(max(v(refci),0)*v(refip) + max(-v(refci),0)*v(refin) + max(v(refcq),0)*v(refqp) + max(-v(refcq),0)*v(refqn))
-BREFN refrfn 0 I = 0.35e-3*(max(v(refci),0)*v(refin) + max(-v(refci),0)*v(refip) + max(v(refcq),0)*v(refqn) + max(-v(refcq),0)*v(refqp))
+* axis's P slot and RFN in its N slot; the sign exchanges the slots. Each code comes
+* as its positive and negative parts (refcip, refcin, refcqp, refcqn), so the currents
+* are plain products of sources
+BREFP refrfp 0 I = 0.35e-3*(v(refcip)*v(refip) + v(refcin)*v(refin) + v(refcqp)*v(refqp) + v(refcqn)*v(refqn))
+BREFN refrfn 0 I = 0.35e-3*(v(refcip)*v(refin) + v(refcin)*v(refip) + v(refcqp)*v(refqn) + v(refcqn)*v(refqp))
 CREFP refrfp 0 0.86p
 CREFN refrfn 0 0.86p
 xrefcomb 0 vdd refrfp refrfn t_lo t_lo t_lo t_hi vetiq_comb

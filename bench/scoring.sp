@@ -6,9 +6,9 @@
 * code, the balun and 50 ohms, as in every bench. Its codes come from the top bench's
 * baseband source and encoder (d_cosim, Verilator), clocked by an ideal CKR, launched
 * with the synthesised logic's slow-corner delay (build/rtl/launch_delay.spice), and
-* loaded through ideal delay lines in each axis's idle quarter, the I code half a CK
-* period before the IP slot that starts 5 carrier cycles after CKR's launching edge
-* and the Q code half a CK period after it, as sgen does. Its pulses run 2 ns ahead of
+* loaded through ideal delay lines in each axis's idle quarter as sgen loads them, the
+* Q code in the middle of the IP slot that starts 5 carrier cycles after CKR's
+* launching edge and the I code in the middle of the QN slot after it. Its pulses run 2 ns ahead of
 * the reference modulator's (bench/reference.spice, the same codes at ideal times), so
 * that the scoring must take a time offset as a complex gain, not as error.
 * evm_db must stay far below the function rows' -26 dB, whatever the network's settling.
@@ -44,8 +44,8 @@ BCQ cq 0 V = (1 - 2*v(a_sq)) * (v(a_qw0)+v(a_qw1)+v(a_qw2)+v(a_qw3)+v(a_qw4)+v(a
 + + 8*(v(a_qw7)+v(a_qw8)+v(a_qw9)+v(a_qw10)+v(a_qw11)+v(a_qw12)+v(a_qw13)))
 * the loads: matched ideal delay lines from the launch (CKR edge + launch delay + the
 * bridge's half edge) to the middle of each axis's idle quarter
-TDI ci 0 cid 0 Z0=50 TD={5*tc-tck/2-launch-10p}
-TDQ cq 0 cqd 0 Z0=50 TD={5*tc+tck/2-launch-10p}
+TDI ci 0 cid 0 Z0=50 TD={5*tc+1.5*tck-launch-10p}
+TDQ cq 0 cqd 0 Z0=50 TD={5*tc+0.5*tck-launch-10p}
 RTI cid 0 50
 RTQ cqd 0 50
 

@@ -275,14 +275,17 @@ def symbols():
 
 LEAD, BURST = 1, 16   # frames of each section (scripts/make_symbols.py)
 REF_T0 = 5e-9         # the reference modulator's first IP-slot edge (bench/reference.spice)
-# Where each bench's modulator starts frame k: its IP-slot pulse nearest to CKR's rising
+# Frames and cycles are counted from QN's slot: sgen loads Q in IP's quarter and I in
+# QN's quarter (each idle for that axis), so a frame's first new pulses are QN and IN,
+# and a cycle from QN's slot holds QN, IN, QP and IP of one code.
+# Where each bench's modulator starts frame k: its QN-slot edge nearest to CKR's rising
 # edge k + 2 plus this many carrier cycles. The logic launches frame k on rising edge
-# k + 2 (two edges of reset release, then sample, then launch); sgen loads I in the idle
-# quarter before the IP slot that follows CKR's fall, four carrier cycles later.
-# top: measured on the circuit at tt (see the value's note in the design notes); the
+# k + 2 (two edges of reset release, then sample, then launch); sgen loads it after
+# CKR's fall, four carrier cycles later.
+# top: set from the circuit at tt (design notes, "The top bench's frame offset"); the
 # corners move it by a small part of a cycle, a load one cycle early or late by a whole one.
-# scoring: its modulator's IP edge sits 5.0 TC after the edge by construction.
-NOMINAL_CYCLES = {"top": 5.0, "scoring": 5.0}
+# scoring: its modulator's QN-slot edge sits 5.25 TC after the edge by construction.
+NOMINAL_CYCLES = {"top": 5.4, "scoring": 5.25}
 
 
 def slot_grid(t, line, level, t0, t1):
@@ -299,7 +302,7 @@ def slot_grid(t, line, level, t0, t1):
 
 def frame_phasors(t, out, t_edge, t_nominal):
     """Carrier phasor of every carrier cycle of the sequence (LEAD + BURST frames), each
-    cycle from an IP-slot edge; frame 0 from the edge nearest to t_nominal."""
+    cycle from a QN-slot edge (t_edge is one); frame 0 from the edge nearest to t_nominal."""
     n0 = round((t_nominal - t_edge) / TC)
     start = t_edge + n0 * TC
     n_cyc = (LEAD + BURST) * 8
@@ -316,10 +319,10 @@ def score(t, v, bench, level, ip_level):
     if len(r) < 3:
         raise MeasError(f"only {len(r)} CKR edges: the frame clock did not run")
     nominal = r[2] + NOMINAL_CYCLES[bench] * TC
-    edge = slot_grid(t, v["ip"], ip_level, r[1], nominal)
+    edge = slot_grid(t, v["ip"], ip_level, r[1], nominal) + TCK
     y, start = frame_phasors(t, v["out"], edge, nominal)
-    ref_edge = slot_grid(t, v["refip"], 0.5, 0.0, REF_T0 + 4 * TC)
-    y_ref, _ = frame_phasors(t, v["refout"], ref_edge, REF_T0)
+    ref_edge = slot_grid(t, v["refip"], 0.5, 0.0, REF_T0 + 4 * TC) + TCK
+    y_ref, _ = frame_phasors(t, v["refout"], ref_edge, REF_T0 + TCK)
     burst = slice(LEAD * 8, (LEAD + BURST) * 8)
     return evm.evm_db(y[burst], y_ref[burst]), start
 
