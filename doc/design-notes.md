@@ -363,3 +363,22 @@ with other runs (so a little high):
   the phase 0.23 deg; Gear moves it as much and saves nothing; bypass saves 4 % here.
   So the phase, leak and ripple benches keep the 10 ps trapezoidal step; a 20 ps cap
   is taken only where a bench's figure is shown to move less than 0.1 dB by it.
+
+## The top bench's frame offset (sgen second cut)
+
+- Seen (bench top, tt, extracted array, sgen second cut): evm_db -20.48 with the
+  reference loading I before IP's slot and Q before QN's; no whole-cycle offset of the
+  circuit's frames did better than -20.5 dB.
+- Cause (bench): the reference did not load as sgen's second cut does. sgen loads Q in
+  IP's quarter and I in QN's quarter (each idle for that axis), so the first new pulses
+  of a frame are QN and IN; the reference's I changed one quarter earlier.
+- Fix: the reference loads Q in the middle of IP's slot and I in the middle of QN's
+  (scripts/make_symbols.py), cycles are counted from QN's slot in both, and the scoring
+  bench's modulator loads the same way. Frame 0 of the circuit starts at its QN-slot
+  edge nearest to CKR's launching edge + 5.4 carrier cycles: the circuit's QN edge sits
+  at 5.396 cycles at tt. Checked on the same run's circuit output against the new
+  reference (the reference alone re-simulated at tt, Sparse 1.3): -37.30 dB at that
+  frame, -12.76 and -12.53 dB one cycle early and late.
+- Seen on the way: the reference alone (comb, balun, ideal sources, no array) stops at
+  7.28 ns under KLU, "time step too small" at a comb switch's drain, with no current
+  flowing; with Sparse 1.3 it runs. In the top deck, with the circuit, KLU runs it.
