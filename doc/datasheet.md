@@ -69,6 +69,20 @@ first frame after a sign change still carries the output network's settling.
 The four 25 % pulses at the array, one CK period (576 ps) each, in the order IP, QN,
 IN, QP.
 
+## Start-up and the carrier's phase after EN
+
+EN = 0 holds the divider in state 00, forces the four pulse lines low and clears the
+words. When EN rises, the divider's ring moves on the first rising CK edge that its
+flip-flops see after EN, and P0 rises about 0.23 ns after that edge (bench start, tt,
+schematic with the drawn array: EN through a kit buffer cell; at four EN timings a
+quarter CK period apart, an edge 44 or 188 ps after EN reached VDD / 2 was missed and
+the next taken, an edge 333 or 477 ps after it was taken). The carrier therefore starts
+in one of four phases 90 degrees apart against CLKIN, fixed for the run, set by where EN
+falls within the CK period. The phases are in order within 5 input cycles of EN at every
+corner (row divider_start). sgen drives the lines from each axis's first word load,
+after CKR's first fall (about 10 ns after EN), with whole pulses only. A transmitter
+that needs a known start phase retimes EN on CLKIN.
+
 ## Known limits of this first circuit
 
 - sgen misses its retiming setup at the slow corners: no output at ss_hot and ss_cold
