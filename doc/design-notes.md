@@ -363,6 +363,10 @@ with other runs (so a little high):
   the phase 0.23 deg; Gear moves it as much and saves nothing; bypass saves 4 % here.
   So the phase, leak and ripple benches keep the 10 ps trapezoidal step; a 20 ps cap
   is taken only where a bench's figure is shown to move less than 0.1 dB by it.
+- The top bench (tt, extracted array, second-cut sgen, 369 ns, run by hand on signoff's
+  deck, scored against the same reference): 10 ps cap -37.30 dB in 2,081 s of CPU,
+  20 ps cap -37.21 dB in 1,875 s (-10 %), swap_glitches 0 in both. Not taken: 10 % for
+  0.09 dB; the cap stays at 10 ps on every bench.
 
 ## The top bench's frame offset (sgen second cut)
 
