@@ -227,6 +227,59 @@ limit. Figures name the run that made them (bench, corner, schematic or extracte
   blockbench.py is overridden by a later `.param` of the same name in the deck, so the
   deck sets no default for dv and rip.
 
+## sgen, third cut: trials (block bench, schematic; not integrated)
+
+Trials on the second cut against its three open items, each run through
+bench/blocks/sgen_timing.sp and bench/blocks/sgen_ff_setup.sp with the functions of
+scripts/sgen_margins.py at the corners named (not the whole `make sgen-margins`: one
+main run took about 6 min of CPU on the shared machine). None passes every corner, so
+none is on the `sgen3` branch; the last one is on `sgen3-trial` for the next cut.
+
+- Pulse width (cause). The line's fall path (CK inverter, the slave gate's pMOS,
+  the R inverter's nMOS, the sign gate's pMOS pair, the driver's nMOS) slows at cold
+  and low VDDC, the rise path (slave nMOS, R pMOS, nMOS pair, driver pMOS) at hot: the
+  mid width moved 2.91 % of the carrier between ss_hot and ss_cold in the second cut,
+  and the code moves it by about 0.9 % more within a corner (the array's clock load).
+  The window is 3 %, so a shift alone cannot pass: the hot-cold spread must shrink.
+- Trial 1: sign gate pMOS 46 -> 64 um a device, driver nMOS 48 -> 36 um. ss_cold
+  24.08-24.99 %, ss_hot 21.76-22.65 % (spread 2.33 %; everything narrower). CK -> line
+  rise/fall 489.9/484.3 ps (ss_cold), 524.5/463.1 ps (ss_hot).
+- Trial 2: driver nMOS 24 um (a single device on a large load: its delay grows more
+  at hot, so it widens hot pulses more than cold ones). ss_hot 23.09-23.98 % (FAILS
+  23.5), fall edge 85.7 ps; ff_cold 25.12-25.28 %, line 2.031 V, driver device 2.053 V.
+- Overshoot (cause, two of them). (a) The line: the driver's input rises while its
+  pMOS still holds the line, and the gate-drain charge of both devices (156 um) lifts
+  the line 43 to 75 mV over VDDC (ss_cold) before the nMOS pulls it down. (b) The
+  driver's input itself: the inactive R input of the sign gate (for IP with SI = 0,
+  R3) rises while the gate's output is high and held only through a pMOS pair; its
+  devices' gate-drain charge lifts the output 85 mV over VDDF at ff_cold (2.056 V at
+  the driver's gate: the 2.053 to 2.060 V "across a driver device"). (c) The data
+  lines (2.034 to 2.036 V at ff_cold): the largest comes as the data driver's own input
+  rises (same mechanism as (a)), about 30 mV more when the axis's pulse falls and the
+  on cells' switch nodes rise under the data switch's channel.
+- Trial 3: split driver gates (the sign gate's pull-up network drives the driver's
+  nMOS gate, its pull-down network the pMOS gate, a 145 ohm poly link between them, so
+  the nMOS gate rises first and the pMOS gate falls first), and the filter capacitor
+  doubled to 1 nF. ss_cold 25.06-25.97 %, line 1.663 V (second cut 1.695); ss_hot
+  23.14-24.04 % (FAILS), edges 76.7/88.2 ps; ff_cold 25.09-25.28 %, line 2.007 V
+  (2.027), driver gate 2.056 V (cause (b), untouched), data lines 2.036 V, power 7.61
+  mW, hold margin 60.9 ps (second cut 66). The nMOS gate led the pMOS gate by only
+  about 25 ps, so most of the kick stayed. Ripple at ss_cold, 27.12 MHz: 394 (rise) /
+  237 (fall) ps/V (second cut 461/448): the fall now meets 300; the rise does not,
+  because the driver's pMOS (the rise) is on VDDC, unfiltered.
+- Trial 5 (on `sgen3-trial`): trial 3 with a 386 ohm link and the sign gate's pairs
+  turned round (select device next to the output, R device at the rail), so that an
+  inactive R input's gate-drain charge lands on an inner node cut off by its off
+  select device (cause (b)), and the active R device has no body effect (less cold
+  slowing). Figures: see the report (ff_cold and tt only).
+- Next: (b) needs the pairs turned round or a firmer hold of the output; (a) needs the
+  nMOS gate to lead by more than the line's fall (a larger link, whose crowbar current
+  costs power); (c) needs a firmer data-line hold; the rise ripple needs the drivers'
+  pMOS on a filtered supply, whose drop costs the tt edge (57.9 ps of 60); the width
+  needs about 0.5 % less hot-cold spread than trial 3.
+- Lost run: killing a Python queue runner also ended the ngspice runs it had started
+  (through their pipes); a block-bench queue is started with setsid and left to finish.
+
 ## array, comb and the bench's balun and bias
 
 - Comb switch overstress (DR-10): with nfet_01v8 switches and a VDD/2 bias, the on
