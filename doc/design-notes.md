@@ -271,7 +271,18 @@ none is on the `sgen3` branch; the last one is on `sgen3-trial` for the next cut
   turned round (select device next to the output, R device at the rail), so that an
   inactive R input's gate-drain charge lands on an inner node cut off by its off
   select device (cause (b)), and the active R device has no body effect (less cold
-  slowing). Figures: see the report (ff_cold and tt only).
+  slowing). ff_cold: line 1.993 V (still over 1.98), driver gates up to 2.012 V and
+  down to -0.039 V while running (2.033 V across the nMOS gate and VDDC after EN
+  falls), data lines 2.037 V, width 25.65-25.87 %, power 9.25 mW (the link's crowbar
+  current; 7.61 with 145 ohm). tt: width 25.30-25.66 %, edges 65.6/66.4 ps (FAIL 60:
+  the drivers' devices fight for the link's delay), power 7.02 mW (second cut 6.49),
+  setup and hold margins 288/98 ps. ss_hot: width 24.60-25.97 %, edges 86.4/87.3
+  ps, line 1.634 V. ss_cold: width 26.10-27.75 % (FAILS again), CK -> line 467.5/504.3
+  ps, edges 75.6/75.4 ps, data lines >= 156.7 ps before the next pulse (second cut
+  175). The longer link delays the line's fall more than its rise at cold and spreads
+  the widths within a corner (1.4 to 1.65 %). Trial 3's 145 ohm link is the better
+  width trade; trial 5 the better overshoot one. Not run on trial 5: ss_cold_159,
+  ss_hot_159, the slope runs, the crossings.
 - Next: (b) needs the pairs turned round or a firmer hold of the output; (a) needs the
   nMOS gate to lead by more than the line's fall (a larger link, whose crowbar current
   costs power); (c) needs a firmer data-line hold; the rise ripple needs the drivers'
