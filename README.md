@@ -17,7 +17,7 @@ reference paper; what changed here:
 ```
             VDDC                                      VDDC                               VCAS
 CLKIN ┤├─▶ clkbuf ─CK──▶ div4 ─P0 P90 P180 P270─▶ sgen ───IP IN QP QN (25 %)──▶ array I|Q ═RFP/RFN═▶ balun ─▶ 50 Ω
-(50 Ω sine)    │   EN ─▶   └─CKR (fc/8)──┬──▶    ▲  └─ word registers ─IM IL QM QL─▶   ▲          ║
+(50 Ω sine)    │   EN ─▶   └─CKR (fc/8)──┬──▶    ▲  └─ word latches ───IM IL QM QL─▶   ▲          ║
                └───────────CK (retiming)─┼──▶    │                                          comb MIM banks, T[3:0]
                                          ▼       │
         I[6:0] Q[6:0] ─▶ enc (logic, VDDD, clocked by CKR) ─ launched words ─┘
@@ -27,12 +27,12 @@ CLKIN ┤├─▶ clkbuf ─CK──▶ div4 ─P0 P90 P180 P270─▶ sgen ─
 |---|---|---|
 | clkbuf | ip/vetiq_clkbuf.spice | self-biased inverter clock input buffer (MIM coupling, res_high_po feedback) |
 | div4 | ip/vetiq_div4.spice | TSPC twisted-ring divide-by-four (quadrature phases) and the frame clock CKR = fc/8 |
-| sgen | ip/vetiq_sgen.spice | sign multiplexer, AND-gate 25 % pulses retimed on CK, drivers, word registers |
-| array | ip/vetiq_array.spice | 2 x (7 MSB + 7 LSB) cells; each branch cascode, data switch, clock switch |
+| sgen | ip/vetiq_sgen.spice | 25 % pulses from a seeded chain of CK retiming flip-flops, sign exchange behind them, line drivers, latch word store |
+| array | ip/vetiq_array.spice, layout/vetiq_array.py | 2 x (7 MSB + 7 LSB) cells; each branch cascode, data switch, clock switch; drawn (klayout.db), extracted, fingers merged |
 | comb | ip/vetiq_comb.spice | MIM shunt banks on RFP and RFN with four trim bits |
 | core | ip/vetiq_core.spice | the five blocks wired, with the wire loads between them |
 | logic | rtl/vetiq_enc.sv | binary-to-thermometer encoder with retiming, clocked by CKR (54.24 MHz) |
-| bench | bench/ | balun, replica bias, harness, one ngspice deck a bench |
+| bench | bench/, bench/blocks/ | balun, replica bias, reference modulator, harness, one ngspice deck a bench; block benches run by make targets |
 | meas | meas/ | Python: DFT phasors, dBm and dBc, sidebands, EVM, pulse counting |
 
 ## Results
@@ -91,9 +91,18 @@ what is not met or not built stands in `signoff/pending`, printed by CI.
 
     make          # the main job: the whole circuit at tt (bench top: EVM; bench pout: output power)
     make test     # the test command of CI: pytest on meas/, then `signoff run` on each configuration
+    make rtl      # the logic's builds (synthesised netlist, its SPICE, launch delay, Verilator model)
+    make gds      # the drawn arrays' GDS and their extraction with the fingers merged
 
-`.ci/run` installs what the project uses, builds the logic from source (`make rtl`)
-and runs `make test`.
+Block benches (bench/blocks/, run outside CI by scripts/blockbench.py with signoff's
+model header at each corner; each prints its figures): `make sgen-margins` (sgen's
+setup, hold, load-strobe and data-line margins, widths, edges, skew, stress, slopes;
+`make sgen-crossings`), `make slopes` (each block's delay and its slope against VDDC at
+tt and ss_cold), `make cross` (clkbuf and div4 at the crossed corners), `make
+clkbuf-supply`, `make comb-ac`, `make balun-ac`, `make bias-dc`.
+
+`.ci/run` installs what the project uses, builds the logic and the drawn array from
+source (`make rtl gds`) and runs `make test`.
 
 ## Run times
 
