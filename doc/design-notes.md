@@ -126,6 +126,69 @@ limit. Figures name the run that made them (bench, corner, schematic or extracte
   204 pF with the 30 um pull-up, 190 ps/V (the kept bench: 183). Second cut stage by
   stage: the first bullet.
 
+## clkbuf fourth cut: CK over VDDC as its fall began; no CK from 0.2 V at ss_cold (tried in a run folder; not integrated in this landing)
+
+Not in the product yet: it came after this landing's sign-off run had started, its CK
+still stands 0.05 mV over 1.98 V at ff_cold, and it moves the ripple row's slowest corner
+the wrong way (227 against 183 ps/V at ss_cold, where the row already misses). The
+circuit, for the next cut: stage 3 split into gp (4/4 um, drives the 30 um pull-up only)
+and gn (4/2 um, drives the 10 um pull-down only), and a compensating pMOS of 4 x 0.4 um
+with source and drain on CK and gate on c.
+
+
+- Seen (third cut): CK rose about 62 mV over VDDC as its fall began, to 2.0425 V at
+  ff_cold (VDDC 1.98 V; bench/blocks/clkbuf_supply.sp on the third-cut netlist: 62.4-62.7
+  mV over at 1.96-2.00 V), so div4's and sgen's clocked gates saw more than the 1.98 V
+  a 1.8 V device may see.
+- Cause: the output stage's pull-up (30 um) coupling through its own gate-drain
+  capacitance. One node d drove both output gates; as d rose from 0 V the pMOS was
+  still in triode with CK at VDDC (about 13 fF gate-drain at ff_cold, op point of a
+  scratch deck), while the 10 um nMOS conducted only above its threshold. The channel
+  charge the rising gate pushed out went into CK faster than the pMOS could return it.
+  Ramping the two gates apart on the bare output stage (scratch, 150 fF load, ff_cold):
+  pull-up gate 0 -> 0.6 V gave +36 mV on CK, pull-down gate 0 -> 0.6 V gave +4 mV. The
+  load (div4, 100 fF) is not the source: the bump follows d's rise, not div4's nodes.
+- Fix (fourth cut): the third stage split into two inverters. gn (4/2 um) drives only
+  the pull-down's gate, about 5 fF, so it rises fast and turns the pull-down on while
+  gp (4/4 um, low trip, 36 fF) is still near 0 V; a compensating pMOS (4 x 0.4 um,
+  source and drain on CK, gate on c) forms its channel as c falls, just before, and
+  takes the remaining charge from CK; it is off whenever CK is low or c high, so CK's
+  rising edge sees only its overlap and junctions. bench/blocks/clkbuf_supply.sp: CK's
+  maximum 1.98005 V on 1.98 V at ff_cold (the level it settles to while high; 4 x 0.45
+  and 4 x 0.5 gave the same 1.980048 V in scratch runs, so it is not the fall's bump),
+  0.05 mV over at 1.96 and 2.00 V; minimum -0.021 V (third cut -0.026 V, same bench);
+  at the ss corners -0.031 V (third-cut header: -0.05 V).
+- Cost: supply power 2.18 mW at ff_cold 1.98 V (third cut 1.94, same bench), 1.54
+  mW at tt; ripple row at ss_cold 227 ps/V (bench clkbuf, signoff sim; third cut 183),
+  tt 80 ps/V (79). The split alone was faster (scratch bench clkbuf copy at ss_cold:
+  281.5 ps, 175 ps/V) but left CK 27 mV over at ff_cold; the compensating pMOS adds
+  the rest: it loads c's fall, and at ss_cold, where each stage has gain near 1 at 1.7
+  GHz, that moves the rising edge too.
+- Tried and dropped (scratch, ff_cold unless stated): compensating pMOS alone on the
+  single d node, 8 x 0.15 um: 37 mV; 8 x 0.6 um: 0 mV but ss_cold delay +75 ps and 387
+  ps/V; the same 8 x 0.4 with the split: 296 ps/V at ss_cold. Its gate on a delayed node
+  (through 1-2 um of res_high_po, or an inverter of d or gn): worse, 23-60 mV, since it
+  must take its charge before the gate moves. A weaker gp pull-up (1-2 um) or a NOR that
+  waits for gn before gp rises: 10-16 mV left (the pull-down's own overlap) at 2.8-5.2
+  mW of crossover current.
+- Open, 0.2 V input at ss_cold (no CK in any cut). Cause: at ss, -40 C and vf 1.62 V the
+  two thresholds of an inverter add up to nearly its supply, so at its trip point both
+  devices are barely on: bench/blocks/clkbuf_gain.sp gives the first stage a
+  small-signal gain of 0.49 at 1.7 GHz at ss_cold against 5.2 at tt (second stage
+  0.31 against 2.1). The chain then works only by large-signal (class-AB) action: with 0.2 V (A +/- 0.196 V) node b
+  swings +/- 0.27 V and c +/- 0.20 V about 0.74 V, gp never passes 0.17 V and CK stays at
+  VDDC (scratch). CK swings fully from 0.25 V (scratch), so the margin misses by under
+  2 dB. Shifting the second stage's trip (nMOS 2 -> 2.15-3 um) only moves which rail CK
+  sticks to: the DC offset of the unbiased stages is amplified by their DC gain.
+  What mends it: a first stage with twice the width (8/16 um) gave full-swing CK from
+  0.2 V at ss_cold (scratch: b +/- 0.46 V, delay 423 ps at 0.2 V); with 0.4 V it is
+  faster (scratch: 265 against 293 ps at ss_cold) but draws 2.44 mW at ff_cold against the 2.5 mW budget
+  (2.18 now), doubles the load on A and b, and moves the loop's crossover up with gm1.
+  Its ripple figure, loop margin and start-up were not measured (a bench clkbuf copy
+  at ss_cold ran 30 CPU minutes, against about 4.5 for the kept design, and was
+  stopped): not integrated; it is the candidate for the 0.2 V margin, to be run on
+  every row.
+
 ## div4
 
 - No failure met in the first cut (tt; ss_hot at 2.6 GHz; ff_cold divides). Its
