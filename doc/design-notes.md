@@ -513,3 +513,21 @@ with other runs (so a little high):
 - Seen on the way: the reference alone (comb, balun, ideal sources, no array) stops at
   7.28 ns under KLU, "time step too small" at a comb switch's drain, with no current
   flowing; with Sparse 1.3 it runs. In the top deck, with the circuit, KLU runs it.
+
+## Ripple row, attempt 2 of 3: the whole circuit (clkbuf third cut, sgen second cut)
+
+- Run: bench ripple, the sign-off run of this landing (clean clone; extracted array;
+  clkbuf third cut and sgen second cut, both with their early stages on RC-filtered
+  local supplies): -35.75 dBc tt, -30.68 dBc ss_hot, -29.29 dBc ss_cold, -40.58 dBc
+  ff_cold (limit -30). First circuit: -30.10, -9.4, -5.7, -38.7 (the slow corners then
+  had no working sgen).
+- Analysis: a sideband of pi fc S x 30 mV for an edge sensitivity S; -29.29 dBc is
+  S = 840 ps/V at ss_cold. The block figures at 27.12 MHz: clkbuf 183 ps/V (bench clkbuf,
+  ss_cold), sgen's CK-to-line share 461 (rise) and 448 (fall) ps/V (make sgen-margins,
+  ss_cold), against a 550 ps/V budget for both; the rest is div4's part of the seed path,
+  the array's response and the output network.
+- Not met at ss_cold: the row stays pending. Attempt 3 began (sgen third-cut trials, in
+  their note above: a 1 nF filter and a split driver brought sgen's share to 394 / 237
+  ps/V at ss_cold, but no trial held the pulse width and the stress limits at every
+  corner; the clkbuf fourth cut moves its share from 183 to 227 ps/V), and is not
+  finished: the next cut filters the line driver's pMOS supply and takes up the rise.
