@@ -32,14 +32,17 @@ Review of the plan
      - CKR made by div4 clocks the logic; launch delay of the synthesised netlist at
        the slow Liberty corner in the top and scoring benches
      - bench top at every corner; flow rows logic_setup, logic_hold
-     - top: see the results table; launch delay 772 ps (OpenSTA, ss_100C_1v60,
-       synthesised netlist); the flow is the next issue's (pending)
+     - launch delay 772 ps (OpenSTA, ss_100C_1v60, synthesised netlist) in the top
+       and scoring benches; top at every corner in the README's results table; the
+       flow is the next issue's (pending)
    * - DR-3
      - clock coupling adds in the differential output
      - each clock line in a spine between the drain buses, shielded by VSS
      - bench array_leak (configuration vetiq_array) and bench leak, every corner and
        8 mismatch samples
-     - see the results table
+     - extracted: each clock line couples 0.33 fF to RFP and 0.34 fF to RFN; leak
+       -78.5 to -80.6 dBc at the four corners, samples 1-7 -79.1 to -79.3 dBc; sample 8
+       gives no figure (pending)
    * - DR-4
      - sign swap races the AND gates
      - the sign exchange acts only in the axis's idle quarters
@@ -47,19 +50,22 @@ Review of the plan
      - see the results table
    * - DR-5
      - ripple phase modulation over budget
-     - clkbuf and sgen's line path reworked for lower delay sensitivity
+     - clkbuf's first stages and sgen's flip-flops on RC-filtered local supplies
      - bench ripple (row ripple); block bench slopes (``make slopes``)
-     - see the results table and the design notes (ripple attempts)
+     - -35.75 dBc tt, -30.68 ss_hot, -29.29 ss_cold (unmet, pending), -40.58 ff_cold;
+       attempts in the design notes
    * - DR-6
      - fixed VCAS lets the current follow the corner
      - VCAS from the bench's replica bias (bench/bias.spice)
      - bench pout at every corner; block bench bias_dc (``make bias-dc``)
-     - bias_dc: unit 0.333 to 0.367 mA over the four corners (schematic)
+     - bias_dc: unit 0.333 to 0.367 mA over the four corners; pout +6.84 (ss_hot) to
+       +7.90 dBm (ff_cold)
    * - DR-7
      - the output network could not give the budgeted power
      - balun with the whole secondary series-tuned (bench/balun.spice)
      - bench pout (rows pout, supply_power); block bench balun_ac (``make balun-ac``)
-     - balun_ac: 93.7 ohm at the drains, 1.95 dB to the load
+     - balun_ac: 93.7 ohm at the drains, 1.95 dB to the load; pout +7.50 dBm and
+       49.3 mW at tt
    * - DR-8
      - disable left a pulse stuck high
      - EN = 0 forces the four pulses low and clears the words in sgen
@@ -69,12 +75,15 @@ Review of the plan
      - phase budget summed as RSS
      - quadrature from CK-retimed pulses, one CK period apart
      - bench phase (rows iq_phase, iq_phase_mismatch)
-     - see the results table
+     - 89.49 to 89.69 deg at the four corners; samples 1-7 89.17 to 89.60 deg; sample
+       8 gives no figure (pending)
    * - DR-10
      - trim switch overstress
      - comb switches are nfet_g5v0d10v5, off node held at VDD
-     - bench pout, own row thin_oxide (array switches and sgen's line drivers)
-     - see the results table
+     - bench pout, own row thin_oxide (array switches, sgen's line drivers, clkbuf's
+       output stage)
+     - comb switches are 5 V devices; thin_oxide 2.058 V at ff_cold across sgen's IP
+       driver (unmet, pending; see R-8)
    * - DR-11
      - CI time over budget
      - one code-stepped transient a bench and seed; decks cut to their windows
@@ -122,17 +131,22 @@ Review of the first circuit
      - the pytest cases pass
    * - R-2
      - ripple fails at ss_cold even with sgen mended
-     - clkbuf's first stages and sgen's line path on RC-filtered local supplies
+     - clkbuf's first stages and sgen's flip-flops on RC-filtered local supplies
      - block bench slopes (``make slopes``); row ripple; attempts recorded in the
        design notes
-     - see the results table and the design notes
+     - attempt 2: -29.29 dBc at ss_cold (unmet; -30.68 ss_hot); clkbuf 183 ps/V,
+       sgen 461 / 448 ps/V at 27.12 MHz at ss_cold; attempt 3 begun (sgen third-cut
+       trials, clkbuf fourth cut), not finished
    * - R-3
      - sgen's retiming had no margin at nominal VDDC
      - sgen's second cut: decode in one gate before the retiming flip-flops, sign
        exchange behind them
      - block bench sgen_timing (``make sgen-margins``) at every corner and at VDDC
        1.59 V; the crossings VDDC 1.62 V under VDD 1.98 V and the reverse
-     - see the design notes (sgen second cut) and the crossed-corner table
+     - second cut, make sgen-margins: setup 121 ps and hold 144 ps at ss_cold, 100 ps
+       setup at ss_cold_159, hold 66 ps at ff_cold; data lines 131 ps or more from the
+       pulses; pulse width 26.2-27.8 % at ss_cold (over 26.5 %, open); whole-circuit
+       benches work at every corner
    * - R-4
      - swap_glitches counted at VDD / 2 only
      - pulses counted at VDDC / 2 and at 0.3 VDDC
@@ -143,7 +157,8 @@ Review of the first circuit
      - the project's extraction merges each device's parallel fingers
        (scripts/merge_fingers.py)
      - CI time against 240 CPU-minutes
-     - see the README's run-time tally
+     - 1,112 extracted transistors merged into 168; array_leak 39 s against 226 s of
+       CPU at tt; CI about 400 CPU-minutes (README)
    * - R-6
      - CI at 7,078 s of its 7,200 s limit
      - sgen at most 700 transistors with literal sizes; decks cut to their windows;
@@ -157,15 +172,17 @@ Review of the first circuit
      - the pytest cases pass
    * - R-8
      - thin_oxide left out sgen's line drivers
-     - the figure includes the line drivers' devices
+     - the figure includes the line drivers' devices and clkbuf's output stage
      - row thin_oxide at every corner
-     - see the results table
+     - 1.867 V tt, 1.687 ss_hot, 1.701 ss_cold, 2.058 V ff_cold (unmet, pending: the
+       sign gate's output kicked above its supply reaches the IP driver's gate)
    * - R-9
      - the documents could not be rerun
      - one documentation folder (doc/); block headers quote only figures of decks in
        the repository (bench/, bench/blocks/ with make targets); this one table
      - this table
-     - headers of comb, bias, balun and core rewritten; the others with their cuts
+     - done: headers of every block and bench element rewritten; block benches
+       comb_ac, balun_ac, bias_dc, div4_start, clkbuf_supply, slopes, sgen_timing kept
 
 Review of the revised plan
 --------------------------
@@ -184,7 +201,8 @@ Review of the revised plan
      - each MSB branch drawn as one eight-finger stack with shared inner nodes;
        dummies with every terminal on VSS
      - LVS of vetiq_array (configuration vetiq_array)
-     - not built in this landing (the drawn array comes with the next one)
+     - LVS match (netgen) of the drawn array; DRC zero in Magic and KLayout; planted
+       fault (a spine via left out) caught by LVS
    * - RP-2
      - the run-time table could not be met and left items out
      - every item tallied from measured costs

@@ -37,47 +37,25 @@ CLKIN ┤├─▶ clkbuf ─CK──▶ div4 ─P0 P90 P180 P270─▶ sgen ─
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), simulated in ngspice
-with the kit's models by the project's benches under `signoff`. The table is the
-whole sign-off run named under it; rows still open stand in `signoff/pending`, with
-their reasons. The datasheet (doc/datasheet.md) has the main curves.
+Figures from ngspice with the kit's models, run by the project's benches under
+`signoff`. The I and Q unit arrays are drawn (layout/vetiq_array.py) and every bench
+simulates their extraction (Magic, capacitance only, fingers merged); clkbuf, div4,
+sgen and the comb are schematics with junction areas and wire estimates. The table is
+the verification run of this landing: `.ci/run` on a clean clone with an empty HOME,
+commit "Pending: rows open after this landing" (the circuit and benches as they stand;
+later commits change documents and the pending list only). Rows still open stand in
+`signoff/pending`, with their reasons. The datasheet (doc/datasheet.md) has the main
+curves.
 
-Whole sign-off run of the first circuit (`.ci/run` on a clean clone, commit
-"Top bench ends after the burst"; schematic, every block as transistors). "no output":
-sgen's first cut misses its retiming at the slow corners, so no word loads and the
-bench has no figure or a meaningless one. That run ended SIGNOFF FAIL only because
-mismatch sample 8 of the phase and leak benches gave no figure (time step too small at
-6.1 ns) while their rows were not yet in the pending list; they are now, and every
-other miss was listed, so the same run now ends SIGNOFF OPEN. The planted fault (div4's
-twist from Q2) was caught: 1000 cycles at every corner.
+RESULTS_TABLE
 
-| row | limit | tt | ss_hot | ss_cold | ff_cold | state |
-|---|---|---|---|---|---|---|
-| pout (dBm) | >= 3 | +7.43 | no output | no output | +7.76 | pending (slow corners) |
-| supply_power (mW) | <= 70 | 46.2 | | | | met (tt only) |
-| ripple (dBc) | <= -30 | -30.10 | -9.4 | -5.7 | -38.7 | pending (slow corners; no margin at tt) |
-| iq_phase (deg) | 87 to 93 | 90.97 | no output | no output | 90.22 | pending (slow corners) |
-| iq_phase_mismatch (deg) | 87 to 93 | 89.8 to 91.7 (samples 1-7); sample 8 stops at 6.1 ns | | | | pending |
-| carrier_leakage (dBc) | <= -40 | -123.5 | no output | no output | -124.6 | pending (slow corners; no drawn coupling) |
-| carrier_leakage_mismatch (dBc) | <= -40 | -123.3 to -123.6 (samples 1-7); sample 8 stops | | | | pending |
-| divider_start (cycles) | <= 10 | 5 | 6 | 6 | 5 | met |
-| function_tt (dB) | <= -26 | -38.93 | | | | met |
-| function (dB) | <= -26 | -38.93 | no output | no output | see below | pending (slow corners) |
-| clkbuf_stability (deg) | >= 60 | 88.8 | 86.4 | 90.8 | 94.4 | met |
-| clkbuf_startup (ns) | <= 1000 | 71.4 | 78.9 | 91.6 | 65.1 | met |
-| evm, evm_stretch, model_* | | | | | | not built (model) |
-| logic_* | | | | | | not built (logic bench, flow) |
-| thin_oxide (V, own) | <= 1.98 | 1.846 | 1.666 | 1.039 | 2.026 | pending (ff_cold: driver overshoot) |
-| disabled_current (uA, own) | <= 100 | 28.3 | 10.6 | 11.3 | 29.6 | met |
-| swap_glitches (pulses, own) | 0 | 0 | no output | no output | see below | pending (slow corners) |
-| scoring_floor (dB, own) | <= -40 | -56.5 | -56.1 | -56.1 | -56.9 | met |
+VERDICT_TEXT
 
-ff_cold of the top bench: the run was still going when the run limit (then 60 minutes)
-stopped it; the limit is now 100 minutes. The rows pout, iq_phase and carrier_leakage
-are specified on the extracted arrays: no block is drawn yet, so these are schematic
-figures, and the drawn array stands in the pending list. Other figures of the same runs:
-at tt, VDD 39.8 mW, VDDC 6.0 mW, VDDD 0.06 mW, bias 0.33 mW; I-only carrier +4.63 dBm;
-CK's delay moves -192 ps/V with VDDC (clkbuf bench).
+Other figures of the same run: supply power at tt VDD 39.9 mW, VDDC 9.1 mW, bias
+0.33 mW; I-only carrier +4.51 dBm (tt) to +3.81 dBm (ss_hot) in the leak bench. The
+drawn array alone (configuration vetiq_array): zero DRC errors in Magic and KLayout, an
+LVS match, area 22,376 um2, and its planted fault (a clock-spine via left out) caught
+by LVS.
 
 ## Sign-off
 
@@ -106,22 +84,21 @@ source (`make rtl gds`) and runs `make test`.
 
 ## Run times
 
-Each bench at tt, as one `signoff sim signoff/vetiq.toml BENCH --corner tt` while
-designing (integration runs; several ran side by side on the 8 cores, so
-these are upper bounds):
+CPU of each bench's run at tt (`/usr/bin/time` on one `signoff sim signoff/vetiq.toml
+BENCH --corner tt --samples 0`, this landing's circuit with the extracted array; up to
+ten runs shared the 8 cores, so these are upper bounds), and the runs in one CI:
 
-| bench | simulated | run time at tt |
-|---|---|---|
-| top | 520 ns, whole circuit with its logic | 57 min (545 ns version) |
-| pout | 100 ns, with the logic as kit cells | 27 min (118 ns version) |
-| ripple | 101 ns | 16 min |
-| phase | 97 ns | 12 min a sample (nine runs: tt and 8 mismatch samples) |
-| leak | 97 ns | 13 min a sample (nine runs) |
-| start | 96 ns | 7 min |
-| clkbuf | loop gain, 3 short transients, 150 ns start-up | 6 min |
-| scoring | 550 ns, ideal modulator and output network | 20 s |
+| bench | simulated | CPU a run at tt | runs in CI | CPU-minutes in CI (at tt's cost) |
+|---|---|---|---|---|
+| top | 369 ns, whole circuit with its logic and the reference modulator | 2,081 s | 4 | 139 |
+| pout | 100 ns, the logic as kit cells | 778 s | 4 | 52 |
+| ripple | 101 ns | 406 s | 4 | 27 |
+| phase | 79 ns | 315 s | 12 (4 corners, 8 samples) | 63 |
+| leak | 61 ns | 254 s | 12 | 51 |
+| start | 96 ns | 376 s | 4, and 4 for the div4 fault | 50 |
+| clkbuf | loop gain, a 27.12 MHz ripple transient, 150 ns start-up | about 220 s (clkbuf designer's run) | 4 | 15 |
+| scoring | 367 ns, ideal modulators and output networks only | 19 s | 4 | 1 |
+| array_leak (vetiq_array) | 76 ns, the extracted array alone | about 40 s | 4, with DRC, LVS, extraction and its fault | 4 (the whole configuration: 3.5 CPU-minutes, 4.4 minutes) |
+| total | | | | about 400 |
 
-Whole CI (`.ci/run` on a clean clone with an empty HOME, 8 cores): 109 minutes 49 s for this landing's run (the spec check 6,072 s, then the planted fault's four start runs, 486 s). That is
-over the 30 minutes aimed at: the whole-circuit benches cost about 5 s of CPU a
-simulated nanosecond (sgen alone is 1,052 of the core's 1,385 devices), and the top
-bench's four corners take about an hour each.
+CI_TIME_TEXT
