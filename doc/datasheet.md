@@ -1,9 +1,10 @@
-# VETIQ datasheet (first circuit, schematic)
+# VETIQ datasheet (second circuit: drawn arrays, second-cut sgen, third-cut clkbuf)
 
 2x7-bit RF-DAC quadrature modulator for the 433.92 MHz transmitter of a sub-GHz IoT
-radio, SKY130. Every figure here names its run; all are from the schematic (no block
-is drawn yet) and ngspice with the kit's models. The specification's rows and their
-state at each corner are in the README's results table.
+radio, SKY130. Every figure here names its run; all are from ngspice with the kit's
+models, with the I and Q unit arrays drawn and extracted (capacitance, fingers merged)
+and the other blocks as schematics. The specification's rows and their state at each
+corner are in the README's results table.
 
 ## What it does
 
@@ -46,28 +47,29 @@ differential clock phases. VETIQ keeps that and changes:
 | T[3:0] | in | combiner trim, static |
 | RFP, RFN | out | differential RF to the balun's primary |
 
-## Main figures at tt (schematic)
+## Main figures
+
+Each figure is from the verification run of this landing (`.ci/run` on a clean clone,
+the sign-off run of signoff/vetiq.toml; extracted arrays), at tt unless the row says.
 
 | figure | value | run |
 |---|---|---|
-| output power, I = Q = +63, 50 ohm | +7.43 dBm | bench pout, tt, whole run of the sign-off configuration |
-| supply power, I = Q = +63 | 46.2 mW (VDD 39.8, VDDC 6.0, VDDD 0.06, bias 0.33) | bench pout, tt |
-| I/Q phase (Q-only against I-only) | 90.97 deg | bench phase, tt |
-| carrier at code zero | -123.5 dBc re I-only full scale (schematic: no drawn coupling) | bench leak, tt |
-| 64-QAM burst EVM, whole circuit with logic | -38.9 dB (every carrier cycle, network response fitted) | bench top, tt |
-| ripple sideband, 30 mV at 27.12 MHz on VDDC | -30.1 dBc (limit -30) | bench ripple, tt |
-| divider start after EN | 5 input cycles | bench start, tt |
-| input buffer loop margin, start-up | 84.9 deg, 77 ns (first-cut buffer; second cut 89.3 deg, 71 ns in its block bench) | bench clkbuf, tt |
+| output power, I = Q = +63, 50 ohm | +7.50 dBm (+6.84 ss_hot to +7.90 ff_cold) | bench pout, four corners |
+| supply power, I = Q = +63 | 49.3 mW (VDD 39.9, VDDC 9.1, bias 0.33) | bench pout, tt |
+| I/Q phase (Q-only against I-only) | 89.51 deg (89.49 to 89.69 at the four corners) | bench phase |
+| carrier at code zero | -79.15 dBc re I-only full scale (-78.5 to -80.6 at the four corners) | bench leak |
+| 64-QAM burst EVM, whole circuit with logic | TOP_EVM_TEXT | bench top |
+| ripple sideband, 30 mV at 27.12 MHz on VDDC | -35.75 dBc (-29.29 at ss_cold: unmet) | bench ripple |
+| divider start after EN | 5 input cycles (6 at ss_hot and ss_cold) | bench start |
+| largest voltage across a 1.8 V device | 1.867 V (2.058 V at ff_cold: unmet) | bench pout |
 
 ![constellation](top_constellation.png)
 
-Burst of the top bench at tt, one mark a frame (two a symbol), no response fit: the
-first frame after a sign change still carries the output network's settling.
+CONSTELLATION_TEXT
 
 ![pulses](top_pulses.png)
 
-The four 25 % pulses at the array, one CK period (576 ps) each, in the order IP, QN,
-IN, QP.
+PULSES_TEXT
 
 ## Start-up and the carrier's phase after EN
 
@@ -83,13 +85,15 @@ corner (row divider_start). sgen drives the lines from each axis's first word lo
 after CKR's first fall (about 10 ns after EN), with whole pulses only. A transmitter
 that needs a known start phase retimes EN on CLKIN.
 
-## Known limits of this first circuit
+## Known limits of this circuit
 
-- sgen misses its retiming setup at the slow corners: no output at ss_hot and ss_cold
-  (pending).
-- The pulse edges move about 770 ps/V with VDDC at tt: the ripple row is met at tt
-  with no margin, and would fail at the slow corners even with sgen mended.
-- sgen's line drivers overshoot VDDC by 45 mV: 2.03 V across the clock switches at
-  ff_cold (own row thin_oxide, pending).
-- Not built yet: the drawn array, the model, the logic's bench and flow, three of the
-  four planted faults.
+- The ripple row misses at ss_cold (-29.29 dBc against -30): sgen's CK-to-line path
+  still moves about 450 ps/V at 27.12 MHz there (design notes, ripple attempts).
+- At ff_cold the IP line driver's gate, the data lines and CK rise 50 to 80 mV above
+  VDDC, 2.06 V across a 1.8 V device (row thin_oxide, pending).
+- sgen's pulses are 26.2 to 27.8 % of the carrier period at ss_cold (25 +/- 1.5 % is
+  the block's budget).
+- Mismatch sample 8 of the phase and leak benches stops at about 6.3 ns (time step too
+  small), so those two rows have no figure for it.
+- The input buffer gives no CK from a 0.2 V input at ss_cold (margin run).
+- Not built yet: the model, the logic's bench and flow, two of the four planted faults.
