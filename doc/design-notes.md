@@ -435,6 +435,18 @@ none is on the `sgen3` branch; the last one is on `sgen3-trial` for the next cut
 - Not fixed yet: the rows iq_phase_mismatch and carrier_leakage_mismatch stay open.
   Next: Gear integration for these benches (or the node found and damped), then all
   nine runs of each again.
+- Second circuit (sign-off run of this landing, extracted array, sgen second cut): the
+  eighth sample still stops, phase at 6.29 ns (trouble at a node of sgen's filter
+  capacitor) and leak at 6.46 ns (a node of sgen's seed flip-flop); samples 1-7 and
+  every corner run to the end.
+- Tried by hand on the same sample-8 deck, 12 ns each: Gear gets past 6.3 ns, and so
+  does trapezoidal integration with damping (`.option xmu=0.4`); Sparse 1.3 did not
+  finish in the time given and was stopped. With xmu = 0.4 the whole sample-8 phase
+  deck runs to the end, 89.619 deg; the nominal tt deck reads 89.519 deg with it
+  against 89.514 deg without (285 against 315 s of CPU), where Gear moved the phase
+  0.2 deg (run-time levers above). So xmu = 0.4 in [spice] options is the fix to take,
+  with a whole sign-off run to show every figure again; it came after this landing's
+  sign-off run had started, so the two mismatch rows stay pending for now.
 
 ## The top bench's EVM could not see a modulator's own errors (R-1, RP-3)
 
