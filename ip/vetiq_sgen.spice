@@ -65,7 +65,9 @@
 *   setup margin (worst of the seed's P270 and the chain's D nets) 295 / 176 / 121 /
 *     355 ps; hold margin 104 / 152 / 144 / 66 ps
 *   load strobes: W settled 805 / 619 / 558 / 890 ps before and held 322 / 537 / 520 /
-*     219 ps after the R pulse it gates; words stable >= 5.57 ns around every strobe
+*     219 ps after the R pulse it gates; I words stable >= 5.57 ns around every I
+*     strobe (the Q words were not measured in this run: the bench compared the Q
+*     strobes with the I word lines; mended in the bench, not run again)
 *   data lines: >= 179 / 274 / 232 / 131 ps after the axis's previous pulse ends and
 *     >= 322 / 222 / 175 / 367 ps before its next one starts; sign selects >= 205 /
 *     113 / 96 / 194 ps from the R edges around them

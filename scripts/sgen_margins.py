@@ -36,7 +36,7 @@ from meas.wave import read_wrdata, MeasError  # noqa: E402
 TC = 1 / 433.92e6          # carrier period
 TCK = TC / 4               # CK period
 FR = 27.12e6               # ripple tone
-MAIN = ("ck p0 p90 p180 p270 ckr en si sq iw0 iw7 ip in qp qn "
+MAIN = ("ck p0 p90 p180 p270 ckr en si sq iw0 iw7 qw0 qw7 ip in qp qn "
         "im0 im1 im2 im3 im4 im5 im6 il0 il1 il2 il3 il4 il5 il6 "
         "qm0 qm1 qm2 qm3 qm4 qm5 qm6 ql0 ql1 ql2 ql3 ql4 ql5 ql6 "
         "sd rs s1 s2 r0 r1 r2 r3 li lq w vddf sis sin sqs sqn "
@@ -215,7 +215,7 @@ def main_figures(d, corner, t_setup, t_hold):
     fig["strobe_w_clear_ps"] = min(sm_x) * 1e12
     # the words at sgen's inputs are stable around each strobe
     wd = []
-    for ax, ln, wn in (("I", "li", ("si", "iw0", "iw7")), ("Q", "lq", ("sq", "iw0", "iw7"))):
+    for ax, ln, wn in (("I", "li", ("si", "iw0", "iw7")), ("Q", "lq", ("sq", "qw0", "qw7"))):
         lr_, lf_ = edges(t, v[ln], h)
         for a in lr_:
             b = lf_[lf_ > a][0] if len(lf_[lf_ > a]) else t[-1]

@@ -562,3 +562,12 @@ tt_rc_low), tt with VDDC 1.62 V under VDD 1.98 V (tt_vddc_lo) and the reverse
 
 Nothing failed at the crossings that does not fail at the locked corners; no crossing
 is kept as a row.
+
+## sgen's block bench compared the Q strobes with the I words
+
+- Seen (reading scripts/sgen_margins.py after integration): the "words stable around
+  every strobe" figure took the Q axis's strobes against the I word lines (iw0, iw7),
+  since the deck saved no Q word line. The second cut's 5.57 ns holds for I only.
+- Fix: bench/blocks/sgen_timing.sp saves qw0 and qw7 and the script uses them. Not run
+  again in this landing; the whole-circuit benches, whose Q words come through the
+  same latches, read every Q code where expected (top bench EVM, phase bench).
