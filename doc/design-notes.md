@@ -571,3 +571,21 @@ is kept as a row.
 - Fix: bench/blocks/sgen_timing.sp saves qw0 and qw7 and the script uses them. Not run
   again in this landing; the whole-circuit benches, whose Q words come through the
   same latches, read every Q code where expected (top bench EVM, phase bench).
+
+## The reference modulator stops the top bench at ss_cold and ff_cold
+
+- Seen (sign-off run of this landing, clean clone): the top bench at ss_cold and at
+  ff_cold stops at 7.27957 ns, "time step too small" (1.25e-23 s), at an sgen word
+  latch node (ss_cold) and with no node named (ff_cold); tt (-37.29 dB) and ss_hot
+  (-37.35 dB) run to the end. 7.27957 ns is the second rising edge of the reference's
+  IP pulse source (5 ns - 25 ps + one carrier period), and the reference alone (comb,
+  balun, ideal sources) stopped at the same instant under KLU at tt, with no current
+  flowing (its note above).
+- Cause (bench): ngspice lands on the PULSE source's repeated breakpoint with a step
+  of 1e-23 s, which KLU cannot take; the circuit beside it only names the node where
+  it gave up.
+- Fix to take, with a whole sign-off run to show it: the reference's four 25 % pulses
+  made without breakpoints (for example a B-source of a cosine of time through a smooth
+  threshold, or PWL edges written by scripts/make_symbols.py), then the top bench at
+  every corner. Until then the rows function and swap_glitches have no figure at
+  ss_cold and ff_cold and stay pending.
