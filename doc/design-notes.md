@@ -587,5 +587,9 @@ is kept as a row.
 - Fix to take, with a whole sign-off run to show it: the reference's four 25 % pulses
   made without breakpoints (for example a B-source of a cosine of time through a smooth
   threshold, or PWL edges written by scripts/make_symbols.py), then the top bench at
-  every corner. Until then the rows function and swap_glitches have no figure at
-  ss_cold and ff_cold and stay pending.
+  every corner. Tried on the reference alone (bench/reference.spice with its four
+  PULSE sources replaced by B-sources 0.5 (1 + tanh(40 (cos(2 pi fc (t - centre)) -
+  cos 45 deg))), edges about 50 ps, KLU, by hand): it runs to the end at tt and at
+  ss_cold, where the PULSE version stopped at 7.28 ns. Until the whole run shows it,
+  the rows function and swap_glitches have no figure at ss_cold and ff_cold and stay
+  pending.
