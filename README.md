@@ -47,7 +47,26 @@ later commits change documents and the pending list only). Rows still open stand
 `signoff/pending`, with their reasons. The datasheet (doc/datasheet.md) has the main
 curves.
 
-RESULTS_TABLE
+| row | limit | tt | ss_hot | ss_cold | ff_cold | state |
+|---|---|---|---|---|---|---|
+| pout (dBm) | >= 3 | +7.50 | +6.84 | +7.67 | +7.90 | met |
+| supply_power (mW) | <= 70 | 49.3 |  |  |  | met (tt only) |
+| ripple (dBc) | <= -30 | -35.75 | -30.68 | -29.29 | -40.58 | pending (ss_cold; attempt 2 of 3) |
+| iq_phase (deg) | 87 to 93 | 89.51 | 89.69 | 89.49 | 89.62 | met |
+| iq_phase_mismatch (deg) | 87 to 93 | 89.17 to 89.60 (samples 1-7); sample 8 stops at 6.29 ns |  |  |  | pending (sample 8) |
+| carrier_leakage (dBc) | <= -40 | -79.15 | -80.55 | -79.99 | -78.47 | met |
+| carrier_leakage_mismatch (dBc) | <= -40 | -79.05 to -79.28 (samples 1-7); sample 8 stops at 6.46 ns |  |  |  | pending (sample 8) |
+| divider_start (input cycles) | <= 10 | 5 | 6 | 6 | 5 | met |
+| function_tt (dB) | <= -26 | -37.29 |  |  |  | met |
+| function (dB) | <= -26 | -37.29 | -37.35 | stops at 7.28 ns | stops at 7.28 ns | pending (ss_cold, ff_cold: no figure) |
+| clkbuf_stability (deg) | >= 60 | 90.4 | 87.3 | 91.0 | 96.3 | met |
+| clkbuf_startup (ns) | <= 1000 | 83.0 | 92.2 | 106.0 | 76.6 | met |
+| evm, evm_stretch, model_amplitude, model_phase |  |  |  |  |  | not built (model; next issue) |
+| logic_bench, logic_reset, logic_route, logic_setup, logic_hold |  |  |  |  |  | not built (logic bench, flow; next issue) |
+| thin_oxide (V, own) | <= 1.98 | 1.867 | 1.687 | 1.701 | 2.058 | pending (ff_cold) |
+| disabled_current (uA, own) | <= 100 | 29.4 | 29.1 | 25.3 | 30.3 | met |
+| swap_glitches (pulses, own) | 0 | 0 | 0 | stops at 7.28 ns | stops at 7.28 ns | pending (ss_cold, ff_cold: no figure) |
+| scoring_floor (dB, own) | <= -40 | -103.3 | -103.8 | -103.5 | -103.9 | met |
 
 VERDICT_TEXT
 

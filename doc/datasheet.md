@@ -58,18 +58,21 @@ the sign-off run of signoff/vetiq.toml; extracted arrays), at tt unless the row 
 | supply power, I = Q = +63 | 49.3 mW (VDD 39.9, VDDC 9.1, bias 0.33) | bench pout, tt |
 | I/Q phase (Q-only against I-only) | 89.51 deg (89.49 to 89.69 at the four corners) | bench phase |
 | carrier at code zero | -79.15 dBc re I-only full scale (-78.5 to -80.6 at the four corners) | bench leak |
-| 64-QAM burst EVM, whole circuit with logic | TOP_EVM_TEXT | bench top |
+| 64-QAM burst EVM, whole circuit with logic | -37.29 dB (-37.35 ss_hot; ss_cold and ff_cold give no figure: the run stops at 7.28 ns, pending) over every carrier cycle, against the reference modulator in the same deck | bench top |
 | ripple sideband, 30 mV at 27.12 MHz on VDDC | -35.75 dBc (-29.29 at ss_cold: unmet) | bench ripple |
 | divider start after EN | 5 input cycles (6 at ss_hot and ss_cold) | bench start |
 | largest voltage across a 1.8 V device | 1.867 V (2.058 V at ff_cold: unmet) | bench pout |
 
 ![constellation](top_constellation.png)
 
-CONSTELLATION_TEXT
+The burst of the top bench at tt (extracted array), one mark a frame (two a symbol):
+each frame's carrier cycles after the first, averaged and normalised by the best-fit
+gain, against the ideal codes (scripts/plots.py on the verification run's top.txt).
 
 ![pulses](top_pulses.png)
 
-PULSES_TEXT
+The four 25 % pulses at the array in the burst, one CK period (576 ps) each, in the
+order IP, QN, IN, QP (same run).
 
 ## Start-up and the carrier's phase after EN
 
