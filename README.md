@@ -68,7 +68,18 @@ curves.
 | swap_glitches (pulses, own) | 0 | 0 | 0 | stops at 7.28 ns | stops at 7.28 ns | pending (ss_cold, ff_cold: no figure) |
 | scoring_floor (dB, own) | <= -40 | -103.3 | -103.8 | -103.5 | -103.9 | met |
 
-VERDICT_TEXT
+That run ended SIGNOFF FAIL for signoff/vetiq.toml only because four rows gave no
+figure somewhere and were not yet in the pending list: function and swap_glitches
+(the top bench stops at 7.28 ns at ss_cold and ff_cold, at the reference modulator's
+repeated PULSE edge), iq_phase_mismatch and carrier_leakage_mismatch (mismatch sample 8
+stops near 6.3 ns). They are listed now, with every other miss of the run (ripple at
+ss_cold, thin_oxide at ff_cold, and the next issue's model and logic rows), so the same
+results give SIGNOFF OPEN; nothing else failed. The planted div4 fault was caught at
+every corner. make stopped after that configuration, so signoff/vetiq_array.toml did not
+run in it; run alone on the same layout and schematic (by hand, while that run went on)
+it ended SIGNOFF PASS: DRC, LVS, extraction, carrier_leakage at the four corners and its
+planted fault caught. Causes and the fixes found for the open rows are in
+doc/design-notes.md.
 
 Other figures of the same run: supply power at tt VDD 39.9 mW, VDDC 9.1 mW, bias
 0.33 mW; I-only carrier +4.51 dBm (tt) to +3.81 dBm (ss_hot) in the leak bench. The
@@ -120,4 +131,12 @@ ten runs shared the 8 cores, so these are upper bounds), and the runs in one CI:
 | array_leak (vetiq_array) | 76 ns, the extracted array alone | about 40 s | 4, with DRC, LVS, extraction and its fault | 4 (the whole configuration: 3.5 CPU-minutes, 4.4 minutes) |
 | total | | | | about 400 |
 
-CI_TIME_TEXT
+Whole CI of the verification run (`.ci/run` on a clean clone with an empty HOME, 8
+cores, other designers' runs sharing the cores for its first half hour): 69 minutes to
+the end of signoff/vetiq.toml (its spec check 3,792 s, the div4 fault's four start runs
+330 s); signoff/vetiq_array.toml adds about 4.4 minutes (3.5 CPU-minutes, run alone).
+That is over the 30 minutes aimed at and the 60 allowed: signoff starts the top bench
+after the pout, ripple, phase, leak and start runs, so its four 35-minute runs end the
+check. Next: a shorter top bench (fewer or shorter symbols) and the sgen third cut's
+fewer time points are the levers; the 20 ps step cap saves only 10 % on top (design
+notes).

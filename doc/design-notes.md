@@ -558,10 +558,12 @@ tt_rc_low), tt with VDDC 1.62 V under VDD 1.98 V (tt_vddc_lo) and the reverse
 | array and comb | bench/array_leak.sp on the array's schematic (by hand through scripts/blockbench.py) | passes: I-only carrier +4.22 to +4.78 dBm, code zero -114 to -128 dBc (schematic: no drawn coupling) |
 | comb | bench/blocks/comb_ac.sp | T = 8: 3.94 to 5.03 pF, Q 82 to 107 |
 | bench bias | bench/blocks/bias_dc.sp | unit 0.349 to 0.352 mA; VCAS 1.40 to 1.48 V |
-| sgen (second cut) | `make sgen-crossings` | SGEN_CROSS |
+| sgen (second cut) | `make sgen-crossings` (this landing's sgen, by hand) | timing passes at all five: setup margin 234 to 351 ps, hold 82 to 118 ps, data lines 112 ps or more after and 275 ps or more before the pulses, widths 24.4 to 25.6 %, no glitch; stress misses at tt_vddc_hi (VDDC 1.98 V): line 2.026 V, 2.153 V across a driver device, data line 2.047 V |
 
-Nothing failed at the crossings that does not fail at the locked corners; no crossing
-is kept as a row.
+One crossing misses: sgen's stress at tt_vddc_hi, the same overshoot that fails the
+row thin_oxide at ff_cold (the row's pending entry names both), and worse there because
+VDDC is at its top with typical devices; it is listed, not kept as a row, since the row
+thin_oxide at ff_cold already fails for it. Everything else at the crossings passes.
 
 ## sgen's block bench compared the Q strobes with the I words
 
