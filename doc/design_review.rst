@@ -47,7 +47,8 @@ Review of the plan
      - sign swap races the AND gates
      - the sign exchange acts only in the axis's idle quarters
      - bench top, own row swap_glitches = 0, counted at VDDC / 2 and 0.3 VDDC
-     - see the results table
+     - 0 at tt and ss_hot; no count at ss_cold and ff_cold, where the top bench stops
+       (pending); no glitch in sgen's block bench at any corner or crossing
    * - DR-5
      - ripple phase modulation over budget
      - clkbuf's first stages and sgen's flip-flops on RC-filtered local supplies
@@ -128,7 +129,8 @@ Review of the first circuit
      - pytest (tests/test_meas.py: dead axis, 1 dB and 3 deg, sign one cycle late
        worse than -26 dB; ideal better than -40 dB); rows function_tt, function,
        scoring_floor
-     - the pytest cases pass
+     - the pytest cases pass; function_tt -37.29 dB; function -37.35 dB at ss_hot and
+       no figure at ss_cold and ff_cold (pending); scoring_floor -103.3 to -103.9 dB
    * - R-2
      - ripple fails at ss_cold even with sgen mended
      - clkbuf's first stages and sgen's flip-flops on RC-filtered local supplies
@@ -145,13 +147,15 @@ Review of the first circuit
        1.59 V; the crossings VDDC 1.62 V under VDD 1.98 V and the reverse
      - second cut, make sgen-margins: setup 121 ps and hold 144 ps at ss_cold, 100 ps
        setup at ss_cold_159, hold 66 ps at ff_cold; data lines 131 ps or more from the
-       pulses; pulse width 26.2-27.8 % at ss_cold (over 26.5 %, open); whole-circuit
-       benches work at every corner
+       pulses; pulse width 26.2-27.8 % at ss_cold (over 26.5 %, open); the phase,
+       leak, pout, ripple and start benches load every word at every corner; the top
+       bench ran at tt and ss_hot and stopped at 7.28 ns at ss_cold and ff_cold (the
+       reference modulator's PULSE edge; pending); the crossings pass their timing
    * - R-4
      - swap_glitches counted at VDD / 2 only
      - pulses counted at VDDC / 2 and at 0.3 VDDC
      - pytest (a 0.85 V runt is counted); row swap_glitches
-     - the pytest case passes
+     - the pytest case passes; swap_glitches as DR-4
    * - R-5
      - the drawn array multiplies the simulated devices
      - the project's extraction merges each device's parallel fingers

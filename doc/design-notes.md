@@ -572,7 +572,8 @@ thin_oxide at ff_cold already fails for it. Everything else at the crossings pas
   since the deck saved no Q word line. The second cut's 5.57 ns holds for I only.
 - Fix: bench/blocks/sgen_timing.sp saves qw0 and qw7 and the script uses them. Not run
   again in this landing; the whole-circuit benches, whose Q words come through the
-  same latches, read every Q code where expected (top bench EVM, phase bench).
+  same latches, read every Q code where expected (top bench at tt and ss_hot, phase
+  bench at every corner).
 
 ## The reference modulator stops the top bench at ss_cold and ff_cold
 
