@@ -24,7 +24,8 @@ differential clock phases. VETIQ keeps that and changes:
   1.736 GHz input (no polyphase filter, no high-speed dynamic divider);
 - each branch has an nfet_g5v0d10v5 cascode instead of series-capacitor swing
   limiting: the drains swing about VDD +/- 0.6 V (up to 2.4 V at tt) on a 5 V oxide,
-  the 1.8 V switches below see at most VDDC, and the cascode sets the unit current
+  the 1.8 V switches below see about VDDC (their gates' lines overshoot it at ff_cold:
+  row thin_oxide, open), and the cascode sets the unit current
   from a replica bias, so the output follows a reference, not the corner;
 - the 6-bit magnitude is split 3+3 into seven MSB cells of eight units and seven LSB
   cells of one, all unary (thermometer), so no binary-weighted cell glitches;
