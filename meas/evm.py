@@ -1,16 +1,13 @@
-"""EVM with a best-fit complex gain, and the linear response of the output network.
+"""EVM with a best-fit complex gain.
 
 EVM = sqrt( sum |m_k - G s_k|^2 / sum |G s_k|^2 ),  G = sum m_k conj(s_k) / sum |s_k|^2,
 where m are measured phasors and s the ideal ones. G takes out the gain and the
 fixed phase of the chain; nothing else is fitted (no predistortion).
 
-The balun and the tuned primary have a settling of about one carrier cycle, so
-per-cycle phasors after a symbol step carry the network's memory. `fit_response`
-fits, once, a short complex FIR h (and its image term g) from a separate step
-sequence: y[n] = sum_k h[k] x[n-k] + g[k] conj(x[n-k]); `apply_response` passes
-the ideal words of the scored burst through it, so that every carrier cycle,
-the first after each load included, is scored against what an ideal modulator
-behind the same network gives.
+The balun and the tuned primary remember a symbol for a few carrier cycles, so the
+whole-circuit bench scores each carrier cycle against the same cycle of a reference
+modulator behind its own copy of that network (meas/post.py, score): `s` is then the
+reference's phasors, and G the one complex gain between the two modulators.
 """
 import numpy as np
 
@@ -44,35 +41,3 @@ def evm_db(measured, ideal):
     if e <= 0:
         return -300.0
     return 20.0 * np.log10(e)
-
-
-def _regressors(x, taps, lead):
-    """Matrix whose columns are x[n-k] and conj(x[n-k]) for k = -lead .. taps-lead-1."""
-    x = np.asarray(x, complex)
-    n = len(x)
-    cols = []
-    for k in range(-lead, taps - lead):
-        shifted = np.zeros(n, complex)
-        if k >= 0:
-            shifted[k:] = x[:n - k]
-        else:
-            shifted[:n + k] = x[-k:]
-        cols.append(shifted)
-    cols += [np.conj(c) for c in cols]
-    return np.array(cols).T
-
-
-def fit_response(x, y, taps=6, lead=1):
-    """Least-squares FIR (h, g) with y ~ sum h[k] x[n-k] + g[k] conj(x[n-k])."""
-    a = _regressors(x, taps, lead)
-    y = np.asarray(y, complex)
-    if len(y) != a.shape[0] or len(y) < 3 * a.shape[1]:
-        raise MeasError(f"response fit needs at least {3 * a.shape[1]} cycles, has {len(y)}")
-    if np.linalg.matrix_rank(a) < a.shape[1]:
-        raise MeasError("the step sequence does not excite every tap of the response")
-    coef, *_ = np.linalg.lstsq(a, y, rcond=None)
-    return {"taps": taps, "lead": lead, "coef": coef}
-
-
-def apply_response(resp, x):
-    return _regressors(x, resp["taps"], resp["lead"]) @ resp["coef"]
