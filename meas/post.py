@@ -133,6 +133,13 @@ WINDOW, SETTLE = 4 * TC, 8 * TC
 PRESENT_DBM = -10.0     # a full-scale single-axis carrier is near +4.5 dBm
 
 
+def require_carrier(p, what):
+    """The carrier's power in dBm, or MeasError if it is absent (under PRESENT_DBM)."""
+    if abs(p) == 0 or spectrum.dbm(abs(p), R_LOAD) < PRESENT_DBM:
+        raise MeasError(f"no {what} carrier (under {PRESENT_DBM} dBm)")
+    return spectrum.dbm(abs(p), R_LOAD)
+
+
 def _two_windows(bench):
     t, v = read_wrdata(run_dir() / f"{bench}.txt", ["out", "ckr"])
     level = vdd() / 2
@@ -152,8 +159,7 @@ def _two_windows(bench):
 def phase():
     i_only, q_only = _two_windows("phase")
     for name, p in (("I-only", i_only), ("Q-only", q_only)):
-        if abs(p) == 0 or spectrum.dbm(abs(p), R_LOAD) < PRESENT_DBM:
-            raise MeasError(f"no {name} carrier (under {PRESENT_DBM} dBm): no phase between carriers (R-7)")
+        require_carrier(p, name + " (R-7: no phase between carriers)")
     gain = 20 * math.log10(abs(q_only) / abs(i_only))
     if abs(gain) > 1.0:
         raise MeasError(f"the Q-only and I-only carriers differ by {gain:.2f} dB, more than 1 dB (R-7)")
@@ -164,17 +170,15 @@ def phase():
 
 def leak():
     zero, i_only = _two_windows("leak")
-    if abs(i_only) == 0 or spectrum.dbm(abs(i_only), R_LOAD) < PRESENT_DBM:
-        raise MeasError(f"no I-only carrier (under {PRESENT_DBM} dBm) to refer the leakage to")
+    ifull = require_carrier(i_only, "I-only")
     print(f"carrier_dbc = {spectrum.dbc(abs(zero), abs(i_only)):.2f}")
-    print(f"ifull_dbm = {spectrum.dbm(abs(i_only), R_LOAD):.3f}")
+    print(f"ifull_dbm = {ifull:.3f}")
 
 
 # bench/array_leak.sp: the I lines step at 16.875 carrier periods (in I's idle quarter),
 # the run ends 16 periods later
 ARRAY_STEP = 16.875 * TC
 ARRAY_END = 32.875 * TC
-ARRAY_MIN_DBM = -10.0      # an I-only carrier below this is a dead array, not a figure
 
 
 def array_leak():
@@ -185,9 +189,7 @@ def array_leak():
         raise MeasError(f"the run ends at {t[-1] * 1e9:.3f} ns, before {ARRAY_END * 1e9:.3f} ns")
     zero = spectrum.phasor(t, v["out"], FC, ARRAY_STEP - FRAME, ARRAY_STEP)
     i_only = spectrum.phasor(t, v["out"], FC, ARRAY_END - FRAME, ARRAY_END)
-    ifull = spectrum.dbm(abs(i_only), R_LOAD)
-    if ifull < ARRAY_MIN_DBM:
-        raise MeasError(f"no I-only carrier: {ifull:.2f} dBm")
+    ifull = require_carrier(i_only, "I-only (a dead array)")
     print(f"carrier_dbc = {spectrum.dbc(abs(zero), abs(i_only)):.2f}")
     print(f"ifull_dbm = {ifull:.3f}")
     print(f"zero_dbm = {spectrum.dbm(abs(zero), R_LOAD) if abs(zero) > 0 else -300.0:.2f}")

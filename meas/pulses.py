@@ -50,9 +50,10 @@ def axis_glitches(t, lines, level, t0, t1, half, width, tol=0.25):
 def swap_glitches(t, axes, vddc, t0, t1, tc, tck):
     """Glitches of both axes over [t0, t1], counted at VDDC / 2 and at the clock
     switch's turn-on level, 0.3 VDDC (a runt that stays under VDDC / 2 still turns
-    the switches on). `axes` holds each axis's (positive line, negative line); between
-    t0 and t0 + tc the signs must be + (the positive line carries the axis's pulses),
-    which sets the axis's half-cycle windows. Returns {level name: count}."""
+    the switches on). `axes` holds each axis's (positive line, negative line); in the
+    carrier cycle about t0 (from t0 - tck/2) the signs must be + (the positive line
+    carries the axis's pulses), which sets the axis's half-cycle windows.
+    Returns {level name: count}."""
     bad = {}
     for name, level in (("half", vddc / 2), ("turn_on", 0.3 * vddc)):
         bad[name] = 0
