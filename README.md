@@ -43,8 +43,9 @@ simulates their extraction (Magic, capacitance only, fingers merged); clkbuf, di
 sgen and the comb are schematics with junction areas and wire estimates. The table is
 the verification run of this landing: `.ci/run` on a clean clone with an empty HOME,
 commit "Pending: rows open after this landing" (later commits change documents, the
-pending list, a comment in sgen's header and sgen's block bench: nothing that the
-sign-off run simulates). Rows still open stand in
+pending list, a comment in sgen's header, sgen's block bench, and two tidy-ups of meas/
+that print the same figures from the same run data: nothing that the sign-off run
+simulates). Rows still open stand in
 `signoff/pending`, with their reasons. The datasheet (doc/datasheet.md) has the main
 curves.
 
