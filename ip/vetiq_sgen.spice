@@ -115,19 +115,26 @@ XMK1N M CK k1n VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.121
 XMK1NA k1n MB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMK1P M CKB k1p VDDF sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMK1PA k1p MB VDDF VDDF sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* slave gate: its nMOS, on CK itself, passes MB's fall (the line's rising edge)
-* with no inverter in the way
-XMT2N MB CK S VSS sky130_fd_pr__nfet_01v8 W=2.52 L=0.15 nf=2 ad=0.3654 as=0.7308 pd=0.58 ps=3.68
+* slave gate: its pMOS on CKB, its nMOS on CKBB (a local inverter on VDDF, below):
+* the nMOS passes MB's fall (the line's rising edge). On CK itself (second cut) its
+* pass strength followed CK's swing, the unfiltered VDDC (176 ps/V of the R edges at
+* 27.12 MHz at ss_cold). Open (R-8): as CKB rises at CK's fall, this pMOS's
+* gate-drain charge lifts a high S to 2.18 V at ff_cold before the 0.42 um keeper
+* holds it (second cut 2.17 V)
+XMT2N MB CKBB S VSS sky130_fd_pr__nfet_01v8 W=2.52 L=0.15 nf=2 ad=0.3654 as=0.7308 pd=0.58 ps=3.68
 XMT2P MB CKB S VDDF sky130_fd_pr__pfet_01v8 W=8.4 L=0.15 nf=4 ad=1.218 as=1.827 pd=1.16 ps=5.94
 * output inverter: drives two AOI22 B inputs (2 x 58 um), one strobe (or dummy)
 * gate and the next flip-flop's D
 XMN2 R S VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
 XMP2 R S VDDF VDDF sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=1.16 ps=9.74
-* slave keeper, on while CK is low
+* slave keeper, on while CK is low (its pMOS on CKBB)
 XMK2N S CKB k2n VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMK2NA k2n R VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMK2P S CK k2p VDDF sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMK2P S CKBB k2p VDDF sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMK2PA k2p R VDDF VDDF sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* CKBB = !CKB on VDDF: the slave's nMOS and keeper pMOS
+XMN3 CKBB CKB VSS VSS sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMP3 CKBB CKB VDDF VDDF sky130_fd_pr__pfet_01v8 W=3.36 L=0.15 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
 * wire estimates
 CwM M VSS 0.5f
 CwS S VSS 0.5f
@@ -192,38 +199,41 @@ XMP VDDF A VDDF VDDF sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4
 * DR-4); Y high (line low) while both selects are low (not loaded, EN = 0).
 *----------------------------------------------------------------------
 .subckt vetiq_sgen_aoi A1 B1 A2 B2 Y VDDF VSS
-* pull-down A1.B1 + A2.B2 (as an AOI22), pull-up !B1.!A2 + !B2.!A1: each R (B) device
-* sits next to Y in both networks, so a line's edges see the same gate whichever sign
-* is selected (an AOI22's shared pull-up left Y tied to its inner node for one sign:
-* +45 ps on that sign's rise at tt). Y floats only while both selects are high,
-* for tens of ps inside an idle quarter. A = the sign select, next to the rail;
-* B = a quarter R. n 12 um a device: Y's fall (the line's
-* rise) into the 156 um driver; p 46 um a device, two in series on Y's rise (the
-* line's fall). The line's rise path (S fall, R rise, Y fall, line rise) and its fall
-* path (S rise, R fall, Y rise, line fall) are sized to hold equal nMOS-driven and
-* equal pMOS-driven delay, so the pulse width tracks from hot to cold
+* pull-down A1.B1 + A2.B2 (as an AOI22), pull-up !B1.!A2 + !B2.!A1, as two series
+* pairs each, so a line's edges see the same gate whichever sign is selected (an
+* AOI22's shared pull-up: +45 ps on one sign's rise at tt). Y floats only while both
+* selects are high, for tens of ps inside an idle quarter. On VDDL, like the driver
+* it feeds. nMOS pairs: the R (B) device next to Y, the select (A) at the rail (turned
+* round, the inner node left low while the pair was inactive widened the first pulse
+* after a sign change by 1.4 % at ss_cold). pMOS pairs: the select next to Y, the R
+* device at the rail, so an inactive R input's gate-drain charge lands on an inner
+* node cut off by its off select device, not on Y (R-8: 85 mV over the supply at
+* ff_cold with the R device next to Y). n 12 um a device: Y's fall (the line's rise)
+* into the 176 um driver; p 64 um a device (was 46), two in series on Y's rise (the
+* line's fall)
 XMNB1 Y B1 n1 VSS sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=2 ad=1.74 as=3.48 pd=0.58 ps=13.16
 XMNA1 n1 A1 VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=2 ad=1.74 as=3.48 pd=0.58 ps=13.16
 XMNB2 Y B2 n2 VSS sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=2 ad=1.74 as=3.48 pd=0.58 ps=13.16
 XMNA2 n2 A2 VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=2 ad=1.74 as=3.48 pd=0.58 ps=13.16
-XMPB1 Y B1 p1 VDDF sky130_fd_pr__pfet_01v8 W=46 L=0.15 nf=4 ad=6.67 as=10.005 pd=1.16 ps=24.74
-XMPA2 p1 A2 VDDF VDDF sky130_fd_pr__pfet_01v8 W=46 L=0.15 nf=4 ad=6.67 as=10.005 pd=1.16 ps=24.74
-XMPB2 Y B2 p2 VDDF sky130_fd_pr__pfet_01v8 W=46 L=0.15 nf=4 ad=6.67 as=10.005 pd=1.16 ps=24.74
-XMPA1 p2 A1 VDDF VDDF sky130_fd_pr__pfet_01v8 W=46 L=0.15 nf=4 ad=6.67 as=10.005 pd=1.16 ps=24.74
+XMPA2 Y A2 p1 VDDF sky130_fd_pr__pfet_01v8 W=64 L=0.15 nf=4 ad=9.28 as=13.92 pd=1.16 ps=33.74
+XMPB1 p1 B1 VDDF VDDF sky130_fd_pr__pfet_01v8 W=64 L=0.15 nf=4 ad=9.28 as=13.92 pd=1.16 ps=33.74
+XMPA1 Y A1 p2 VDDF sky130_fd_pr__pfet_01v8 W=64 L=0.15 nf=4 ad=9.28 as=13.92 pd=1.16 ps=33.74
+XMPB2 p2 B2 VDDF VDDF sky130_fd_pr__pfet_01v8 W=64 L=0.15 nf=4 ad=9.28 as=13.92 pd=1.16 ps=33.74
 * wire estimate
 CwY Y VSS 3f
 .ends vetiq_sgen_aoi
 
 *----------------------------------------------------------------------
-* Line driver: one inverter into the clock spine. p 108 um (24 fingers) for the rise,
-* n 48 um (8 fingers) for the fall.
+* Line driver: one inverter into the clock spine. p 140 um (24 fingers) for the rise,
+* n 36 um (8 fingers) for the fall.
 *----------------------------------------------------------------------
-.subckt vetiq_sgen_drv A Y VDDC VSS
+.subckt vetiq_sgen_drv A Y VDDL VSS
 * 20-80 % edges <= 60 ps (tt) into about 0.55 pF (63 clock-switch gates, spine
-* and wire estimates); on VDDC, not the filtered VDDF: its 1.7 mA would cost the
-* filter's resistor 35 mV and the edges their speed
-XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 W=48 L=0.15 nf=8 ad=6.96 as=8.7 pd=2.32 ps=14.9
-XMP Y A VDDC VDDC sky130_fd_pr__pfet_01v8 W=108 L=0.15 nf=24 ad=15.66 as=16.965 pd=6.96 ps=16.54
+* and wire estimates), on VDDL (about 60 mV under VDDC at tt: pMOS 140 um, was 108,
+* keeps the rise edge). The nMOS is small (was 48 um): its delay grows most at hot and
+* widens the hot pulses, which the drop on VDDL narrows
+XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 W=36 L=0.15 nf=8 ad=5.22 as=6.525 pd=2.32 ps=11.9
+XMP Y A VDDL VDDL sky130_fd_pr__pfet_01v8 W=140 L=0.15 nf=24 ad=20.3 as=21.99 pd=6.96 ps=19.21
 .ends vetiq_sgen_drv
 
 *----------------------------------------------------------------------
@@ -267,34 +277,37 @@ XMKPA kp Y VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1
 *----------------------------------------------------------------------
 * Word bit to an MSB data line.
 *----------------------------------------------------------------------
-.subckt vetiq_sgen_wlm D L LB CLRB OUT VDDC VSS
+.subckt vetiq_sgen_wlm D L LB CLRB OUT VDDC VDDL VSS
 XL D L LB CLRB X Y VDDC VSS vetiq_sgen_wl
 * MSB line: 16 data-switch gates (2 x 8 fingers of 3 um) + 74 fF of wire, about 0.17 pF
 XMND OUT Y VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMPD OUT Y VDDC VDDC sky130_fd_pr__pfet_01v8 W=6 L=0.15 nf=2 ad=0.87 as=1.74 pd=0.58 ps=7.16
+XMPD OUT Y VDDL VDDL sky130_fd_pr__pfet_01v8 W=6 L=0.15 nf=2 ad=0.87 as=1.74 pd=0.58 ps=7.16
 .ends vetiq_sgen_wlm
 
 *----------------------------------------------------------------------
 * Word bit to an LSB data line.
 *----------------------------------------------------------------------
-.subckt vetiq_sgen_wll D L LB CLRB OUT VDDC VSS
+.subckt vetiq_sgen_wll D L LB CLRB OUT VDDC VDDL VSS
 XL D L LB CLRB X Y VDDC VSS vetiq_sgen_wl
 * LSB line: 2 data-switch gates + 30 fF of wire
 XMND OUT Y VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMPD OUT Y VDDC VDDC sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMPD OUT Y VDDL VDDL sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 .ends vetiq_sgen_wll
 
 *----------------------------------------------------------------------
-* Sign select of one line pair: Y = A.B, into two AOI22 select inputs (about 0.12 pF);
-* it must settle inside the idle quarter in which the strobe opens the latch.
+* Sign select of one line pair: Y = A.B, into two AOI22 select inputs (about 0.16 pF);
+* it must settle inside the idle quarter in which the strobe opens the latch. On VDDL
+* and with a firm output (8/12 um, was 4/8 on VDDC): the sign gates' outputs swing
+* under the select devices next to them and lifted the select nets to 2.10 V at
+* ff_cold.
 *----------------------------------------------------------------------
 .subckt vetiq_sgen_and A B Y VDDC VSS
 XMN1 yb A n1 VSS sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMN2 n1 B VSS VSS sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMP1 yb A VDDC VDDC sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMP2 yb B VDDC VDDC sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XMNO Y yb VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPO Y yb VDDC VDDC sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
+XMNO Y yb VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
+XMPO Y yb VDDC VDDC sky130_fd_pr__pfet_01v8 W=12 L=0.15 nf=2 ad=1.74 as=3.48 pd=0.58 ps=13.16
 * wire estimate (to two AOI22s)
 CwY Y VSS 4f
 .ends vetiq_sgen_and
@@ -448,12 +461,26 @@ XMPA p1 A VDDC VDDC sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.36
 + QW12 QW13 IP IN QP QN IM0 IM1 IM2 IM3 IM4 IM5 IM6 IL0 IL1 IL2 IL3 IL4 IL5 IL6 QM0 QM1
 + QM2 QM3 QM4 QM5 QM6 QL0 QL1 QL2 QL3 QL4 QL5 QL6
 
-* ---- local supply VDDF of the seed and retiming flip-flops and the AOI22s (the line
-* drivers stay on VDDC): RC low-pass, 20 ohm (res_generic_po 12 x 5 um) and 500 pF
-* (nfet_01v8 gate, 1984 x 6 x 5 um, about 0.06 mm2), a 10 ns pole: the 27.12 MHz
-* ripple reaches them at about half its amplitude, 30 mV of drop at tt
+* ---- local supply VDDF of the seed and retiming flip-flops: RC low-pass, 20 ohm
+* (res_generic_po 12 x 5 um) and 1 nF (nfet_01v8 gate, 3968 x 6 x 5 um, 0.119 mm2), a
+* 20 ns pole: the 27.12 MHz ripple reaches them at about a quarter of its amplitude
 XRF VDDC VDDF sky130_fd_pr__res_generic_po w=12 l=5
-XCF VSS VDDF VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=5 nf=1 ad=0 as=0 pd=0 ps=0 m=1984
+XCF VSS VDDF VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=5 nf=1 ad=0 as=0 pd=0 ps=0 m=3968
+* ---- local supply VDDL of the sign gates, select gates, line drivers and data-line
+* drivers: 30 ohm (res_generic_po 8 x 5 um) and 670 pF (2646 x 6 x 5 um, 0.079 mm2),
+* a 20 ns pole. The running drivers draw about 2 mA (tt), so VDDL sits about 60 mV
+* (tt) to 75 mV (ff_cold) under VDDC: room under 1.98 V for the kicks of the drivers'
+* gate-drain charge (R-8)
+XRL VDDC VDDL sky130_fd_pr__res_generic_po w=8 l=5
+XCL VSS VDDL VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=5 nf=1 ad=0 as=0 pd=0 ps=0 m=2646
+* bleed of an axis while it is not loaded (ZIY, ZQY = 1: EN = 0 and until its first
+* load): 1.44 kohm of poly, about the axis's running current, so that VDDL is already
+* down when the first pulses start (without it VDDL sat at VDDC then, and the first
+* pulses' lines reached 2.025 V at ff_cold); about 2 x 1.1 mA at tt while EN = 0
+XRBI VDDL rbi sky130_fd_pr__res_generic_po w=1 l=30
+XMBI rbi ZIY VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRBQ VDDL rbq sky130_fd_pr__res_generic_po w=1 l=30
+XMBQ rbq ZQY VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ---- seed and retiming chain. No decode gate: the seed flip-flop FS samples P270
 * itself, which is high from after CK edge 4n+3 to after edge 4n+5 and settles one of
@@ -485,14 +512,14 @@ Cwck CK VSS 8f
 
 * ---- sign exchange and drivers: IP = !SI.R1 + SI.R3, IN = !SI.R3 + SI.R1,
 * QP = !SQ.R0 + SQ.R2, QN = !SQ.R2 + SQ.R0 (unsigned: IP slot 1, QN 2, IN 3, QP 0)
-XAIP SIN R1 SIS R3 IPB VDDF VSS vetiq_sgen_aoi
-XAIN SIN R3 SIS R1 INB VDDF VSS vetiq_sgen_aoi
-XAQP SQN R0 SQS R2 QPB VDDF VSS vetiq_sgen_aoi
-XAQN SQN R2 SQS R0 QNB VDDF VSS vetiq_sgen_aoi
-XDIP IPB IP VDDC VSS vetiq_sgen_drv
-XDIN INB IN VDDC VSS vetiq_sgen_drv
-XDQP QPB QP VDDC VSS vetiq_sgen_drv
-XDQN QNB QN VDDC VSS vetiq_sgen_drv
+XAIP SIN R1 SIS R3 IPB VDDL VSS vetiq_sgen_aoi
+XAIN SIN R3 SIS R1 INB VDDL VSS vetiq_sgen_aoi
+XAQP SQN R0 SQS R2 QPB VDDL VSS vetiq_sgen_aoi
+XAQN SQN R2 SQS R0 QNB VDDL VSS vetiq_sgen_aoi
+XDIP IPB IP VDDL VSS vetiq_sgen_drv
+XDIN INB IN VDDL VSS vetiq_sgen_drv
+XDQP QPB QP VDDL VSS vetiq_sgen_drv
+XDQN QNB QN VDDL VSS vetiq_sgen_drv
 
 * ---- EN: CLR = !EN, CLRB = EN (buffered)
 XE1 EN CLR VDDC VSS vetiq_sgen_inv2
@@ -528,40 +555,40 @@ XDL3 R3 VDDC VSS vetiq_sgen_dload
 * ---- sign and "loaded" latches; selects forced low (lines off) until the first load
 XSI SI LSI LSIB CLRB SIX SIY VDDC VSS vetiq_sgen_wls
 XZI VDDC LSI LSIB CLRB ZIX ZIY VDDC VSS vetiq_sgen_wls
-XSIS SIX ZIX SIS VDDC VSS vetiq_sgen_and
-XSIN SIY ZIX SIN VDDC VSS vetiq_sgen_and
+XSIS SIX ZIX SIS VDDL VSS vetiq_sgen_and
+XSIN SIY ZIX SIN VDDL VSS vetiq_sgen_and
 XSQ SQ LSQ LSQB CLRB SQX SQY VDDC VSS vetiq_sgen_wls
 XZQ VDDC LSQ LSQB CLRB ZQX ZQY VDDC VSS vetiq_sgen_wls
-XSQS SQX ZQX SQS VDDC VSS vetiq_sgen_and
-XSQN SQY ZQX SQN VDDC VSS vetiq_sgen_and
+XSQS SQX ZQX SQS VDDL VSS vetiq_sgen_and
+XSQN SQY ZQX SQN VDDL VSS vetiq_sgen_and
 
 * ---- word store: IW0..6 -> IL0..6 (LSB), IW7..13 -> IM0..6 (MSB); Q likewise
-XWI0 IW0 LI LIB CLRB IL0 VDDC VSS vetiq_sgen_wll
-XWI1 IW1 LI LIB CLRB IL1 VDDC VSS vetiq_sgen_wll
-XWI2 IW2 LI LIB CLRB IL2 VDDC VSS vetiq_sgen_wll
-XWI3 IW3 LI LIB CLRB IL3 VDDC VSS vetiq_sgen_wll
-XWI4 IW4 LI LIB CLRB IL4 VDDC VSS vetiq_sgen_wll
-XWI5 IW5 LI LIB CLRB IL5 VDDC VSS vetiq_sgen_wll
-XWI6 IW6 LI LIB CLRB IL6 VDDC VSS vetiq_sgen_wll
-XWI7 IW7 LI LIB CLRB IM0 VDDC VSS vetiq_sgen_wlm
-XWI8 IW8 LI LIB CLRB IM1 VDDC VSS vetiq_sgen_wlm
-XWI9 IW9 LI LIB CLRB IM2 VDDC VSS vetiq_sgen_wlm
-XWI10 IW10 LI LIB CLRB IM3 VDDC VSS vetiq_sgen_wlm
-XWI11 IW11 LI LIB CLRB IM4 VDDC VSS vetiq_sgen_wlm
-XWI12 IW12 LI LIB CLRB IM5 VDDC VSS vetiq_sgen_wlm
-XWI13 IW13 LI LIB CLRB IM6 VDDC VSS vetiq_sgen_wlm
-XWQ0 QW0 LQ LQB CLRB QL0 VDDC VSS vetiq_sgen_wll
-XWQ1 QW1 LQ LQB CLRB QL1 VDDC VSS vetiq_sgen_wll
-XWQ2 QW2 LQ LQB CLRB QL2 VDDC VSS vetiq_sgen_wll
-XWQ3 QW3 LQ LQB CLRB QL3 VDDC VSS vetiq_sgen_wll
-XWQ4 QW4 LQ LQB CLRB QL4 VDDC VSS vetiq_sgen_wll
-XWQ5 QW5 LQ LQB CLRB QL5 VDDC VSS vetiq_sgen_wll
-XWQ6 QW6 LQ LQB CLRB QL6 VDDC VSS vetiq_sgen_wll
-XWQ7 QW7 LQ LQB CLRB QM0 VDDC VSS vetiq_sgen_wlm
-XWQ8 QW8 LQ LQB CLRB QM1 VDDC VSS vetiq_sgen_wlm
-XWQ9 QW9 LQ LQB CLRB QM2 VDDC VSS vetiq_sgen_wlm
-XWQ10 QW10 LQ LQB CLRB QM3 VDDC VSS vetiq_sgen_wlm
-XWQ11 QW11 LQ LQB CLRB QM4 VDDC VSS vetiq_sgen_wlm
-XWQ12 QW12 LQ LQB CLRB QM5 VDDC VSS vetiq_sgen_wlm
-XWQ13 QW13 LQ LQB CLRB QM6 VDDC VSS vetiq_sgen_wlm
+XWI0 IW0 LI LIB CLRB IL0 VDDC VDDL VSS vetiq_sgen_wll
+XWI1 IW1 LI LIB CLRB IL1 VDDC VDDL VSS vetiq_sgen_wll
+XWI2 IW2 LI LIB CLRB IL2 VDDC VDDL VSS vetiq_sgen_wll
+XWI3 IW3 LI LIB CLRB IL3 VDDC VDDL VSS vetiq_sgen_wll
+XWI4 IW4 LI LIB CLRB IL4 VDDC VDDL VSS vetiq_sgen_wll
+XWI5 IW5 LI LIB CLRB IL5 VDDC VDDL VSS vetiq_sgen_wll
+XWI6 IW6 LI LIB CLRB IL6 VDDC VDDL VSS vetiq_sgen_wll
+XWI7 IW7 LI LIB CLRB IM0 VDDC VDDL VSS vetiq_sgen_wlm
+XWI8 IW8 LI LIB CLRB IM1 VDDC VDDL VSS vetiq_sgen_wlm
+XWI9 IW9 LI LIB CLRB IM2 VDDC VDDL VSS vetiq_sgen_wlm
+XWI10 IW10 LI LIB CLRB IM3 VDDC VDDL VSS vetiq_sgen_wlm
+XWI11 IW11 LI LIB CLRB IM4 VDDC VDDL VSS vetiq_sgen_wlm
+XWI12 IW12 LI LIB CLRB IM5 VDDC VDDL VSS vetiq_sgen_wlm
+XWI13 IW13 LI LIB CLRB IM6 VDDC VDDL VSS vetiq_sgen_wlm
+XWQ0 QW0 LQ LQB CLRB QL0 VDDC VDDL VSS vetiq_sgen_wll
+XWQ1 QW1 LQ LQB CLRB QL1 VDDC VDDL VSS vetiq_sgen_wll
+XWQ2 QW2 LQ LQB CLRB QL2 VDDC VDDL VSS vetiq_sgen_wll
+XWQ3 QW3 LQ LQB CLRB QL3 VDDC VDDL VSS vetiq_sgen_wll
+XWQ4 QW4 LQ LQB CLRB QL4 VDDC VDDL VSS vetiq_sgen_wll
+XWQ5 QW5 LQ LQB CLRB QL5 VDDC VDDL VSS vetiq_sgen_wll
+XWQ6 QW6 LQ LQB CLRB QL6 VDDC VDDL VSS vetiq_sgen_wll
+XWQ7 QW7 LQ LQB CLRB QM0 VDDC VDDL VSS vetiq_sgen_wlm
+XWQ8 QW8 LQ LQB CLRB QM1 VDDC VDDL VSS vetiq_sgen_wlm
+XWQ9 QW9 LQ LQB CLRB QM2 VDDC VDDL VSS vetiq_sgen_wlm
+XWQ10 QW10 LQ LQB CLRB QM3 VDDC VDDL VSS vetiq_sgen_wlm
+XWQ11 QW11 LQ LQB CLRB QM4 VDDC VDDL VSS vetiq_sgen_wlm
+XWQ12 QW12 LQ LQB CLRB QM5 VDDC VDDL VSS vetiq_sgen_wlm
+XWQ13 QW13 LQ LQB CLRB QM6 VDDC VDDL VSS vetiq_sgen_wlm
 .ends vetiq_sgen

@@ -39,7 +39,7 @@ FR = 27.12e6               # ripple tone
 MAIN = ("ck p0 p90 p180 p270 ckr en si sq iw0 iw7 qw0 qw7 ip in qp qn "
         "im0 im1 im2 im3 im4 im5 im6 il0 il1 il2 il3 il4 il5 il6 "
         "qm0 qm1 qm2 qm3 qm4 qm5 qm6 ql0 ql1 ql2 ql3 ql4 ql5 ql6 "
-        "sd rs s1 s2 r0 r1 r2 r3 li lq w vddf sis sin sqs sqn "
+        "sd rs s1 s2 r0 r1 r2 r3 li lq w vddf vddl sis sin sqs sqn "
         "ipb inb qpb qnb vdds i_vdds").split()
 LINES = ["ip", "in", "qp", "qn"]
 DATA = {"I": [f"im{k}" for k in range(7)] + [f"il{k}" for k in range(7)],
@@ -329,19 +329,21 @@ def main_figures(d, corner, t_setup, t_hold):
     # stress: the lines (clock-switch gates) and the drivers' devices
     vmax = max(v[n].max() for n in LINES)
     vmin = min(v[n].min() for n in LINES)
-    # pointwise, across each terminal pair of the driver (inverter on VDDC, input nb
-    # from the AOI22 on VDDF) and of the clock switches (gate = line, source = VSS)
+    # pointwise, across each terminal pair of the driver (inverter on the local supply
+    # VDDL, input nb from the sign gate, also on VDDL) and of the clock switches (gate =
+    # line, source = VSS)
     across = []
     for n, nb in zip(LINES, ("ipb", "inb", "qpb", "qnb")):
-        across += [np.max(np.abs(v[n])), np.max(np.abs(v["vdds"] - v[n])),
+        across += [np.max(np.abs(v[n])), np.max(np.abs(v["vddl"] - v[n])),
                    np.max(np.abs(v[nb] - v[n])), np.max(np.abs(v[nb])),
-                   np.max(np.abs(v["vdds"] - v[nb])), np.max(np.abs(v["vddf"] - v[nb]))]
+                   np.max(np.abs(v["vddl"] - v[nb]))]
     dmax = max(v[n].max() for names in DATA.values() for n in names)
     fig["line_max_v"] = vmax
     fig["line_min_v"] = vmin
     fig["driver_device_max_v"] = max(across)
     fig["data_line_max_v"] = dmax
     fig["vddf_min_v"] = v["vddf"][t > first].min()
+    fig["vddl_min_v"] = v["vddl"][t > first].min()
     # power of sgen's supply over whole carrier cycles with the lines running
     a = first + 2 * TC
     b = a + int((T_EN_OFF - 2e-9 - a) / TC) * TC

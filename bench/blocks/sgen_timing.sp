@@ -124,7 +124,7 @@ save v(ck) v(p0) v(p90) v(p180) v(p270) v(ckr) v(en) v(si) v(sq) v(iw0) v(iw7) v
 + v(im0) v(im1) v(im2) v(im3) v(im4) v(im5) v(im6) v(il0) v(il1) v(il2) v(il3) v(il4) v(il5) v(il6)
 + v(qm0) v(qm1) v(qm2) v(qm3) v(qm4) v(qm5) v(qm6) v(ql0) v(ql1) v(ql2) v(ql3) v(ql4) v(ql5) v(ql6)
 + v(xsgen.sd) v(xsgen.rs) v(xsgen.s1) v(xsgen.s2) v(xsgen.r0) v(xsgen.r1) v(xsgen.r2) v(xsgen.r3)
-+ v(xsgen.li) v(xsgen.lq) v(xsgen.w) v(xsgen.vddf) v(xsgen.sis) v(xsgen.sin) v(xsgen.sqs) v(xsgen.sqn)
++ v(xsgen.li) v(xsgen.lq) v(xsgen.w) v(xsgen.vddf) v(xsgen.vddl) v(xsgen.sis) v(xsgen.sin) v(xsgen.sqs) v(xsgen.sqn)
 + v(xsgen.ipb) v(xsgen.inb) v(xsgen.qpb) v(xsgen.qnb) v(vdds) i(vdds)
 tran 10p 92n
 wrdata sgen_timing.txt v(ck) v(p0) v(p90) v(p180) v(p270) v(ckr) v(en) v(si) v(sq) v(iw0) v(iw7) v(qw0) v(qw7)
@@ -132,7 +132,7 @@ wrdata sgen_timing.txt v(ck) v(p0) v(p90) v(p180) v(p270) v(ckr) v(en) v(si) v(s
 + v(im0) v(im1) v(im2) v(im3) v(im4) v(im5) v(im6) v(il0) v(il1) v(il2) v(il3) v(il4) v(il5) v(il6)
 + v(qm0) v(qm1) v(qm2) v(qm3) v(qm4) v(qm5) v(qm6) v(ql0) v(ql1) v(ql2) v(ql3) v(ql4) v(ql5) v(ql6)
 + v(xsgen.sd) v(xsgen.rs) v(xsgen.s1) v(xsgen.s2) v(xsgen.r0) v(xsgen.r1) v(xsgen.r2) v(xsgen.r3)
-+ v(xsgen.li) v(xsgen.lq) v(xsgen.w) v(xsgen.vddf) v(xsgen.sis) v(xsgen.sin) v(xsgen.sqs) v(xsgen.sqn)
++ v(xsgen.li) v(xsgen.lq) v(xsgen.w) v(xsgen.vddf) v(xsgen.vddl) v(xsgen.sis) v(xsgen.sin) v(xsgen.sqs) v(xsgen.sqn)
 + v(xsgen.ipb) v(xsgen.inb) v(xsgen.qpb) v(xsgen.qnb) v(vdds) i(vdds)
 .endc
 .end
