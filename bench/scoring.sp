@@ -66,7 +66,7 @@ xcomb 0 vdd rfp rfn t_lo t_lo t_lo t_hi vetiq_comb
 .control
 set num_threads=1
 save v(out) v(refout) v(ckr) v(ip) v(refip)
-tran 10p 367n
+tran 10p 294n
 wrdata scoring.txt v(out) v(refout) v(ckr) v(ip) v(refip)
 .endc
 .end

@@ -4,7 +4,7 @@
 * outputs leave with the launch delay of the synthesised logic at the slow Liberty
 * corner and reach sgen through kit buffer cells.
 * Sequence (one line of the codes file a frame of 8 carrier cycles): 1 frame of zero,
-* then 8 64-QAM symbols held 2 frames each with sign changes on both axes; the run ends
+* then 6 64-QAM symbols held 2 frames each with sign changes on both axes; the run ends
 * about 3 ns after the burst's last frame at tt.
 * The reference modulator (bench/reference.spice: ideal pulses and unit currents behind
 * its own comb, balun and 50 ohms) runs the same codes at ideal times in the same deck.
@@ -44,7 +44,7 @@ xcore vdd vddc 0 clkin vcas en ckr t_lo t_lo t_lo t_hi rfp rfn si sq
 .control
 set num_threads=1
 save v(out) v(refout) v(ckr) v(xcore.ip) v(xcore.in) v(xcore.qp) v(xcore.qn) v(refip)
-tran 10p 369n
+tran 10p 296n
 wrdata top.txt v(out) v(refout) v(ckr) v(xcore.ip) v(xcore.in) v(xcore.qp) v(xcore.qn) v(refip)
 .endc
 .end

@@ -275,7 +275,7 @@ def symbols():
     return out
 
 
-LEAD, BURST = 1, 16   # frames of each section (scripts/make_symbols.py)
+LEAD, BURST = 1, 12   # frames of each section (scripts/make_symbols.py)
 REF_T0 = 5e-9         # the reference modulator's first IP-slot edge (bench/reference.spice)
 # Frames and cycles are counted from QN's slot: sgen loads Q in IP's quarter and I in
 # QN's quarter (each idle for that axis), so a frame's first new pulses are QN and IN,

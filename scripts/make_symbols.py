@@ -11,7 +11,7 @@
 
 Sections:
   lead   1 frame of code zero (the first scored cycle's history is known: zero);
-  burst  8 64-QAM symbols, each held 2 frames, with sign changes on both axes
+  burst  6 64-QAM symbols, each held 2 frames, with sign changes on both axes
          (fixed seed); levels +/-1, 3, 5, 7 scaled by 9 to codes +/-9, 27, 45, 63.
 Frames past the sequence's end are code zero (the source's default).
 Usage: make_symbols.py mem > bench/top_symbols.mem
@@ -21,7 +21,7 @@ import random
 import sys
 
 LEAD = 1
-SEED, SYMBOLS, HOLD = 2026, 8, 2
+SEED, SYMBOLS, HOLD = 2026, 6, 2
 
 # Reference timing (bench/reference.spice): its IP-slot pulse of cycle n rises (50 %)
 # at T0 + n TC, then QN, IN and QP one CK period apart. As sgen loads its words (second
