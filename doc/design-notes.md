@@ -447,6 +447,9 @@ none is on the `sgen3` branch; the last one is on `sgen3-trial` for the next cut
   0.2 deg (run-time levers above). So xmu = 0.4 in [spice] options is the fix to take,
   with a whole sign-off run to show every figure again; it came after this landing's
   sign-off run had started, so the two mismatch rows stay pending for now.
+- Taken ([spice] options = "klu xmu=0.4" in signoff/vetiq.toml, every bench). Bench
+  leak at tt with its 8 samples (signoff sim, extracted array): all nine runs reach the
+  end, -79.00 dBc nominal, samples -79.12 to -78.90 dBc.
 
 ## The top bench's EVM could not see a modulator's own errors (R-1, RP-3)
 
@@ -506,6 +509,14 @@ with other runs (so a little high):
   deck, scored against the same reference): 10 ps cap -37.30 dB in 2,081 s of CPU,
   20 ps cap -37.21 dB in 1,875 s (-10 %), swap_glitches 0 in both. Not taken: 10 % for
   0.09 dB; the cap stays at 10 ps on every bench.
+- The top bench's burst cut from 8 symbols to 6, each still held 2 frames with at least
+  three sign changes on each axis (scripts/make_symbols.py, same seed): 13 frames, 296
+  ns (was 369 ns), about 20 % of the bench's CPU. Fewer frames a symbol would have
+  doubled the code steps per scored cycle: the pytest case of an ideal modulator behind
+  a network with memory then read -39.4 dB against its -40 dB bar, so the hold stayed
+  at 2 frames (with 6 symbols that case reads -41.6 dB, the dead axis -2.7 dB, the 1 dB
+  and 3 deg I/Q error -24.7 dB). The sequence's EVM is not the same sample as before,
+  so function_tt's figure is not comparable one to one with the 8-symbol runs.
 
 ## The top bench's frame offset (sgen second cut)
 
@@ -596,3 +607,15 @@ thin_oxide at ff_cold already fails for it. Everything else at the crossings pas
   ss_cold, where the PULSE version stopped at 7.28 ns. Until the whole run shows it,
   the rows function and swap_glitches have no figure at ss_cold and ff_cold and stay
   pending.
+- Taken (bench/reference.spice, this landing): the four reference pulses are B-sources
+  0.5 (1 + tanh(40 (cos(2 pi fc (t - centre)) - cos 45 deg))), centres a CK period
+  apart, about 30 ps 10-90 % edges, running from time zero (they carry no current before
+  the first nonzero code). Bench top at ss_cold (signoff sim, extracted array, second-cut
+  sgen, third-cut clkbuf, 296 ns deck): runs to the end, evm_db -34.23 dB, swap_glitches
+  0 at both levels.
+- Cost to the scoring row (bench scoring, signoff sim): -79.24 dB at tt and -78.70 dB at
+  ss_cold, against -103.7 dB with PULSE references. By hand on the same tt deck without
+  xmu = 0.4: -80.66 dB, and -90.03 dB with the modulator under test's pulses given the
+  reference's tanh shape too. So the residue is the two pulse shapes' different
+  harmonic content through the network while codes step (and 1.4 dB of it the
+  integration's damping), about 53 dB under the function rows' -26 dB: kept.
