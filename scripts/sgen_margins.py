@@ -15,7 +15,7 @@ at half the corner's nominal VDDC (a fixed level, so that a moving supply does n
 move the threshold), edges 20-80 % of nominal VDDC.
 
 Usage: python3 scripts/sgen_margins.py [--corners tt,ss_cold,...] [--slope tt,ss_cold]
-       [--jobs 2] [--out build/sgen]
+       [--jobs 2] [--out build/sgen] [--reuse]
 """
 import argparse
 import concurrent.futures as cf
@@ -48,14 +48,21 @@ AXIS = {"I": ("ip", "in"), "Q": ("qp", "qn")}
 T_EN_OFF, T_EN_ON = 72e-9, 76e-9       # EN's fall and second rise (bench/blocks/sgen_timing.sp)
 T_RIP0 = 28e-9                          # ripple fit window: two ripple periods from here
 T_RIP1 = T_RIP0 + 2 / FR
+DMIN = 150e-12                          # shortest CK -> line delay (ff_cold about 230 ps)
 
 
 def vddc_nom(corner):
     return CORNERS[corner][2]
 
 
+REUSE = False
+
+
 def blockbench(deck_text, name, corner, out, sets):
     d = out / f"{name}_{corner}"
+    if REUSE and (d / "blockbench.out").exists():
+        m = re.search(r"cpu_s = ([0-9.]+)", (d / "blockbench.out").read_text())
+        return d, float(m.group(1)) if m else float("nan")
     d.mkdir(parents=True, exist_ok=True)
     deck = d / "deck.sp"
     deck.write_text(deck_text)
@@ -319,8 +326,8 @@ def main_figures(d, corner, t_setup, t_hold):
     dr, df = {}, {}
     for n in LINES:
         rr, rf = lr[n]
-        dr[n] = np.mean([x - ck[ck < x][-1] for x in rr if inrun(x) and x < T_EN_OFF - 5e-9])
-        df[n] = np.mean([x - ck[ck < x][-1] for x in rf if inrun(x) and x < T_EN_OFF - 5e-9])
+        dr[n] = np.mean([ck_delay(ck, x) for x in rr if inrun(x) and x < T_EN_OFF - 5e-9])
+        df[n] = np.mean([ck_delay(ck, x) for x in rf if inrun(x) and x < T_EN_OFF - 5e-9])
     fig["ck_to_line_rise_ps"] = np.mean(list(dr.values())) * 1e12
     fig["ck_to_line_fall_ps"] = np.mean(list(df.values())) * 1e12
     fig["skew_rise_ps"] = (max(dr.values()) - min(dr.values())) * 1e12
@@ -359,6 +366,14 @@ def main_figures(d, corner, t_setup, t_hold):
     return fig
 
 
+def ck_delay(ck, x):
+    """A line edge's delay from the CK edge that launched it: the last CK edge at least
+    DMIN before it (a CK -> line delay is never under DMIN, and it can exceed one CK
+    period at ss_hot and at VDDC 1.59 V, where the last CK edge before the line edge is
+    the next one)."""
+    return x - ck[ck < x - DMIN][-1]
+
+
 def line_delays(d, corner, t_lo, t_hi):
     t, v = read_wrdata(d / "sgen_timing.txt", MAIN)
     h = vddc_nom(corner) / 2
@@ -369,7 +384,7 @@ def line_delays(d, corner, t_lo, t_hi):
         for kind, xs in (("rise", rr), ("fall", rf)):
             for x in xs:
                 if t_lo < x < t_hi:
-                    out[kind].append((x, x - ck[ck < x][-1]))
+                    out[kind].append((x, ck_delay(ck, x)))
     return {k: np.array(sorted(x)) for k, x in out.items()}
 
 
@@ -430,7 +445,11 @@ def main():
     ap.add_argument("--slope", default="tt,ss_cold")
     ap.add_argument("--jobs", type=int, default=2)
     ap.add_argument("--out", default=str(ROOT / "build" / "sgen"))
+    ap.add_argument("--reuse", action="store_true",
+                    help="take the figures from the runs already in --out (no simulation)")
     a = ap.parse_args()
+    global REUSE
+    REUSE = a.reuse
     out = pathlib.Path(a.out)
     corners = [c for c in a.corners.split(",") if c]
     slope = [c for c in a.slope.split(",") if c]
