@@ -1,5 +1,5 @@
 * vetiq_sgen -- 25 % pulse generator, sign exchange, line drivers and word store of
-*               VETIQ (second cut; SKY130, VDDC domain)
+*               VETIQ (third cut; SKY130, VDDC domain)
 *
 * Pins (order fixed by vetiq_core): VDDC VSS CK EN P0 P90 P180 P270 CKR SI SQ
 *   IW0..IW13 QW0..QW13 IP IN QP QN IM0..IM6 IL0..IL6 QM0..QM6 QL0..QL6
@@ -49,51 +49,59 @@
 *  lines low about 1 ns after EN falls, DR-8) and sets the frame flip-flop C1 (no stale
 *  W survives). After EN rises the lines stay low until each axis's first load (about
 *  10 ns, after CKR's first fall), which lands in an idle quarter: whole pulses only.
-*  Supply. The flip-flops and sign gates run on VDDF (VDDC through a 20 ohm, 500 pF
-*  low-pass, below); the line drivers on VDDC.
+*  Supply. The seed and line flip-flops run on VDDF (VDDC through 20 ohm and 1 nF);
+*  the sign gates, the select gates, the line drivers and the data-line drivers on
+*  VDDL (VDDC through 30 ohm and 670 pF), about 60 mV (tt) to 75 mV (ff_cold) under
+*  VDDC with the lines running. Both filters have a 20 ns pole, so each stage sees
+*  about a quarter of a 27.12 MHz ripple; VDDL's drop leaves room under 1.98 V for
+*  the drivers' gate-drain kicks (R-8), and a bleed an axis, on while the axis is not
+*  loaded, holds that drop before the first pulse too.
 *
-* Size: 649 MOS instances, literal sizes (the filter capacitor is one instance of
-* m = 1984); word store 28 x 12 + 4 x 10 = 376 (first cut 672). CK input: the gates of
-* four line flip-flops and two seed flip-flops, about 60 um of gate (about 0.1 pF,
-* first cut 38 fF).
+* Size: 660 MOS instances, literal sizes (each filter capacitor is one instance, m =
+* 3968 and m = 2646 of 6 x 5 um: 0.198 mm2 of gate, second cut 0.060 mm2); word store
+* 28 x 12 + 4 x 10 = 376 (first cut 672). CK input: the gates of four line flip-flops
+* and two seed flip-flops, about 48 um of gate (about 0.08 pF; first cut 38 fF).
 *
 * Simulated (schematic; block bench `make sgen-margins`: bench/blocks/sgen_timing.sp with the
 * real clkbuf, div4 and array, vetiq_core's wire estimates, words through kit cells,
 * and bench/blocks/sgen_ff_setup.sp for the flip-flop's setup and hold; crossings at half the
 * corner's nominal VDDC; figures: tt / ss_hot / ss_cold / ff_cold):
-*   line flip-flop setup (10 % push-out) 95 / 134 / 178 / 84 ps; hold 7 / 15 / 20 / 11 ps
-*   setup margin (worst of the seed's P270 and the chain's D nets) 295 / 176 / 121 /
-*     355 ps; hold margin 104 / 152 / 144 / 66 ps
-*   load strobes: W settled 805 / 619 / 558 / 890 ps before and held 322 / 537 / 520 /
-*     219 ps after the R pulse it gates; I words stable >= 5.57 ns around every I
-*     strobe (the Q words were not measured in this run: the bench compared the Q
-*     strobes with the I word lines; mended in the bench, not run again)
-*   data lines: >= 179 / 274 / 232 / 131 ps after the axis's previous pulse ends and
-*     >= 322 / 222 / 175 / 367 ps before its next one starts; sign selects >= 205 /
-*     113 / 96 / 194 ps from the R edges around them
-*   pulse width 24.56-24.85 / 23.65-24.52 / 26.23-27.77 (FAILS) / 25.19-25.37 % of
-*     the carrier period, no glitch; 20-80 % edges rise/fall 57.9/48.8, 77.0/65.6,
-*     72.2/56.7, 42.3/35.5 ps; CK -> line rise/fall 344/337, 494/475, 464/508, 233/240
-*     ps; skew between the four lines 2.8, 2.8, 2.0, 2.4 ps
-*   largest line voltage 1.846 / 1.671 / 1.695 / 2.027 V (FAILS at ff_cold: the
-*     driver's input rises slowly through the sign gate's pMOS pairs and kicks the line
-*     through the driver's Cgd); largest across a driver device 2.060 V at ff_cold
-*   EN = 0: lines below 1 mV, last line fall 0.97 / 1.28 / 1.32 / 0.71 ns after EN
-*   power (sgen's VDDC, lines running, words loading) 6.49 / 5.09 / 4.88 / 7.95 mW
-*   VDDF (lowest) 1.760 / 1.577 / 1.584 / 1.943 V
-*   VDDC 1.59 V (ss_cold_159 / ss_hot_159): setup margin 100 / 163 ps, hold 152 / 163
-*     ps, data lines >= 237/155 and 284/210 ps, selects >= 68 / 95 ps, width
-*     26.50-28.20 (FAILS) / 23.63-24.57 %, edges 75.1/58.6 and 79.6/67.2 ps, skew 2.8 /
-*     3.4 ps
+*   line flip-flop setup (10 % push-out) 93 / 131 / 156 / 64 ps; hold 20 / 19 / 36 / 14 ps
+*   setup margin (worst of the seed's P270 and the chain's D nets) 262 / 132 / 100 /
+*     349 ps; hold margin 83 / 137 / 115 / 57 ps
+*   load strobes: W settled 855 / 697 / 639 / 927 ps before and held 283 / 477 / 460 /
+*     191 ps after the R pulse it gates; words stable >= 5.53 ns around every strobe
+*   data lines: >= 152 / 245 / 208 / 110 ps after the axis's previous pulse ends and
+*     >= 356 / 260 / 214 / 387 ps before its next one starts; sign selects >= 235 /
+*     87 / 48 / 212 ps from the R edges around them
+*   pulse width 24.05-24.21 / 22.55-23.50 (FAILS) / 25.38-26.41 / 25.04-25.11 % of the
+*     carrier period, no glitch; 20-80 % edges rise/fall 57.6/48.4, 77.6/65.1,
+*     70.9/57.6, 40.4/34.9 ps; CK -> line rise/fall 406/386, 584/534, 556/571, 276/278
+*     ps; skew between the four lines 2.4, 3.7, 2.7, 2.0 ps
+*   largest line voltage 1.796 / 1.624 / 1.640 / 1.969 V; data lines 1.789 / 1.609 /
+*     1.616 / 1.968 V; across a driver device 1.801 / 1.624 / 1.640 / 1.988 V (FAILS at
+*     ff_cold: the driver's gate at a sign change, below)
+*   EN = 0: lines below 2 mV, last line fall 1.05 / 1.38 / 1.43 / 0.77 ns after EN
+*   power (sgen's VDDC, lines running, words loading) 6.46 / 4.82 / 4.81 / 8.28 mW
+*   VDDF (lowest) 1.775 / 1.593 / 1.597 / 1.957 V; VDDL 1.719 / 1.535 / 1.546 / 1.903 V
+*   VDDC 1.59 V (ss_cold_159 / ss_hot_159): setup margin 64 / 117 ps, hold 131 / 137
+*     ps, data lines >= 217/194 and 255/245 ps, selects >= 17 / 67 ps, width
+*     25.47-26.58 (FAILS) / 22.42-23.55 % (FAILS), edges 74.0/59.6 and 79.6/66.7 ps,
+*     skew 2.8 / 4.0 ps; last line fall 1.49 / 1.41 ns after EN
 *   CK -> line against VDDC (sgen's and clkbuf's supply moved together; CK and line
-*     taken at fixed levels), DC +/- 20 mV: tt rise -302, fall -284 ps/V; ss_cold rise
-*     -643, fall -841 ps/V. At 27.12 MHz (20 mV sine on VDDC, fit over two ripple
-*     periods): tt rise 227, fall 156 ps/V; ss_cold rise 461, fall 448 ps/V (FAILS the
-*     300 ps/V budget; the filter halves the flip-flops' and sign gates' share, the
-*     drivers' is unfiltered).
-* Open: pulse width at ss_cold (26.2-27.8 %) and ss_cold_159 (26.5-28.2 %): the fall
-*   path's pMOS pairs slow at cold; line overshoot at ff_cold (2.027 V, R-8); the
-*   ripple slope at ss_cold; mismatch, layout.
+*     taken at fixed levels), DC +/- 20 mV: tt rise -372, fall -335 ps/V; ss_cold rise
+*     -841, fall -895 ps/V. At 27.12 MHz (20 mV sine on VDDC, fit over two ripple
+*     periods): tt rise 122, fall 110 ps/V; ss_cold rise 263, fall 272 ps/V (budgets
+*     250 and 300; second cut 227/156 and 461/448)
+* Open: pulse width at ss_hot (22.55-23.50 %) and at VDDC 1.59 V: the hot-cold spread
+*   (ss_hot to ss_cold 3.9 % of the carrier against a 3 % window) grew with VDDL's
+*   drop, which slows the rise at hot most; the first pulse after a sign change is
+*   about 0.8 % wider than the rest. The driver's gate at a sign change (1.988 V at
+*   ff_cold): both selects are high for about 100 ps and the rising select lifts the
+*   floating output. Inner nodes over 1.98 V at ff_cold (block bench, the nodes it
+*   saves; second cut alike): the line flip-flops' slave node 2.18 V (see the
+*   flip-flop), the seed gate's output 2.15 V, RS 2.03 V, R 2.02 V, the strobes 2.01 V,
+*   and CK itself 2.05 V from clkbuf. Mismatch, layout.
 
 *----------------------------------------------------------------------
 * Retiming flip-flop, one per quarter (four alike), rising edge of CK, no reset:
