@@ -391,6 +391,95 @@ none is on the `sgen3` branch; the last one is on `sgen3-trial` for the next cut
 - Lost run: killing a Python queue runner also ended the ngspice runs it had started
   (through their pipes); a block-bench queue is started with setsid and left to finish.
 
+## sgen, third cut (block bench `make sgen-margins`, schematic)
+
+Third and last recorded attempt at sgen's share of the ripple row, with the stress row
+(R-8) and the pulse width. Trials t1 to t4 ran bench/blocks/sgen_timing.sp and
+sgen_ff_setup.sp through scripts/sgen_margins.py at the corners named, and the
+27.12 MHz slope through the same script's ripple deck (ss_cold); t5 is the cut, with
+the whole `make sgen-margins` below.
+
+- Local supply of the line drivers (t1). The four line drivers and the 28 data-line
+  drivers on VDDL, VDDC through 15 ohm and 1 nF; sign gates' pairs turned round in
+  both networks (trial 5 of the trials above, no link); VDDF 1 nF. ff_cold: lines
+  2.025 V, data lines 2.021 V, driver gates 2.012 V; ss_cold width 27.52-29.35 %;
+  27.12 MHz at ss_cold 340 (rise) / 280 (fall) ps/V (second cut 461/448).
+  Cause of the stress left: the drivers draw no current until each axis's first load
+  (about 10 ns after EN), so VDDL sits at VDDC (1.98 V) while the first pulses' kicks
+  land, and then settles with the filter's time constant; the drop was 20 mV only.
+- Fix (t2): VDDL 30 ohm and 670 pF (a 20 ns pole), the sign gates on VDDL too (their
+  output is the driver's gate), and a bleed an axis (1.44 kohm of poly and an nMOS) that
+  draws about the axis's running current while the axis is not loaded (EN = 0 and until
+  its first load), so VDDL sits about 75 mV under VDDC at ff_cold from the start
+  (1.904 to 1.912 V over the whole bench). Driver pMOS 108 -> 132 um for the tt rise
+  edge. ff_cold: lines 1.958 V, data lines 1.972 V, driver gates 1.976 V; ripple at
+  ss_cold 334/298 ps/V.
+- Driver gate at the sign change (t2, 1.976 V): with the pMOS pairs turned round the
+  select device sits next to the output; both selects are high for about 100 ps in the
+  exchange (the sign latch's X changes before its Y), the output floats and the rising
+  select's gate-drain charge lifts it 68 mV. And the select nets themselves (AND2 on
+  VDDC) reached 2.10 V (second cut 2.02 V): the output's full swing couples into them
+  through the 46 um select devices. Fix (t3): the AND2s on VDDL, output 8/12 um (was
+  4/8).
+- Pulse width at the sign change (t3): the first pulse after an exchange was 1.4 % of
+  the carrier wider at ss_cold (27.12 % against 25.4-25.8 %): with the nMOS pairs
+  turned round, the select device sits next to the output and the inner node between
+  it and the R device, left low while the pair was inactive, charges from the output
+  when the select turns on; the output then starts lower and falls 33 ps early.
+  Fix (t4): nMOS pairs back with the R device next to the output (select at the rail);
+  only the pMOS pairs stay turned round (cause (b): the inactive R's pMOS is the large
+  one). The second cut's +0.8 % on that pulse remains (it comes half a carrier after the
+  line's previous pulse); not understood yet.
+- The flip-flops' share of the ripple (t3, decomposed on the ss_cold ripple run): VDDF
+  and VDDL carried 5 mV of the 20 mV tone, yet the R edges moved 176/162 ps/V: CK
+  swings to VDDC and drove the slave gate's nMOS and the slave keeper's pMOS directly,
+  so the slave's pass strength followed the unfiltered VDDC. The same CK edge lifted
+  the slave node S (floating between keeper off and pass gate on) to 2.17 V at ff_cold
+  (second cut alike). Fix (t4): a local CKBB = !CKB on VDDF drives those two gates
+  (8 transistors). Ripple at ss_cold 266 (rise) / 272 (fall) ps/V (budget 300).
+- Width at hot (t4): the slave nMOS one inverter later and the driver pMOS on VDDL
+  delay the line's rise most at ss_hot: tt 23.40-23.58 %, ss_hot 21.67-22.63 %, ss_cold
+  24.64-25.70 %; CK -> line rise about 592 ps at ss_hot (more than a CK period), fall
+  522 ps. tt rise edge 60.02 ps (limit 60). t5: driver pMOS 140 um (rise edge), driver
+  nMOS 36 um (its delay grows most at hot: wider hot pulses; trial 2 above).
+- Cut (t5, `make sgen-margins`, all corners, schematic; the header holds every
+  figure). Meets: ripple share at 27.12 MHz 122/110 ps/V at tt and 263/272 at ss_cold
+  (budgets 250 and 300; second cut 227/156 and 461/448); lines <= 1.969 V and data
+  lines <= 1.968 V at ff_cold (second cut 2.027 and 2.034 V); edges 57.6/48.4 ps tt,
+  <= 79.6 ps at ss; skew 2.7 ps at ss_cold; setup, hold, strobes, data lines and
+  selects positive at every corner and at VDDC 1.59 V; 6.46 mW at tt; 660
+  transistors; CK input about 48 um of gate. Fails: pulse width at ss_hot 22.55-23.50
+  %, ss_hot_159 22.42-23.55 %, ss_cold_159 25.47-26.58 % (tt 24.05-24.21, ss_cold
+  25.38-26.41, ff_cold 25.04-25.11); across a driver device 1.988 V at ff_cold (the
+  driver's gate at a sign change, 80 mV over VDDL: both selects high for about 100 ps
+  while the sign latch's X leads its Y, the output floats, the rising select's
+  gate-drain charge lifts it; the stronger AND2s of t3 made it worse than t2's 1.976
+  V). Thin margins: selects 17 ps at ss_cold_159 (the AND2s on VDDL), setup 64 ps at
+  ss_cold_159; power 8.28 mW at ff_cold (the 8 mW budget is at tt).
+- Cost: 0.139 mm2 more gate for the capacitors (VDDF 500 pF -> 1 nF, VDDL 670 pF new;
+  0.198 mm2 in all), 11 transistors (VDDL capacitor, two bleed switches, the CKBB
+  inverters), and while an axis is not loaded (EN = 0) its bleed draws about 1.1 mA at
+  tt (1.44 kohm at about 1.72 V; estimate from the values, not measured alone).
+- Found, not fixed (R-8, inner nodes; block bench at ff_cold, the nodes it saves):
+  the line flip-flops' slave node S reaches 2.18 V: as CKB rises at CK's fall, the
+  slave pass gate's 8.4 um pMOS lifts a high S through its gate-drain charge before
+  the 0.42 um keeper holds it (the second cut's S, keeper on CK, read 2.17 V); the seed
+  NOR2's output 2.15 V, RS 2.03, R 2.02, the strobes 2.01, and CK 2.05 V from clkbuf.
+  The stress row's bench (bench/pout.sp) probes none of them. Next: a keeper that holds
+  S through the clock edge (or a smaller pass pMOS), the same look at the seed gate.
+- Measurement: scripts/sgen_margins.py took a line edge's delay from the last CK edge
+  before it; at ss_hot and at VDDC 1.59 V the third cut's delay exceeds a CK period, so
+  it read 33 ps for 584 ps, a 73 ps "skew" and a 16,714 ps/V fall slope at ss_cold.
+  Fix: the delay is taken from the last CK edge at least 150 ps before the line edge
+  (ck_delay); `--reuse` reprints the figures from the runs already made (the figures
+  above are that reprint of the same runs). bench/pout.sp and meas/post.py measure the
+  drivers' pMOS against VDDL, their source now.
+- Pulse width, next: the hot-cold spread is the limit, not the centre: ss_hot to
+  ss_cold spans 22.55 to 26.41 % (3.9 %) where the window is 3 %. The drop on VDDL
+  slows the rise most at hot (CK -> line rise 584 ps at ss_hot against 556 at
+  ss_cold). A smaller VDDL drop costs the stress margin it buys; a rise path with
+  less pMOS delay at hot (the driver's pMOS is the largest part) is the lever left.
+
 ## array, comb and the bench's balun and bias
 
 - Comb switch overstress (DR-10): with nfet_01v8 switches and a VDD/2 bias, the on
