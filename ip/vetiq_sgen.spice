@@ -93,6 +93,10 @@
 *     -841, fall -895 ps/V. At 27.12 MHz (20 mV sine on VDDC, fit over two ripple
 *     periods): tt rise 122, fall 110 ps/V; ss_cold rise 263, fall 272 ps/V (budgets
 *     250 and 300; second cut 227/156 and 461/448)
+*   crossing tt_vddc_hi (VDDC 1.98 V, VDD 1.62 V; the same bench, scripts/sgen_margins.py
+*     --corners tt_vddc_hi): line 1.968 V, data lines 1.963 V, across a driver device
+*     1.968 V (second cut 2.026, 2.047, 2.153 V); width 24.01-24.10 %, setup and hold
+*     margins 302 / 69 ps; the other four crossings not run on this cut
 * Open: pulse width at ss_hot (22.55-23.50 %) and at VDDC 1.59 V: the hot-cold spread
 *   (ss_hot to ss_cold 3.9 % of the carrier against a 3 % window) grew with VDDL's
 *   drop, which slows the rise at hot most; the first pulse after a sign change is

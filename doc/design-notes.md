@@ -456,6 +456,13 @@ the whole `make sgen-margins` below.
   gate-drain charge lifts it; the stronger AND2s of t3 made it worse than t2's 1.976
   V). Thin margins: selects 17 ps at ss_cold_159 (the AND2s on VDDL), setup 64 ps at
   ss_cold_159; power 8.28 mW at ff_cold (the 8 mW budget is at tt).
+- Crossing tt_vddc_hi (VDDC 1.98 V under VDD 1.62 V, tt; scripts/sgen_margins.py
+  --corners tt_vddc_hi): line 1.968 V, data lines 1.963 V, across a driver device
+  1.968 V (second cut 2.026, 2.047 and 2.153 V); width 24.01-24.10 %; inner nodes as at
+  ff_cold (slave node 2.17 V). The other four crossings were not run on this cut.
+- Whole circuit (signoff sim signoff/vetiq.toml ripple --corner ss_cold --samples 0,
+  extracted array, clkbuf third cut): ripple -33.96 dBc at ss_cold (limit -30; attempt
+  2 read -29.29 dBc with the second-cut sgen). The other corners were not run.
 - Cost: 0.139 mm2 more gate for the capacitors (VDDF 500 pF -> 1 nF, VDDL 670 pF new;
   0.198 mm2 in all), 11 transistors (VDDL capacitor, two bleed switches, the CKBB
   inverters), and while an axis is not loaded (EN = 0) its bleed draws about 1.1 mA at
