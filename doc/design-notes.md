@@ -463,6 +463,13 @@ the whole `make sgen-margins` below.
 - Whole circuit (signoff sim signoff/vetiq.toml ripple --corner ss_cold --samples 0,
   extracted array, clkbuf third cut): ripple -33.96 dBc at ss_cold (limit -30; attempt
   2 read -29.29 dBc with the second-cut sgen). The other corners were not run.
+- Trial t6 (not kept) against the driver's gate at a sign change: each select gate's
+  output inverter replaced by a NOR2 of its NAND and the other select (a select rises
+  only after the other has fallen: both low in the exchange, the output held high by
+  both pull-up pairs). ss_cold_159: select margin -431 ps, two glitches, widths
+  22.03-25.95 %: the rising select waits for the other's fall and lands inside the next
+  R pulse. A break-before-make exchange needs the falling select earlier (the sign
+  latch's X and Y out of step the other way), not the rising one later.
 - Cost: 0.139 mm2 more gate for the capacitors (VDDF 500 pF -> 1 nF, VDDL 670 pF new;
   0.198 mm2 in all), 11 transistors (VDDL capacitor, two bleed switches, the CKBB
   inverters), and while an axis is not loaded (EN = 0) its bleed draws about 1.1 mA at
