@@ -463,6 +463,11 @@ the whole `make sgen-margins` below.
 - Whole circuit (signoff sim signoff/vetiq.toml ripple --corner ss_cold --samples 0,
   extracted array, clkbuf third cut): ripple -33.96 dBc at ss_cold (limit -30; attempt
   2 read -29.29 dBc with the second-cut sgen). The other corners were not run.
+- Whole circuit, pout at ff_cold (same command, bench pout): thin_oxide 2.040 V, worst
+  at clkbuf's output stage (CK to VSS); sgen's line drivers at most 1.962 V (QN to
+  VSS), data lines IM0/IL0/QM0/QL0 at most 1.925 V, VDDL 1.891-1.912 V (second cut:
+  2.058 V across a driver device); pout 7.55 dBm, supply 56.85 mW. The bench holds
+  I = Q = +63, so the sign-change kick on the driver's gate does not occur in it.
 - Trial t6 (not kept) against the driver's gate at a sign change: each select gate's
   output inverter replaced by a NOR2 of its NAND and the other select (a select rises
   only after the other has fallen: both low in the exchange, the output held high by
