@@ -14,8 +14,10 @@
 *  ck_ripple_ps_per_v the ripple row's part in the buffer: a 30 mV 27.12 MHz sine on VDDC
 *                    (series source VR) moves the delay from CLKIN's rising zero crossing
 *                    to CK's rising crossing of VDDC / 2; its 27.12 MHz component over one
-*                    ripple period (64 CK periods, 60 ns after the ripple starts, so that
-*                    the local supply filter has settled), peak ps / 30 mV (DR-5, R-2);
+*                    ripple period (64 CK periods from 230 ns, about 9 time constants of
+*                    the local supply filters, tau about 26 ns: the transient starts from
+*                    an operating point with no clock current, so vf and vo settle
+*                    first), peak ps / 30 mV (DR-5, R-2);
 *                    ck_ripple_phase_deg its phase against the ripple (180: the delay
 *                    falls as VDDC rises); ck_delay_ps the mean delay
 *  amp0p2_ck_swing_v CK's swing with a 0.2 V input (margin)
@@ -68,7 +70,7 @@ set tper = "$&x"
 save CLKIN CK VDDB
 alter @VR[sin] = [ 0 0.03 27.12e6 ]
 * 10 ps step: 5 ps gave the same figure within 0.2 ps/V (third cut, ss_cold)
-tran 10p 98n
+tran 10p 272n
 let ckh = v(CK) - v(VDDB)/2
 let wr = 2*pi*27.12e6
 let ss = 0
@@ -78,7 +80,7 @@ let bad = 0
 let tp = 1/1735.68e6
 let n = 0
 while n lt 64
-  let tz = (104 + n - 0.25) * $tper
+  let tz = (400 + n - 0.25) * $tper
   let tin = 0
   let tck = 0
   meas tran tin when v(CLKIN)=0 rise=1 td=$&tz

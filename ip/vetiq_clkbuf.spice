@@ -67,13 +67,13 @@
 * (.noise not run; the filter adds no slow edge), layout.
 *
 .subckt vetiq_clkbuf_core VDDC VSS CLKIN A G CK
-* local supply vf for the first three stages: R, two res_high_po 5.73 x 1 um in
-* parallel, about 65 ohm (a 1 um strip is mostly its contacts' resistance); they
-* carry the three stages' current, about 20 mV of drop (vf_drop_mv of
-* bench/blocks/clkbuf_supply.sp). Two strips, not one: one would double the drop at the
-* 1.59 V trough, where the first stage's gain is what keeps CK running
+* local supply vf for the first three stages: R, one res_high_po 5.73 x 1 um, about
+* 130 ohm (a 1 um strip is mostly its contacts' resistance; third cut: two in
+* parallel). With C below, tau about 26 ns and |H(27.12 MHz)| about 0.22 (third
+* cut 0.4): the three stages' part of the ripple about halved. Its drop, 20-60 mV
+* over the corners (vf_drop_mv of bench/blocks/clkbuf_supply.sp), is what the wider
+* first stage below pays back at the 1.59 V trough
 XRF0 VDDC vf VSS sky130_fd_pr__res_high_po_5p73 L=1
-XRF1 VDDC vf VSS sky130_fd_pr__res_high_po_5p73 L=1
 * C: 13 nfet_01v8 MOS capacitors, gate on vf, 100 x 20 um each (about 15.7 pF at the
 * thin oxide's 7.9 fF/um2; L = 20 um is the model's longest), 204 pF: tau about 13 ns,
 * |H| about 0.4 at 27.12 MHz. Also the three stages' local decoupling at 1.7 GHz.
@@ -102,10 +102,13 @@ XC1 A CLKIN sky130_fd_pr__cap_mim_m3_1 W=14 L=14 MF=1
 * self-biased inverter: R from output to input holds A at the trip point, which
 * follows vf; the loop keeps A there faster than the ripple moves it.
 * Stages 1-3: pMOS in an n-well of their own on vf.
-* Wp = 2 Wn puts the trip near mid-supply; W sets gm (bias ~0.85 V at tt): 4/8 um
-* keeps gain at 1.7 GHz at ss_cold 1.60 V, where 2/4 um let CK stop
-XMP1 b G vf vf sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XMN1 b G VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Wp = 2 Wn puts the trip near mid-supply; W sets gm (bias ~0.85 V at tt). At
+* ss_cold the two thresholds nearly fill vf, so the stage's gain at 1.7 GHz is its
+* width: 2/4 um let CK stop at 1.60 V (first cut), 4/8 um gave no CK from a 0.2 V
+* input (gain 0.49 there, bench/blocks/clkbuf_gain.sp); 8/16 um gives CK from 0.2 V at
+* ss_cold. It also doubles gm1, so the loop crosses higher (the MIM is kept)
+XMP1 b G vf vf sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XMN1 b G VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 * feedback resistor, res_high_po 0.35 x 8 um, ~11 kohm: well under the inverter's
 * output resistance, so it hardly sets the loop pole; carries no DC current; its
 * loading of node b at 1.7 GHz stays small
@@ -114,22 +117,50 @@ XR1 b A VSS sky130_fd_pr__res_high_po_0p35 L=8
 * the first stage's output bias
 XMP2 c b vf vf sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN2 c b VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* taper x2 to the output stage's gate
-XMP3 d c vf vf sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-XMN3 d c VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* output stage, on VDDC: CK's rising edge is its pull-up's, so the pMOS is three
-* times the nMOS (30 um; 20 um in the second cut);
-* CK's falling edge, which nothing times, is the slower one
-XMP4 CK d VDDC VDDC sky130_fd_pr__pfet_01v8 W=30 L=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
-XMN4 CK d VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* third stage split in two, so the output stage's gates move apart: gn (4/2 um,
+* trip high) drives only the pull-down's gate, about 5 fF, so as c falls it turns the
+* pull-down on first; gp (4/4 um, trip low, about 36 fF) lifts the pull-up's gate
+* later. One node d for both (third cut) pushed the 30 um pull-up's channel charge
+* into CK while the pull-down was still off: CK 62 mV over its supply as it began to
+* fall. Split, the bump is about 27 mV (ff_cold); the output supply below takes the rest
+XMP3 gp c vf vf sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN3 gp c VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMP3N gn c vf vf sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMN3N gn c VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* output stage, on its own filtered supply vo: CK's rising edge is its pull-up's, so
+* the pMOS is three times the nMOS (30 um; 20 um in the second cut); CK's falling
+* edge, which nothing times, is the slower one. pMOS in an n-well of its own on vo
+XMP4 CK gp vo vo sky130_fd_pr__pfet_01v8 W=30 L=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
+XMN4 CK gn VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* output supply vo: one res_high_po 5.73 x 1 um (about 130 ohm) into 13 MOS
+* capacitors as on vf (204 pF): tau about 26 ns, |H(27.12 MHz)| about 0.22 on the
+* output stage's part of the ripple (unfiltered in the third cut, about 130 ps/V at
+* ss_cold). Its DC drop is CK's load current times R: about 58 mV at ff_cold, where
+* the current is largest, so CK's high level and its bump stay under VDDC
+* (1.98 V), and about 25-50 mV at the 1.59 V trough, where CK still swings fully
+XRO0 VDDC vo VSS sky130_fd_pr__res_high_po_5p73 L=1
+XCO0 VSS vo VSS VSS sky130_fd_pr__nfet_01v8 W=100 L=20 nf=10 ad=14.50 as=17.40 pd=2.90 ps=23.48
+XCO1 VSS vo VSS VSS sky130_fd_pr__nfet_01v8 W=100 L=20 nf=10 ad=14.50 as=17.40 pd=2.90 ps=23.48
+XCO2 VSS vo VSS VSS sky130_fd_pr__nfet_01v8 W=100 L=20 nf=10 ad=14.50 as=17.40 pd=2.90 ps=23.48
+XCO3 VSS vo VSS VSS sky130_fd_pr__nfet_01v8 W=100 L=20 nf=10 ad=14.50 as=17.40 pd=2.90 ps=23.48
+XCO4 VSS vo VSS VSS sky130_fd_pr__nfet_01v8 W=100 L=20 nf=10 ad=14.50 as=17.40 pd=2.90 ps=23.48
+XCO5 VSS vo VSS VSS sky130_fd_pr__nfet_01v8 W=100 L=20 nf=10 ad=14.50 as=17.40 pd=2.90 ps=23.48
+XCO6 VSS vo VSS VSS sky130_fd_pr__nfet_01v8 W=100 L=20 nf=10 ad=14.50 as=17.40 pd=2.90 ps=23.48
+XCO7 VSS vo VSS VSS sky130_fd_pr__nfet_01v8 W=100 L=20 nf=10 ad=14.50 as=17.40 pd=2.90 ps=23.48
+XCO8 VSS vo VSS VSS sky130_fd_pr__nfet_01v8 W=100 L=20 nf=10 ad=14.50 as=17.40 pd=2.90 ps=23.48
+XCO9 VSS vo VSS VSS sky130_fd_pr__nfet_01v8 W=100 L=20 nf=10 ad=14.50 as=17.40 pd=2.90 ps=23.48
+XCO10 VSS vo VSS VSS sky130_fd_pr__nfet_01v8 W=100 L=20 nf=10 ad=14.50 as=17.40 pd=2.90 ps=23.48
+XCO11 VSS vo VSS VSS sky130_fd_pr__nfet_01v8 W=100 L=20 nf=10 ad=14.50 as=17.40 pd=2.90 ps=23.48
+XCO12 VSS vo VSS VSS sky130_fd_pr__nfet_01v8 W=100 L=20 nf=10 ad=14.50 as=17.40 pd=2.90 ps=23.48
 * wire estimate
 Cw1 A VSS 3f
 * wire estimate
 Cw2 b VSS 3f
 * wire estimate
 Cw3 c VSS 3f
-* wire estimate
-Cw4 d VSS 5f
+* wire estimates
+Cw4 gp VSS 4f
+Cw5 gn VSS 2f
 .ends vetiq_clkbuf_core
 
 .subckt vetiq_clkbuf VDDC VSS CLKIN CK

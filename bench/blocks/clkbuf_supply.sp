@@ -1,13 +1,20 @@
-* VETIQ block bench clkbuf_supply: the input buffer at a corner's VDDC -/+ 20 mV (DC),
+* VETIQ block bench clkbuf_supply: the input buffer at a corner's VDDC and at VDDC -/+ 20 mV (DC),
 * run by scripts/blockbench.py ($ROOT the project, {vddc} the clock path's supply; the
 * margin corners ss_cold_159 and ss_hot_159 put VDDC at the ripple's 1.59 V trough).
 * Load as in bench/clkbuf.sp: vetiq_div4 (EN = 0) and 100 fF on CK; CLKIN 1735.68 MHz,
 * 0.4 V behind 50 ohms. Prints, at each supply:
+* Each supply's transient runs 110 ns and measures its last 6 ns: it starts from an
+* operating point with no clock current, and the buffer's local supplies vf and vo
+* settle with tau about 26 ns (fourth cut; 14 ns was enough for the third cut's 13 ns
+* filter on vf alone).
 *   ck_min_v, ck_max_v  CK's extremes over the last 6 ns (full swing: CK reaches VSS and VDDC)
+*   ck_over_mv          ck_max_v - VDDC: CK's overshoot over its supply (at ff_cold's 1.98 V,
+*                       CK <= 1.98 V is the thin-oxide limit of div4's and sgen's gates)
 *   ck_delay_ps         CLKIN's rising zero crossing -> CK's rising VDDC / 2, 8 periods
 *   p_mw                supply power of the buffer and the divider's clock load
-*   vf_drop_mv          DC drop across the buffer's local supply filter (VDDC - vf)
-* and ck_dc_slope_ps_per_v between the two supplies (slow VDDC changes; the ripple
+*   vf_drop_mv          DC drop across the first three stages' supply filter (VDDC - vf)
+*   vo_drop_mv          DC drop across the output stage's supply filter (VDDC - vo)
+* and ck_dc_slope_ps_per_v between VDDC -/+ 20 mV (slow VDDC changes; the ripple
 * row's 27.12 MHz figure is bench/clkbuf.sp's ck_ripple_ps_per_v).
 .include $ROOT/ip/vetiq_clkbuf.spice
 .include $ROOT/ip/vetiq_div4.spice
@@ -27,23 +34,26 @@ let x = vcn - 0.02
 set vlo = "$&x"
 let x = vcn + 0.02
 set vhi = "$&x"
-save CLKIN CK VDDB i(VB) xr.xcore.vf
+let x = vcn
+set vnom = "$&x"
+save CLKIN CK VDDB i(VB) xr.xcore.vf xr.xcore.vo
 set k = 1
 set badany = 0
-foreach vv $vlo $vhi
+foreach vv $vlo $vnom $vhi
   alter VB dc = $vv
-  tran 2p 14n
-  meas tran ckmin min v(CK) from=8n to=14n
-  meas tran ckmax max v(CK) from=8n to=14n
-  meas tran ib avg i(VB) from=8n to=14n
-  meas tran vfa avg v(xr.xcore.vf) from=8n to=14n
+  tran 2p 110n
+  meas tran ckmin min v(CK) from=104n to=110n
+  meas tran ckmax max v(CK) from=104n to=110n
+  meas tran ib avg i(VB) from=104n to=110n
+  meas tran vfa avg v(xr.xcore.vf) from=104n to=110n
+  meas tran voa avg v(xr.xcore.vo) from=104n to=110n
   let th = $vv/2
   let dsum = 0
   let bad = 0
   let tp = $tper
   let n = 0
   while n lt 8
-    let tz = (14 + n - 0.25) * $tper
+    let tz = (181 + n - 0.25) * $tper
     let tin = 0
     let tck = 0
     meas tran tin when v(CLKIN)=0 rise=1 td=$&tz
@@ -65,6 +75,8 @@ foreach vv $vlo $vhi
   echo "vddc_v = $vv"
   echo "ck_min_v = $&ckmin"
   echo "ck_max_v = $&ckmax"
+  let ov = (ckmax - $vv)*1e3
+  echo "ck_over_mv = $&ov"
   if bad eq 0
     echo "ck_delay_ps = $&dps"
   else
@@ -72,12 +84,18 @@ foreach vv $vlo $vhi
   end
   echo "p_mw = $&p"
   echo "vf_drop_mv = $&drop"
+  let dropo = ($vv - voa)*1e3
+  echo "vo_drop_mv = $&dropo"
   let x = $badany + bad
   set badany = "$&x"
   set dly$k = "$&d"
-  set k = 2
+  if $k eq 1
+    set k = 2
+  else
+    set k = 3
+  end
 end
-let sl = ($dly2 - $dly1)/0.04*1e12
+let sl = ($dly3 - $dly1)/0.04*1e12
 let x = $badany
 if x eq 0
   echo "ck_dc_slope_ps_per_v = $&sl"
