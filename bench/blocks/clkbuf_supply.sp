@@ -11,6 +11,8 @@
 *   ck_over_mv          ck_max_v - VDDC: CK's overshoot over its supply (at ff_cold's 1.98 V,
 *                       CK <= 1.98 V is the thin-oxide limit of div4's and sgen's gates)
 *   ck_delay_ps         CLKIN's rising zero crossing -> CK's rising VDDC / 2, 8 periods
+*   ck_high_frac        CK's time over VDDC / 2 over its period, 8 periods (rise/fall
+*                       balance: the output stage's drop on vo shortens the high time)
 *   p_mw                supply power of the buffer and the divider's clock load
 *   vf_drop_mv          DC drop across the first three stages' supply filter (VDDC - vf)
 *   vo_drop_mv          DC drop across the output stage's supply filter (VDDC - vo)
@@ -49,6 +51,7 @@ foreach vv $vlo $vnom $vhi
   meas tran voa avg v(xr.xcore.vo) from=104n to=110n
   let th = $vv/2
   let dsum = 0
+  let hsum = 0
   let bad = 0
   let tp = $tper
   let n = 0
@@ -58,6 +61,16 @@ foreach vv $vlo $vnom $vhi
     let tck = 0
     meas tran tin when v(CLKIN)=0 rise=1 td=$&tz
     meas tran tck when v(CK)=$&th rise=1 td=$&tin
+    let tcf = 0
+    meas tran tcf when v(CK)=$&th fall=1 td=$&tck
+    let hh = tcf - tck
+    if hh le 0
+      let bad = 1
+    end
+    if hh ge tp
+      let bad = 1
+    end
+    let hsum = hsum + hh
     let dd = tck - tin
     if dd le 0
       let bad = 1
@@ -79,6 +92,8 @@ foreach vv $vlo $vnom $vhi
   echo "ck_over_mv = $&ov"
   if bad eq 0
     echo "ck_delay_ps = $&dps"
+    let hf = hsum/8/tp
+    echo "ck_high_frac = $&hf"
   else
     echo "# no CK delay at $vv V: a CK rising edge is missing"
   end
