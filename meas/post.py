@@ -78,7 +78,8 @@ def stress_names():
     """Vectors of bench/pout.sp's stress.txt, in order, and the thin-oxide devices as
     (name, gate, drain, source) over them; 'vss' is 0 V. The array's switches (one LSB
     and one MSB cell of each axis, both branches), sgen's four line drivers and clkbuf's
-    output stage (an nMOS to VSS and a pMOS to VDDC each; R-8)."""
+    output stage (an nMOS to VSS and a pMOS to VDDC each; clkbuf's pMOS to its local
+    supply vo, its two gates apart; R-8)."""
     names, devices = [], []
     for ax, kp, kn, bm, bl in (("i", "ip", "in", "im0", "il0"), ("q", "qp", "qn", "qm0", "ql0")):
         for cell, bit in (("l0", bl), ("m0", bm)):
@@ -88,12 +89,12 @@ def stress_names():
                 devices.append((b + " data", bit, b + ".s", b + ".m"))
                 devices.append((b + " clock", k, b + ".m", "vss"))
     names += ["ip", "in", "qp", "qn", "im0", "il0", "qm0", "ql0"]
-    names += ["vddc", "ipb", "inb", "qpb", "qnb", "ck", "ckd"]
+    names += ["vddc", "ipb", "inb", "qpb", "qnb", "ck", "ckgp", "ckgn", "ckvo"]
     for line in ("ip", "in", "qp", "qn"):
         devices.append((f"{line} driver n", line + "b", line, "vss"))
         devices.append((f"{line} driver p", line + "b", line, "vddc"))
-    devices.append(("clkbuf output n", "ckd", "ck", "vss"))
-    devices.append(("clkbuf output p", "ckd", "ck", "vddc"))
+    devices.append(("clkbuf output n", "ckgn", "ck", "vss"))
+    devices.append(("clkbuf output p", "ckgp", "ck", "ckvo"))
     return names, devices
 
 
