@@ -20,7 +20,7 @@
 *                    first), peak ps / 30 mV (DR-5, R-2);
 *                    ck_ripple_phase_deg its phase against the ripple (180: the delay
 *                    falls as VDDC rises); ck_delay_ps the mean delay
-*  amp0p2_ck_swing_v CK's swing with a 0.2 V input (margin)
+*  amp0p2_ck_swing_v CK's swing with a 0.2 V input (margin), over 100-110 ns
 .param amp=0.4
 .csparam vddn={vdd}
 VB VDDB vr {vdd}
@@ -115,9 +115,11 @@ alter @VR[sin] = [ 0 0 27.12e6 ]
 * ---- margin: 0.2 V source amplitude ----
 alter VB dc = $vnom
 alter @Vsrc[sin] = [ 0 0.2 1735.68e6 ]
-tran 5p 20n
-meas tran ckmax max v(CK) from=10n to=20n
-meas tran ckmin min v(CK) from=10n to=20n
+* 110 ns: from the operating point (no clock current) vf and vo settle with tau about
+* 26 ns, and a supply still near VDDC would flatter the swing
+tran 5p 110n
+meas tran ckmax max v(CK) from=100n to=110n
+meas tran ckmin min v(CK) from=100n to=110n
 let sw = ckmax - ckmin
 echo "amp0p2_ck_swing_v = $&sw"
 alter @Vsrc[sin] = [ 0 0.4 1735.68e6 ]
