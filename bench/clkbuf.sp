@@ -15,7 +15,7 @@
 *                    (series source VR) moves the delay from CLKIN's rising zero crossing
 *                    to CK's rising crossing of VDDC / 2; its 27.12 MHz component over one
 *                    ripple period (64 CK periods from 230 ns, about 9 time constants of
-*                    the local supply filters, tau about 26 ns: the transient starts from
+*                    the local supply filters, tau 26-33 ns: the transient starts from
 *                    an operating point with no clock current, so vf and vo settle
 *                    first), peak ps / 30 mV (DR-5, R-2);
 *                    ck_ripple_phase_deg its phase against the ripple (180: the delay
@@ -115,8 +115,8 @@ alter @VR[sin] = [ 0 0 27.12e6 ]
 * ---- margin: 0.2 V source amplitude ----
 alter VB dc = $vnom
 alter @Vsrc[sin] = [ 0 0.2 1735.68e6 ]
-* 110 ns: from the operating point (no clock current) vf and vo settle with tau about
-* 26 ns, and a supply still near VDDC would flatter the swing
+* 110 ns: from the operating point (no clock current) vf and vo settle with tau 26-33
+* ns, and a supply still near VDDC would flatter the swing
 tran 5p 110n
 meas tran ckmax max v(CK) from=100n to=110n
 meas tran ckmin min v(CK) from=100n to=110n

@@ -67,16 +67,17 @@
 * (.noise not run; the filter adds no slow edge), layout.
 *
 .subckt vetiq_clkbuf_core VDDC VSS CLKIN A G CK
-* local supply vf for the first three stages: R, one res_high_po 5.73 x 1 um, about
-* 130 ohm (a 1 um strip is mostly its contacts' resistance; third cut: two in
-* parallel). With C below, tau about 26 ns and |H(27.12 MHz)| about 0.22 (third
-* cut 0.4): the three stages' part of the ripple about halved. Its drop, 20-60 mV
-* over the corners (vf_drop_mv of bench/blocks/clkbuf_supply.sp), is what the wider
-* first stage below pays back at the 1.59 V trough
-XRF0 VDDC vf VSS sky130_fd_pr__res_high_po_5p73 L=1
+* local supply vf for the first three stages: R, one res_high_po 5.73 x 1.5 um,
+* about 160 ohm (a short strip is mostly its contacts' resistance; third cut: two
+* 5.73 x 1 um in parallel, about 65 ohm). With C below, tau about 33 ns and
+* |H(27.12 MHz)| about 0.18 (third cut 0.4). Its drop is largest at ff_cold (about
+* 75 mV), where it keeps the stages' outputs, which ring about 60 mV over their
+* supply as they begin to fall, under 1.98 V; the wider first and second stages
+* below pay it back at the 1.59 V trough (vf_drop_mv of bench/blocks/clkbuf_supply.sp)
+XRF0 VDDC vf VSS sky130_fd_pr__res_high_po_5p73 L=1.5
 * C: 13 nfet_01v8 MOS capacitors, gate on vf, 100 x 20 um each (about 15.7 pF at the
-* thin oxide's 7.9 fF/um2; L = 20 um is the model's longest), 204 pF: tau about 13 ns,
-* |H| about 0.4 at 27.12 MHz. Also the three stages' local decoupling at 1.7 GHz.
+* thin oxide's 7.9 fF/um2; L = 20 um is the model's longest), 204 pF (with R above:
+* tau about 33 ns). Also the three stages' local decoupling at 1.7 GHz.
 * In layout a MIM over these can add capacitance in the same area
 XCF0 VSS vf VSS VSS sky130_fd_pr__nfet_01v8 W=100 L=20 nf=10 ad=14.50 as=17.40 pd=2.90 ps=23.48
 XCF1 VSS vf VSS VSS sky130_fd_pr__nfet_01v8 W=100 L=20 nf=10 ad=14.50 as=17.40 pd=2.90 ps=23.48
@@ -93,8 +94,8 @@ XCF11 VSS vf VSS VSS sky130_fd_pr__nfet_01v8 W=100 L=20 nf=10 ad=14.50 as=17.40 
 XCF12 VSS vf VSS VSS sky130_fd_pr__nfet_01v8 W=100 L=20 nf=10 ad=14.50 as=17.40 pd=2.90 ps=23.48
 * coupling MIM, 14 x 14 um = 0.40 pF (2.06 fF/um2). It also sets the bias loop's
 * speed: the first inverter's gm charging it gives the crossover (gm/2 pi Cc), so
-* it grows only with gm1: 57 MHz at ss_cold (third cut, vf about 20 mV under
-* VDDC; 66.5 MHz in the second), above the 27 MHz ripple.
+* it grows only with gm1: 57 MHz at ss_cold in the third cut (66.5 MHz in the
+* second), about twice that with the fourth cut's 8/16 um first stage.
 * Several times the gate and wire capacitance at A, so most of the sine
 * reaches the gate (first cut, 0.21 pF: A swung +/- 0.39 V at tt). Top plate on
 * the gate node, the bottom plate's parasitic on the 50 ohm driven pin.
@@ -114,15 +115,17 @@ XMN1 b G VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58
 * loading of node b at 1.7 GHz stays small
 XR1 b A VSS sky130_fd_pr__res_high_po_0p35 L=8
 * second inverter, same P/N ratio and L as the first: its trip point is
-* the first stage's output bias
-XMP2 c b vf vf sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMN2 c b VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* the first stage's output bias. 4/8 um (2/4 in the third cut): c carries the third
+* stage's two inverters and the compensating pMOS; at 2/4 um c's swing was too small
+* for CK from a 0.2 V input at ss_cold
+XMP2 c b vf vf sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+XMN2 c b VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * third stage split in two, so the output stage's gates move apart: gn (4/2 um,
 * trip high) drives only the pull-down's gate, about 5 fF, so as c falls it turns the
 * pull-down on first; gp (4/4 um, trip low, about 36 fF) lifts the pull-up's gate
 * later. One node d for both (third cut) pushed the 30 um pull-up's channel charge
 * into CK while the pull-down was still off: CK 62 mV over its supply as it began to
-* fall. Split, the bump is about 27 mV (ff_cold); the output supply below takes the rest
+* fall. Split, the bump is about 27 mV (ff_cold)
 XMP3 gp c vf vf sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN3 gp c VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMP3N gn c vf vf sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -132,12 +135,19 @@ XMN3N gn c VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.
 * edge, which nothing times, is the slower one. pMOS in an n-well of its own on vo
 XMP4 CK gp vo vo sky130_fd_pr__pfet_01v8 W=30 L=0.15 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
 XMN4 CK gn VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* compensating pMOS (clkbuf2 trial), source and drain on CK, gate on c: its channel
+* forms as c falls, just before the output stage's gates rise, and takes the
+* pull-up's remaining charge from CK, so CK stays at its supply as it begins to fall.
+* It matters while vo still stands at VDDC: from an operating point, or when the clock
+* starts, vo needs about 100 ns to drop (without it CK reached 2.007 V at ff_cold then).
+* Off whenever CK is low or c high; 4 x 0.4 um (6 x 0.4 um: no lower)
+XMPD CK c CK vo sky130_fd_pr__pfet_01v8 W=4 L=0.4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * output supply vo: one res_high_po 5.73 x 1 um (about 130 ohm) into 13 MOS
 * capacitors as on vf (204 pF): tau about 26 ns, |H(27.12 MHz)| about 0.22 on the
 * output stage's part of the ripple (unfiltered in the third cut, about 130 ps/V at
 * ss_cold). Its DC drop is CK's load current times R: about 58 mV at ff_cold, where
-* the current is largest, so CK's high level and its bump stay under VDDC
-* (1.98 V), and about 25-50 mV at the 1.59 V trough, where CK still swings fully
+* the current is largest, so CK's high level stays under VDDC (1.98 V), and about
+* 55 mV at the 1.59 V trough, where CK still swings fully
 XRO0 VDDC vo VSS sky130_fd_pr__res_high_po_5p73 L=1
 XCO0 VSS vo VSS VSS sky130_fd_pr__nfet_01v8 W=100 L=20 nf=10 ad=14.50 as=17.40 pd=2.90 ps=23.48
 XCO1 VSS vo VSS VSS sky130_fd_pr__nfet_01v8 W=100 L=20 nf=10 ad=14.50 as=17.40 pd=2.90 ps=23.48

@@ -5,7 +5,7 @@
 * 0.4 V behind 50 ohms. Prints, at each supply:
 * Each supply's transient runs 110 ns and measures its last 6 ns: it starts from an
 * operating point with no clock current, and the buffer's local supplies vf and vo
-* settle with tau about 26 ns (fourth cut; 14 ns was enough for the third cut's 13 ns
+* settle with tau 26-33 ns (fourth cut; 14 ns was enough for the third cut's 13 ns
 * filter on vf alone).
 *   ck_min_v, ck_max_v  CK's extremes over the last 6 ns (full swing: CK reaches VSS and VDDC)
 *   ck_over_mv          ck_max_v - VDDC: CK's overshoot over its supply (at ff_cold's 1.98 V,
