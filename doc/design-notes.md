@@ -189,6 +189,71 @@ with source and drain on CK and gate on c.
   stopped): not integrated; it is the candidate for the 0.2 V margin, to be run on
   every row.
 
+## clkbuf fourth cut (run folder clkbuf4): the output stage on a filtered supply under VDDC
+
+- Seen (third cut): CK 62 mV over VDDC as its fall began, 2.0425 V at ff_cold (row
+  thin_oxide, 1.98 V); the ripple row at ss_cold -29.29 dBc (limit -30) with clkbuf's
+  share at 183 ps/V; no CK from a 0.2 V input at ss_cold. The clkbuf2 trial (third stage
+  split, compensating pMOS) brought CK to 1.98005 V but raised the share to 227.
+- Causes: after the third cut's filter, the unfiltered output stage carried about 130
+  ps/V at ss_cold (stages 1-3 on 940 pF gave 132); CK's bump rides on the pull-up's
+  source, so a supply under VDDC under that source lowers it by its own drop.
+- Fix (ip/vetiq_clkbuf.spice): (1) the output stage on its own supply vo, VDDC through
+  one res_high_po 5.73 x 1 um (about 130 ohm) into 13 more MOS capacitors (204 pF): the
+  drop is the output stage's current times R, largest at ff_cold (about 60 mV), and
+  the stage's ripple is filtered (|H(27.12 MHz)| about 0.22); (2) clkbuf2's split third
+  stage (gp 4/4, gn 4/2 um) and compensating pMOS (4 x 0.4 um, on CK, gate on c);
+  (3) vf on one strip 5.73 x 1.5 um (about 160 ohm, was 65); (4) first stage 8/16 um
+  (was 4/8) and second 4/8 um (was 2/4).
+- Trials (scratch copies of bench/clkbuf.sp's ripple transient, window from 60 ns / from
+  230 ns, and of bench/blocks/clkbuf_supply.sp's transient, 110 ns; decks not kept).
+  ff_cold: CK's maximum after settling; ss_cold: ripple share.
+  third cut: 2.0425 V; 182.2 ps/V.
+  output stage on vo alone: 1.9947 V (vo 50 mV under); 162.8 / 168.2 ps/V.
+  + split: 1.9494 V; 158.4 / 163.7 ps/V. + compensating pMOS: 1.9197 V; 200.2 ps/V.
+  split, vf on one 1 um strip: 101.0 / 108.7 ps/V; no CK from 0.2 V at ss_cold.
+  + first stage 8/16 um ("v5"): 1.9491 V, 2.16 mW; 88.4 / 94.4 ps/V, 45.7 at tt; CK
+  from 0.2 V at ss_cold (-0.015 to 1.584 V). Run on the rows (signoff sim, schematic):
+  bench clkbuf ss_cold 95.3 ps/V, 88.2 deg, 125.6 ns, 0.2 V swing 1.573 V; ff_cold
+  32.0 ps/V, 96.9 deg, 118.7 ns; ripple row at ss_cold -32.02 dBc (met); pout at
+  ff_cold: CK 1.947 V after 60 ns, but 1.9997 V in the first 2 ns and 2.0068 V across
+  the pull-down (gate gn to CK) at 0.9 ns: vo starts at VDDC (no output current at the
+  operating point) and needs about 100 ns to drop, and until then CK's 27 mV bump sits
+  on 1.98 V; gn and gp, on vf, rang 60 mV over vf as they began to fall (1.985 and
+  1.978 V). Not kept.
+  + compensating pMOS: CK 1.9811 V at clock start (t = 39 ps, where vo is still 1.98
+  V), gates 1.982 V; 106.6 ps/V; 0.2 V at ss_cold: CK swings only to 1.35 V (c carries
+  the pMOS's 13 fF). + vf 160 ohm: gates 1.970 V, 96.8 ps/V, 0.2 V: CK to 1.18 V only.
+  + pull-down 14 um instead: gn 1.972 V, CK 1.984 V at clock start. + second stage
+  4/8 um (kept): 0.2 V at ss_cold full swing again (-0.015 to 1.565 V); ff_cold CK
+  1.919 V settled, 1.977 V at clock start, gp 1.968 V, gn 1.979 V, min -0.027 V,
+  2.24 mW; 82.2 ps/V at ss_cold. Kept ("v13").
+- Kept design on the rows (signoff sim, schematic): bench clkbuf at ss_cold 84.9 ps/V
+  (third cut 183), 263.7 ps, margin 86.5 deg at 100 MHz, start-up 127.3 ns; ripple row
+  at ss_cold -32.33 dBc (met; was -29.29 with the third cut, -32.02 with "v5"); pout at
+  ff_cold: clkbuf's output devices at most 1.9726 V (gate gn to VSS), CK 1.9167 V at
+  most and -0.0299 V at least over the whole run (-0.0266 V after 60 ns); the row
+  thin_oxide still misses at 2.0574 V, on sgen's IP driver (not this block).
+- Not mended: the 0.2 V input at ss_cold. The scratch transient (2 ps step, 104-110
+  ns) gave full swing (-0.015 to 1.565 V), but bench clkbuf (5 ps step, 100-110 ns)
+  gives CK from -0.015 to 1.251 V (swing 1.27 V): CK runs, but not to VDDC in every
+  period; the chain's gain at 1.7 GHz at ss_cold is still near its edge there.
+- Every CMOS stage's output rings about 60 mV over its own supply at ff_cold as its
+  input begins to rise (its devices' gate-drain capacitance). It is why CK rose over
+  VDDC, and it applies to every node of the buffer: the gates gp and gn are held under
+  1.98 V only by vf's drop (about 75 mV at ff_cold). The third cut's output gate d, on
+  a vf 26 mV under VDDC, will have rung to about 2.01 V; pout did not show it because
+  sgen's drivers (2.058 V) lead the row.
+- Measurement trap: the benches start from an operating point, and vf and vo settle
+  with tau 26-33 ns. The ripple window of bench/clkbuf.sp started at 60 ns: the figure
+  read 6-8 ps/V low (101.0 against 108.7). The window now starts at 230 ns (400 CK
+  periods); the 0.2 V swing is read over 100-110 ns (was 10-20) and
+  bench/blocks/clkbuf_supply.sp reads the last 6 ns of 110 (was 14). The whole-circuit
+  ripple bench (window 27-101 ns) was not changed: its figure includes what is left of
+  the settling.
+- Renamed nodes: the output stage's gate d is now gp and gn, and its pMOS sits on vo;
+  bench/pout.sp saves those and meas/post.py's thin_oxide devices use them.
+
 ## div4
 
 - No failure met in the first cut (tt; ss_hot at 2.6 GHz; ff_cold divides). Its
