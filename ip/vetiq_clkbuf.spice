@@ -6,65 +6,67 @@
 *   CK     full-swing clock, in phase with CLKIN (four inversions); only its rising
 *          edges are used (div4, sgen's retiming flip-flops and word registers)
 * Circuit: MIM coupling cap into a CMOS inverter held at its own trip point by a
-* res_high_po feedback resistor, then three inverters up to the CK load. The first
-* three stages run from a local supply vf, VDDC through an RC low-pass (two parallel
-* res_high_po, about 65 ohm, into 204 pF of MOS capacitance): tau about 13 ns, so the
-* 27.12 MHz ripple reaches them at about 0.4 of its size. The last stage, which carries
-* most of the current (CK's load), stays on VDDC with a wide pull-up for a fast rising
-* edge. The bias loop's pole is the first inverter's output resistance with the MIM,
-* so it crosses unity near gm1/(2 pi Cc); the next pole, at node b, is above 1 GHz.
+* res_high_po feedback resistor, then three inverters up to the CK load; the third is
+* split in two (gp, gn) so the output stage's two gates move apart. Two local
+* supplies, each VDDC through one res_high_po strip into 204 pF of MOS capacitance:
+* vf (about 160 ohm, tau about 33 ns) for the first three stages and vo (about 130
+* ohm, tau about 26 ns) for the output stage, so the 27.12 MHz ripple reaches every
+* stage at about 0.2 of its size. Their DC drops (about 75 and 60 mV at ff_cold)
+* keep CK and the output stage's gates under 1.98 V where VDDC is 1.98 V. The bias
+* loop's pole is the first inverter's output resistance with the MIM, so it crosses
+* unity near gm1/(2 pi Cc); the next pole, at node b, is above 1 GHz.
 * Budget: <= 2.5 mW; loop phase margin >= 60 deg; start-up <= 1000 ns; CK from 0.4 V
 * at every corner and at VDDC 1.59 V at ss_cold and ss_hot; the ripple row's part,
 * CLKIN zero crossing -> CK rising edge, <= 250 ps/V at ss_cold and <= 150 ps/V at
-* tt at 27.12 MHz (architecture, Supply ripple; second cut -510 and -190 ps/V).
+* tt at 27.12 MHz (architecture, Supply ripple); no 1.8 V device over 1.98 V at
+* ff_cold (row thin_oxide).
 * vetiq_clkbuf_core brings the loop's two ends out (A: cap and resistor, G:
 * inverter gate) so the bench can open it; vetiq_clkbuf ties them.
 *
-* Third cut (ripple row, attempt 2): each CMOS stage's delay moves by about -1.5 /V of
-* itself at ss_cold (docs/design-notes.md), so shorter chains alone cannot reach
-* 250 ps/V, and a
-* rising-delay stage or a current-defined front end needs a supply-independent
-* reference that this block has no pin for. The filter divides the slope of every stage
-* on vf by |H(27.12 MHz)| at every corner with no new bias, start-up or slow edge;
-* its cost is area (26,000 um2 of MOS gate) and about 20 mV of DC drop on vf. The
-* output stage is left on VDDC because filtering its 0.35 mA as well would double the
-* capacitance for about the same figure (docs/design-notes.md); its pull-up is 30 um
-* (was 20) to shorten the edge the divider and sgen use. The filter does not act at
-* DC: the delay's slope against a slow VDDC change stays near -460 ps/V at ss_cold.
+* Fourth cut (stress and ripple, attempt 3 of the ripple row; doc/design-notes.md):
+* the third cut's CK rose 62 mV over VDDC as it began to fall (2.04 V at ff_cold: the
+* 30 um pull-up's channel charge), and its unfiltered output stage carried most of
+* its 183 ps/V at ss_cold. Now the output stage sits on vo, some tens of mV under
+* VDDC and filtered; the third stage is split and a compensating pMOS takes the
+* pull-up's charge, so CK stays under its supply even before vo has dropped (clock
+* start); vf has one strip (more drop and filtering), and the first two stages are
+* twice as wide (8/16 and 4/8 um), which pays back the drop at the 1.59 V trough and
+* gives CK from a 0.2 V input at ss_cold. Cost: 13 more MOS capacitors (26,000 um2
+* of gate; 52,000 um2 in all) and about 24 um more transistor width (under 5 um2 of
+* gate); the filters settle in about 100 ns after power-up or an operating point.
 *
 * Simulated (schematic with junction areas and the wire estimates below; CK loaded
 * by vetiq_div4 (EN = 0) plus 100 fF; 0.4 V input unless stated). Deck bench/clkbuf.sp
 * (signoff sim ... clkbuf --samples 0) at each corner:
 *   corner   phase margin  crossover  start-up  CK delay  27.12 MHz ripple  0.2 V input
-*   tt       90.4 deg      300 MHz    83.0 ns   183.5 ps   79 ps/V          CK 1.90 V swing
-*   ss_hot   87.3 deg      206 MHz    92.2 ns   257.0 ps  114 ps/V          CK 1.72 V swing
-*   ss_cold  91.0 deg       57 MHz   106.0 ns   294.7 ps  183 ps/V          NO CK (18 mV)
-*   ff_cold  96.3 deg      353 MHz    76.6 ns   121.7 ps   54 ps/V          CK 2.07 V swing
+*   tt       not run       not run    not run   not run   not run           not run
+*   ss_hot   not run       not run    not run   not run   not run           not run
+*   ss_cold  86.5 deg      100 MHz    127.3 ns  263.7 ps  84.9 ps/V         CK 1.27 V swing
+*   ff_cold  92.9 deg      391 MHz    not run   103.0 ps  29.1 ps/V         not run
 *   Delay: CLKIN rising zero crossing -> CK rising through VDDC / 2, mean of 64 CK
 *   periods. Ripple: 30 mV 27.12 MHz on VDDC, the delay's 27.12 MHz component, peak
-*   / 30 mV; its phase is 131-134 deg against the ripple at every corner (the delay
-*   falls as VDDC rises, lagged by the filter). Second cut: 510 ps/V at ss_cold and
-*   190 ps/V at tt (DC steps, which then equal the 27.12 MHz figure).
+*   / 30 mV, over 64 CK periods from 230 ns (the filters settled); its phase is
+*   68-75 deg against the ripple. Third cut: 183 ps/V at ss_cold and 79 at tt
+*   (window from 60 ns, settled for its 13 ns filter); second cut 510 and 190.
+*   0.2 V input: CK's swing over 100-110 ns.
 *   Start-up: VDDC ramp 0 -> vdd in 100 ns with the clock running, to full-swing CK
 *   (10 % and 90 % of the instantaneous VDDC in every later period).
 *   Loop gain: .ac, loop opened by 1 MH between A and G, test signal into G through 1 F.
-*   More figures, from block benches kept in the repository (scripts/slopes.py on
-*   bench/blocks/slopes.sp; scripts/cross.py on this bench and bench/blocks/div4_start.sp):
-*   slopes (whole core: CK loaded by div4, sgen and its wire): CK delay 280.7 ps,
-*     27.12 MHz 173 ps/V, DC slope -459 ps/V at ss_cold; 175.6 ps, 75 ps/V, -183 ps/V
-*     at tt
-*   cross (this bench on VDDC): margin 89.7-94.4 deg, start-up 76.6-91.0 ns,
-*     27.12 MHz 49-124 ps/V at ff_hot_lv, tt_rc_high, tt_rc_low, tt_vddc_lo
-*     (VDDC 1.62 V, 124 ps/V) and tt_vddc_hi
+*   More figures, from benches kept in the repository:
 *   supply (bench/blocks/clkbuf_supply.sp, VDDC -/+ 20 mV, load as in the clkbuf bench):
-*     ss_cold_159 and ss_hot_159 (VDDC 1.59 V): CK -0.05 V to above VDDC at 1.57 V;
-*     drop on vf 10-16 mV there (1.57-1.61 V), 20-22 mV at tt, 25-27 mV at ff_cold;
-*     supply power with the divider's clock load 0.79-0.96 mW there, 1.32-1.43 mW at
-*     tt, 1.87-2.01 mW at ff_cold (1.96-2.00 V). CK's high level shows a bump of up to
-*     75 mV over VDDC as its fall begins (the output stage's gate-drain coupling; the
-*     second cut's header shows it too: CK to 1.86 V on 1.80 V at tt).
-* Open: 0.2 V input at ss_cold (no CK, as in both earlier cuts), mismatch, noise
-* (.noise not run; the filter adds no slow edge), layout.
+*     ff_cold (1.96-2.00 V): CK at most 1.919 V on 1.98 V (60.8 mV under VDDC; 1.938
+*     V on 2.00 V), at least -0.027 V (third cut 2.0425 and -0.026 V); drops vf 75-80
+*     mV, vo 60-62 mV; supply power with the divider's clock load 2.17-2.31 mW; CK high
+*     54.2 % of the period. ss_cold_159 (1.57-1.61 V): CK -0.039 V to 1.53-1.57 V (40
+*     mV under VDDC), 261-279 ps, high 56.1 %, 1.07-1.15 mW, drops vf 53-56 mV, vo
+*     55-57 mV; DC slope -452 ps/V (the filters do not act at DC). @SSHOT@
+*   pout (bench/pout.sp at ff_cold, whole circuit; stress.txt over meas/post.py's
+*     stress_names): clkbuf's output devices at most 1.973 V (gate gn to VSS), CK
+*     1.917 V at most over the whole run
+*   ripple (bench/ripple.sp at ss_cold, whole circuit, sgen second cut): sideband
+*     -32.33 dBc (third cut -29.29)
+* Open: the crossed corners (make cross) and slopes (scripts/slopes.py) not rerun on
+* this cut; mismatch, noise (.noise not run), layout.
 *
 .subckt vetiq_clkbuf_core VDDC VSS CLKIN A G CK
 * local supply vf for the first three stages: R, one res_high_po 5.73 x 1.5 um,

@@ -234,6 +234,14 @@ with source and drain on CK and gate on c.
   ff_cold: clkbuf's output devices at most 1.9726 V (gate gn to VSS), CK 1.9167 V at
   most and -0.0299 V at least over the whole run (-0.0266 V after 60 ns); the row
   thin_oxide still misses at 2.0574 V, on sgen's IP driver (not this block).
+  bench clkbuf at ff_cold: 29.1 ps/V, 103.0 ps, 92.9 deg at 391 MHz.
+  bench/blocks/clkbuf_supply.sp: ff_cold (1.96-2.00 V) CK at most 1.919 V on 1.98 V
+  (60.8 mV under VDDC), at least -0.027 V (third cut -0.026 V), 2.24 mW at 1.98 V
+  (third cut 1.94; budget 2.5), drops vf 77 mV and vo 61 mV, CK high 54.2 % of the
+  period; ss_cold_159 (1.57-1.61 V) CK -0.039 V to 1.53-1.57 V, 40 mV under VDDC (full
+  swing), 261-279 ps, high 56.1 %, 1.07-1.15 mW, drops vf 53-56 and vo 55-57 mV.
+  The drop lengthens CK's high time a little at the slow corner (56 % against 54 % at
+  ff_cold); only CK's rising edges are used.
 - Not mended: the 0.2 V input at ss_cold. The scratch transient (2 ps step, 104-110
   ns) gave full swing (-0.015 to 1.565 V), but bench clkbuf (5 ps step, 100-110 ns)
   gives CK from -0.015 to 1.251 V (swing 1.27 V): CK runs, but not to VDDC in every
