@@ -31,9 +31,10 @@
 * pull-up's charge, so CK stays under its supply even before vo has dropped (clock
 * start); vf has one strip (more drop and filtering), and the first two stages are
 * twice as wide (8/16 and 4/8 um), which pays back the drop at the 1.59 V trough and
-* gives CK from a 0.2 V input at ss_cold. Cost: 13 more MOS capacitors (26,000 um2
-* of gate; 52,000 um2 in all) and about 24 um more transistor width (under 5 um2 of
-* gate); the filters settle in about 100 ns after power-up or an operating point.
+* lets CK run from a 0.2 V input at ss_cold (not yet full swing there). Cost: 13 more
+* MOS capacitors (26,000 um2 of gate; 52,000 um2 in all) and about 24 um more
+* transistor width (under 5 um2 of gate); the filters settle in about 100 ns after
+* power-up or an operating point.
 *
 * Simulated (schematic with junction areas and the wire estimates below; CK loaded
 * by vetiq_div4 (EN = 0) plus 100 fF; 0.4 V input unless stated). Deck bench/clkbuf.sp
@@ -48,7 +49,8 @@
 *   / 30 mV, over 64 CK periods from 230 ns (the filters settled); its phase is
 *   68-75 deg against the ripple. Third cut: 183 ps/V at ss_cold and 79 at tt
 *   (window from 60 ns, settled for its 13 ns filter); second cut 510 and 190.
-*   0.2 V input: CK's swing over 100-110 ns.
+*   0.2 V input: CK's swing over 100-110 ns. At ss_cold CK runs from 0.2 V (third cut:
+*   no CK) but spans only -0.015 to 1.25 V, not every period to VDDC: open.
 *   Start-up: VDDC ramp 0 -> vdd in 100 ns with the clock running, to full-swing CK
 *   (10 % and 90 % of the instantaneous VDDC in every later period).
 *   Loop gain: .ac, loop opened by 1 MH between A and G, test signal into G through 1 F.
@@ -59,7 +61,9 @@
 *     mV, vo 60-62 mV; supply power with the divider's clock load 2.17-2.31 mW; CK high
 *     54.2 % of the period. ss_cold_159 (1.57-1.61 V): CK -0.039 V to 1.53-1.57 V (40
 *     mV under VDDC), 261-279 ps, high 56.1 %, 1.07-1.15 mW, drops vf 53-56 mV, vo
-*     55-57 mV; DC slope -452 ps/V (the filters do not act at DC). @SSHOT@
+*     55-57 mV; DC slope -452 ps/V (the filters do not act at DC). ss_hot_159: CK
+*     -0.031 V to 1.52-1.56 V (51-54 mV under VDDC), 222-234 ps, high 55.8 %,
+*     1.19-1.26 mW, drops vf 63-66 mV, vo 61-63 mV
 *   pout (bench/pout.sp at ff_cold, whole circuit; stress.txt over meas/post.py's
 *     stress_names): clkbuf's output devices at most 1.973 V (gate gn to VSS), CK
 *     1.917 V at most over the whole run

@@ -240,6 +240,8 @@ with source and drain on CK and gate on c.
   (third cut 1.94; budget 2.5), drops vf 77 mV and vo 61 mV, CK high 54.2 % of the
   period; ss_cold_159 (1.57-1.61 V) CK -0.039 V to 1.53-1.57 V, 40 mV under VDDC (full
   swing), 261-279 ps, high 56.1 %, 1.07-1.15 mW, drops vf 53-56 and vo 55-57 mV.
+  ss_hot_159: CK -0.031 V to 1.52-1.56 V (full swing), 222-234 ps, high 55.8 %,
+  1.19-1.26 mW, drops vf 63-66 and vo 61-63 mV.
   The drop lengthens CK's high time a little at the slow corner (56 % against 54 % at
   ff_cold); only CK's rising edges are used.
 - Not mended: the 0.2 V input at ss_cold. The scratch transient (2 ps step, 104-110
