@@ -43,7 +43,7 @@
 *   tt       not run       not run    not run   not run   not run           not run
 *   ss_hot   not run       not run    not run   not run   not run           not run
 *   ss_cold  86.5 deg      100 MHz    127.3 ns  263.7 ps  84.9 ps/V         CK 1.27 V swing
-*   ff_cold  92.9 deg      391 MHz    not run   103.0 ps  29.1 ps/V         not run
+*   ff_cold  92.9 deg      391 MHz    122.1 ns  103.0 ps  29.1 ps/V         CK 1.95 V swing
 *   Delay: CLKIN rising zero crossing -> CK rising through VDDC / 2, mean of 64 CK
 *   periods. Ripple: 30 mV 27.12 MHz on VDDC, the delay's 27.12 MHz component, peak
 *   / 30 mV, over 64 CK periods from 230 ns (the filters settled); its phase is
@@ -69,8 +69,9 @@
 *     1.917 V at most over the whole run
 *   ripple (bench/ripple.sp at ss_cold, whole circuit, sgen second cut): sideband
 *     -32.33 dBc (third cut -29.29)
-* Open: the crossed corners (make cross) and slopes (scripts/slopes.py) not rerun on
-* this cut; mismatch, noise (.noise not run), layout.
+* Open: bench clkbuf at tt, the crossed corners (make cross) and slopes
+* (scripts/slopes.py) not run on this cut; the 0.2 V input at ss_cold (above);
+* mismatch, noise (.noise not run), layout.
 *
 .subckt vetiq_clkbuf_core VDDC VSS CLKIN A G CK
 * local supply vf for the first three stages: R, one res_high_po 5.73 x 1.5 um,

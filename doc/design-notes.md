@@ -234,7 +234,10 @@ with source and drain on CK and gate on c.
   ff_cold: clkbuf's output devices at most 1.9726 V (gate gn to VSS), CK 1.9167 V at
   most and -0.0299 V at least over the whole run (-0.0266 V after 60 ns); the row
   thin_oxide still misses at 2.0574 V, on sgen's IP driver (not this block).
-  bench clkbuf at ff_cold: 29.1 ps/V, 103.0 ps, 92.9 deg at 391 MHz.
+  bench clkbuf at ff_cold: 29.1 ps/V, 103.0 ps, 92.9 deg at 391 MHz, start-up 122.1
+  ns, 0.2 V swing 1.95 V; at ss_hot: 57.1 ps/V, 226.2 ps, 82.2 deg at 273 MHz.
+  tt: only the scratch copy of the ripple transient, 40.2 ps/V, 156.5 ps (bench clkbuf
+  at tt not run on this cut for lack of time).
   bench/blocks/clkbuf_supply.sp: ff_cold (1.96-2.00 V) CK at most 1.919 V on 1.98 V
   (60.8 mV under VDDC), at least -0.027 V (third cut -0.026 V), 2.24 mW at 1.98 V
   (third cut 1.94; budget 2.5), drops vf 77 mV and vo 61 mV, CK high 54.2 % of the
@@ -248,6 +251,10 @@ with source and drain on CK and gate on c.
   ns) gave full swing (-0.015 to 1.565 V), but bench clkbuf (5 ps step, 100-110 ns)
   gives CK from -0.015 to 1.251 V (swing 1.27 V): CK runs, but not to VDDC in every
   period; the chain's gain at 1.7 GHz at ss_cold is still near its edge there.
+- Not run on this cut: bench clkbuf at tt (stability and start-up rows there), make
+  cross, scripts/slopes.py, bench/blocks/clkbuf_gain.sp, clkbuf_supply at tt, ss_hot
+  and ss_cold (nominal), the whole-circuit benches other than pout at ff_cold and ripple
+  at ss_cold; mismatch, noise, layout.
 - Every CMOS stage's output rings about 60 mV over its own supply at ff_cold as its
   input begins to rise (its devices' gate-drain capacitance). It is why CK rose over
   VDDC, and it applies to every node of the buffer: the gates gp and gn are held under
