@@ -69,7 +69,8 @@
 *     1.917 V at most over the whole run
 *   ripple (bench/ripple.sp at ss_cold, whole circuit, sgen second cut): sideband
 *     -32.33 dBc (third cut -29.29)
-* Open: bench clkbuf at tt, the crossed corners (make cross) and slopes
+* Open: bench clkbuf at tt, its start-up and 0.2 V parts at ss_hot (stopped at the
+* deadline), the crossed corners (make cross) and slopes
 * (scripts/slopes.py) not run on this cut; the 0.2 V input at ss_cold (above);
 * mismatch, noise (.noise not run), layout.
 *

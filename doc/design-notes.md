@@ -251,7 +251,8 @@ with source and drain on CK and gate on c.
   ns) gave full swing (-0.015 to 1.565 V), but bench clkbuf (5 ps step, 100-110 ns)
   gives CK from -0.015 to 1.251 V (swing 1.27 V): CK runs, but not to VDDC in every
   period; the chain's gain at 1.7 GHz at ss_cold is still near its edge there.
-- Not run on this cut: bench clkbuf at tt (stability and start-up rows there), make
+- Not run on this cut: bench clkbuf at tt (stability and start-up rows there) and the
+  start-up and 0.2 V parts at ss_hot (stopped at the deadline), make
   cross, scripts/slopes.py, bench/blocks/clkbuf_gain.sp, clkbuf_supply at tt, ss_hot
   and ss_cold (nominal), the whole-circuit benches other than pout at ff_cold and ripple
   at ss_cold; mismatch, noise, layout.
