@@ -2,7 +2,10 @@
 * Static words (sign 0; MSB thermometer 1111000, LSB 0000000: magnitude 32) through kit
 * buffer cells. VDDC = vdd + 30 mV sin(2 pi 27.12 MHz t). The larger of the sidebands at
 * fc +/- 27.12 MHz relative to the carrier, over two ripple periods (73.75 ns, 32
-* carrier cycles) ending at 101 ns, from 27 ns: the words load near 13 ns.
+* carrier cycles) ending at 234 ns, from 160 ns: the words load near 13 ns, and the
+* local supply filters of clkbuf and sgen (time constants 20 to 33 ns) settle from
+* their operating point to their running drop for about 4.5 of their time constants
+* before the window (VETIQ design notes, ripple attempt 3).
 .include bench/harness.spice
 
 VDDC vddc 0 SIN({vdd} 0.03 27.12e6)
@@ -22,7 +25,7 @@ xcore vdd vddc 0 clkin vcas en ckr t_lo t_lo t_lo t_hi rfp rfn si sq
 .control
 set num_threads=1
 save v(out)
-tran 10p 101n
+tran 10p 234n
 wrdata ripple.txt v(out)
 .endc
 .end
