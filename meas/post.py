@@ -79,7 +79,8 @@ def stress_names():
     (name, gate, drain, source) over them; 'vss' is 0 V. The array's switches (one LSB
     and one MSB cell of each axis, both branches), sgen's four line drivers and clkbuf's
     output stage (an nMOS to VSS and a pMOS each: sgen's drivers' pMOS to its local
-    supply VDDL, clkbuf's to its local supply vo, its two gates apart; R-8)."""
+    supply VDDL, clkbuf's to its local supply vo, its two gates apart), and the inner
+    nodes of sgen's flip-flops (the inverters they drive, between VDDF and VSS; R-8)."""
     names, devices = [], []
     for ax, kp, kn, bm, bl in (("i", "ip", "in", "im0", "il0"), ("q", "qp", "qn", "qm0", "ql0")):
         for cell, bit in (("l0", bl), ("m0", bm)):
@@ -96,6 +97,12 @@ def stress_names():
         devices.append((f"{line} driver p", line + "b", line, "vddl"))
     devices.append(("clkbuf output n", "ckgn", "ck", "vss"))
     devices.append(("clkbuf output p", "ckgp", "ck", "ckvo"))
+    # sgen's flip-flops on VDDF: each slave node S and output R drives the gates of an
+    # inverter between VDDF and VSS; the seed gate's output SD drives F1's input
+    ff = ["ss", "st", "s1", "s2", "s3", "s0", "sd", "rs", "rt", "r1", "r2", "r3", "r0"]
+    names += ["vddf"] + ff
+    for node in ff:
+        devices.append((f"sgen {node} gate", node, "vddf", "vss"))
     return names, devices
 
 
