@@ -2,10 +2,11 @@
 * Static words (sign 0; MSB thermometer 1111000, LSB 0000000: magnitude 32) through kit
 * buffer cells. VDDC = vdd + 30 mV sin(2 pi 27.12 MHz t). The larger of the sidebands at
 * fc +/- 27.12 MHz relative to the carrier, over two ripple periods (73.75 ns, 32
-* carrier cycles) ending at 234 ns, from 160 ns: the words load near 13 ns, and the
+* carrier cycles) ending at 201 ns, from 127 ns: the words load near 13 ns, and the
 * local supply filters of clkbuf and sgen (time constants 20 to 33 ns) settle from
-* their operating point to their running drop for about 4.5 of their time constants
-* before the window (VETIQ design notes, ripple attempt 3).
+* their operating point to their running drop. At ss_cold the window ending at 101 ns
+* read 2.9 dB low; windows ending at 201 and 234 ns agree to 0.01 dB (VETIQ design
+* notes, ripple attempt 3).
 .include bench/harness.spice
 
 VDDC vddc 0 SIN({vdd} 0.03 27.12e6)
@@ -25,7 +26,7 @@ xcore vdd vddc 0 clkin vcas en ckr t_lo t_lo t_lo t_hi rfp rfn si sq
 .control
 set num_threads=1
 save v(out)
-tran 10p 234n
+tran 10p 201n
 wrdata ripple.txt v(out)
 .endc
 .end
