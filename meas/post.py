@@ -131,13 +131,12 @@ def ripple():
 # is the 4 carrier cycles before that fall, the second the 4 carrier cycles from 8
 # cycles after it: after the I-only to Q-only step the phase still moved 0.4 deg a
 # cycle 6 cycles after the load and 0.04 deg 8.6 cycles after it (bench phase, tt,
-# schematic, first-cut sgen). The phase bench steps after CKR's third rise: after the
-# array's first load (code zero to I-only, near 14 ns) the carrier's phase moves for
-# about 6 cycles (3 deg, then 1.9, 0.7, 0.2, 0.03 a cycle, same run), so its first
-# window starts 26 ns after that load. The leak bench steps after CKR's second rise:
+# schematic, first-cut sgen). The phase bench steps after CKR's seventh rise: the
+# local supply filters of clkbuf and sgen settle from the operating point for about
+# 100 ns, and the carrier's phase drifts with them (bench/phase.sp's header). The leak bench steps after CKR's second rise:
 # its first window holds code zero, settled since the clocks started, and the I-only
 # carrier's amplitude is within 0.1 dB 3 cycles after its load.
-T_STEP = {"phase": 41.5e-9, "leak": 23.3e-9}
+T_STEP = {"phase": 115.25e-9, "leak": 23.3e-9}
 WINDOW, SETTLE = 4 * TC, 8 * TC
 PRESENT_DBM = -10.0     # a full-scale single-axis carrier is near +4.5 dBm
 

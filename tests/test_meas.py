@@ -206,11 +206,12 @@ def test_swap_glitches_count_a_runt_of_0p85_v():
 
 def phase_run(tmp_path, monkeypatch, amp_i, amp_q, q_deg):
     """A synthetic phase.txt: CKR from 3.3 ns, I-only until the load after CKR's fall
-    following the step (after its third rise), then Q-only leading by q_deg."""
+    following the step (after its seventh rise, as bench/phase.sp), then Q-only leading
+    by q_deg."""
     tc = post.TC
-    t = ngspice_time(79e-9, 5e-12)
+    t = ngspice_time(153e-9, 5e-12)
     ckr = np.where(((t - 3.3e-9) % post.FRAME) < post.FRAME / 2, 1.8, 0.0) * (t > 3.3e-9)
-    t_load = 3.3e-9 + 2.5 * post.FRAME + 0.5 * tc
+    t_load = 3.3e-9 + 6.5 * post.FRAME + 0.5 * tc
     w = 2 * np.pi * post.FC
     out = np.where(t < t_load, amp_i * np.cos(w * t), amp_q * np.cos(w * t + math.radians(q_deg)))
     write_wrdata(tmp_path / "phase.txt", t, [out, ckr])
