@@ -104,8 +104,10 @@
 *   ff_cold): both selects are high for about 100 ps and the rising select lifts the
 *   floating output. Inner nodes over 1.98 V at ff_cold (block bench, the nodes it
 *   saves; second cut alike): the line flip-flops' slave node 2.18 V (see the
-*   flip-flop), the seed gate's output 2.15 V, RS 2.03 V, R 2.02 V, the strobes 2.01 V,
-*   and CK itself 2.05 V from clkbuf. Mismatch, layout.
+*   flip-flop), the seed gate's output 2.15 V, RS 2.03 V, R 2.02 V, the strobes 2.01 V
+*   (this bench ran with clkbuf's third cut, whose CK reached 2.05 V; the fourth cut's
+*   CK stays at or under 1.919 V, bench/blocks/clkbuf_supply.sp). Not run: mismatch,
+*   layout.
 
 *----------------------------------------------------------------------
 * Retiming flip-flop, one per quarter (four alike), rising edge of CK, no reset:
