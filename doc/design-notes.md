@@ -268,7 +268,8 @@ with source and drain on CK and gate on c.
   periods); the 0.2 V swing is read over 100-110 ns (was 10-20) and
   bench/blocks/clkbuf_supply.sp reads the last 6 ns of 110 (was 14). The whole-circuit
   ripple bench (window 27-101 ns) was not changed: its figure includes what is left of
-  the settling.
+  the settling. (Integration: the whole-circuit
+  ripple bench's window now ends at 201 ns; "Ripple row, attempt 3 of 3" below.)
 - Renamed nodes: the output stage's gate d is now gp and gn, and its pMOS sits on vo;
   bench/pout.sp saves those and meas/post.py's thin_oxide devices use them.
 
@@ -745,6 +746,54 @@ with other runs (so a little high):
   ps/V at ss_cold, but no trial held the pulse width and the stress limits at every
   corner; the clkbuf fourth cut moves its share from 183 to 227 ps/V), and is not
   finished: the next cut filters the line driver's pMOS supply and takes up the rise.
+
+## Ripple row, attempt 3 of 3: the whole circuit (sgen third cut, clkbuf fourth cut)
+
+- Changes: sgen's sign gates, selects, line drivers and data-line drivers on VDDL
+  (VDDC through 30 ohm and 670 pF), its flip-flops on VDDF (20 ohm, 1 nF, was 500 pF)
+  with a local CKBB for the slave; clkbuf's output stage on its own filtered supply vo
+  (about 130 ohm, 204 pF), vf on about 160 ohm (both sections above). Block figures at
+  27.12 MHz, ss_cold: sgen's CK -> line 263 (rise) / 272 (fall) ps/V (second cut
+  461/448), clkbuf 84.9 ps/V (third cut 183).
+- Runs (bench ripple, signoff sim, extracted array, both cuts together): -36.52 dBc at
+  ss_cold, -39.41 dBc at ss_hot (limit -30; attempt 2: -29.29 and -30.68). The sign-off
+  run's four corners are in the README's results table.
+- Measurement trap found on the way: the bench's window (27 to 101 ns) lay inside the
+  settling of the new local supplies (time constants 20 to 33 ns, from the operating
+  point to their running drop). Same ss_cold run to 234 ns, window of two ripple periods
+  ending at 101 / 134 / 168 / 201 / 234 ns: -39.41 / -37.02 / -36.59 / -36.52 / -36.52
+  dBc (ss_hot: -42.47 / -39.90 / -39.47 / -39.40 / -39.41). So the early window read
+  2.9 dB too well; the bench now ends at 201 ns (window from 127 ns), which agrees with
+  the 234 ns one to 0.01 dB, at about twice the CPU of the 101 ns deck.
+- The row is met at the corners run; the three attempts are recorded (attempt 1: first
+  cut, attempt 2: clkbuf third cut and sgen second cut, attempt 3: this one).
+
+## The local supplies settle for about 100 ns after the operating point: the phase bench
+
+- Seen (bench ripple at ss_cold, carrier phase of each cycle averaged over each ripple
+  period, which removes the ripple's own modulation): the carrier's phase drifts 3.46
+  deg over the first 37 ns block from 20 ns, 0.72 over the next, 0.19, 0.04, then
+  stays (ss_hot 2.81, 0.54, 0.13, 0.03); its amplitude 0.08 dB, then under 0.01 dB.
+- Cause (bench): every bench starts from an operating point, where clkbuf's vf and vo
+  and sgen's VDDF carry no switching current, and settles to the running drop with the
+  filters' 20-33 ns time constants; the clock path's delay follows (about -450 to -900
+  ps/V at DC at ss_cold). In use the clock runs before EN, so clkbuf's supplies have
+  settled, and sgen's bleeds hold VDDL's drop while EN = 0; VDDF's share was not
+  measured alone.
+- Effect on the phase bench: its I-only and Q-only windows were 27 ns apart inside that
+  drift. In the new deck's run at ss_cold, the I-only carrier's own phase moved -1.31
+  deg between the old deck's two window positions (36.5 and 63 ns), -0.35 deg between
+  70 and 97 ns, and -0.01 deg across 105-113 ns.
+- Fix (bench/phase.sp): the step after CKR's seventh rise (115.25 ns; deck 153 ns, was
+  79), so both windows lie after the settling: iq_phase 89.709 deg at ss_cold (signoff
+  sim, extracted array). About twice the phase bench's CPU (12 runs in CI).
+- Not changed: the leak bench (an amplitude ratio at -79 dBc against a -40 dBc limit;
+  the amplitude moves under 0.1 dB), pout (the last frame of 100 ns, amplitude settled
+  to under 0.01 dB), and the top bench, whose burst begins about 25 ns after the start
+  and so includes the drift, as a transmitter enabled together with its clock would.
+- Open for the datasheet and the next cut: where the carrier's phase lands after EN
+  with the clock already running (EN after the supplies settle), which needs a bench of
+  its own.
 
 ## Crossed corners (outside CI)
 
