@@ -83,8 +83,8 @@ Review of the plan
      - comb switches are nfet_g5v0d10v5, off node held at VDD
      - bench pout, own row thin_oxide (array switches, sgen's line drivers, clkbuf's
        output stage)
-     - comb switches are 5 V devices; thin_oxide 2.058 V at ff_cold across sgen's IP
-       driver (unmet, pending; see R-8)
+     - comb switches are 5 V devices; thin_oxide 2.159 V at ff_cold at sgen's
+       flip-flops' inner nodes (unmet, pending; see R-8)
    * - DR-11
      - CI time over budget
      - one code-stepped transient a bench and seed; decks cut to their windows
@@ -136,9 +136,11 @@ Review of the first circuit
      - clkbuf's first stages and sgen's flip-flops on RC-filtered local supplies
      - block bench slopes (``make slopes``); row ripple; attempts recorded in the
        design notes
-     - attempt 2: -29.29 dBc at ss_cold (unmet; -30.68 ss_hot); clkbuf 183 ps/V,
-       sgen 461 / 448 ps/V at 27.12 MHz at ss_cold; attempt 3 begun (sgen third-cut
-       trials, clkbuf fourth cut), not finished
+     - attempt 3 (sgen third cut, its drivers and sign gates on VDDL; clkbuf fourth
+       cut, its output stage on vo): -43.66 dBc tt, -39.40 ss_hot, -36.52 ss_cold,
+       -47.76 ff_cold (met; sign-off run of this landing, window after the local
+       supplies settle); at 27.12 MHz at ss_cold clkbuf 84.9 ps/V, sgen 263 / 272 ps/V
+       (attempt 2: -29.29 dBc at ss_cold, 183 and 461 / 448 ps/V)
    * - R-3
      - sgen's retiming had no margin at nominal VDDC
      - sgen's second cut: decode in one gate before the retiming flip-flops, sign
@@ -176,10 +178,14 @@ Review of the first circuit
      - the pytest cases pass
    * - R-8
      - thin_oxide left out sgen's line drivers
-     - the figure includes the line drivers' devices and clkbuf's output stage
+     - the figure includes the line drivers' devices (pMOS to VDDL), clkbuf's output
+       stage (pMOS to vo) and, from this landing, sgen's flip-flops' slave and output
+       nodes and its seed gate's output
      - row thin_oxide at every corner
-     - 1.867 V tt, 1.687 ss_hot, 1.701 ss_cold, 2.058 V ff_cold (unmet, pending: the
-       sign gate's output kicked above its supply reaches the IP driver's gate)
+     - 1.972 V tt, 1.793 ss_hot, 1.812 ss_cold, 2.159 V ff_cold (unmet, pending): the
+       flip-flops' slave nodes (a pass gate's pMOS lifts a high slave node as CK
+       falls); the array, the line drivers and clkbuf's output stage at most 1.970 V
+       at ff_cold (sign-off run of this landing)
    * - R-9
      - the documents could not be rerun
      - one documentation folder (doc/); block headers quote only figures of decks in

@@ -42,49 +42,48 @@ Figures from ngspice with the kit's models, run by the project's benches under
 simulates their extraction (Magic, capacitance only, fingers merged); clkbuf, div4,
 sgen and the comb are schematics with junction areas and wire estimates. The table is
 the verification run of this landing: `.ci/run` on a clean clone with an empty HOME,
-commit "Pending: rows open after this landing" (later commits change documents, the
-pending list, a comment in sgen's header, sgen's block bench, and two tidy-ups of meas/
-that print the same figures from the same run data: nothing that the sign-off run
-simulates). Rows still open stand in
-`signoff/pending`, with their reasons. The datasheet (doc/datasheet.md) has the main
-curves.
+commit "sgen header: CK's overshoot was the third-cut clkbuf's" (sgen third cut,
+clkbuf fourth cut; later commits change documents and the pending list only, nothing
+that the sign-off run simulates). Rows still open stand in `signoff/pending`, with
+their reasons. The datasheet (doc/datasheet.md) has the main curves.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | state |
 |---|---|---|---|---|---|---|
-| pout (dBm) | >= 3 | +7.50 | +6.84 | +7.67 | +7.90 | met |
-| supply_power (mW) | <= 70 | 49.3 |  |  |  | met (tt only) |
-| ripple (dBc) | <= -30 | -35.75 | -30.68 | -29.29 | -40.58 | pending (ss_cold; attempt 2 of 3) |
-| iq_phase (deg) | 87 to 93 | 89.51 | 89.69 | 89.49 | 89.62 | met |
-| iq_phase_mismatch (deg) | 87 to 93 | 89.17 to 89.60 (samples 1-7); sample 8 stops at 6.29 ns |  |  |  | pending (sample 8) |
-| carrier_leakage (dBc) | <= -40 | -79.15 | -80.55 | -79.99 | -78.47 | met |
-| carrier_leakage_mismatch (dBc) | <= -40 | -79.05 to -79.28 (samples 1-7); sample 8 stops at 6.46 ns |  |  |  | pending (sample 8) |
+| pout (dBm) | >= 3 | +6.89 | +5.58 | +6.68 | +7.55 | met |
+| supply_power (mW) | <= 70 | 47.4 |  |  |  | met (tt only) |
+| ripple (dBc) | <= -30 | -43.66 | -39.40 | -36.52 | -47.76 | met (attempt 3 of 3) |
+| iq_phase (deg) | 87 to 93 | 89.66 | 89.87 | 89.71 | 89.65 | met |
+| iq_phase_mismatch (deg) | 87 to 93 | 89.32 to 89.80 (8 samples) |  |  |  | met |
+| carrier_leakage (dBc) | <= -40 | -78.76 | -79.78 | -79.35 | -78.08 | met |
+| carrier_leakage_mismatch (dBc) | <= -40 | -78.91 to -78.66 (8 samples) |  |  |  | met |
 | divider_start (input cycles) | <= 10 | 5 | 6 | 6 | 5 | met |
-| function_tt (dB) | <= -26 | -37.29 |  |  |  | met |
-| function (dB) | <= -26 | -37.29 | -37.35 | stops at 7.28 ns | stops at 7.28 ns | pending (ss_cold, ff_cold: no figure) |
-| clkbuf_stability (deg) | >= 60 | 90.4 | 87.3 | 91.0 | 96.3 | met |
-| clkbuf_startup (ns) | <= 1000 | 83.0 | 92.2 | 106.0 | 76.6 | met |
+| function_tt (dB) | <= -26 | -36.46 |  |  |  | met |
+| function (dB) | <= -26 | -36.46 | -36.70 | -34.90 | -36.10 | met |
+| clkbuf_stability (deg) | >= 60 | 86.7 | 82.2 | 86.5 | 92.9 | met |
+| clkbuf_startup (ns) | <= 1000 | 129.1 | 134.2 | 127.9 | 122.1 | met |
 | evm, evm_stretch, model_amplitude, model_phase |  |  |  |  |  | not built (model; next issue) |
 | logic_bench, logic_reset, logic_route, logic_setup, logic_hold |  |  |  |  |  | not built (logic bench, flow; next issue) |
-| thin_oxide (V, own) | <= 1.98 | 1.867 | 1.687 | 1.701 | 2.058 | pending (ff_cold) |
-| disabled_current (uA, own) | <= 100 | 29.4 | 29.1 | 25.3 | 30.3 | met |
-| swap_glitches (pulses, own) | 0 | 0 | 0 | stops at 7.28 ns | stops at 7.28 ns | pending (ss_cold, ff_cold: no figure) |
-| scoring_floor (dB, own) | <= -40 | -103.3 | -103.8 | -103.5 | -103.9 | met |
+| thin_oxide (V, own) | <= 1.98 | 1.972 | 1.793 | 1.812 | 2.159 | pending (ff_cold: sgen's flip-flops' inner nodes) |
+| disabled_current (uA, own) | <= 100 | 29.4 | 29.0 | 25.3 | 30.3 | met |
+| swap_glitches (pulses, own) | 0 | 0 | 0 | 0 | 0 | met |
+| scoring_floor (dB, own) | <= -40 | -79.24 | -78.78 | -78.70 | -79.85 | met |
+| carrier_leakage, array alone (dBc; vetiq_array) | <= -40 | -78.89 | -80.39 | -79.60 | -78.20 | met (SIGNOFF PASS) |
 
-That run ended SIGNOFF FAIL for signoff/vetiq.toml only because four rows gave no
-figure somewhere and were not yet in the pending list: function and swap_glitches
-(the top bench stops at 7.28 ns at ss_cold and ff_cold, at the reference modulator's
-repeated PULSE edge), iq_phase_mismatch and carrier_leakage_mismatch (mismatch sample 8
-stops near 6.3 ns). They are listed now, with every other miss of the run (ripple at
-ss_cold, thin_oxide at ff_cold, and the next issue's model and logic rows), so the same
-results give SIGNOFF OPEN; nothing else failed. The planted div4 fault was caught at
-every corner. make stopped after that configuration, so signoff/vetiq_array.toml did not
-run in it; run alone on the same layout and schematic (by hand, while that run went on)
-it ended SIGNOFF PASS: DRC, LVS, extraction, carrier_leakage at the four corners and its
-planted fault caught. Causes and the fixes found for the open rows are in
-doc/design-notes.md.
+The spec check ended OPEN: every failure is on the pending list (thin_oxide, and the
+next issue's model and logic rows). thin_oxide now also probes sgen's flip-flops'
+slave and output nodes and its seed gate's output, which reach 2.159 V at ff_cold (a
+slave pass gate's pMOS lifts a high slave node as CK falls); the array's switches,
+sgen's line drivers and clkbuf's output stage stay at or under 1.970 V there
+(meas/post.py's stress list read on the same run's stress.txt).The planted div4 fault was caught (its four
+start runs, 313 s). signoff/vetiq_array.toml ended SIGNOFF PASS in the same CI: DRC,
+LVS, extraction, carrier_leakage of the array alone at the four corners, its planted
+fault caught.
 
-Other figures of the same run: supply power at tt VDD 39.9 mW, VDDC 9.1 mW, bias
-0.33 mW; I-only carrier +4.51 dBm (tt) to +3.81 dBm (ss_hot) in the leak bench. The
+Other figures of the same run: supply power at tt VDD 37.3 mW, VDDC 9.7 mW, bias
+0.33 mW; I-only carrier +3.92 dBm (tt) to +2.62 dBm (ss_hot) in the leak bench. The
+sgen third cut's pulses are narrower at ss_hot (22.6 to 23.5 % of the carrier in its
+block bench, against a 25 +/- 1.5 % budget) and its lines swing to VDDL, about 60 mV
+under VDDC: pout at ss_hot fell from +6.84 to +5.58 dBm against the second cut. The
 drawn array alone (configuration vetiq_array): zero DRC errors in Magic and KLayout, an
 LVS match, area 22,376 um2, and its planted fault (a clock-spine via left out) caught
 by LVS.
@@ -116,29 +115,32 @@ source (`make rtl gds`) and runs `make test`.
 
 ## Run times
 
-CPU of each bench's run at tt (`/usr/bin/time` on one `signoff sim signoff/vetiq.toml
-BENCH --corner tt --samples 0`, this landing's circuit with the extracted array; up to
-ten runs shared the 8 cores, so these are upper bounds), and the runs in one CI:
+CPU of each run in the verification run of this landing (`.ci/run`, clean clone, 8
+cores; one ngspice thread a run, at most 8 at once, so a run's time from its deck to
+its log is its CPU time; in its last 20 minutes a designer's two runs shared the
+cores, so the top and clkbuf runs at ff_cold are upper bounds):
 
-| bench | simulated | CPU a run at tt | runs in CI | CPU-minutes in CI (at tt's cost) |
+| bench | simulated | CPU a run (tt; range over the runs) | runs in CI | CPU-minutes in CI |
 |---|---|---|---|---|
-| top | 369 ns, whole circuit with its logic and the reference modulator | 2,081 s | 4 | 139 |
-| pout | 100 ns, the logic as kit cells | 778 s | 4 | 52 |
-| ripple | 101 ns | 406 s | 4 | 27 |
-| phase | 79 ns | 315 s | 12 (4 corners, 8 samples) | 63 |
-| leak | 61 ns | 254 s | 12 | 51 |
-| start | 96 ns | 376 s | 4, and 4 for the div4 fault | 50 |
-| clkbuf | loop gain, a 27.12 MHz ripple transient, 150 ns start-up | about 220 s (clkbuf designer's run) | 4 | 15 |
-| scoring | 367 ns, ideal modulators and output networks only | 19 s | 4 | 1 |
-| array_leak (vetiq_array) | 76 ns, the extracted array alone | about 40 s | 4, with DRC, LVS, extraction and its fault | 4 (the whole configuration: 3.5 CPU-minutes, 4.4 minutes) |
-| total | | | | about 400 |
+| top | 296 ns, whole circuit with its logic and the reference modulator | 1,792 s (1,338 to 2,241) | 4 | 115 |
+| pout | 100 ns, the logic as kit cells | 841 s (816 to 909) | 4 | 57 |
+| ripple | 201 ns (window after the local supplies settle) | 862 s (808 to 928) | 4 | 57 |
+| phase | 153 ns (step after the local supplies settle) | 733 s (605 to 787) | 12 (4 corners, 8 samples) | 138 |
+| leak | 61 ns | 258 s (224 to 288) | 12 | 49 |
+| start | 96 ns | 361 s (345 to 378) | 4, and 4 for the div4 fault | about 48 |
+| clkbuf | loop gain, a 27.12 MHz ripple transient read from 230 ns, 150 ns start-up | 375 s (375 to 1,788, ff_cold) | 4 | 54 |
+| scoring | 294 ns, ideal modulators and output networks only | 13 s | 4 | 1 |
+| array_leak (vetiq_array) | 76 ns, the extracted array alone | about 40 s | 4, with DRC, LVS, extraction and its fault | 4 (the whole configuration, previous landing) |
+| total | | | | about 525 |
 
-Whole CI of the verification run (`.ci/run` on a clean clone with an empty HOME, 8
-cores, other designers' runs sharing the cores for its first half hour): 69 minutes to
-the end of signoff/vetiq.toml (its spec check 3,792 s, the div4 fault's four start runs
-330 s); signoff/vetiq_array.toml adds about 4.4 minutes (3.5 CPU-minutes, run alone).
-That is over the 30 minutes aimed at and the 60 allowed: signoff starts the top bench
-after the pout, ripple, phase, leak and start runs, so its four 35-minute runs end the
-check. Next: a shorter top bench (fewer or shorter symbols) and the sgen third cut's
-fewer time points are the levers; the 20 ps step cap saves only 10 % on top (design
-notes).
+Whole CI of the verification run: the spec check of signoff/vetiq.toml took 4,622 s
+(77 minutes), the div4 fault's four start runs 313 s, and
+signoff/vetiq_array.toml about 2 minutes; the whole `.ci/run` 5,047 s (84 minutes). That is over the 60 minutes allowed and the 30 aimed at, and over
+the 480 CPU-minutes that 60 minutes on 8 cores give: this landing bought the ripple row
+(the ripple bench's window after the local supplies settle, twice its CPU), a phase
+figure free of the supplies' settling drift (twice the phase bench's CPU, 12 runs),
+and clkbuf's settled ripple window (its ff_cold run 30 minutes); the top bench's
+burst went from 8 to 6 symbols (about 20 % less). Levers for the next landing (design
+notes): start the benches from a settled clock path (the clock running with EN = 0
+before the measured part, which simulates few switching devices), and a shorter
+clkbuf transient at ff_cold.
