@@ -1,4 +1,4 @@
-# VETIQ datasheet (second circuit: drawn arrays, second-cut sgen, third-cut clkbuf)
+# VETIQ datasheet (third circuit: drawn arrays, third-cut sgen, fourth-cut clkbuf)
 
 2x7-bit RF-DAC quadrature modulator for the 433.92 MHz transmitter of a sub-GHz IoT
 radio, SKY130. Every figure here names its run; all are from ngspice with the kit's
@@ -24,8 +24,8 @@ differential clock phases. VETIQ keeps that and changes:
   1.736 GHz input (no polyphase filter, no high-speed dynamic divider);
 - each branch has an nfet_g5v0d10v5 cascode instead of series-capacitor swing
   limiting: the drains swing about VDD +/- 0.6 V (up to 2.4 V at tt) on a 5 V oxide,
-  the 1.8 V switches below see about VDDC (their gates' lines overshoot it at ff_cold:
-  row thin_oxide, open), and the cascode sets the unit current
+  the 1.8 V switches below see at most about VDDC (1.951 V at ff_cold), and the
+  cascode sets the unit current
   from a replica bias, so the output follows a reference, not the corner;
 - the 6-bit magnitude is split 3+3 into seven MSB cells of eight units and seven LSB
   cells of one, all unary (thermometer), so no binary-weighted cell glitches;
@@ -55,14 +55,16 @@ the sign-off run of signoff/vetiq.toml; extracted arrays), at tt unless the row 
 
 | figure | value | run |
 |---|---|---|
-| output power, I = Q = +63, 50 ohm | +7.50 dBm (+6.84 ss_hot to +7.90 ff_cold) | bench pout, four corners |
-| supply power, I = Q = +63 | 49.3 mW (VDD 39.9, VDDC 9.1, bias 0.33) | bench pout, tt |
-| I/Q phase (Q-only against I-only) | 89.51 deg (89.49 to 89.69 at the four corners) | bench phase |
-| carrier at code zero | -79.15 dBc re I-only full scale (-78.5 to -80.6 at the four corners) | bench leak |
-| 64-QAM burst EVM, whole circuit with logic | -37.29 dB (-37.35 ss_hot; ss_cold and ff_cold give no figure: the run stops at 7.28 ns, pending) over every carrier cycle, against the reference modulator in the same deck | bench top |
-| ripple sideband, 30 mV at 27.12 MHz on VDDC | -35.75 dBc (-29.29 at ss_cold: unmet) | bench ripple |
+| output power, I = Q = +63, 50 ohm | +6.89 dBm (+5.58 ss_hot to +7.55 ff_cold) | bench pout, four corners |
+| supply power, I = Q = +63 | 47.4 mW (VDD 37.3, VDDC 9.7, bias 0.33) | bench pout, tt |
+| I/Q phase (Q-only against I-only) | 89.66 deg (89.65 to 89.87 at the four corners; 89.32 to 89.80 over 8 mismatch samples at tt) | bench phase |
+| carrier at code zero | -78.76 dBc re I-only full scale (-78.08 to -79.78 at the four corners) | bench leak |
+| 64-QAM burst EVM, whole circuit with logic | -36.46 dB (-34.90 ss_cold to -36.70 ss_hot) over every carrier cycle, against the reference modulator in the same deck | bench top |
+| ripple sideband, 30 mV at 27.12 MHz on VDDC | -43.66 dBc (-36.52 at ss_cold, the worst corner) | bench ripple |
 | divider start after EN | 5 input cycles (6 at ss_hot and ss_cold) | bench start |
-| largest voltage across a 1.8 V device | 1.867 V (2.058 V at ff_cold: unmet) | bench pout |
+| largest voltage across a 1.8 V device | 1.972 V (2.159 V at ff_cold: unmet, sgen's flip-flops' inner nodes) | bench pout |
+| clock-path local supplies | clkbuf: vf (about 160 ohm, 204 pF) and vo (about 130 ohm, 204 pF); sgen: VDDF (20 ohm, 1 nF) and VDDL (30 ohm, 670 pF) | schematics |
+| MOS capacitor gate area of those filters | about 0.25 mm2 (clkbuf 0.052, sgen 0.198) | schematics (not drawn) |
 
 ![constellation](top_constellation.png)
 
@@ -89,15 +91,24 @@ corner (row divider_start). sgen drives the lines from each axis's first word lo
 after CKR's first fall (about 10 ns after EN), with whole pulses only. A transmitter
 that needs a known start phase retimes EN on CLKIN.
 
+The clock path's local supplies (above) settle to their running drop with time
+constants of 20 to 33 ns. Started together with the clock (as every bench starts, from
+an operating point), the carrier's phase drifts by about 3.5 deg in the first 37 ns
+and 0.7 deg in the next at ss_cold (bench ripple's run, per-cycle phase averaged over
+each ripple period), and its amplitude by under 0.1 dB. With the clock running before
+EN, clkbuf's supplies have settled, and sgen's bleeds (one an axis, on while the axis
+is not loaded) hold VDDL at its running drop while EN = 0; the drift left after EN in
+that use was not simulated. The bleeds draw about 1.1 mA an axis from VDDC while EN =
+0 at tt (estimate from the part values, not simulated).
+
 ## Known limits of this circuit
 
-- The ripple row misses at ss_cold (-29.29 dBc against -30): sgen's CK-to-line path
-  still moves about 450 ps/V at 27.12 MHz there (design notes, ripple attempts).
-- At ff_cold the IP line driver's gate, the data lines and CK rise 50 to 80 mV above
-  VDDC, 2.06 V across a 1.8 V device (row thin_oxide, pending).
-- sgen's pulses are 26.2 to 27.8 % of the carrier period at ss_cold (25 +/- 1.5 % is
-  the block's budget).
-- Mismatch sample 8 of the phase and leak benches stops at about 6.3 ns (time step too
-  small), so those two rows have no figure for it.
-- The input buffer gives no CK from a 0.2 V input at ss_cold (margin run).
+- At ff_cold the inner nodes of sgen's flip-flops reach 2.159 V (row thin_oxide,
+  pending): a slave pass gate's pMOS lifts a high slave node as CK falls; at tt they
+  reach 1.972 V. The array, the line drivers and clkbuf's output stage stay at or under
+  1.970 V at ff_cold.
+- sgen's pulses are 22.6 to 23.5 % of the carrier period at ss_hot (25 +/- 1.5 % is the
+  block's budget; block bench), and 25.5 to 26.6 % at ss_cold with VDDC at 1.59 V.
+- The input buffer's CK from a 0.2 V input at ss_cold runs but does not swing fully
+  (-0.015 to 1.25 V, bench clkbuf's margin run).
 - Not built yet: the model, the logic's bench and flow, two of the four planted faults.
