@@ -108,8 +108,9 @@ Second review of the plan
      - every carrier cycle scored against a reference modulator behind its own copy
        of the output network in the same deck (see R-1)
      - bench scoring, own row scoring_floor
-     - scoring at tt: -103.7 dB (ideal modulator timed by the logic); the same deck
-       with the I code one cycle late, by hand: -15.4 dB
+     - scoring at tt: -79.24 dB in the sign-off run of this landing (-103.7 dB with
+       PULSE-source references, earlier landing); the same deck with the I code one
+       cycle late, by hand, earlier landing: -15.4 dB
 
 Review of the first circuit
 ---------------------------
@@ -129,8 +130,10 @@ Review of the first circuit
      - pytest (tests/test_meas.py: dead axis, 1 dB and 3 deg, sign one cycle late
        worse than -26 dB; ideal better than -40 dB); rows function_tt, function,
        scoring_floor
-     - the pytest cases pass; function_tt -37.29 dB; function -37.35 dB at ss_hot and
-       no figure at ss_cold and ff_cold (pending); scoring_floor -103.3 to -103.9 dB
+     - the pytest cases pass; function_tt -36.46 dB; function -34.90 (ss_cold) to
+       -36.70 dB (ss_hot) at the four corners; scoring_floor -78.70 to -79.85 dB (the
+       reference's pulses are now smooth thresholds of a cosine, the scored modulator's
+       are PULSE sources: design notes); sign-off run of this landing
    * - R-2
      - ripple fails at ss_cold even with sgen mended
      - clkbuf's first stages and sgen's flip-flops on RC-filtered local supplies
@@ -147,12 +150,12 @@ Review of the first circuit
        exchange behind them
      - block bench sgen_timing (``make sgen-margins``) at every corner and at VDDC
        1.59 V; the crossings VDDC 1.62 V under VDD 1.98 V and the reverse
-     - second cut, make sgen-margins: setup 121 ps and hold 144 ps at ss_cold, 100 ps
-       setup at ss_cold_159, hold 66 ps at ff_cold; data lines 131 ps or more from the
-       pulses; pulse width 26.2-27.8 % at ss_cold (over 26.5 %, open); the phase,
-       leak, pout, ripple and start benches load every word at every corner; the top
-       bench ran at tt and ss_hot and stopped at 7.28 ns at ss_cold and ff_cold (the
-       reference modulator's PULSE edge; pending); the crossings pass their timing
+     - third cut, make sgen-margins (schematic): setup 100 ps and hold 115 ps at
+       ss_cold, setup 64 ps and selects 17 ps at ss_cold_159, hold 57 ps at ff_cold;
+       data lines 110 ps or more from the pulses; pulse width 22.55-23.50 % at ss_hot
+       and 22.42-23.55 % at ss_hot_159, 25.47-26.58 % at ss_cold_159 (open); every
+       whole-circuit bench loads its words at every corner (sign-off run of this
+       landing); crossings run on the third cut: tt_vddc_hi only
    * - R-4
      - swap_glitches counted at VDD / 2 only
      - pulses counted at VDDC / 2 and at 0.3 VDDC
