@@ -146,8 +146,8 @@ Review of the first circuit
        (attempt 2: -29.29 dBc at ss_cold, 183 and 461 / 448 ps/V)
    * - R-3
      - sgen's retiming had no margin at nominal VDDC
-     - sgen's second cut: decode in one gate before the retiming flip-flops, sign
-       exchange behind them
+     - sgen's second and third cuts: a seeded token chain of CK retiming flip-flops
+       (no decode gate in the setup path), sign exchange behind them
      - block bench sgen_timing (``make sgen-margins``) at every corner and at VDDC
        1.59 V; the crossings VDDC 1.62 V under VDD 1.98 V and the reverse
      - third cut, make sgen-margins (schematic): setup 100 ps and hold 115 ps at
