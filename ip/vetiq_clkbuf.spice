@@ -40,17 +40,18 @@
 * by vetiq_div4 (EN = 0) plus 100 fF; 0.4 V input unless stated). Deck bench/clkbuf.sp
 * (signoff sim ... clkbuf --samples 0) at each corner:
 *   corner   phase margin  crossover  start-up  CK delay  27.12 MHz ripple  0.2 V input
-*   tt       not run       not run    not run   not run   not run           not run
-*   ss_hot   82.2 deg      273 MHz    not run   226.2 ps  57.1 ps/V         not run
-*   ss_cold  86.5 deg      100 MHz    127.3 ns  263.7 ps  84.9 ps/V         CK 1.27 V swing
-*   ff_cold  92.9 deg      391 MHz    122.1 ns  103.0 ps  29.1 ps/V         CK 1.95 V swing
+*   tt       86.7 deg      342 MHz    129.1 ns  158.0 ps  41.5 ps/V         CK 1.77 V swing
+*   ss_hot   82.2 deg      273 MHz    134.2 ns  224.6 ps  56.7 ps/V         CK 1.60 V swing
+*   ss_cold  86.5 deg      100 MHz    127.9 ns  262.4 ps  85.4 ps/V         CK 1.24 V swing
+*   ff_cold  92.9 deg      391 MHz    122.1 ns  101.6 ps  28.6 ps/V         CK 1.94 V swing
+*   (the sign-off run of the landing that integrated this cut, schematic)
 *   Delay: CLKIN rising zero crossing -> CK rising through VDDC / 2, mean of 64 CK
 *   periods. Ripple: 30 mV 27.12 MHz on VDDC, the delay's 27.12 MHz component, peak
 *   / 30 mV, over 64 CK periods from 230 ns (the filters settled); its phase is
 *   67-75 deg against the ripple. Third cut: 183 ps/V at ss_cold and 79 at tt
 *   (window from 60 ns, settled for its 13 ns filter); second cut 510 and 190.
 *   0.2 V input: CK's swing over 100-110 ns. At ss_cold CK runs from 0.2 V (third cut:
-*   no CK) but spans only -0.015 to 1.25 V, not every period to VDDC: open.
+*   no CK) but swings only 1.24 V, not every period to VDDC: open.
 *   Start-up: VDDC ramp 0 -> vdd in 100 ns with the clock running, to full-swing CK
 *   (10 % and 90 % of the instantaneous VDDC in every later period).
 *   Loop gain: .ac, loop opened by 1 MH between A and G, test signal into G through 1 F.
