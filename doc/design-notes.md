@@ -825,7 +825,7 @@ sgen-crossings`; schematic blocks):
 |---|---|
 | clkbuf (fourth cut) | passes: phase margin 86.4 to 92.7 deg, start-up 121.0 to 136.6 ns, 27.12 MHz ripple 27.7 to 58.1 ps/V (highest tt_vddc_lo) |
 | div4 | passes: phases in order within 5 CK edges at every EN timing |
-| sgen (third cut) | timing passes at all five: setup margin 191 to 300 ps, hold 70 to 105 ps, selects 179 ps or more, data lines 136 ps or more after and 325 ps or more before the pulses (tt_vddc_hi), widths 24.0 to 24.4 %, no glitch; stress misses at tt_vddc_hi: 1.984 V across a driver device (line 1.968 V, data lines 1.963 V); the flip-flops' inner nodes are not in this bench's figure (2.17 V there in sgen's own run of the crossing) |
+| sgen (third cut) | timing passes at all five: setup margin 191 to 300 ps, hold 70 to 105 ps, selects 179 ps or more, data lines 131 ps or more after and 312 ps or more before the pulses, widths 24.0 to 24.4 %, no glitch; stress misses at tt_vddc_hi: 1.984 V across a driver device (line 1.968 V, data lines 1.963 V); the flip-flops' inner nodes are not in this bench's figure (2.17 V there in sgen's own run of the crossing) |
 
 What failed: sgen's stress at tt_vddc_hi, the driver's gate at a sign change (1.984 V)
 and the flip-flops' inner nodes, the same causes that keep the row thin_oxide open at
