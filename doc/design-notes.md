@@ -583,6 +583,25 @@ the whole `make sgen-margins` below.
   ss_cold). A smaller VDDL drop costs the stress margin it buys; a rise path with
   less pMOS delay at hot (the driver's pMOS is the largest part) is the lever left.
 
+## sgen, fourth cut: begun in a run folder (branch sgen5; not integrated)
+
+- Begun this landing, after the verification run, for the next one. Its block bench
+  rates every sgen device by |Vgs|, |Vgd| and |Vds| (scripts/sgen_nodes.py on that
+  branch, sgen alone with an ideal clock, ff_cold): in the integrated third cut 612 of
+  660 devices exceed 1.98 V somewhere in the run, the worst 2.344 V. Where VDDC itself
+  is 1.98 V, any node that rings over its rail, or any stack's inner node that floats,
+  passes the limit: the flip-flops' slave and master nodes (0.16 to 0.21 V over VDDF
+  as their pass gates close), keepers' floating stack nodes (up to 2.34 V Vds), and the
+  strobes, frame flip-flops and word latches on unfiltered VDDC.
+- On that branch: keepers as an inverter and a transmission gate (no floating stack
+  node), the selects from one inverter (driver gate at a sign change 1.969 V at
+  ff_cold, was 1.988), a pull-up holding the sign gate's output while both selects are
+  low, a VDDF bleed while EN = 0; worst device 2.242 V, the probed flip-flop nodes still
+  2.159 V; pulse width at ss_hot still 22.45-23.27 %. Not run on the whole circuit.
+- So the row thin_oxide needs every 1.8 V node of sgen held under VDDC's top with
+  margin (local supplies under VDDC for the VDDC-domain logic too, and no node that
+  floats through a clock edge), not one overshoot mended at a time.
+
 ## array, comb and the bench's balun and bias
 
 - Comb switch overstress (DR-10): with nfet_01v8 switches and a VDD/2 bias, the on
