@@ -43,7 +43,7 @@ simulates their extraction (Magic, capacitance only, fingers merged); clkbuf, di
 sgen and the comb are schematics with junction areas and wire estimates. The table is
 the verification run of this landing: `.ci/run` on a clean clone with an empty HOME,
 commit "sgen header: CK's overshoot was the third-cut clkbuf's" (sgen third cut,
-clkbuf fourth cut; later commits change documents, plots and comment lines of
+clkbuf fourth cut; later commits change documents, plots, a reason in the pending list and comment lines of
 clkbuf's header only, nothing that the sign-off run simulates). Rows still open stand in `signoff/pending`, with
 their reasons. The datasheet (doc/datasheet.md) has the main curves.
 
