@@ -133,9 +133,10 @@ def ripple():
 # cycle 6 cycles after the load and 0.04 deg 8.6 cycles after it (bench phase, tt,
 # schematic, first-cut sgen). The phase bench steps after CKR's seventh rise: the
 # local supply filters of clkbuf and sgen settle from the operating point for about
-# 100 ns, and the carrier's phase drifts with them (bench/phase.sp's header). The leak bench steps after CKR's second rise:
-# its first window holds code zero, settled since the clocks started, and the I-only
-# carrier's amplitude is within 0.1 dB 3 cycles after its load.
+# 100 ns, and the carrier's phase drifts with them (bench/phase.sp's header). The leak
+# bench steps after CKR's second rise: its first window holds code zero, settled since
+# the clocks started, and the I-only carrier's amplitude is within 0.1 dB 3 cycles
+# after its load.
 T_STEP = {"phase": 115.25e-9, "leak": 23.3e-9}
 WINDOW, SETTLE = 4 * TC, 8 * TC
 PRESENT_DBM = -10.0     # a full-scale single-axis carrier is near +4.5 dBm
