@@ -30,8 +30,14 @@ VD VDDV 0 {vdd}
 Vsrc src 0 SIN(0 {amp} 1735.68e6)
 VEN EN 0 0
 * loop-gain copy: loop break shorted at DC (the bias loop is closed), open at every
-* .ac frequency
-Rsl src CLKINL 50
+* .ac frequency. Its input is CLKIN's level at the operating point (the sine source's
+* 0 V) behind the same 50 ohms, from a source of its own, and its supply VD is set to
+* 0 V after the .ac, so that the copy is dead in the transients: driven by the clock
+* it cost 6 times the transients' CPU at ff_cold (13 Newton iterations a time point),
+* and held at its trip point it was slower still (VETIQ design notes, the clkbuf
+* bench's run time)
+VCL srcl 0 0
+Rsl srcl CLKINL 50
 XB VDDV 0 CLKINL A G CKL vetiq_clkbuf_core
 Lbrk A G 1e6
 Cinj G inj 1
@@ -60,6 +66,8 @@ let fcm = fcross/1e6
 echo "loop_gain_dc_db = $&t0db"
 echo "loop_crossover_mhz = $&fcm"
 echo "phase_margin_deg = $&pm"
+* the loop-gain copy is not part of the transients: its supply off
+alter VD dc = 0
 
 * ---- delay's 27.12 MHz ripple sensitivity (the buffer as used) ----
 * (numbers kept in control variables: a vector lives in the plot that made it)

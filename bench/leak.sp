@@ -3,8 +3,9 @@
 * words: code zero from the start; at 23.3 ns, about 1.6 ns after CKR's second rise
 * (where the logic launches a word), they step to I-only, which sgen loads after
 * CKR's next fall. Each carrier phasor is taken over 4 carrier cycles: those before
-* that fall, and those from 8 cycles after it. meas/post.py checks that the change
-* lies where the logic would launch it (0.3 to 6.9 ns after a CKR rise).
+* that fall, and those from 4 cycles after it. meas/post.py checks that the change
+* lies where the logic would launch it (0.3 to 6.9 ns after a CKR rise), reading the
+* step's time from VION below.
 .include bench/harness.spice
 
 VDDC vddc 0 {vdd}
@@ -25,7 +26,7 @@ xcore vdd vddc 0 clkin vcas en ckr t_lo t_lo t_lo t_hi rfp rfn si sq
 .control
 set num_threads=1
 save v(out) v(ckr)
-tran 10p 61n
+tran 10p 51n
 wrdata leak.txt v(out) v(ckr)
 .endc
 .end

@@ -2,12 +2,15 @@
 * Static words (sign 0; MSB thermometer 1111000, LSB 0000000: magnitude 32) through kit
 * buffer cells. VDDC = vdd + 30 mV sin(2 pi 27.12 MHz t). The larger of the sidebands at
 * fc +/- 27.12 MHz relative to the carrier, over two ripple periods (73.75 ns, 32
-* carrier cycles) ending at 201 ns, from 127 ns: the words load near 13 ns, and the
-* local supply filters of clkbuf and sgen (time constants 20 to 33 ns) settle from
-* their operating point to their running drop. At ss_cold the window ending at 101 ns
-* read 2.9 dB low; windows ending at 201 and 234 ns agree to 0.01 dB (VETIQ design
-* notes, ripple attempt 3).
+* carrier cycles) ending at 150 ns, from 76 ns. The clock path starts at its running
+* level (bench/clock_running.spice), as in use; the words load near 13 ns, and sgen's
+* local supplies settle after that with time constants of about 20 ns. At ss_cold
+* (schematic with the drawn array, third-cut sgen) windows ending at 130 to 201 ns read
+* -36.43 to -36.75 dBc, 150 ns -36.54, 201 ns -36.54; the deck without the clock path's
+* initial levels read -36.52 at 201 ns and -35.22 to -37.25 for windows ending at 120
+* to 201 ns (VETIQ design notes, the clock path started at its running level).
 .include bench/harness.spice
+.include bench/clock_running.spice
 
 VDDC vddc 0 SIN({vdd} 0.03 27.12e6)
 VENS ens 0 PWL(0 0 2n 0 2.1n {vdd})
@@ -26,7 +29,7 @@ xcore vdd vddc 0 clkin vcas en ckr t_lo t_lo t_lo t_hi rfp rfn si sq
 .control
 set num_threads=1
 save v(out)
-tran 10p 201n
+tran 10p 150n
 wrdata ripple.txt v(out)
 .endc
 .end

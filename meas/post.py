@@ -7,6 +7,7 @@ Usage: python3 -m meas.post BENCH   (BENCH: pout ripple phase leak start top sco
 import math
 import os
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -126,19 +127,52 @@ def ripple():
     print(f"sideband_dbc = {spectrum.sideband_dbc(t, v['out'], FC, FR, t0, t1):.2f}")
 
 
-# Phase and leak benches: the code steps at T_STEP, where the logic would launch a
-# word (1.6 ns after a CKR rise); sgen loads it after CKR's next fall. The first window
-# is the 4 carrier cycles before that fall, the second the 4 carrier cycles from 8
-# cycles after it: after the I-only to Q-only step the phase still moved 0.4 deg a
-# cycle 6 cycles after the load and 0.04 deg 8.6 cycles after it (bench phase, tt,
-# schematic, first-cut sgen). The phase bench steps after CKR's seventh rise: the
-# local supply filters of clkbuf and sgen settle from the operating point for about
-# 100 ns, and the carrier's phase drifts with them (bench/phase.sp's header). The leak
-# bench steps after CKR's second rise: its first window holds code zero, settled since
-# the clocks started, and the I-only carrier's amplitude is within 0.1 dB 3 cycles
-# after its load.
-T_STEP = {"phase": 115.25e-9, "leak": 23.3e-9}
-WINDOW, SETTLE = 4 * TC, 8 * TC
+# Phase and leak benches: the code steps where the deck's source VION begins to change
+# (read from the deck as run, run.sp, so that deck and figure hold one number). It must
+# lie where the logic would launch a word (1.6 ns after a CKR rise); sgen loads it after
+# CKR's next fall. The first window is the 4 carrier cycles before that fall, the
+# second the 4 carrier cycles from 8 cycles after it: after the I-only to Q-only step
+# the phase still moved 0.4 deg a cycle 6 cycles after the load and 0.04 deg 8.6 cycles
+# after it (bench phase, tt, schematic, first-cut sgen). The phase bench steps after
+# CKR's fifth rise, with the clock path started at its running level: the I-only
+# carrier's phase moves 0.05 deg (tt) and 0.10 deg (ss_cold) between the two window
+# positions as sgen's local supplies settle after EN (bench/phase.sp's header). The
+# leak bench steps after CKR's second rise: its first window holds code zero, settled
+# since the clocks started; its second window starts 4 cycles after the load, where the
+# I-only carrier's amplitude is settled: carrier_dbc read from 4 and from 8 cycles
+# after it differ by 0.02 to 0.03 dB at the four corners (the verification run's leak
+# runs of the previous landing, read again from their waveforms).
+SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+
+
+def spice_number(word):
+    """A SPICE number with an optional scale suffix ('78.37n'), or MeasError."""
+    m = re.fullmatch(r"([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[fpnumk])?s?", word.strip().lower())
+    if not m:
+        raise MeasError(f"not a SPICE number: {word!r}")
+    return float(m.group(1)) * SPICE_SCALE.get(m.group(2), 1.0)
+
+
+def deck_step_time():
+    """The time at which the deck's code-step source VION leaves its first level: the
+    second corner of its PWL(0 V0 T V0 T' V1), from the deck as run."""
+    deck = run_dir() / "run.sp"
+    if not deck.exists():
+        raise MeasError(f"{deck} is missing: the code step's time is read from the deck")
+    for line in deck.read_text().splitlines():
+        if line.upper().startswith("VION "):
+            m = re.search(r"PWL\s*\(([^)]*)\)", line, re.I)
+            if not m:
+                break
+            words = m.group(1).split()
+            if len(words) < 6 or spice_number(words[0]) != 0.0 or words[1] != words[3]:
+                raise MeasError(f"VION's PWL is not a single step: {line.strip()}")
+            return spice_number(words[2])
+    raise MeasError("the deck has no VION PWL source: no code step to read")
+
+
+WINDOW = 4 * TC
+SETTLE = {"phase": 8 * TC, "leak": 4 * TC}
 PRESENT_DBM = -10.0     # a full-scale single-axis carrier is near +4.5 dBm
 
 
@@ -152,16 +186,18 @@ def require_carrier(p, what):
 def _two_windows(bench):
     t, v = read_wrdata(run_dir() / f"{bench}.txt", ["out", "ckr"])
     level = vdd() / 2
-    check_launch_window(t, v["ckr"], T_STEP[bench], level)
+    t_step = deck_step_time()
+    check_launch_window(t, v["ckr"], t_step, level)
     _, fall = pulses.edges(t, v["ckr"], level)
-    fall = fall[fall > T_STEP[bench]]
+    fall = fall[fall > t_step]
     if len(fall) == 0:
         raise MeasError("CKR does not fall after the code change")
     tf = fall[0]
-    if tf + SETTLE + WINDOW > t[-1]:
+    settle = SETTLE[bench]
+    if tf + settle + WINDOW > t[-1]:
         raise MeasError("the run ends before the second window")
     a = spectrum.phasor(t, v["out"], FC, tf - WINDOW, tf)
-    b = spectrum.phasor(t, v["out"], FC, tf + SETTLE, tf + SETTLE + WINDOW)
+    b = spectrum.phasor(t, v["out"], FC, tf + settle, tf + settle + WINDOW)
     return a, b
 
 

@@ -206,12 +206,14 @@ def test_swap_glitches_count_a_runt_of_0p85_v():
 
 def phase_run(tmp_path, monkeypatch, amp_i, amp_q, q_deg):
     """A synthetic phase.txt: CKR from 3.3 ns, I-only until the load after CKR's fall
-    following the step (after its seventh rise, as bench/phase.sp), then Q-only leading
-    by q_deg."""
+    following the step (after its fifth rise, as bench/phase.sp), then Q-only leading
+    by q_deg; run.sp holds the deck's step source."""
     tc = post.TC
-    t = ngspice_time(153e-9, 5e-12)
+    t = ngspice_time(116e-9, 5e-12)
     ckr = np.where(((t - 3.3e-9) % post.FRAME) < post.FRAME / 2, 1.8, 0.0) * (t > 3.3e-9)
-    t_load = 3.3e-9 + 6.5 * post.FRAME + 0.5 * tc
+    t_load = 3.3e-9 + 4.5 * post.FRAME + 0.5 * tc
+    (tmp_path / "run.sp").write_text("* step source as in bench/phase.sp\n"
+                                     "VION ion 0 PWL(0 {vdd} 78.37n {vdd} 78.47n 0)\n")
     w = 2 * np.pi * post.FC
     out = np.where(t < t_load, amp_i * np.cos(w * t), amp_q * np.cos(w * t + math.radians(q_deg)))
     write_wrdata(tmp_path / "phase.txt", t, [out, ckr])
@@ -224,6 +226,18 @@ def test_phase_reads_quadrature(tmp_path, monkeypatch, capsys):
     post.phase()
     got = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert abs(float(got["iq_phase_deg"]) - 90.0) < 0.05
+
+
+def test_phase_step_read_from_the_deck_outside_the_launch_window_fails(tmp_path, monkeypatch):
+    """The step's time comes from the deck as run: a deck whose words change 17 ns after
+    CKR's rise (not where the logic launches), or with no step source, gives no figure."""
+    phase_run(tmp_path, monkeypatch, 0.5, 0.5, 90.0)
+    (tmp_path / "run.sp").write_text("VION ion 0 PWL(0 {vdd} 76n {vdd} 76.1n 0)\n")
+    with pytest.raises(MeasError):
+        post.phase()
+    (tmp_path / "run.sp").write_text("* no step source\n")
+    with pytest.raises(MeasError):
+        post.phase()
 
 
 def test_phase_of_leakage_only_gives_no_figure(tmp_path, monkeypatch):

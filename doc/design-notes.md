@@ -893,3 +893,64 @@ ff_cold. Everything else passes at the crossings.
   reference's tanh shape too. So the residue is the two pulse shapes' different
   harmonic content through the network while codes step (and 1.4 dB of it the
   integration's damping), about 53 dB under the function rows' -26 dB: kept.
+
+## The clock path started at its running level (run time, R-6)
+
+- Seen (bench phase with the step after CKR's seventh rise, schematic with the drawn
+  array, third-cut sgen, fourth-cut clkbuf, signoff sim one corner at a time, supplies
+  saved and averaged over each carrier cycle): from the operating point, where CLKIN
+  stands still, clkbuf's vf and vo start away from their running level (tt: vf 12 mV
+  over it, vo 20 mV under; ss_cold both about 53 mV over; ff_cold vf 18 mV and vo
+  130 mV under, the output stage's crossover current at its trip point) and settle with
+  time constants of 26 to 33 ns. The carrier's phase follows: the I-only carrier's
+  phase moved 0.33 deg at ss_cold between the windows of a step after the fifth rise.
+  The running levels are a near-constant share of VDDC: vf 0.9612 (tt), 0.9642
+  (ss_cold), 0.9619 (ff_cold); vo 0.9662, 0.9673, 0.9698.
+- Fix (bench/clock_running.spice, in the phase and ripple benches): `.ic` starts vf at
+  0.962 VDDC and vo at 0.968 VDDC, the state in use, where the clock runs before EN.
+  Not in pout (its thin_oxide figure keeps the clock's own start, where CK's first
+  edges ride on an unsettled vo), leak (an amplitude ratio), start and top (unchanged
+  this landing).
+- Phase bench, same runs with the initial levels (deck still 153 ns): iq_phase 89.659
+  deg at tt (89.661 without), 89.784 at ss_cold (89.709 without: the run without them
+  was still settling at its windows, vf 0.7 mV over its final level at 147 ns). The
+  I-only carrier's phase between the two window positions of a step after CKR's third,
+  fourth and fifth rise: tt -0.195, -0.091, -0.051 deg; ss_cold -0.440, -0.195, -0.098
+  (without the initial levels -1.174, -0.611, -0.333). What is left is sgen's VDDL and
+  VDDF settling after EN. The deck steps after the fifth rise (78.37 ns), 116 ns long
+  (was 153 ns).
+- Ripple bench at ss_cold with the initial levels (201 ns run, sideband read over two
+  ripple periods ending at 120 to 201 ns): -36.04, -36.43 (130), -36.75 (140), -36.54
+  (150), -36.46 (160), -36.55 (180), -36.54 (201) dBc; the previous landing's
+  verification run without them: -35.22, -36.43, -37.25, -36.45, -36.24, -36.67,
+  -36.52. The deck ends at 150 ns (was 201 ns).
+- Also seen in both benches: with static words the carrier's per-cycle amplitude and
+  phase step by about 0.007 dB and 0.3-0.45 deg every 12 carrier cycles (27.65 ns);
+  present with and without the initial levels, not explained yet; the 4-cycle windows
+  and the ripple bench's two-period window read it as it falls.
+
+## The clkbuf bench's run time (R-6)
+
+- Seen: bench clkbuf took 1,788 s at ff_cold in the previous landing's verification
+  run against 375 s at tt. Its ripple transient at ff_cold: 42,734 time points for
+  272 ns with 13.3 Newton iterations each (ngspice rusage).
+- Cause: the loop-gain copy (the buffer core with its bias loop opened by a 1 MH
+  inductor and a 1 F injection capacitor) ran in every transient, driven by the clock.
+  A 30 ns piece of the transient at ff_cold: 56 s with the copy, 9.2 s without it; with
+  the copy's input held at CLKIN's DC level (so that it sits at its trip point) more
+  than 600 s for the same piece (stopped).
+- Fix (bench/clkbuf.sp): the copy's input from its own 0 V source behind 50 ohms (its
+  operating point, and so the .ac, as before), and its supply VD set to 0 V after the
+  .ac: the copy is dead in the transients. bench clkbuf at ff_cold (signoff sim): 330 s
+  of analysis for all three transients (ripple 117 s, 0.2 V input 116 s, start-up 97
+  s), with the same figures: phase margin 92.94 deg, start-up 122.14 ns, 0.2 V swing
+  1.943 V, ck_ripple_ps_per_v 28.61 (28.62 in the previous verification run).
+
+## The leak bench's second window (run time, R-6)
+
+- The leak bench's I-only window began 8 carrier cycles after the load. Read again from
+  the previous landing's verification-run waveforms (leak at tt, ss_cold, ss_hot,
+  ff_cold, tt sample 1), carrier_dbc with the window from 3, 4, 5, 6 and 8 cycles
+  after the load: tt -78.56, -78.79, -78.81, -78.79, -78.76; ss_cold -79.20, -79.42,
+  -79.42, -79.39, -79.35; ff_cold -77.83, -78.07, -78.10, -78.09, -78.08. From 4
+  cycles (0.02-0.04 dB from 8): the leak deck ends at 51 ns (was 61).
