@@ -1,5 +1,5 @@
 * vetiq_sgen -- 25 % pulse generator, sign exchange, line drivers and word store of
-*               VETIQ (third cut; SKY130, VDDC domain)
+*               VETIQ (fourth cut; SKY130, VDDC domain)
 *
 * Pins (order fixed by vetiq_core): VDDC VSS CK EN P0 P90 P180 P270 CKR SI SQ
 *   IW0..IW13 QW0..QW13 IP IN QP QN IM0..IM6 IL0..IL6 QM0..QM6 QL0..QL6
@@ -49,13 +49,16 @@
 *  lines low about 1 ns after EN falls, DR-8) and sets the frame flip-flop C1 (no stale
 *  W survives). After EN rises the lines stay low until each axis's first load (about
 *  10 ns, after CKR's first fall), which lands in an idle quarter: whole pulses only.
-*  Supply. The seed and line flip-flops run on VDDF (VDDC through 20 ohm and 1 nF);
-*  the sign gates, the select gates, the line drivers and the data-line drivers on
-*  VDDL (VDDC through 30 ohm and 670 pF), about 60 mV (tt) to 75 mV (ff_cold) under
-*  VDDC with the lines running. Both filters have a 20 ns pole, so each stage sees
-*  about a quarter of a 27.12 MHz ripple; VDDL's drop leaves room under 1.98 V for
-*  the drivers' gate-drain kicks (R-8), and a bleed an axis, on while the axis is not
-*  loaded, holds that drop before the first pulse too.
+*  Supply. The seed and line flip-flops, the frame window's last two gates and the load
+*  strobes run on VDDF (VDDC through 80 ohm and 1 nF, an 80 ns pole; about 85 mV under
+*  VDDC, and from the operating point on: a bleed while EN = 0 draws about their running
+*  current); the sign gates, the select gates, the line drivers and the data-line
+*  drivers on VDDL (VDDC through 30 ohm and 670 pF, a 20 ns pole), about 60 mV (tt) to
+*  75 mV (ff_cold) under VDDC with the lines running. The 27.12 MHz ripple reaches VDDF
+*  at about a fourteenth and VDDL at about a quarter of its amplitude; both drops leave
+*  room under 1.98 V for the kicks of pass gates and gate-drain charge at the clock's
+*  edges (R-8), and a bleed an axis, on while the axis is not loaded, holds VDDL's drop
+*  before the first pulse too.
 *
 * Size: 660 MOS instances, literal sizes (each filter capacitor is one instance, m =
 * 3968 and m = 2646 of 6 x 5 um: 0.198 mm2 of gate, second cut 0.060 mm2); word store
@@ -112,8 +115,12 @@
 *----------------------------------------------------------------------
 * Retiming flip-flop, one per quarter (four alike), rising edge of CK, no reset:
 * R = D sampled on CK's rise, S = !R (the slave node). Master-slave with transmission
-* gates and clocked keepers. The slave gate's nMOS, on CK itself, passes MB's fall to S:
-* R's rise (a line's rising edge) follows CK by one pass gate and one inverter.
+* gates and clocked keepers. The slave gate's nMOS, on CKBB, passes MB's fall to S:
+* R's rise (a line's rising edge) follows CK by two inverters, one pass gate and one
+* inverter. Each keeper is an inverter and a transmission gate (the two stacks of the
+* third cut's clocked inverter joined at their inner node): an inner node between two
+* off devices floated, and CK's edges lifted it to 2.32-2.34 V at ff_cold, Vds over
+* 1.98 V across the off clock device (scripts/sgen_nodes.py, ff_cold).
 *----------------------------------------------------------------------
 .subckt vetiq_sgen_rff D CK R S VDDF VSS
 * local CK inverter: each of the four flip-flops loads CK alike
@@ -124,28 +131,31 @@ XMT1N D CKB M VSS sky130_fd_pr__nfet_01v8 W=2.52 L=0.15 nf=1 ad=0.7308 as=0.7308
 XMT1P D CK M VDDF sky130_fd_pr__pfet_01v8 W=3.36 L=0.15 nf=2 ad=0.4872 as=0.9744 pd=0.58 ps=4.52
 XMN1 MB M VSS VSS sky130_fd_pr__nfet_01v8 W=2.52 L=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 XMP1 MB M VDDF VDDF sky130_fd_pr__pfet_01v8 W=4.2 L=0.15 nf=2 ad=0.609 as=1.218 pd=0.58 ps=5.36
-* master keeper (clocked, no ratio fight): on while CK is high
-XMK1N M CK k1n VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMK1NA k1n MB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMK1P M CKB k1p VDDF sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMK1PA k1p MB VDDF VDDF sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* master keeper (clocked, no ratio fight): k1 = !MB, passed to M while CK is high
+XMK1N M CK k1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMK1NA k1 MB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMK1P M CKB k1 VDDF sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMK1PA k1 MB VDDF VDDF sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * slave gate: its pMOS on CKB, its nMOS on CKBB (a local inverter on VDDF, below):
 * the nMOS passes MB's fall (the line's rising edge). On CK itself (second cut) its
 * pass strength followed CK's swing, the unfiltered VDDC (176 ps/V of the R edges at
-* 27.12 MHz at ss_cold). Open (R-8): as CKB rises at CK's fall, this pMOS's
-* gate-drain charge lifts a high S to 2.18 V at ff_cold before the 0.42 um keeper
-* holds it (second cut 2.17 V)
+* 27.12 MHz at ss_cold). Open (R-8): as CKB rises at CK's fall, this pMOS puts its
+* channel and overlap charge on S and MB while S floats (the keeper opens one inverter
+* later, 0.42 um): S 0.19 V over VDDF, 2.09 V at ff_cold (third cut 0.20 V over VDDF,
+* 2.18 V; scripts/sgen_nodes.py). A half-size dummy pMOS on S on CK cancelled half of
+* it at CK's fall and put the same back at CK's rise (2.11 V); on CKBB it came too late
+* (2.08 V at the fall).
 XMT2N MB CKBB S VSS sky130_fd_pr__nfet_01v8 W=2.52 L=0.15 nf=2 ad=0.3654 as=0.7308 pd=0.58 ps=3.68
 XMT2P MB CKB S VDDF sky130_fd_pr__pfet_01v8 W=8.4 L=0.15 nf=4 ad=1.218 as=1.827 pd=1.16 ps=5.94
 * output inverter: drives two AOI22 B inputs (2 x 58 um), one strobe (or dummy)
 * gate and the next flip-flop's D
 XMN2 R S VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
 XMP2 R S VDDF VDDF sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=1.16 ps=9.74
-* slave keeper, on while CK is low (its pMOS on CKBB)
-XMK2N S CKB k2n VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMK2NA k2n R VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMK2P S CKBB k2p VDDF sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMK2PA k2p R VDDF VDDF sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* slave keeper: k2 = !R, passed to S while CK is low (its pMOS on CKBB)
+XMK2N S CKB k2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMK2NA k2 R VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMK2P S CKBB k2 VDDF sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMK2PA k2 R VDDF VDDF sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * CKBB = !CKB on VDDF: the slave's nMOS and keeper pMOS
 XMN3 CKBB CKB VSS VSS sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMP3 CKBB CKB VDDF VDDF sky130_fd_pr__pfet_01v8 W=3.36 L=0.15 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
@@ -158,7 +168,9 @@ CwR R VSS 3f
 *----------------------------------------------------------------------
 * Seed flip-flop (FS, FT): R = D sampled on CK's rise, S = !R. Small and lightly
 * loaded, so its master settles quickly: the divider-to-CK setup path ends here, not in
-* a line flip-flop.
+* a line flip-flop. Keepers as in vetiq_sgen_rff (an inverter and a transmission gate).
+* FS's master passes P270, a VDDC net, onto M on VDDF: M reaches 2.16 V at ff_cold
+* (open; an input inverter on VDDF would keep VDDC off it, at one gate of setup).
 *----------------------------------------------------------------------
 .subckt vetiq_sgen_sff D CK R S VDDF VSS
 XMN0 CKB CK VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -167,18 +179,18 @@ XMT1N D CKB M VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654
 XMT1P D CK M VDDF sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMN1 MB M VSS VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XMP1 MB M VDDF VDDF sky130_fd_pr__pfet_01v8 W=2.52 L=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-XMK1N M CK k1n VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMK1NA k1n MB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMK1P M CKB k1p VDDF sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMK1PA k1p MB VDDF VDDF sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMK1N M CK k1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMK1NA k1 MB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMK1P M CKB k1 VDDF sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMK1PA k1 MB VDDF VDDF sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMT2N MB CK S VSS sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XMT2P MB CKB S VDDF sky130_fd_pr__pfet_01v8 W=2.52 L=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
 XMN2 R S VSS VSS sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMP2 R S VDDF VDDF sky130_fd_pr__pfet_01v8 W=3.36 L=0.15 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
-XMK2N S CKB k2n VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMK2NA k2n R VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMK2P S CK k2p VDDF sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMK2PA k2p R VDDF VDDF sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMK2N S CKB k2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMK2NA k2 R VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMK2P S CK k2 VDDF sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMK2PA k2 R VDDF VDDF sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * wire estimate
 CwR R VSS 2f
 .ends vetiq_sgen_sff
@@ -187,16 +199,28 @@ CwR R VSS 2f
 * Seed gate: Y = !(A + B) = RS.!RT, high in slot 0 only; it settles about 0.2 ns after
 * CK's edge. Its drive is close to the R inverters that feed the other line flip-flops'
 * D: a weak seed (0.84/2.52 um) left F1's master node short of the rail at CK's edge
-* and F1's output 35 ps late at ss_cold.
+* and F1's output 35 ps late at ss_cold. nMOS 4 um (was 1.68) and about 70 fF on SD
+* (vetiq_sgen_csd): with SD's 15 fF, RT's rise lifted SD to 2.15 V through the 8 um
+* pMOS's gate-drain charge, and F1's master gate closing moved it by +0.05 / -0.10 V at
+* each CK rise (third cut, ff_cold); now 1.963 V and -0.044 V (scripts/sgen_nodes.py).
 *----------------------------------------------------------------------
 .subckt vetiq_sgen_nor2f A B Y VDDF VSS
-XMNA Y A VSS VSS sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XMNB Y B VSS VSS sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMNA Y A VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNB Y B VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPB Y B p1 VDDF sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
 XMPA p1 A VDDF VDDF sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
 * wire estimate
 CwY Y VSS 1f
 .ends vetiq_sgen_nor2f
+
+*----------------------------------------------------------------------
+* Gate capacitance on the seed gate's output SD (about 70 fF at either level: the nMOS
+* is on while SD is high, the pMOS while SD is low)
+*----------------------------------------------------------------------
+.subckt vetiq_sgen_csd A VDDF VSS
+XMN VSS A VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=0 as=0 pd=0 ps=0
+XMP VDDF A VDDF VDDF sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=0 as=0 pd=0 ps=0
+.ends vetiq_sgen_csd
 
 *----------------------------------------------------------------------
 * Dummy load on P0, P90 and P180 close to FS's D (its master inverter's gates).
@@ -233,6 +257,12 @@ XMPA2 Y A2 p1 VDDF sky130_fd_pr__pfet_01v8 W=64 L=0.15 nf=4 ad=9.28 as=13.92 pd=
 XMPB1 p1 B1 VDDF VDDF sky130_fd_pr__pfet_01v8 W=64 L=0.15 nf=4 ad=9.28 as=13.92 pd=1.16 ps=33.74
 XMPA1 Y A1 p2 VDDF sky130_fd_pr__pfet_01v8 W=64 L=0.15 nf=4 ad=9.28 as=13.92 pd=1.16 ps=33.74
 XMPB2 p2 B2 VDDF VDDF sky130_fd_pr__pfet_01v8 W=64 L=0.15 nf=4 ad=9.28 as=13.92 pd=1.16 ps=33.74
+* both selects low (EN = 0, not loaded, the exchange's break-before-make side): Y held
+* high whatever R1, R3 hold (the third term of the full pull-up). Without it the
+* operating point with R1 = R3 = 1 left Y at 0.9 V, and the four drivers drew about
+* 7 mA from VDDL until the clock had run (VDDL 1.76 V at the start, ff_cold)
+XMPS1 Y A1 p3 VDDF sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPS2 p3 A2 VDDF VDDF sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * wire estimate
 CwY Y VSS 3f
 .ends vetiq_sgen_aoi
@@ -254,6 +284,7 @@ XMP Y A VDDL VDDL sky130_fd_pr__pfet_01v8 W=140 L=0.15 nf=24 ad=20.3 as=21.99 pd
 * Word-store latch: transparent while L = 1 (one CK period in the axis's idle
 * quarter, once a frame), cleared by CLRB = 0 (EN = 0). X = the stored bit, Y = !X;
 * both 0 / 1 while cleared.
+* The keeper is an inverter (k = !Y) and a transmission gate, as in the flip-flops.
 *----------------------------------------------------------------------
 .subckt vetiq_sgen_wl D L LB CLRB X Y VDDC VSS
 * input gate, open while L = 1 (the load strobe)
@@ -264,11 +295,11 @@ XMN1 Y X n1 VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 p
 XMN2 n1 CLRB VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMP1 Y X VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMP2 Y CLRB VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* clocked keeper X = !Y while L = 0 (X = 0 while cleared)
-XMKN X LB kn VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMKNA kn Y VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMKP X L kp VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMKPA kp Y VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* clocked keeper: k = !Y passed to X while L = 0 (X = 0 while cleared)
+XMKN X LB k VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMKNA k Y VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMKP X L k VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMKPA k Y VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends vetiq_sgen_wl
 
 *----------------------------------------------------------------------
@@ -282,10 +313,10 @@ XMN1 Y X n1 VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 p
 XMN2 n1 CLRB VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMP1 Y X VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMP2 Y CLRB VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMKN X LB kn VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMKNA kn Y VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMKP X L kp VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMKPA kp Y VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMKN X LB k VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMKNA k Y VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMKP X L k VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMKPA k Y VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends vetiq_sgen_wls
 
 *----------------------------------------------------------------------
@@ -311,17 +342,19 @@ XMPD OUT Y VDDL VDDL sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4
 *----------------------------------------------------------------------
 * Sign select of one line pair: Y = A.B, into two AOI22 select inputs (about 0.16 pF);
 * it must settle inside the idle quarter in which the strobe opens the latch. On VDDL
-* and with a firm output (8/12 um, was 4/8 on VDDC): the sign gates' outputs swing
-* under the select devices next to them and lifted the select nets to 2.10 V at
-* ff_cold.
+* and with a firm output (was 4/8 on VDDC): the sign gates' outputs swing under the
+* select devices next to them and lifted the select nets to 2.10 V at ff_cold. Output
+* n 12 / p 8 um (third cut 8/12): a select falls faster than the other rises, so at a
+* sign change the pair is high together for less time (the sign gate's output floats
+* then, and the rising select's gate-drain charge lifted it to 1.988 V at ff_cold).
 *----------------------------------------------------------------------
 .subckt vetiq_sgen_and A B Y VDDC VSS
 XMN1 yb A n1 VSS sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMN2 n1 B VSS VSS sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMP1 yb A VDDC VDDC sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMP2 yb B VDDC VDDC sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XMNO Y yb VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
-XMPO Y yb VDDC VDDC sky130_fd_pr__pfet_01v8 W=12 L=0.15 nf=2 ad=1.74 as=3.48 pd=0.58 ps=13.16
+XMNO Y yb VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=2 ad=1.74 as=3.48 pd=0.58 ps=13.16
+XMPO Y yb VDDC VDDC sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
 * wire estimate (to two AOI22s)
 CwY Y VSS 4f
 .ends vetiq_sgen_and
@@ -392,18 +425,18 @@ XMT1N D CB M VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 
 XMT1P D C M VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN1 MB M VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMP1 MB M VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMK1N M C k1n VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMK1NA k1n MB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMK1P M CB k1p VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMK1PA k1p MB VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMK1N M C k1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMK1NA k1 MB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMK1P M CB k1 VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMK1PA k1 MB VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMT2N MB C S VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMT2P MB CB S VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN2 Q S VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMP2 Q S VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMK2N S CB k2n VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMK2NA k2n Q VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMK2P S C k2p VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMK2PA k2p Q VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMK2N S CB k2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMK2NA k2 Q VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMK2P S C k2 VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMK2PA k2 Q VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends vetiq_sgen_pff
 
 *----------------------------------------------------------------------
@@ -419,18 +452,18 @@ XMN1 MB M VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218
 XMN1S MB SET VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMP1 MB M p1 VDDC sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XMP1S p1 SET VDDC VDDC sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XMK1N M C k1n VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMK1NA k1n MB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMK1P M CB k1p VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMK1PA k1p MB VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMK1N M C k1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMK1NA k1 MB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMK1P M CB k1 VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMK1PA k1 MB VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMT2N MB C S VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMT2P MB CB S VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMN2 Q S VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMP2 Q S VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMK2N S CB k2n VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMK2NA k2n Q VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMK2P S C k2p VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMK2PA k2p Q VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMK2N S CB k2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMK2NA k2 Q VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMK2P S C k2 VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMK2PA k2 Q VDDC VDDC sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends vetiq_sgen_pffs
 
 *----------------------------------------------------------------------
@@ -475,11 +508,20 @@ XMPA p1 A VDDC VDDC sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.36
 + QW12 QW13 IP IN QP QN IM0 IM1 IM2 IM3 IM4 IM5 IM6 IL0 IL1 IL2 IL3 IL4 IL5 IL6 QM0 QM1
 + QM2 QM3 QM4 QM5 QM6 QL0 QL1 QL2 QL3 QL4 QL5 QL6
 
-* ---- local supply VDDF of the seed and retiming flip-flops: RC low-pass, 20 ohm
-* (res_generic_po 12 x 5 um) and 1 nF (nfet_01v8 gate, 3968 x 6 x 5 um, 0.119 mm2), a
-* 20 ns pole: the 27.12 MHz ripple reaches them at about a quarter of its amplitude
-XRF VDDC VDDF sky130_fd_pr__res_generic_po w=12 l=5
+* ---- local supply VDDF of the seed and retiming flip-flops, the frame window and the
+* strobes: RC low-pass, 80 ohm (res_generic_po 12 x 20 um; third cut 20 ohm) and 1 nF
+* (nfet_01v8 gate, 3968 x 6 x 5 um, 0.119 mm2), an 80 ns pole: the 27.12 MHz ripple
+* reaches them at about a fourteenth of its amplitude. The flip-flops draw about 1.1 mA
+* at every corner, so VDDF sits about 85 mV under VDDC: room under 1.98 V for the kicks
+* of their pass gates and inverters at CK's edges (R-8; 20 ohm left 22 mV, and R, RS,
+* RT and the strobes 30 to 65 mV over VDDF reached 2.01 to 2.05 V)
+XRF VDDC VDDF sky130_fd_pr__res_generic_po w=12 l=20
 XCF VSS VDDF VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=5 nf=1 ad=0 as=0 pd=0 ps=0 m=3968
+* bleed while EN = 0 (CLR = 1): 1.58 kohm of poly, about the flip-flops' running
+* current, so that VDDF sits at its drop from the operating point on (with no current
+* there it starts at VDDC and settles with the 80 ns pole)
+XRBF VDDF rbf sky130_fd_pr__res_generic_po w=1 l=33
+XMBF rbf CLR VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * ---- local supply VDDL of the sign gates, select gates, line drivers and data-line
 * drivers: 30 ohm (res_generic_po 8 x 5 um) and 670 pF (2646 x 6 x 5 um, 0.079 mm2),
 * a 20 ns pole. The running drivers draw about 2 mA (tt), so VDDL sits about 60 mV
@@ -508,6 +550,8 @@ XMBQ rbq ZQY VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=
 XFS P270 CK RS SS VDDF VSS vetiq_sgen_sff
 XFT RS CK RT ST VDDF VSS vetiq_sgen_sff
 XSD SS RT SD VDDF VSS vetiq_sgen_nor2f
+* about 70 fF of gate on SD (R-8: the kicks of F1's master gate and of RT's rise)
+XCSD SD VDDF VSS vetiq_sgen_csd
 * equal loads on the phases: P270 carries FS's D, the others a dummy of it
 XDP0 P0 VDDF VSS vetiq_sgen_dloadsff
 XDP90 P90 VDDF VSS vetiq_sgen_dloadsff
@@ -551,30 +595,40 @@ XPD1 P90 pd1 VDDC VSS vetiq_sgen_inv1
 XPD2 P180 pd2 VDDC VSS vetiq_sgen_inv1
 XC1 CKR P270C P270B CLR C1 VDDC VSS vetiq_sgen_pffs
 XC2 C1 P270C P270B C2 VDDC VSS vetiq_sgen_pff
-XC2N C2 C2B VDDC VSS vetiq_sgen_inv1
-XW C2B C1 W VDDC VSS vetiq_sgen_nor2s
+* W's gates on VDDF (third cut VDDC: W reached 2.007 V at ff_cold, its gate's own
+* gate-drain kick as it fell)
+XC2N C2 C2B VDDF VSS vetiq_sgen_inv1
+XW C2B C1 W VDDF VSS vetiq_sgen_nor2s
 
 * ---- load strobes. Magnitude: I in slot 2 (L = W.R2), Q in slot 1 (W.R1), so the data
 * lines change after the axis's previous pulse has ended at the array. Sign and
 * "loaded": the same slots, opened from the slave node's fall (W.!S2, W.!S1), so the
 * select gates settle while both of the axis's R inputs are low. Dummy loads on R0, R3.
-XWB W WB VDDC VSS vetiq_sgen_inv1
-XSTI W R2 LI LIB VDDC VSS vetiq_sgen_strobe
-XSTQ W R1 LQ LQB VDDC VSS vetiq_sgen_strobe
-XSSI WB S2 LSI LSIB VDDC VSS vetiq_sgen_strobes
-XSSQ WB S1 LSQ LSQB VDDC VSS vetiq_sgen_strobes
-XDL0 R0 VDDC VSS vetiq_sgen_dload
-XDL3 R3 VDDC VSS vetiq_sgen_dload
+* On VDDF (third cut VDDC: LI and LQ reached 2.013 V at ff_cold, the output inverter's
+* gate-drain kick as LB rose); a latch's pass gate is off with its pMOS's gate at
+* VDDF, about 85 mV under the word's level, and its keeper's pMOS holds X.
+XWB W WB VDDF VSS vetiq_sgen_inv1
+XSTI W R2 LI LIB VDDF VSS vetiq_sgen_strobe
+XSTQ W R1 LQ LQB VDDF VSS vetiq_sgen_strobe
+XSSI WB S2 LSI LSIB VDDF VSS vetiq_sgen_strobes
+XSSQ WB S1 LSQ LSQB VDDF VSS vetiq_sgen_strobes
+XDL0 R0 VDDF VSS vetiq_sgen_dload
+XDL3 R3 VDDF VSS vetiq_sgen_dload
 
 * ---- sign and "loaded" latches; selects forced low (lines off) until the first load
 XSI SI LSI LSIB CLRB SIX SIY VDDC VSS vetiq_sgen_wls
 XZI VDDC LSI LSIB CLRB ZIX ZIY VDDC VSS vetiq_sgen_wls
 XSIS SIX ZIX SIS VDDL VSS vetiq_sgen_and
-XSIN SIY ZIX SIN VDDL VSS vetiq_sgen_and
+* SIN from !SIX through one small inverter (third cut: from the latch's NAND output SIY,
+* about 100 ps after SIX): at a change of SI both selects are high for an inverter's
+* delay only, and SIN's fall comes earlier in the idle quarter
+XSIXB SIX SIXB VDDC VSS vetiq_sgen_inv2
+XSIN SIXB ZIX SIN VDDL VSS vetiq_sgen_and
 XSQ SQ LSQ LSQB CLRB SQX SQY VDDC VSS vetiq_sgen_wls
 XZQ VDDC LSQ LSQB CLRB ZQX ZQY VDDC VSS vetiq_sgen_wls
 XSQS SQX ZQX SQS VDDL VSS vetiq_sgen_and
-XSQN SQY ZQX SQN VDDL VSS vetiq_sgen_and
+XSQXB SQX SQXB VDDC VSS vetiq_sgen_inv2
+XSQN SQXB ZQX SQN VDDL VSS vetiq_sgen_and
 
 * ---- word store: IW0..6 -> IL0..6 (LSB), IW7..13 -> IM0..6 (MSB); Q likewise
 XWI0 IW0 LI LIB CLRB IL0 VDDC VDDL VSS vetiq_sgen_wll

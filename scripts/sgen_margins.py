@@ -40,7 +40,22 @@ MAIN = ("ck p0 p90 p180 p270 ckr en si sq iw0 iw7 qw0 qw7 ip in qp qn "
         "im0 im1 im2 im3 im4 im5 im6 il0 il1 il2 il3 il4 il5 il6 "
         "qm0 qm1 qm2 qm3 qm4 qm5 qm6 ql0 ql1 ql2 ql3 ql4 ql5 ql6 "
         "sd rs s1 s2 r0 r1 r2 r3 li lq w vddf vddl sis sin sqs sqn "
-        "ipb inb qpb qnb vdds i_vdds").split()
+        "ipb inb qpb qnb vdds i_vdds "
+        "ss st s0 s3 rt lib lqb lsi lsq lsib lsqb wb c1 c2 c2b clr clrb "
+        "six siy sixb sqx sqy sqxb zix ziy zqx zqy "
+        "f1_m f1_mb f1_ckb f1_ckbb fs_m fs_mb fs_ckb ft_ckb "
+        "wi0_x wi0_y wi7_x wq7_x f2_m f2_mb").split()
+# sgen's inner nodes and the supply of the gates each one drives (R-8): a node's stress is
+# the larger of its highest voltage (gate to VSS) and its supply less its lowest voltage
+# (gate to the pMOS source)
+# (the strobes L, LB drive the word latches, on VDDC; the flip-flops' nodes, W, WB and C2B
+# drive gates on VDDF; the selects drive the sign gates, on VDDL)
+INNER = {"vddf": "ss st sd rs rt s0 s1 s2 s3 r0 r1 r2 r3 f1_m f1_mb f1_ckb f1_ckbb fs_m fs_mb "
+                 "fs_ckb ft_ckb f2_m f2_mb w wb c2b".split(),
+         "vddl": "sis sin sqs sqn".split(),
+         "vdds": "li lq lib lqb lsi lsq lsib lsqb c1 c2 clr clrb six siy sixb sqx sqy sqxb zix "
+                 "ziy zqx zqy wi0_x wi0_y wi7_x wq7_x".split()}
+FF_NODES = "ss st sd rs rt s0 s1 s2 s3 r0 r1 r2 r3".split()   # bench/pout.sp's sgen probes
 LINES = ["ip", "in", "qp", "qn"]
 DATA = {"I": [f"im{k}" for k in range(7)] + [f"il{k}" for k in range(7)],
         "Q": [f"qm{k}" for k in range(7)] + [f"ql{k}" for k in range(7)]}
@@ -81,8 +96,10 @@ def blockbench(deck_text, name, corner, out, sets):
 def ff_deck(vdd):
     """D schedule: setup sweep (D changes s before CK's edge, s = 300 .. -60 ps, D
     alternating), then hold sweep (D set 1 ns before the edge, flipped h after it,
-    h = -40 .. 160 ps). Times refer to the CK source's edge; the script measures the
-    real crossings."""
+    h = -40 .. 400 ps; to 160 ps until the fourth cut, which at ss_cold_159 left every
+    step's D change before the CK crossing once the seed gate's nMOS was 4 um: CK comes
+    through two inverters at VDDC 1.59 V). Times refer to the CK source's edge; the
+    script measures the real crossings."""
     t0, per = 1e-9, 2304.6e-12
     pts, val, t = [(0.0, 0.0)], 0.0, []
     k = 1
@@ -93,7 +110,7 @@ def ff_deck(vdd):
         pts += [(te - s, vdd - val), (te - s + 50e-12, val)]
         sweep.append(("setup", k))
         k += 1
-    for h in np.arange(-40e-12, 161e-12, 10e-12):
+    for h in np.arange(-40e-12, 401e-12, 10e-12):
         te = t0 + k * per
         a = vdd - val            # value to capture
         pts += [(te - 1e-9, val), (te - 1e-9 + 50e-12, a), (te + h, a), (te + h + 50e-12, vdd - a)]
@@ -345,6 +362,17 @@ def main_figures(d, corner, t_setup, t_hold):
                    np.max(np.abs(v[nb] - v[n])), np.max(np.abs(v[nb])),
                    np.max(np.abs(v["vddl"] - v[nb]))]
     dmax = max(v[n].max() for names in DATA.values() for n in names)
+    inner = []
+    for sup, nodes in INNER.items():
+        for n in nodes:
+            inner.append((max(v[n].max(), (v[sup] - v[n]).max()), n))
+    inner.sort(reverse=True)
+    fig["inner_max_v"] = inner[0][0]
+    fig["inner_max_node"] = inner[0][1]
+    fig["inner_top"] = " ".join(f"{n}:{x:.3f}" for x, n in inner[:8])
+    ff = max((x, n) for x, n in inner if n in FF_NODES)
+    fig["ff_nodes_max_v"] = ff[0]
+    fig["ff_nodes_max_node"] = ff[1]
     fig["line_max_v"] = vmax
     fig["line_min_v"] = vmin
     fig["driver_device_max_v"] = max(across)
