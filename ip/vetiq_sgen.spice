@@ -49,16 +49,14 @@
 *  lines low about 1 ns after EN falls, DR-8) and sets the frame flip-flop C1 (no stale
 *  W survives). After EN rises the lines stay low until each axis's first load (about
 *  10 ns, after CKR's first fall), which lands in an idle quarter: whole pulses only.
-*  Supply. The seed and line flip-flops, the frame window's last two gates and the load
-*  strobes run on VDDF (VDDC through 80 ohm and 1 nF, an 80 ns pole; about 85 mV under
-*  VDDC, and from the operating point on: a bleed while EN = 0 draws about their running
-*  current); the sign gates, the select gates, the line drivers and the data-line
-*  drivers on VDDL (VDDC through 30 ohm and 670 pF, a 20 ns pole), about 60 mV (tt) to
-*  75 mV (ff_cold) under VDDC with the lines running. The 27.12 MHz ripple reaches VDDF
-*  at about a fourteenth and VDDL at about a quarter of its amplitude; both drops leave
-*  room under 1.98 V for the kicks of pass gates and gate-drain charge at the clock's
-*  edges (R-8), and a bleed an axis, on while the axis is not loaded, holds VDDL's drop
-*  before the first pulse too.
+*  Supply. The seed and line flip-flops run on VDDF (VDDC through 20 ohm and 1 nF;
+*  a bleed while EN = 0 draws about their running current, so VDDF sits about 20 mV
+*  under VDDC from the operating point on); the sign gates, the select gates, the line
+*  drivers and the data-line drivers on VDDL (VDDC through 30 ohm and 670 pF), about 60
+*  mV (tt) to 75 mV (ff_cold) under VDDC with the lines running. Both filters have a 20
+*  ns pole, so each stage sees about a quarter of a 27.12 MHz ripple; VDDL's drop leaves
+*  room under 1.98 V for the drivers' gate-drain kicks (R-8), and a bleed an axis, on
+*  while the axis is not loaded, holds that drop before the first pulse too.
 *
 * Size: 660 MOS instances, literal sizes (each filter capacitor is one instance, m =
 * 3968 and m = 2646 of 6 x 5 um: 0.198 mm2 of gate, second cut 0.060 mm2); word store
@@ -141,10 +139,9 @@ XMK1PA k1 MB VDDF VDDF sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0
 * pass strength followed CK's swing, the unfiltered VDDC (176 ps/V of the R edges at
 * 27.12 MHz at ss_cold). Open (R-8): as CKB rises at CK's fall, this pMOS puts its
 * channel and overlap charge on S and MB while S floats (the keeper opens one inverter
-* later, 0.42 um): S 0.19 V over VDDF, 2.09 V at ff_cold (third cut 0.20 V over VDDF,
-* 2.18 V; scripts/sgen_nodes.py). A half-size dummy pMOS on S on CK cancelled half of
-* it at CK's fall and put the same back at CK's rise (2.11 V); on CKBB it came too late
-* (2.08 V at the fall).
+* later, 0.42 um): S 0.19 to 0.20 V over VDDF at ff_cold (scripts/sgen_nodes.py). Tried:
+* a half-size dummy pMOS on S driven by CK took half of it at CK's fall and put it back
+* at CK's rise (S 0.22 V over VDDF then); driven by CKBB it came too late (0.19 V).
 XMT2N MB CKBB S VSS sky130_fd_pr__nfet_01v8 W=2.52 L=0.15 nf=2 ad=0.3654 as=0.7308 pd=0.58 ps=3.68
 XMT2P MB CKB S VDDF sky130_fd_pr__pfet_01v8 W=8.4 L=0.15 nf=4 ad=1.218 as=1.827 pd=1.16 ps=5.94
 * output inverter: drives two AOI22 B inputs (2 x 58 um), one strobe (or dummy)
@@ -169,8 +166,8 @@ CwR R VSS 3f
 * Seed flip-flop (FS, FT): R = D sampled on CK's rise, S = !R. Small and lightly
 * loaded, so its master settles quickly: the divider-to-CK setup path ends here, not in
 * a line flip-flop. Keepers as in vetiq_sgen_rff (an inverter and a transmission gate).
-* FS's master passes P270, a VDDC net, onto M on VDDF: M reaches 2.16 V at ff_cold
-* (open; an input inverter on VDDF would keep VDDC off it, at one gate of setup).
+* FS's master passes P270, a VDDC net, onto M: M goes about 0.18 V over P270's level at
+* ff_cold (open; an input inverter on VDDF would keep VDDC off it, at one gate of setup).
 *----------------------------------------------------------------------
 .subckt vetiq_sgen_sff D CK R S VDDF VSS
 XMN0 CKB CK VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -199,28 +196,21 @@ CwR R VSS 2f
 * Seed gate: Y = !(A + B) = RS.!RT, high in slot 0 only; it settles about 0.2 ns after
 * CK's edge. Its drive is close to the R inverters that feed the other line flip-flops'
 * D: a weak seed (0.84/2.52 um) left F1's master node short of the rail at CK's edge
-* and F1's output 35 ps late at ss_cold. nMOS 4 um (was 1.68) and about 70 fF on SD
-* (vetiq_sgen_csd): with SD's 15 fF, RT's rise lifted SD to 2.15 V through the 8 um
-* pMOS's gate-drain charge, and F1's master gate closing moved it by +0.05 / -0.10 V at
-* each CK rise (third cut, ff_cold); now 1.963 V and -0.044 V (scripts/sgen_nodes.py).
+* and F1's output 35 ps late at ss_cold. Open (R-8): with SD's 15 fF, RT's rise lifts
+* SD about 0.18 V over VDDF through the 8 um pMOS's gate-drain charge, and F1's master
+* gate closing moves it by +0.05 / -0.10 V at each CK rise. Tried in the fourth cut:
+* nMOS 4 um and 70 fF of gate on SD (1.963 V at ff_cold, scripts/sgen_nodes.py), but
+* through the two 8 um pMOS in series SD then rose in about 0.4 ns at ss_cold_159 and F1
+* never caught the token (no pulse at all, block bench).
 *----------------------------------------------------------------------
 .subckt vetiq_sgen_nor2f A B Y VDDF VSS
-XMNA Y A VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMNB Y B VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNA Y A VSS VSS sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMNB Y B VSS VSS sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMPB Y B p1 VDDF sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
 XMPA p1 A VDDF VDDF sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
 * wire estimate
 CwY Y VSS 1f
 .ends vetiq_sgen_nor2f
-
-*----------------------------------------------------------------------
-* Gate capacitance on the seed gate's output SD (about 70 fF at either level: the nMOS
-* is on while SD is high, the pMOS while SD is low)
-*----------------------------------------------------------------------
-.subckt vetiq_sgen_csd A VDDF VSS
-XMN VSS A VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=0 as=0 pd=0 ps=0
-XMP VDDF A VDDF VDDF sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=0 as=0 pd=0 ps=0
-.ends vetiq_sgen_csd
 
 *----------------------------------------------------------------------
 * Dummy load on P0, P90 and P180 close to FS's D (its master inverter's gates).
@@ -342,19 +332,18 @@ XMPD OUT Y VDDL VDDL sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4
 *----------------------------------------------------------------------
 * Sign select of one line pair: Y = A.B, into two AOI22 select inputs (about 0.16 pF);
 * it must settle inside the idle quarter in which the strobe opens the latch. On VDDL
-* and with a firm output (was 4/8 on VDDC): the sign gates' outputs swing under the
-* select devices next to them and lifted the select nets to 2.10 V at ff_cold. Output
-* n 12 / p 8 um (third cut 8/12): a select falls faster than the other rises, so at a
-* sign change the pair is high together for less time (the sign gate's output floats
-* then, and the rising select's gate-drain charge lifted it to 1.988 V at ff_cold).
+* and with a firm output (8/12 um, was 4/8 on VDDC): the sign gates' outputs swing
+* under the select devices next to them and lifted the select nets to 2.10 V at
+* ff_cold. (n 12 / p 8 um, so that a select falls faster than the other rises, left
+* the rising select 18 ps before the next R pulse at ss_hot: not kept.)
 *----------------------------------------------------------------------
 .subckt vetiq_sgen_and A B Y VDDC VSS
 XMN1 yb A n1 VSS sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMN2 n1 B VSS VSS sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMP1 yb A VDDC VDDC sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMP2 yb B VDDC VDDC sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
-XMNO Y yb VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=2 ad=1.74 as=3.48 pd=0.58 ps=13.16
-XMPO Y yb VDDC VDDC sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
+XMNO Y yb VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
+XMPO Y yb VDDC VDDC sky130_fd_pr__pfet_01v8 W=12 L=0.15 nf=2 ad=1.74 as=3.48 pd=0.58 ps=13.16
 * wire estimate (to two AOI22s)
 CwY Y VSS 4f
 .ends vetiq_sgen_and
@@ -508,18 +497,20 @@ XMPA p1 A VDDC VDDC sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 nf=1 ad=0.3654 as=0.36
 + QW12 QW13 IP IN QP QN IM0 IM1 IM2 IM3 IM4 IM5 IM6 IL0 IL1 IL2 IL3 IL4 IL5 IL6 QM0 QM1
 + QM2 QM3 QM4 QM5 QM6 QL0 QL1 QL2 QL3 QL4 QL5 QL6
 
-* ---- local supply VDDF of the seed and retiming flip-flops, the frame window and the
-* strobes: RC low-pass, 80 ohm (res_generic_po 12 x 20 um; third cut 20 ohm) and 1 nF
-* (nfet_01v8 gate, 3968 x 6 x 5 um, 0.119 mm2), an 80 ns pole: the 27.12 MHz ripple
-* reaches them at about a fourteenth of its amplitude. The flip-flops draw about 1.1 mA
-* at every corner, so VDDF sits about 85 mV under VDDC: room under 1.98 V for the kicks
-* of their pass gates and inverters at CK's edges (R-8; 20 ohm left 22 mV, and R, RS,
-* RT and the strobes 30 to 65 mV over VDDF reached 2.01 to 2.05 V)
-XRF VDDC VDDF sky130_fd_pr__res_generic_po w=12 l=20
+* ---- local supply VDDF of the seed and retiming flip-flops: RC low-pass, 20 ohm
+* (res_generic_po 12 x 5 um) and 1 nF (nfet_01v8 gate, 3968 x 6 x 5 um, 0.119 mm2), a
+* 20 ns pole: the 27.12 MHz ripple reaches them at about a quarter of its amplitude.
+* Tried in the fourth cut (R-8): 80 ohm, VDDF 85 mV under VDDC, held R, RS and RT
+* under 1.96 V at ff_cold (scripts/sgen_nodes.py) but cost 29 ps of the line flip-flop's
+* setup time and 27 to 31 ps of its CK -> R at ss_cold and ss_cold_159
+* (bench/blocks/sgen_ff_setup.sp) and narrowed the pulses at ss_hot to 20.52-22.15 %
+* (block bench; third cut 22.55-23.50 %): R's lower high level slows the sign gates'
+* nMOS, on the line's rising edge
+XRF VDDC VDDF sky130_fd_pr__res_generic_po w=12 l=5
 XCF VSS VDDF VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=5 nf=1 ad=0 as=0 pd=0 ps=0 m=3968
 * bleed while EN = 0 (CLR = 1): 1.58 kohm of poly, about the flip-flops' running
 * current, so that VDDF sits at its drop from the operating point on (with no current
-* there it starts at VDDC and settles with the 80 ns pole)
+* there it starts at VDDC, and the flip-flops' first kicks came on 1.98 V)
 XRBF VDDF rbf sky130_fd_pr__res_generic_po w=1 l=33
 XMBF rbf CLR VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * ---- local supply VDDL of the sign gates, select gates, line drivers and data-line
@@ -550,8 +541,6 @@ XMBQ rbq ZQY VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=
 XFS P270 CK RS SS VDDF VSS vetiq_sgen_sff
 XFT RS CK RT ST VDDF VSS vetiq_sgen_sff
 XSD SS RT SD VDDF VSS vetiq_sgen_nor2f
-* about 70 fF of gate on SD (R-8: the kicks of F1's master gate and of RT's rise)
-XCSD SD VDDF VSS vetiq_sgen_csd
 * equal loads on the phases: P270 carries FS's D, the others a dummy of it
 XDP0 P0 VDDF VSS vetiq_sgen_dloadsff
 XDP90 P90 VDDF VSS vetiq_sgen_dloadsff
@@ -595,25 +584,22 @@ XPD1 P90 pd1 VDDC VSS vetiq_sgen_inv1
 XPD2 P180 pd2 VDDC VSS vetiq_sgen_inv1
 XC1 CKR P270C P270B CLR C1 VDDC VSS vetiq_sgen_pffs
 XC2 C1 P270C P270B C2 VDDC VSS vetiq_sgen_pff
-* W's gates on VDDF (third cut VDDC: W reached 2.007 V at ff_cold, its gate's own
-* gate-drain kick as it fell)
-XC2N C2 C2B VDDF VSS vetiq_sgen_inv1
-XW C2B C1 W VDDF VSS vetiq_sgen_nor2s
+XC2N C2 C2B VDDC VSS vetiq_sgen_inv1
+XW C2B C1 W VDDC VSS vetiq_sgen_nor2s
 
 * ---- load strobes. Magnitude: I in slot 2 (L = W.R2), Q in slot 1 (W.R1), so the data
 * lines change after the axis's previous pulse has ended at the array. Sign and
 * "loaded": the same slots, opened from the slave node's fall (W.!S2, W.!S1), so the
 * select gates settle while both of the axis's R inputs are low. Dummy loads on R0, R3.
-* On VDDF (third cut VDDC: LI and LQ reached 2.013 V at ff_cold, the output inverter's
-* gate-drain kick as LB rose); a latch's pass gate is off with its pMOS's gate at
-* VDDF, about 85 mV under the word's level, and its keeper's pMOS holds X.
-XWB W WB VDDF VSS vetiq_sgen_inv1
-XSTI W R2 LI LIB VDDF VSS vetiq_sgen_strobe
-XSTQ W R1 LQ LQB VDDF VSS vetiq_sgen_strobe
-XSSI WB S2 LSI LSIB VDDF VSS vetiq_sgen_strobes
-XSSQ WB S1 LSQ LSQB VDDF VSS vetiq_sgen_strobes
-XDL0 R0 VDDF VSS vetiq_sgen_dload
-XDL3 R3 VDDF VSS vetiq_sgen_dload
+* Open (R-8): LI and LQ reach 2.013 V at ff_cold (the output inverter's gate-drain
+* kick as LB rises), W 2.007 V (third cut; on VDDC, which is 1.98 V there).
+XWB W WB VDDC VSS vetiq_sgen_inv1
+XSTI W R2 LI LIB VDDC VSS vetiq_sgen_strobe
+XSTQ W R1 LQ LQB VDDC VSS vetiq_sgen_strobe
+XSSI WB S2 LSI LSIB VDDC VSS vetiq_sgen_strobes
+XSSQ WB S1 LSQ LSQB VDDC VSS vetiq_sgen_strobes
+XDL0 R0 VDDC VSS vetiq_sgen_dload
+XDL3 R3 VDDC VSS vetiq_sgen_dload
 
 * ---- sign and "loaded" latches; selects forced low (lines off) until the first load
 XSI SI LSI LSIB CLRB SIX SIY VDDC VSS vetiq_sgen_wls

@@ -48,13 +48,13 @@ MAIN = ("ck p0 p90 p180 p270 ckr en si sq iw0 iw7 qw0 qw7 ip in qp qn "
 # sgen's inner nodes and the supply of the gates each one drives (R-8): a node's stress is
 # the larger of its highest voltage (gate to VSS) and its supply less its lowest voltage
 # (gate to the pMOS source)
-# (the strobes L, LB drive the word latches, on VDDC; the flip-flops' nodes, W, WB and C2B
-# drive gates on VDDF; the selects drive the sign gates, on VDDL)
+# (the strobes L, LB drive the word latches, on VDDC, as do W, WB and C2B; the
+# flip-flops' nodes drive gates on VDDF; the selects drive the sign gates, on VDDL)
 INNER = {"vddf": "ss st sd rs rt s0 s1 s2 s3 r0 r1 r2 r3 f1_m f1_mb f1_ckb f1_ckbb fs_m fs_mb "
-                 "fs_ckb ft_ckb f2_m f2_mb w wb c2b".split(),
+                 "fs_ckb ft_ckb f2_m f2_mb".split(),
          "vddl": "sis sin sqs sqn".split(),
-         "vdds": "li lq lib lqb lsi lsq lsib lsqb c1 c2 clr clrb six siy sixb sqx sqy sqxb zix "
-                 "ziy zqx zqy wi0_x wi0_y wi7_x wq7_x".split()}
+         "vdds": "li lq lib lqb lsi lsq lsib lsqb w wb c2b c1 c2 clr clrb six siy sixb sqx sqy "
+                 "sqxb zix ziy zqx zqy wi0_x wi0_y wi7_x wq7_x".split()}
 FF_NODES = "ss st sd rs rt s0 s1 s2 s3 r0 r1 r2 r3".split()   # bench/pout.sp's sgen probes
 LINES = ["ip", "in", "qp", "qn"]
 DATA = {"I": [f"im{k}" for k in range(7)] + [f"il{k}" for k in range(7)],
@@ -147,6 +147,11 @@ def ff_times(d, corner, sweep):
             want = v["d"][np.searchsorted(t, te - 300e-12)] > h
         rnow = v["r"][np.searchsorted(t, te + 500e-12)] > h
         rprev = v["r"][np.searchsorted(t, te - 50e-12)] > h
+        if kind == "setup" and rprev == want:
+            # R already holds the value (the previous capture failed): no setup
+            # information here (such a step was taken as a failure until the fourth cut,
+            # which with a faster D fall put it 70 ps above the real setup time)
+            continue
         ok = rnow == want
         tr = rx[(rx > te) & (rx < te + 500e-12)]
         dly = tr[0] - te if (len(tr) and rnow != rprev) else np.nan

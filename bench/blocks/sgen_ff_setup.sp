@@ -1,7 +1,7 @@
 * VETIQ block bench sgen_ff_setup: setup and hold of sgen's retiming flip-flop
 *
 * Run by scripts/sgen_margins.py (through scripts/blockbench.py) at each corner. One
-* vetiq_sgen_rff on VDDC - 85 mV, its D from a vetiq_sgen_nor2f (sgen's seed gate, one
+* vetiq_sgen_rff on VDDC - 20 mV, its D from a vetiq_sgen_nor2f (sgen's seed gate, one
 * input held low; it drives like the R inverters that feed the other line flip-flops),
 * CK a 1735.68/2 MHz square wave shaped by two of sgen's inverters into the flip-flop
 * and 30 fF. D's source steps once a CK period at an
@@ -11,9 +11,9 @@
 * likewise for a D that changes after the edge.
 .include $ROOT/ip/vetiq_sgen.spice
 VDDC vddc 0 {vddc}
-* the flip-flop's local supply: VDDF sits about 85 mV under VDDC in sgen (its RC filter,
-* 80 ohm; the bleed holds the drop while EN = 0)
-VDDF vddf 0 {vddc-0.085}
+* the flip-flop's local supply: VDDF sits about 20 mV under VDDC in sgen (its RC filter,
+* 20 ohm; the bleed holds the drop while EN = 0)
+VDDF vddf 0 {vddc-0.02}
 VCKS cks 0 PULSE(0 {vddc} 1n 40p 40p 1112p 2304.6p)
 xck1 cks ckb vddc 0 vetiq_sgen_inv2
 xck2 ckb ck vddc 0 vetiq_sgen_inv4

@@ -583,6 +583,123 @@ the whole `make sgen-margins` below.
   ss_cold). A smaller VDDL drop costs the stress margin it buys; a rise path with
   less pMOS delay at hot (the driver's pMOS is the largest part) is the lever left.
 
+## sgen, fourth cut: inner-node stress (R-8), the select overlap, the operating point
+
+Tools. scripts/sgen_nodes.py (`make sgen-nodes`): sgen alone with an ideal CK (35/40 ps
+edges, 0 to 1.92 V at ff_cold, about clkbuf's fourth cut) and ideal phases, the array as
+capacitors, every node saved; it rates every MOSFET by the largest of |Vgs|, |Vgd|,
+|Vds| (as meas/post.py does) and every node against its supply. The block bench
+(`make sgen-margins`) now saves 41 more inner nodes and prints inner_max_v,
+ff_nodes_max_v (the nodes bench/pout.sp probes) and the eight worst. Trials below ran
+sgen_nodes at ff_cold (about 2.5 CPU-minutes each) unless named.
+
+Causes (third cut):
+- Not only the nodes the row probes. sgen_nodes on the third cut at ff_cold: 612 of its
+  660 devices over 1.98 V, 133 over 2.1 V, 40 over 2.2 V. The worst (2.34 V) are Vds
+  across the clock devices of the clocked keepers: in a clocked inverter's stack the
+  node between the clock device and the data device floats while both are off, and CK's
+  edges lift it to 2.35 V (k1p) or pull it to -0.3 V, with the stored node at the other
+  rail. Every flip-flop, frame flip-flop and word latch has two or one of them.
+- Slave node S of the flip-flops, 0.20 V over VDDF 30 ps after CK's fall (block bench,
+  S1 2.14 V at 51.17 ns, back by about 50 mV in 200 ps): as CKB rises, the slave gate's
+  8.4 um pMOS turns off and puts its channel and overlap charge on S and MB; S floats
+  (the nMOS of the gate does not conduct near VDDF, the keeper opens one inverter later
+  and is 0.42 um). MB also rises 0.19 V, and so does the master node M, 0.16-0.21 V, at
+  CK's rise when the master gate closes. The seed flip-flops alike (ST 2.159 V in pout,
+  the row's worst). With S low the closing nMOS pulls S to -0.05 to -0.10 V: 2.02 to
+  2.05 V across the output inverter's pMOS (|S - VDDF|, as meas/post.py takes it).
+- Seed gate output SD (about 15 fF): 2.135 V as RT rises (the gate-drain charge of the 8
+  um pMOS whose gate is RT and drain SD); +0.05 / -0.10 V at each CK rise (F1's master
+  gate closing): 2.067 V across a device in pout.
+- R0-R3, RS, RT: 30 to 65 mV over VDDF at each CK rise (the next flip-flop's master gate
+  closing) and just before their own fall (S's fast rise through the output inverter's
+  gate-drain charge); 15 to 55 mV under 0 V.
+- The first values are the largest: VDDF starts at VDDC (1.98 V) from the operating point
+  (no current) and settles to its 22 mV running drop with its 20 ns pole.
+- Strobes LI, LQ 2.013 V (the output inverter's gate-drain kick as LB rises), W 2.007 V;
+  on VDDC, which is 1.98 V at ff_cold, so a gate on VDDC has no room for any kick. The
+  word latches' X nodes pass the words (VDDD, 1.98 V) and go over them when the gate
+  closes (2.195 V in the block bench).
+- Sign gate at a sign change (1.988 V across a driver device): both selects high for
+  about 100 ps, SIN following SIX through the latch's NAND (SIY); the output floats and
+  the rising select's gate-drain charge lifts it.
+- Operating point: with R1 = R3 = 1 and both selects low (EN = 0) the sign gate's pull-up
+  pairs are both off and the output floats; ngspice put IPB at 0.9 V, and the four line
+  drivers drew about 7 mA from VDDL (1.76 V) until the clock had run (block bench at
+  ff_cold after the keeper change; the lead's pout at ff_cold shows VDDL 1.757 V at 0.3
+  ns with the third cut too). It inflated the bench's power (9.47 mW at ff_cold).
+
+Trials (sgen_nodes at ff_cold: the row's nodes as max(V, VDDF - V); devices over 1.98 /
+2.1 / 2.2 V; worst device):
+- t0, third cut: S 2.180, ST 2.175, SS 2.096, SD 2.153, RS 2.045, RT 2.041, R 2.018;
+  612 / 133 / 40; 2.344 V.
+- t1, a half-size dummy pMOS on S driven by CK and a half-size nMOS driven by CKB: S 0.10
+  V over VDDF at CK's fall but 0.22 V at CK's rise (the dummy's charge comes back before
+  the slave gate opens): S 2.199, ST 2.234. Not kept.
+- t2, the dummy on CKBB: S 0.186 V over VDDF at the fall (too late to help), 0.02 at
+  the rise.
+- t3, VDDF through 80 ohm (85 mV under VDDC) with a bleed while EN = 0 (1.58 kohm, about
+  the flip-flops' running current, so the drop holds from the operating point), 70 fF
+  of gate and a 4 um nMOS on SD, strobes and W's gates on VDDF, SIN from SIX through one
+  inverter, the select gates' output n 12 / p 8 um, the CK dummy of t1: S 2.114, ST
+  2.153, SD 1.966, RS 1.958, RT 1.947, R 1.932; 563 / 102 / 31. With 50 ohm (t4, 55 mV):
+  S 2.147, SD 1.998, RS 1.990, R 1.963.
+- t5, t3 without the dummies and with every keeper an inverter and a transmission gate
+  (the clocked inverter's two inner nodes joined: same devices, no floating node): S
+  2.090, ST 2.083, SS 1.993, SD 1.963, RS 1.959, RT 1.954, R 1.935; 576 / 28 / 0;
+  worst 2.161 V (FS's master node: its gate passes P270, a VDDC net). Block bench at
+  ff_cold: driver device 1.965 V (third cut 1.988), lines 1.965, data lines 1.963,
+  ff_nodes_max_v 2.092 V (S2), inner_max_v 2.195 V (a word latch's X), widths
+  24.78-25.05 %, edges 42.0/36.5 ps, setup/hold margins 327/62 ps.
+- t6, t5 and the third term of the sign gate's pull-up (two 2 um pMOS in series on the
+  two selects: output high whenever both selects are low): VDDL 1.896-1.911 V from the
+  start (t5 1.755 V).
+- t6 in the block bench (80 ohm, SD's capacitance), failures: at ss_cold_159 no pulse at
+  all: through the two 8 um pMOS in series SD rose in about 0.4 ns with its 70 fF, F1's
+  master node stopped at 1.0 V and never resolved. At ss_hot: widths 20.52-22.15 %
+  (third cut 22.55-23.50), CK -> line rise 626.7 ps (584), fall 550.3 (534), rise skew
+  9.5 ps, rising select 18 ps before the next R pulse (the n 12 / p 8 select gate):
+  R's high level, 85 mV lower, slows the sign gates' nMOS on the line's rising edge. And
+  the flip-flop bench (VDDF 85 mV under VDDC): setup 185 ps at ss_cold (third cut 156),
+  205 at ss_cold_159 (176), CK -> R +27 and +31 ps. So the drop that holds R, RS and RT
+  costs the pulse width and the setup margin; not kept.
+
+The cut (t7): the third cut with every keeper an inverter and a transmission gate, SIN
+and SQN from SIX and SQX through one small inverter, the sign gate's both-selects-low
+pull-up, and the VDDF bleed while EN = 0 (VDDF's 20 ohm kept); t3's SD load, 80 ohm,
+strobes on VDDF and n 12 / p 8 select gate reverted. 675 transistors. `make
+sgen-margins` (tt / ss_hot / ss_cold / ff_cold; the header holds every figure):
+- Meets: across a driver device 1.840 / 1.639 / 1.641 / 1.969 V (third cut 1.988 V at
+  ff_cold: the sign change), lines <= 1.968 V and data lines <= 1.968 V at ff_cold;
+  width at ss_cold_159 25.30-26.15 % (third cut 25.47-26.58, FAILED) and ss_cold
+  25.23-26.10 % (25.38-26.41): the first pulse after a sign change is closer to the
+  rest; setup, hold, strobes, data lines and selects positive at every corner; power
+  6.73 mW at tt (6.46); edges 57.7/48.5 ps at tt; skew 2.5 ps at ss_cold.
+- Fails as before: width at ss_hot 22.45-23.27 % and ss_hot_159 22.26-23.31 % (third cut
+  22.55-23.50 and 22.42-23.55; not worked on in this cut); inner nodes at ff_cold: the
+  flip-flops' S 2.155-2.159 V, ST 2.153 V, FS's master node 2.162 V, a word latch's X
+  2.195 V (inner_max_v; the block bench's saved nodes).
+- Thinner: sign selects >= 8.4 ps at ss_cold_159 (third cut 17) and 41 ps at ss_cold (48):
+  SIN now falls 54 ps after SIS rises there, the small inverter on SIX being no faster
+  than the latch's NAND at ss_cold_159; at ff_cold it is, and the overlap's kick is gone.
+- EN = 0 at ss_cold_159: the last line fall 1.47 ns after EN, a line still at 0.37 V at
+  the bench's 1.5 ns mark (13 mV at 1.6 ns); elsewhere under 6 mV.
+
+Bench and measurement fixes on the way:
+- The flip-flop bench's setup sweep took a step where R already held the wanted value
+  (the previous capture had failed) as a setup failure; with a faster D fall (t3's seed
+  gate) such a step came 70 ps above the real setup time (225 against 185 ps at
+  ss_cold). Now skipped; the third cut's runs give the same figures as before (156.4 ps
+  at ss_cold, 175.6 at ss_cold_159).
+- Its hold sweep (D back 40 ps before to 160 ps after the CK source's edge) put every
+  step's D change before the real CK crossing at ss_cold_159 with that D: no hold time
+  at all. Now -40 to 400 ps.
+- The block bench's new saves named two nodes that do not exist (a wll's X is xwi0.x,
+  not xwi0.xl.x): two 6-minute runs lost; the names were then checked against the node
+  list of a sgen_nodes raw file.
+- An operating point with a floating gate output (above) moved the power figure by 1.2
+  mW: the bench's power window starts at the first pulse, inside VDDL's recovery.
+
 ## array, comb and the bench's balun and bias
 
 - Comb switch overstress (DR-10): with nfet_01v8 switches and a VDD/2 bias, the on
