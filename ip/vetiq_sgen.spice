@@ -58,7 +58,7 @@
 *  room under 1.98 V for the drivers' gate-drain kicks (R-8), and a bleed an axis, on
 *  while the axis is not loaded, holds that drop before the first pulse too.
 *
-* Size: 660 MOS instances, literal sizes (each filter capacitor is one instance, m =
+* Size: 673 MOS instances, literal sizes (each filter capacitor is one instance, m =
 * 3968 and m = 2646 of 6 x 5 um: 0.198 mm2 of gate, second cut 0.060 mm2); word store
 * 28 x 12 + 4 x 10 = 376 (first cut 672). CK input: the gates of four line flip-flops
 * and two seed flip-flops, about 48 um of gate (about 0.08 pF; first cut 38 fF).
@@ -67,48 +67,56 @@
 * real clkbuf, div4 and array, vetiq_core's wire estimates, words through kit cells,
 * and bench/blocks/sgen_ff_setup.sp for the flip-flop's setup and hold; crossings at half the
 * corner's nominal VDDC; figures: tt / ss_hot / ss_cold / ff_cold):
-*   line flip-flop setup (10 % push-out) 93 / 131 / 156 / 64 ps; hold 20 / 19 / 36 / 14 ps
-*   setup margin (worst of the seed's P270 and the chain's D nets) 262 / 132 / 100 /
-*     349 ps; hold margin 83 / 137 / 115 / 57 ps
-*   load strobes: W settled 855 / 697 / 639 / 927 ps before and held 283 / 477 / 460 /
-*     191 ps after the R pulse it gates; words stable >= 5.53 ns around every strobe
-*   data lines: >= 152 / 245 / 208 / 110 ps after the axis's previous pulse ends and
-*     >= 356 / 260 / 214 / 387 ps before its next one starts; sign selects >= 235 /
-*     87 / 48 / 212 ps from the R edges around them
-*   pulse width 24.05-24.21 / 22.55-23.50 (FAILS) / 25.38-26.41 / 25.04-25.11 % of the
-*     carrier period, no glitch; 20-80 % edges rise/fall 57.6/48.4, 77.6/65.1,
-*     70.9/57.6, 40.4/34.9 ps; CK -> line rise/fall 406/386, 584/534, 556/571, 276/278
-*     ps; skew between the four lines 2.4, 3.7, 2.7, 2.0 ps
-*   largest line voltage 1.796 / 1.624 / 1.640 / 1.969 V; data lines 1.789 / 1.609 /
-*     1.616 / 1.968 V; across a driver device 1.801 / 1.624 / 1.640 / 1.988 V (FAILS at
-*     ff_cold: the driver's gate at a sign change, below)
-*   EN = 0: lines below 2 mV, last line fall 1.05 / 1.38 / 1.43 / 0.77 ns after EN
-*   power (sgen's VDDC, lines running, words loading) 6.46 / 4.82 / 4.81 / 8.28 mW
-*   VDDF (lowest) 1.775 / 1.593 / 1.597 / 1.957 V; VDDL 1.719 / 1.535 / 1.546 / 1.903 V
-*   VDDC 1.59 V (ss_cold_159 / ss_hot_159): setup margin 64 / 117 ps, hold 131 / 137
-*     ps, data lines >= 217/194 and 255/245 ps, selects >= 17 / 67 ps, width
-*     25.47-26.58 (FAILS) / 22.42-23.55 % (FAILS), edges 74.0/59.6 and 79.6/66.7 ps,
-*     skew 2.8 / 4.0 ps; last line fall 1.49 / 1.41 ns after EN
+*   line flip-flop setup (10 % push-out) 93 / 132 / 157 / 64 ps; hold 20 / 19 / 25 / 14 ps
+*   setup margin (worst of the seed's P270 and the chain's D nets) 259 / 128 / 96 /
+*     348 ps; hold margin 84 / 138 / 126 / 57 ps
+*   load strobes: W settled 858 / 704 / 647 / 927 ps before and held 280 / 469 / 455 /
+*     190 ps after the R pulse it gates; words stable >= 5.53 ns around every strobe
+*   data lines: >= 154 / 246 / 210 / 112 ps after the axis's previous pulse ends and
+*     >= 356 / 260 / 217 / 387 ps before its next one starts; sign selects >= 239 /
+*     96 / 41 / 226 ps from the R edges around them
+*   pulse width 23.98-24.18 / 22.45-23.27 (FAILS) / 25.23-26.10 / 25.00-25.08 % of the
+*     carrier period, no glitch; 20-80 % edges rise/fall 57.7/48.5, 77.9/65.2,
+*     70.8/57.7, 40.5/35.0 ps; CK -> line rise/fall 409/388, 589/538, 563/576, 278/279
+*     ps; skew between the four lines 2.4, 3.5, 2.5, 2.0 ps
+*   largest line voltage 1.797 / 1.623 / 1.641 / 1.968 V; data lines 1.789 / 1.609 /
+*     1.616 / 1.968 V; across a driver device 1.840 / 1.639 / 1.641 / 1.969 V
+*   inner nodes (the 41 the bench saves, each against the supply of the gates it
+*     drives): the flip-flop nodes bench/pout.sp probes 1.964 / 1.781 / 1.797 / 2.159 V
+*     (FAILS at ff_cold: S0-S3 2.155-2.159, ST 2.153); all saved 2.012 / 1.815 / 1.838
+*     / 2.195 V (FAILS at ff_cold: a word latch's X; and FS's master node 2.162 V)
+*   EN = 0: lines below 4 mV, last line fall 1.06 / 1.35 / 1.42 / 0.79 ns after EN
+*   power (sgen's VDDC, lines running, words loading) 6.73 / 5.03 / 5.01 / 8.55 mW
+*   VDDF (lowest) 1.773 / 1.590 / 1.595 / 1.954 V; VDDL 1.719 / 1.535 / 1.546 / 1.903 V
+*   VDDC 1.59 V (ss_cold_159 / ss_hot_159): setup margin 61 / 113 ps, hold 132 / 148
+*     ps, data lines >= 219/194 and 256/245 ps, selects >= 8 / 76 ps, width
+*     25.30-26.15 / 22.26-23.31 % (FAILS), edges 74.1/59.7 and 80.4/66.8 ps, skew 2.7 /
+*     4.2 ps; last line fall 1.47 / 1.38 ns after EN (at ss_cold_159 a line is still at
+*     0.37 V 1.5 ns after EN, 13 mV at 1.6 ns)
 *   CK -> line against VDDC (sgen's and clkbuf's supply moved together; CK and line
-*     taken at fixed levels), DC +/- 20 mV: tt rise -372, fall -335 ps/V; ss_cold rise
-*     -841, fall -895 ps/V. At 27.12 MHz (20 mV sine on VDDC, fit over two ripple
-*     periods): tt rise 122, fall 110 ps/V; ss_cold rise 263, fall 272 ps/V (budgets
-*     250 and 300; second cut 227/156 and 461/448)
+*     taken at fixed levels), DC +/- 20 mV: tt rise -413, fall -357 ps/V; ss_cold rise
+*     -874, fall -917 ps/V. At 27.12 MHz (20 mV sine on VDDC, fit over two ripple
+*     periods): tt rise 110, fall 99 ps/V; ss_cold rise 236, fall 251 ps/V (budgets 250
+*     and 300; third cut 122/110 and 263/272)
 *   crossing tt_vddc_hi (VDDC 1.98 V, VDD 1.62 V; the same bench, scripts/sgen_margins.py
 *     --corners tt_vddc_hi): line 1.968 V, data lines 1.963 V, across a driver device
-*     1.968 V (second cut 2.026, 2.047, 2.153 V); width 24.01-24.10 %, setup and hold
-*     margins 302 / 69 ps; the other four crossings not run on this cut
-* Open: pulse width at ss_hot (22.55-23.50 %) and at VDDC 1.59 V: the hot-cold spread
-*   (ss_hot to ss_cold 3.9 % of the carrier against a 3 % window) grew with VDDL's
-*   drop, which slows the rise at hot most; the first pulse after a sign change is
-*   about 0.8 % wider than the rest. The driver's gate at a sign change (1.988 V at
-*   ff_cold): both selects are high for about 100 ps and the rising select lifts the
-*   floating output. Inner nodes over 1.98 V at ff_cold (block bench, the nodes it
-*   saves; second cut alike): the line flip-flops' slave node 2.18 V (see the
-*   flip-flop), the seed gate's output 2.15 V, RS 2.03 V, R 2.02 V, the strobes 2.01 V
-*   (this bench ran with clkbuf's third cut, whose CK reached 2.05 V; the fourth cut's
-*   CK stays at or under 1.919 V, bench/blocks/clkbuf_supply.sp). Not run: mismatch,
-*   layout.
+*     1.968 V; the flip-flop nodes 2.159 V (ST; FAILS), all saved 2.199 V (a word
+*     latch's X; FAILS); width 23.96-24.08 %, setup and hold margins 319 / 78 ps,
+*     selects >= 222 ps; the other four crossings not run on this cut
+*   sgen alone with an ideal clock (scripts/sgen_nodes.py, `make sgen-nodes`), every
+*     device at ff_cold by |Vgs|, |Vgd|, |Vds|: worst 2.242 V (Vds of a sign strobe's
+*     NOR2 pMOS, its stack's inner node floating), 616 of 673 devices over 1.98 V, most
+*     of them on VDDC, which is 1.98 V there (third cut 2.344 V, 612 of 660: the clocked
+*     keepers' inner nodes, gone); widths 24.88-24.97 %
+* Open: pulse width at ss_hot and ss_hot_159 (the hot-cold spread; not worked on in the
+*   fourth cut, design notes). Inner nodes over 1.98 V at ff_cold: the flip-flops' slave
+*   nodes (the slave gate's pMOS charge as it closes, see the flip-flop), their master
+*   nodes and MB (0.16-0.21 V over VDDF as the gates close), the seed gate's output, RS,
+*   RT and R (30-65 mV over VDDF, which is 20 mV under VDDC), FS's master node (P270
+*   passed from VDDC), the word latches' X nodes (the words, 1.98 V, passed and lifted
+*   as the gate closes), the strobes and the frame window on VDDC (1.98 V there), and
+*   the inner nodes of series stacks in the gates (AOI22, NAND2, NOR2). Not run:
+*   mismatch, layout, the whole circuit with this cut.
 
 *----------------------------------------------------------------------
 * Retiming flip-flop, one per quarter (four alike), rising edge of CK, no reset:

@@ -591,7 +591,8 @@ capacitors, every node saved; it rates every MOSFET by the largest of |Vgs|, |Vg
 |Vds| (as meas/post.py does) and every node against its supply. The block bench
 (`make sgen-margins`) now saves 41 more inner nodes and prints inner_max_v,
 ff_nodes_max_v (the nodes bench/pout.sp probes) and the eight worst. Trials below ran
-sgen_nodes at ff_cold (about 2.5 CPU-minutes each) unless named.
+sgen_nodes at ff_cold (about 2.5 CPU-minutes each) unless named. Not run with this cut:
+the whole circuit (pout at ff_cold, ripple at ss_cold), the other four crossings.
 
 Causes (third cut):
 - Not only the nodes the row probes. sgen_nodes on the third cut at ff_cold: 612 of its
@@ -667,14 +668,19 @@ Trials (sgen_nodes at ff_cold: the row's nodes as max(V, VDDF - V); devices over
 The cut (t7): the third cut with every keeper an inverter and a transmission gate, SIN
 and SQN from SIX and SQX through one small inverter, the sign gate's both-selects-low
 pull-up, and the VDDF bleed while EN = 0 (VDDF's 20 ohm kept); t3's SD load, 80 ohm,
-strobes on VDDF and n 12 / p 8 select gate reverted. 675 transistors. `make
+strobes on VDDF and n 12 / p 8 select gate reverted. 673 transistors. `make
 sgen-margins` (tt / ss_hot / ss_cold / ff_cold; the header holds every figure):
 - Meets: across a driver device 1.840 / 1.639 / 1.641 / 1.969 V (third cut 1.988 V at
   ff_cold: the sign change), lines <= 1.968 V and data lines <= 1.968 V at ff_cold;
   width at ss_cold_159 25.30-26.15 % (third cut 25.47-26.58, FAILED) and ss_cold
   25.23-26.10 % (25.38-26.41): the first pulse after a sign change is closer to the
   rest; setup, hold, strobes, data lines and selects positive at every corner; power
-  6.73 mW at tt (6.46); edges 57.7/48.5 ps at tt; skew 2.5 ps at ss_cold.
+  6.73 mW at tt (6.46); edges 57.7/48.5 ps at tt; skew 2.5 ps at ss_cold; ripple share
+  at 27.12 MHz 110/99 ps/V at tt and 236/251 at ss_cold (third cut 122/110, 263/272).
+- sgen_nodes on the cut at ff_cold: worst device 2.242 V (a sign strobe NOR2's pMOS, its
+  stack's inner node floating), 616 of 673 over 1.98 V (most on VDDC, 1.98 V there).
+- Crossing tt_vddc_hi (same bench): lines 1.968 V, data lines 1.963, driver device 1.968;
+  flip-flop nodes 2.159 V (ST), all saved 2.199 V (a word latch's X); width 23.96-24.08 %.
 - Fails as before: width at ss_hot 22.45-23.27 % and ss_hot_159 22.26-23.31 % (third cut
   22.55-23.50 and 22.42-23.55; not worked on in this cut); inner nodes at ff_cold: the
   flip-flops' S 2.155-2.159 V, ST 2.153 V, FS's master node 2.162 V, a word latch's X
@@ -684,6 +690,13 @@ sgen-margins` (tt / ss_hot / ss_cold / ff_cold; the header holds every figure):
   than the latch's NAND at ss_cold_159; at ff_cold it is, and the overlap's kick is gone.
 - EN = 0 at ss_cold_159: the last line fall 1.47 ns after EN, a line still at 0.37 V at
   the bench's 1.5 ns mark (13 mV at 1.6 ns); elsewhere under 6 mV.
+
+Next (R-8, what is left): the slave node needs its charge cancelled in time or a slave
+that does not float when its pMOS closes (a dummy driven from CK comes back at the
+rise; one from CKBB is late); FS's master should see P270 through a VDDF inverter; the
+VDDC nodes need a dropped supply of their own (the words and P270 arrive at 1.98 V), and
+the series stacks' inner nodes a fix of their own. A uniform VDDF drop buys R, RS and RT
+but costs the hot width and the setup margin (t3, t6).
 
 Bench and measurement fixes on the way:
 - The flip-flop bench's setup sweep took a step where R already held the wanted value
