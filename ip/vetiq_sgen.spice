@@ -128,7 +128,7 @@
 * off devices floated, and CK's edges lifted it to 2.32-2.34 V at ff_cold, Vds over
 * 1.98 V across the off clock device (scripts/sgen_nodes.py, ff_cold).
 *----------------------------------------------------------------------
-.subckt vetiq_sgen_rff D CK R S VDDF VSS
+.subckt vetiq_sgen_rff D CK R Q S VDDF VSS
 * local CK inverter: each of the four flip-flops loads CK alike
 XMN0 CKB CK VSS VSS sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMP0 CKB CK VDDF VDDF sky130_fd_pr__pfet_01v8 W=3.36 L=0.15 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
@@ -152,15 +152,23 @@ XMK1PA k1 MB VDDF VDDF sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0
 * at CK's rise (S 0.22 V over VDDF then); driven by CKBB it came too late (0.19 V).
 XMT2N MB CKBB S VSS sky130_fd_pr__nfet_01v8 W=2.52 L=0.15 nf=2 ad=0.3654 as=0.7308 pd=0.58 ps=3.68
 XMT2P MB CKB S VDDF sky130_fd_pr__pfet_01v8 W=8.4 L=0.15 nf=4 ad=1.218 as=1.827 pd=1.16 ps=5.94
-* output inverter: drives two AOI22 B inputs (2 x 58 um), one strobe (or dummy)
-* gate and the next flip-flop's D
+* line output R = !S: drives only the two AOI22 B inputs of its line pair (2 x 92 um).
+* Sized for the pulse width over temperature (fifth cut): the line's rise goes through
+* this pMOS and the sign gate's nMOS, its fall through this nMOS and the sign gate's
+* pMOS; at ss a pMOS stage is faster hot than cold and an nMOS stage slower, so a slow
+* pMOS here (10.4 um, was 16) and a fast sign-gate nMOS (28 um, was 12) take out most of
+* the hot-cold spread (make sgen-margins; design notes, fifth cut)
 XMN2 R S VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
-XMP2 R S VDDF VDDF sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=1.16 ps=9.74
-* slave keeper: k2 = !R, passed to S while CK is low (its pMOS on CKBB)
+XMP2 R S VDDF VDDF sky130_fd_pr__pfet_01v8 W=10.4 L=0.15 nf=4 ad=1.508 as=2.262 pd=1.16 ps=6.94
+* chain output Q = !S: the next flip-flop's D, a strobe (or its dummy), the seed gate
+* (Q1) or its dummy, kept off R so that R can be slow without costing the chain's setup
+XMN2Q Q S VSS VSS sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMP2Q Q S VDDF VDDF sky130_fd_pr__pfet_01v8 W=3.36 L=0.15 nf=2 ad=0.4872 as=0.9744 pd=0.58 ps=4.52
+* slave keeper: k2 = !Q, passed to S while CK is low (its pMOS on CKBB)
 XMK2N S CKB k2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMK2NA k2 R VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMK2NA k2 Q VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMK2P S CKBB k2 VDDF sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMK2PA k2 R VDDF VDDF sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMK2PA k2 Q VDDF VDDF sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * CKBB = !CKB on VDDF: the slave's nMOS and keeper pMOS
 XMN3 CKBB CKB VSS VSS sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 XMP3 CKBB CKB VDDF VDDF sky130_fd_pr__pfet_01v8 W=3.36 L=0.15 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3
@@ -168,6 +176,7 @@ XMP3 CKBB CKB VDDF VDDF sky130_fd_pr__pfet_01v8 W=3.36 L=0.15 nf=1 ad=0.9744 as=
 CwM M VSS 0.5f
 CwS S VSS 0.5f
 CwR R VSS 3f
+CwQ Q VSS 2f
 .ends vetiq_sgen_rff
 
 *----------------------------------------------------------------------
@@ -221,6 +230,14 @@ CwY Y VSS 1f
 .ends vetiq_sgen_nor2f
 
 *----------------------------------------------------------------------
+* Dummy load equal to the seed gate's B input (Q1 drives it), on Q0, Q2, Q3.
+*----------------------------------------------------------------------
+.subckt vetiq_sgen_dloadnor A VDDF VSS
+XMN VSS A VSS VSS sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
+XMP VDDF A VDDF VDDF sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=0.58 ps=9.16
+.ends vetiq_sgen_dloadnor
+
+*----------------------------------------------------------------------
 * Dummy load on P0, P90 and P180 close to FS's D (its master inverter's gates).
 *----------------------------------------------------------------------
 .subckt vetiq_sgen_dloadsff A VDDF VSS
@@ -247,10 +264,10 @@ XMP VDDF A VDDF VDDF sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4
 * ff_cold with the R device next to Y). n 12 um a device: Y's fall (the line's rise)
 * into the 176 um driver; p 64 um a device (was 46), two in series on Y's rise (the
 * line's fall)
-XMNB1 Y B1 n1 VSS sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=2 ad=1.74 as=3.48 pd=0.58 ps=13.16
-XMNA1 n1 A1 VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=2 ad=1.74 as=3.48 pd=0.58 ps=13.16
-XMNB2 Y B2 n2 VSS sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=2 ad=1.74 as=3.48 pd=0.58 ps=13.16
-XMNA2 n2 A2 VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=2 ad=1.74 as=3.48 pd=0.58 ps=13.16
+XMNB1 Y B1 n1 VSS sky130_fd_pr__nfet_01v8 W=28 L=0.15 nf=4 ad=2.03 as=3.045 pd=1.16 ps=8.54
+XMNA1 n1 A1 VSS VSS sky130_fd_pr__nfet_01v8 W=28 L=0.15 nf=4 ad=2.03 as=3.045 pd=1.16 ps=8.54
+XMNB2 Y B2 n2 VSS sky130_fd_pr__nfet_01v8 W=28 L=0.15 nf=4 ad=2.03 as=3.045 pd=1.16 ps=8.54
+XMNA2 n2 A2 VSS VSS sky130_fd_pr__nfet_01v8 W=28 L=0.15 nf=4 ad=2.03 as=3.045 pd=1.16 ps=8.54
 XMPA2 Y A2 p1 VDDF sky130_fd_pr__pfet_01v8 W=64 L=0.15 nf=4 ad=9.28 as=13.92 pd=1.16 ps=33.74
 XMPB1 p1 B1 VDDF VDDF sky130_fd_pr__pfet_01v8 W=64 L=0.15 nf=4 ad=9.28 as=13.92 pd=1.16 ps=33.74
 XMPA1 Y A1 p2 VDDF sky130_fd_pr__pfet_01v8 W=64 L=0.15 nf=4 ad=9.28 as=13.92 pd=1.16 ps=33.74
@@ -274,7 +291,7 @@ CwY Y VSS 3f
 * and wire estimates), on VDDL (about 60 mV under VDDC at tt: pMOS 140 um, was 108,
 * keeps the rise edge). The nMOS is small (was 48 um): its delay grows most at hot and
 * widens the hot pulses, which the drop on VDDL narrows
-XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 W=36 L=0.15 nf=8 ad=5.22 as=6.525 pd=2.32 ps=11.9
+XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=8 ad=4.64 as=5.8 pd=2.32 ps=10.9
 XMP Y A VDDL VDDL sky130_fd_pr__pfet_01v8 W=140 L=0.15 nf=24 ad=20.3 as=21.99 pd=6.96 ps=19.21
 .ends vetiq_sgen_drv
 
@@ -547,19 +564,21 @@ XMBQ rbq ZQY VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=
 * period in its slot. The chain is open (F0 feeds nothing): the divider refreshes it
 * every carrier cycle and a disturbed state leaves within six CK periods.
 XFS P270 CK RS SS VDDF VSS vetiq_sgen_sff
-XFT RS CK RT ST VDDF VSS vetiq_sgen_sff
-XSD SS RT SD VDDF VSS vetiq_sgen_nor2f
+XSD SS Q1 SD VDDF VSS vetiq_sgen_nor2f
+XDN0 Q0 VDDF VSS vetiq_sgen_dloadnor
+XDN2 Q2 VDDF VSS vetiq_sgen_dloadnor
+XDN3 Q3 VDDF VSS vetiq_sgen_dloadnor
 * equal loads on the phases: P270 carries FS's D, the others a dummy of it
 XDP0 P0 VDDF VSS vetiq_sgen_dloadsff
 XDP90 P90 VDDF VSS vetiq_sgen_dloadsff
 XDP180 P180 VDDF VSS vetiq_sgen_dloadsff
 * retiming on CK: Rs is high in slot s (s = 0..3), exactly one CK period; Ss = !Rs
-XF1 SD CK R1 S1 VDDF VSS vetiq_sgen_rff
-XF2 R1 CK R2 S2 VDDF VSS vetiq_sgen_rff
-XF3 R2 CK R3 S3 VDDF VSS vetiq_sgen_rff
-XF0 R3 CK R0 S0 VDDF VSS vetiq_sgen_rff
+XF1 SD CK R1 Q1 S1 VDDF VSS vetiq_sgen_rff
+XF2 Q1 CK R2 Q2 S2 VDDF VSS vetiq_sgen_rff
+XF3 Q2 CK R3 Q3 S3 VDDF VSS vetiq_sgen_rff
+XF0 Q3 CK R0 Q0 S0 VDDF VSS vetiq_sgen_rff
 * R0 feeds no flip-flop: a dummy D load; S0 and S3 feed no sign strobe: dummy loads
-XDR0 R0 VDDF VSS vetiq_sgen_dloadff
+XDR0 Q0 VDDF VSS vetiq_sgen_dloadff
 XDS0 S0 VDDF VSS vetiq_sgen_dloads
 XDS3 S3 VDDF VSS vetiq_sgen_dloads
 * wire estimate (CK spine to the four flip-flops)
@@ -602,12 +621,12 @@ XW C2B C1 W VDDC VSS vetiq_sgen_nor2s
 * Open (R-8): LI and LQ reach 2.013 V at ff_cold (the output inverter's gate-drain
 * kick as LB rises), W 2.007 V (third cut; on VDDC, which is 1.98 V there).
 XWB W WB VDDC VSS vetiq_sgen_inv1
-XSTI W R2 LI LIB VDDC VSS vetiq_sgen_strobe
-XSTQ W R1 LQ LQB VDDC VSS vetiq_sgen_strobe
+XSTI W Q2 LI LIB VDDC VSS vetiq_sgen_strobe
+XSTQ W Q1 LQ LQB VDDC VSS vetiq_sgen_strobe
 XSSI WB S2 LSI LSIB VDDC VSS vetiq_sgen_strobes
 XSSQ WB S1 LSQ LSQB VDDC VSS vetiq_sgen_strobes
-XDL0 R0 VDDC VSS vetiq_sgen_dload
-XDL3 R3 VDDC VSS vetiq_sgen_dload
+XDL0 Q0 VDDC VSS vetiq_sgen_dload
+XDL3 Q3 VDDC VSS vetiq_sgen_dload
 
 * ---- sign and "loaded" latches; selects forced low (lines off) until the first load
 XSI SI LSI LSIB CLRB SIX SIY VDDC VSS vetiq_sgen_wls

@@ -39,23 +39,23 @@ FR = 27.12e6               # ripple tone
 MAIN = ("ck p0 p90 p180 p270 ckr en si sq iw0 iw7 qw0 qw7 ip in qp qn "
         "im0 im1 im2 im3 im4 im5 im6 il0 il1 il2 il3 il4 il5 il6 "
         "qm0 qm1 qm2 qm3 qm4 qm5 qm6 ql0 ql1 ql2 ql3 ql4 ql5 ql6 "
-        "sd rs s1 s2 r0 r1 r2 r3 li lq w vddf vddl sis sin sqs sqn "
+        "sd rs s1 s2 r0 r1 r2 r3 q0 q1 q2 q3 li lq w vddf vddl sis sin sqs sqn "
         "ipb inb qpb qnb vdds i_vdds "
-        "ss st s0 s3 rt lib lqb lsi lsq lsib lsqb wb c1 c2 c2b clr clrb "
+        "ss s0 s3 lib lqb lsi lsq lsib lsqb wb c1 c2 c2b clr clrb "
         "six siy sixb sqx sqy sqxb zix ziy zqx zqy "
-        "f1_m f1_mb f1_ckb f1_ckbb fs_m fs_mb fs_ckb ft_ckb "
+        "f1_m f1_mb f1_ckb f1_ckbb fs_m fs_mb fs_ckb "
         "wi0_x wi0_y wi7_x wq7_x f2_m f2_mb").split()
 # sgen's inner nodes and the supply of the gates each one drives (R-8): a node's stress is
 # the larger of its highest voltage (gate to VSS) and its supply less its lowest voltage
 # (gate to the pMOS source)
 # (the strobes L, LB drive the word latches, on VDDC, as do W, WB and C2B; the
 # flip-flops' nodes drive gates on VDDF; the selects drive the sign gates, on VDDL)
-INNER = {"vddf": "ss st sd rs rt s0 s1 s2 s3 r0 r1 r2 r3 f1_m f1_mb f1_ckb f1_ckbb fs_m fs_mb "
-                 "fs_ckb ft_ckb f2_m f2_mb".split(),
+INNER = {"vddf": "ss sd rs s0 s1 s2 s3 r0 r1 r2 r3 q0 q1 q2 q3 f1_m f1_mb f1_ckb f1_ckbb fs_m fs_mb "
+                 "fs_ckb f2_m f2_mb".split(),
          "vddl": "sis sin sqs sqn".split(),
          "vdds": "li lq lib lqb lsi lsq lsib lsqb w wb c2b c1 c2 clr clrb six siy sixb sqx sqy "
                  "sqxb zix ziy zqx zqy wi0_x wi0_y wi7_x wq7_x".split()}
-FF_NODES = "ss st sd rs rt s0 s1 s2 s3 r0 r1 r2 r3".split()   # bench/pout.sp's sgen probes
+FF_NODES = "ss sd rs s0 s1 s2 s3 r0 r1 r2 r3 q0 q1 q2 q3".split()   # bench/pout.sp's sgen probes
 LINES = ["ip", "in", "qp", "qn"]
 DATA = {"I": [f"im{k}" for k in range(7)] + [f"il{k}" for k in range(7)],
         "Q": [f"qm{k}" for k in range(7)] + [f"ql{k}" for k in range(7)]}
@@ -199,11 +199,10 @@ def main_figures(d, corner, t_setup, t_hold):
     def inrun(x, pad=0.0):
         return any(a - pad <= x <= b for a, b in run)
 
-    # setup and hold of the seed flip-flops (FS: D = P270 from the divider; FT: D = RS)
-    # and of the four line flip-flops (D = the seed SD of F1, R1 of F2, R2 of F3, R3
-    # of F0)
+    # setup and hold of the seed flip-flop (FS: D = P270 from the divider) and of the
+    # four line flip-flops (D = the seed SD of F1, Q1 of F2, Q2 of F3, Q3 of F0)
     su, ho = [], []
-    for net in ("p270", "rs", "sd", "r1", "r2", "r3"):
+    for net in ("p270", "sd", "q1", "q2", "q3"):
         dx = crossings(t, v[net], h)
         for te in ck:
             if not (first - 3 * TC < te < T_EN_OFF):
@@ -223,7 +222,7 @@ def main_figures(d, corner, t_setup, t_hold):
     # after it, and clear of the R pulses next to it
     wr, wf = edges(t, v["w"], h)
     sm_b, sm_a, sm_x = [], [], []
-    for ax, rn in (("I", "r2"), ("Q", "r1")):
+    for ax, rn in (("I", "q2"), ("Q", "q1")):
         rr, rf = edges(t, v[rn], h)
         for a in wr:
             if a > T_EN_OFF and a < T_EN_ON:

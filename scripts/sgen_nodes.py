@@ -99,8 +99,8 @@ def readraw(path):
     return names, d[:n * nv].reshape(n, nv)
 
 
-F_RE = re.compile(r"^(xf[0-3st]\.|xsd\.|xcsd\.|xdr0\.|xds[03]\.|xc2n\.|xw\.|xwb\.|xst[iq]\.|xss[iq]\.|"
-                  r"xdl[03]\.|s[0-3st]$|r[0-3st]$|sd$|w$|wb$|c2b$|l[iq]b?$|ls[iq]b?$)")
+F_RE = re.compile(r"^(xf[0-3st]\.|xsd\.|xcsd\.|xdr0\.|xdn[023]\.|xds[03]\.|xc2n\.|xw\.|xwb\.|xst[iq]\.|xss[iq]\.|"
+                  r"xdl[03]\.|s[0-3st]$|r[0-3st]$|q[0-3]$|sd$|w$|wb$|c2b$|l[iq]b?$|ls[iq]b?$)")
 L_RE = re.compile(r"^(xa[iq][pn]\.|xd[iq][pn]\.|xs[iq][sn]\.|[iq][pn]b$|s[iq][sn]$|rb[iq]$)")
 
 
