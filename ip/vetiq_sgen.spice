@@ -1,5 +1,5 @@
 * vetiq_sgen -- 25 % pulse generator, sign exchange, line drivers and word store of
-*               VETIQ (fourth cut; SKY130, VDDC domain)
+*               VETIQ (fifth cut; SKY130, VDDC domain)
 *
 * Pins (order fixed by vetiq_core): VDDC VSS CK EN P0 P90 P180 P270 CKR SI SQ
 *   IW0..IW13 QW0..QW13 IP IN QP QN IM0..IM6 IL0..IL6 QM0..QM6 QL0..QL6
@@ -22,10 +22,14 @@
 *  Pulses. No quarter is decoded: a small seed flip-flop FS samples P270 on CK, which
 *  settles through one of the divider's fast paths (a TSPC output's quick edge, or two
 *  inverters after its slow one) about 0.3 ns before the sampling edge at ss_cold;
-*  FT delays FS by one CK period, and NOR(!RS, RT) = RS.!RT is a one-slot token (slot
-*  0). The token runs through four identical line flip-flops F1 -> F2 -> F3 -> F0 on
-*  CK (D = the previous one's R), so Rs is high in slot s for exactly one CK period and
-*  every line edge is a CK edge plus one flip-flop, one sign gate and one driver. The
+*  RS = P270 retimed is high in slots 0 and 1, and the seed gate NOR(SS, Q1) = RS.!Q1
+*  is a one-slot token (slot 0: F1's own output Q1, high in slot 1, ends it; the fourth
+*  cut's second seed flip-flop FT is gone). The token runs through four identical line
+*  flip-flops F1 -> F2 -> F3 -> F0 on CK (D = the previous one's chain output Q), so Rs
+*  and Qs are high in slot s for exactly one CK period and every line edge is a CK edge
+*  plus one flip-flop, one sign gate and one driver. Each flip-flop has two outputs of
+*  its slave node S: R drives only the sign gates and is sized for the width over
+*  temperature, Q (small) the chain, the strobes and the seed gate. The
 *  divider's delay ends at FS (setup path: the divider alone; a decode gate merged
 *  into the first of a chain of retiming flip-flops). The chain is open (F0 feeds
 *  nothing), refreshed from the divider every carrier cycle.
@@ -58,69 +62,62 @@
 *  room under 1.98 V for the drivers' gate-drain kicks (R-8), and a bleed an axis, on
 *  while the axis is not loaded, holds that drop before the first pulse too.
 *
-* Size: 673 MOS instances, literal sizes (each filter capacitor is one instance, m =
-* 3968 and m = 2646 of 6 x 5 um: 0.198 mm2 of gate, second cut 0.060 mm2); word store
-* 28 x 12 + 4 x 10 = 376 (first cut 672). CK input: the gates of four line flip-flops
-* and two seed flip-flops, about 48 um of gate (about 0.08 pF; first cut 38 fF).
+* Size: 669 MOS instances, literal sizes (each filter capacitor is one instance, m =
+* 3968 and m = 2646 of 6 x 5 um: 0.198 mm2 of gate); word store 28 x 12 + 4 x 10 = 376.
+* CK input: the gates of four line flip-flops and one seed flip-flop, about 42 um of
+* gate (about 0.07 pF; the fourth cut's FT, 6 um, is gone).
 *
 * Simulated (schematic; block bench `make sgen-margins`: bench/blocks/sgen_timing.sp with the
 * real clkbuf, div4 and array, vetiq_core's wire estimates, words through kit cells,
 * and bench/blocks/sgen_ff_setup.sp for the flip-flop's setup and hold; crossings at half the
 * corner's nominal VDDC; figures: tt / ss_hot / ss_cold / ff_cold):
 *   line flip-flop setup (10 % push-out) 93 / 132 / 157 / 64 ps; hold 20 / 19 / 25 / 14 ps
-*   setup margin (worst of the seed's P270 and the chain's D nets) 259 / 128 / 96 /
-*     348 ps; hold margin 84 / 138 / 126 / 57 ps
-*   load strobes: W settled 858 / 704 / 647 / 927 ps before and held 280 / 469 / 455 /
-*     190 ps after the R pulse it gates; words stable >= 5.53 ns around every strobe
-*   data lines: >= 154 / 246 / 210 / 112 ps after the axis's previous pulse ends and
-*     >= 356 / 260 / 217 / 387 ps before its next one starts; sign selects >= 239 /
-*     96 / 41 / 226 ps from the R edges around them
-*   pulse width 23.98-24.18 / 22.45-23.27 (FAILS) / 25.23-26.10 / 25.00-25.08 % of the
-*     carrier period, no glitch; 20-80 % edges rise/fall 57.7/48.5, 77.9/65.2,
-*     70.8/57.7, 40.5/35.0 ps; CK -> line rise/fall 409/388, 589/538, 563/576, 278/279
-*     ps; skew between the four lines 2.4, 3.5, 2.5, 2.0 ps
-*   largest line voltage 1.797 / 1.623 / 1.641 / 1.968 V; data lines 1.789 / 1.609 /
-*     1.616 / 1.968 V; across a driver device 1.840 / 1.639 / 1.641 / 1.969 V
-*   inner nodes (the 41 the bench saves, each against the supply of the gates it
-*     drives): the flip-flop nodes bench/pout.sp probes 1.964 / 1.781 / 1.797 / 2.159 V
-*     (FAILS at ff_cold: S0-S3 2.155-2.159, ST 2.153); all saved 2.012 / 1.815 / 1.838
-*     / 2.195 V (FAILS at ff_cold: a word latch's X; and FS's master node 2.162 V)
-*   EN = 0: lines below 4 mV, last line fall 1.06 / 1.35 / 1.42 / 0.79 ns after EN
-*   power (sgen's VDDC, lines running, words loading) 6.73 / 5.03 / 5.01 / 8.55 mW
-*   VDDF (lowest) 1.773 / 1.590 / 1.595 / 1.954 V; VDDL 1.719 / 1.535 / 1.546 / 1.903 V
-*   VDDC 1.59 V (ss_cold_159 / ss_hot_159): setup margin 61 / 113 ps, hold 132 / 148
-*     ps, data lines >= 219/194 and 256/245 ps, selects >= 8 / 76 ps, width
-*     25.30-26.15 / 22.26-23.31 % (FAILS), edges 74.1/59.7 and 80.4/66.8 ps, skew 2.7 /
-*     4.2 ps; last line fall 1.47 / 1.38 ns after EN (at ss_cold_159 a line is still at
-*     0.37 V 1.5 ns after EN, 13 mV at 1.6 ns)
+*   setup margin (worst of the seed's P270 and the chain's D nets; SD at every corner)
+*     253 / 116 / 95 / 287 ps; hold margin 95 / 152 / 143 / 65 ps
+*   load strobes: W settled 831 / 661 / 603 / 967 ps before and held 295 / 485 / 471 /
+*     196 ps after the Q pulse it gates; words stable >= 5.55 ns around every strobe
+*   data lines: >= 111 / 196 / 155 / 153 ps after the axis's previous pulse ends and
+*     >= 372 / 271 / 259 / 334 ps before its next one starts; sign selects >= 263 /
+*     147 / 101 / 233 ps from the R edges around them
+*   pulse width 25.05-25.26 / 23.91-24.60 / 25.47-26.21 / 25.44-25.51 % of the carrier
+*     period, no glitch; 20-80 % edges rise/fall 44.3/52.6, 59.5/70.6, 58.3/62.4,
+*     33.6/37.9 ps; CK -> line rise/fall 399/403, 567/554, 568/591, 278/289 ps; skew
+*     between the four lines 0.2, 1.7, 2.2, 0.2 ps
+*   largest line voltage 1.795 / 1.622 / 1.640 / 1.966 V; data lines 1.795 / 1.624 /
+*     1.629 / 1.954 V; across a driver device 1.841 / 1.659 / 1.658 / 2.022 V (FAILS at
+*     ff_cold: a driver's gate, the sign gate's output, 2.018 V while its axis is not
+*     loaded, before the first load and after EN falls; 1.958 V with the lines running.
+*     Fourth cut 1.969 V: the sign gate's 28 um nMOS couples R's rise into it more)
+*   inner nodes (the bench's saved set, each against the supply of the gates it drives):
+*     the flip-flop nodes bench/pout.sp probes 1.960 / 1.783 / 1.776 / 2.148 V (FAILS at
+*     ff_cold: S1 2.148, S0-S3 2.143-2.148); all saved 2.012 / 1.815 / 1.838 / 2.195 V
+*     (FAILS at tt and ff_cold: a word latch's X)
+*   EN = 0: lines below 10 mV, last line fall 1.08 / 1.37 / 1.44 / 0.82 ns after EN
+*   power (sgen's VDDC, lines running, words loading) 6.99 / 5.23 / 5.16 / 8.85 mW
+*   VDDF (lowest) 1.765 / 1.586 / 1.590 / 1.947 V; VDDL 1.718 / 1.533 / 1.545 / 1.903 V
+*   VDDC 1.59 V (ss_cold_159 / ss_hot_159): setup margin 60 / 99 ps, hold 150 / 163
+*     ps, data lines >= 166/235 and 207/253 ps, selects >= 72 / 131 ps, width
+*     25.36-26.33 / 23.68-24.55 %, edges 61.2/64.6 and 61.5/72.4 ps, skew 3.8 / 2.2 ps;
+*     last line fall 1.48 / 1.40 ns after EN (at ss_cold_159 a line is still at 0.63 V
+*     at the bench's 1.5 ns mark)
 *   CK -> line against VDDC (sgen's and clkbuf's supply moved together; CK and line
-*     taken at fixed levels), DC +/- 20 mV: tt rise -413, fall -357 ps/V; ss_cold rise
-*     -874, fall -917 ps/V. At 27.12 MHz (20 mV sine on VDDC, fit over two ripple
-*     periods): tt rise 110, fall 99 ps/V; ss_cold rise 236, fall 251 ps/V (budgets 250
-*     and 300; third cut 122/110 and 263/272)
-*   crossing tt_vddc_hi (VDDC 1.98 V, VDD 1.62 V; the same bench, scripts/sgen_margins.py
-*     --corners tt_vddc_hi): line 1.968 V, data lines 1.963 V, across a driver device
-*     1.968 V; the flip-flop nodes 2.159 V (ST; FAILS), all saved 2.199 V (a word
-*     latch's X; FAILS); width 23.96-24.08 %, setup and hold margins 319 / 78 ps,
-*     selects >= 222 ps; the other four crossings not run on this cut
-*   sgen alone with an ideal clock (scripts/sgen_nodes.py, `make sgen-nodes`), every
-*     device at ff_cold by |Vgs|, |Vgd|, |Vds|: worst 2.242 V (Vds of a sign strobe's
-*     NOR2 pMOS, its stack's inner node floating), 616 of 673 devices over 1.98 V, most
-*     of them on VDDC, which is 1.98 V there (third cut 2.344 V, 612 of 660: the clocked
-*     keepers' inner nodes, gone); widths 24.88-24.97 %
-* Open: pulse width at ss_hot and ss_hot_159 (the hot-cold spread; not worked on in the
-*   fourth cut, design notes). Inner nodes over 1.98 V at ff_cold: the flip-flops' slave
-*   nodes (the slave gate's pMOS charge as it closes, see the flip-flop), their master
-*   nodes and MB (0.16-0.21 V over VDDF as the gates close), the seed gate's output, RS,
-*   RT and R (30-65 mV over VDDF, which is 20 mV under VDDC), FS's master node (P270
-*   passed from VDDC), the word latches' X nodes (the words, 1.98 V, passed and lifted
-*   as the gate closes), the strobes and the frame window on VDDC (1.98 V there), and
-*   the inner nodes of series stacks in the gates (AOI22, NAND2, NOR2). Not run:
-*   mismatch, layout, the whole circuit with this cut.
+*     taken at fixed levels), DC +/- 20 mV: tt rise -376, fall -350 ps/V; ss_cold rise
+*     -916, fall -892 ps/V. At 27.12 MHz (20 mV sine on VDDC, fit over two ripple
+*     periods): tt rise 108, fall 103 ps/V; ss_cold rise 249, fall 248 ps/V (budgets 250
+*     and 300; fourth cut 110/99 and 236/251)
+* Open: R-8 at ff_cold. The flip-flops' slave nodes S (about 0.19 V over VDDF as the
+*   slave gate's pMOS turns off), their master nodes M and MB, the seed flip-flop's
+*   master node (P270 passed from VDDC), the driver gates while an axis is not loaded
+*   (above), the word latches' X nodes (the words, 1.98 V, passed and lifted as the
+*   gate closes), the strobes and the frame window on VDDC (1.98 V there), and the
+*   inner nodes of series stacks in the gates (AOI22, NAND2, NOR2): every input that
+*   arrives at 1.98 V (P270, CKR, EN, SI, SQ, the words) puts 1.98 V across the devices
+*   that receive it. The fifth cut's trials on the slave node are in the design notes
+*   (none kept). Not run on this cut: mismatch, layout, `make sgen-crossings`.
 
 *----------------------------------------------------------------------
 * Retiming flip-flop, one per quarter (four alike), rising edge of CK, no reset:
-* R = D sampled on CK's rise, S = !R (the slave node). Master-slave with transmission
+* R = Q = D sampled on CK's rise, S = !R (the slave node). Master-slave with transmission
 * gates and clocked keepers. The slave gate's nMOS, on CKBB, passes MB's fall to S:
 * R's rise (a line's rising edge) follows CK by two inverters, one pass gate and one
 * inverter. Each keeper is an inverter and a transmission gate (the two stacks of the
@@ -180,7 +177,7 @@ CwQ Q VSS 2f
 .ends vetiq_sgen_rff
 
 *----------------------------------------------------------------------
-* Seed flip-flop (FS, FT): R = D sampled on CK's rise, S = !R. Small and lightly
+* Seed flip-flop (FS): R = D sampled on CK's rise, S = !R. Small and lightly
 * loaded, so its master settles quickly: the divider-to-CK setup path ends here, not in
 * a line flip-flop. Keepers as in vetiq_sgen_rff (an inverter and a transmission gate).
 * FS's master passes P270, a VDDC net, onto M: M goes about 0.18 V over P270's level at
@@ -210,12 +207,13 @@ CwR R VSS 2f
 .ends vetiq_sgen_sff
 
 *----------------------------------------------------------------------
-* Seed gate: Y = !(A + B) = RS.!RT, high in slot 0 only; it settles about 0.2 ns after
-* CK's edge. Its drive is close to the R inverters that feed the other line flip-flops'
-* D: a weak seed (0.84/2.52 um) left F1's master node short of the rail at CK's edge
-* and F1's output 35 ps late at ss_cold. Open (R-8): with SD's 15 fF, RT's rise lifts
-* SD about 0.18 V over VDDF through the 8 um pMOS's gate-drain charge, and F1's master
-* gate closing moves it by +0.05 / -0.10 V at each CK rise. Tried in the fourth cut:
+* Seed gate: Y = !(A + B) = RS.!Q1 (A = SS, B = Q1), high in slot 0 only; it settles
+* about 0.2 ns after CK's edge. Its drive is close to the Q inverters that feed the
+* other line flip-flops' D: a weak seed (0.84/2.52 um) left F1's master node short of
+* the rail at CK's edge and F1's output 35 ps late at ss_cold. Open (R-8): B's rise
+* lifts SD over VDDF through the 8 um pMOS's gate-drain charge (fourth cut, with RT:
+* about 0.18 V), and F1's master gate closing moves it by +0.05 / -0.10 V at each CK
+* rise. Tried in the fourth cut:
 * nMOS 4 um and 70 fF of gate on SD (1.963 V at ff_cold, scripts/sgen_nodes.py), but
 * through the two 8 um pMOS in series SD then rose in about 0.4 ns at ss_cold_159 and F1
 * never caught the token (no pulse at all, block bench).
@@ -375,7 +373,7 @@ CwY Y VSS 4f
 
 *----------------------------------------------------------------------
 * Load strobe of one axis's word store: L = W.R, one CK period (R is a retimed
-* quarter: the axis's idle quarter), once a frame (W).
+* quarter's chain output Q: the axis's idle quarter), once a frame (W).
 *----------------------------------------------------------------------
 .subckt vetiq_sgen_strobe W R L LB VDDC VSS
 XMN1 LB R n1 VSS sky130_fd_pr__nfet_01v8 W=2.52 L=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
@@ -416,7 +414,7 @@ XMP VDDC A VDDC VDDC sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4
 
 *----------------------------------------------------------------------
 * Dummy load close to a retiming flip-flop's D input (its master node's inverter), on
-* R1, which feeds no flip-flop.
+* Q0, which feeds no flip-flop.
 *----------------------------------------------------------------------
 .subckt vetiq_sgen_dloadff A VDDF VSS
 XMN VSS A VSS VSS sky130_fd_pr__nfet_01v8 W=2.52 L=0.15 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
@@ -558,11 +556,13 @@ XMBQ rbq ZQY VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=
 * itself, which is high from after CK edge 4n+3 to after edge 4n+5 and settles one of
 * the divider's fast-settling paths (a TSPC output's quick edge, or two inverters
 * after the slow one), about 0.3 ns before the edge at ss_cold (architecture, Timing).
-* RS is high in slots 0 and 1; FT delays it by one CK period; the seed
-* NOR(SS, RT) = RS.!RT is high in slot 0 only. Its token runs through the four line
-* flip-flops F1, F2, F3, F0 (D = the previous one's R), each high for exactly one CK
+* RS is high in slots 0 and 1; the seed NOR(SS, Q1) = RS.!Q1 is high in slot 0 only
+* (F1 takes it at the edge that starts slot 1 and its Q1 then ends it; the fourth cut
+* used a second seed flip-flop FT, RS.!RT). Its token runs through the four line
+* flip-flops F1, F2, F3, F0 (D = the previous one's Q), each high for exactly one CK
 * period in its slot. The chain is open (F0 feeds nothing): the divider refreshes it
-* every carrier cycle and a disturbed state leaves within six CK periods.
+* every carrier cycle and a disturbed state leaves within six CK periods. Q0, Q2 and
+* Q3 carry a dummy of the seed gate's input, so the four Q (and R) are loaded alike.
 XFS P270 CK RS SS VDDF VSS vetiq_sgen_sff
 XSD SS Q1 SD VDDF VSS vetiq_sgen_nor2f
 XDN0 Q0 VDDF VSS vetiq_sgen_dloadnor
@@ -577,7 +577,7 @@ XF1 SD CK R1 Q1 S1 VDDF VSS vetiq_sgen_rff
 XF2 Q1 CK R2 Q2 S2 VDDF VSS vetiq_sgen_rff
 XF3 Q2 CK R3 Q3 S3 VDDF VSS vetiq_sgen_rff
 XF0 Q3 CK R0 Q0 S0 VDDF VSS vetiq_sgen_rff
-* R0 feeds no flip-flop: a dummy D load; S0 and S3 feed no sign strobe: dummy loads
+* Q0 feeds no flip-flop: a dummy D load; S0 and S3 feed no sign strobe: dummy loads
 XDR0 Q0 VDDF VSS vetiq_sgen_dloadff
 XDS0 S0 VDDF VSS vetiq_sgen_dloads
 XDS3 S3 VDDF VSS vetiq_sgen_dloads
@@ -614,10 +614,10 @@ XC2 C1 P270C P270B C2 VDDC VSS vetiq_sgen_pff
 XC2N C2 C2B VDDC VSS vetiq_sgen_inv1
 XW C2B C1 W VDDC VSS vetiq_sgen_nor2s
 
-* ---- load strobes. Magnitude: I in slot 2 (L = W.R2), Q in slot 1 (W.R1), so the data
+* ---- load strobes. Magnitude: I in slot 2 (L = W.Q2), Q in slot 1 (W.Q1), so the data
 * lines change after the axis's previous pulse has ended at the array. Sign and
 * "loaded": the same slots, opened from the slave node's fall (W.!S2, W.!S1), so the
-* select gates settle while both of the axis's R inputs are low. Dummy loads on R0, R3.
+* select gates settle while both of the axis's R inputs are low. Dummy loads on Q0, Q3.
 * Open (R-8): LI and LQ reach 2.013 V at ff_cold (the output inverter's gate-drain
 * kick as LB rises), W 2.007 V (third cut; on VDDC, which is 1.98 V there).
 XWB W WB VDDC VSS vetiq_sgen_inv1
