@@ -713,6 +713,109 @@ Bench and measurement fixes on the way:
 - An operating point with a floating gate output (above) moved the power figure by 1.2
   mW: the bench's power window starts at the first pulse, inside VDDL's recovery.
 
+## sgen, fifth cut: the pulse width over temperature, the seed without FT; the flip-flops' stress not met
+
+Tools. Besides `make sgen-margins` and `make sgen-nodes`, a scratch deck (not kept; about
+10 s a run): the four line flip-flops, FS and the seed gate, the four sign gates and
+drivers into 0.55 pF, an ideal CK (35/40 ps edges, to VDDC - 60 mV) and P270, VDDF and
+VDDL ideal sources set under VDDC by hand. It gave node peaks against CK's edges at
+ff_cold and line widths and per-stage delays at ss_hot and ss_cold; its widths came
+within about 0.5 % of the block bench's (fourth cut: ss_hot 22.43-22.71 against 22.45-23.27,
+ss_cold 25.08-25.30 against 25.23-26.10, tt 23.63-23.82 against 23.98-24.18).
+
+Pulse width (met). Cause of the hot-cold spread (scratch, fourth cut, mean delays in ps,
+ss_hot / ss_cold): line rise = CK->S 136.7/127.9 (CKBB, slave nMOS), S->R 159.2/164.9 (R's
+pMOS), R->Y 182.5/148.4 (sign gate nMOS pair), Y->line 112.8/124.8 (driver pMOS); line fall
+= CK->S 167.1/184.4 (slave pMOS), S->R 121.4/117.0, R->Y 146.4/172.8 (sign gate pMOS pair),
+Y->line 97.2/93.8. At ss (1.62 V) every pMOS-driven stage is faster hot than cold and
+every nMOS-driven stage slower; the rise path's largest nMOS stage (the sign gate's 12 um
+pair into the 176 um driver) gave +34 ps hot, the fall path's pMOS pair -26 ps: the
+width moved 61 ps (2.6 %) between the two corners. Fix: make the rise path's nMOS stage
+fast (sign gate nMOS 28 um, was 12) and its pMOS stage slow (R's pMOS 10.4 um, was 16),
+driver nMOS 32 um (was 36, fall edge still <= 60 ps at tt). Trials (scratch; ss_hot,
+ss_cold, ss_cold_159 widths %):
+- nMOS 20: 25.88-26.06, 27.92-28.15 (spread 2.1 %); nMOS 20, pMOS 88: 23.01-23.24, 24.97-25.11
+  (the pMOS's drains load Y and slow the line's rise).
+- nMOS 20, driver nMOS 48: 25.10-25.27, 27.38-27.50; nMOS 20, R p12/n10: 22.09-22.53,
+  23.90-24.27 (1.8 %); nMOS 28, R p12/n10: 23.45-23.83, 24.73-25.22 (1.3 %); R p12/n8:
+  24.64-24.95, 25.78-26.13; R p12/n9: 24.00-24.35, 25.22-25.64.
+- Failure: with R's pMOS at 12 um the chain stopped at ss_cold_159 (lines 2 and 3 without a
+  pulse): R also drove the next flip-flop's D and the strobes, and its slower rise with the
+  sign gates' wider nMOS ate the chain's setup (CK->R1 rise 304 ps at ss_cold_159 before).
+  With R's pMOS back at 16 um (nMOS 28, R n12 / n14) the spread was 2.2-2.5 % again.
+- Fix of the failure: a second output Q = !S in each line flip-flop (3.36/1.68 um) for the
+  next D, the strobe, the seed gate and the dummies; R drives only the sign gates. CK->Q1
+  rise at ss_cold_159 238 ps (scratch). Then R p8/n8: 21.93-22.34, 22.99-23.44; R p10:
+  24.40-24.61, 25.77-25.92, c159 25.96-26.12; R p11: 25.31-25.42, 26.82-26.85; R p10 with
+  driver nMOS 32: 24.21-24.43, 25.61-25.76, c159 25.80-25.97, tt 24.73-24.91.
+- Block bench with R p10: ss_hot 23.42-24.20 % (short by 0.08), ss_cold_159 24.81-25.86;
+  R p10.4 kept (below).
+
+Seed without FT. FT only delayed RS by one CK period for SD = RS.!RT; SD = RS.!Q1 makes the
+same one-slot token (Q1 is high in slot 1, so SD falls where RT rose; F1 cannot hold it
+longer, its own output ends it). FT's 18 devices, ST and RT are gone (ST was the whole
+circuit's worst node, 2.159 V in pout at ff_cold); Q0, Q2, Q3 carry a dummy of the seed
+gate's input. FT at minimum size was tried first: ST stayed at 2.12 V (scratch, ff_cold),
+its kick and its node shrinking together. SD (scratch, ff_cold): 2.135 -> 2.03 V.
+
+Flip-flop stress (not met). Cause, seen in the scratch at ff_cold (VDDF 25 mV under VDDC:
+S 2.15, M 2.157, MB 2.14, R 1.99, S's low -0.065, M's low -0.16 V): (1) S high, CK falling:
+CKB's rise turns the 8.4 um slave pMOS off; while it still conducts its gate-channel
+charge lifts S and MB together, then its overlap lifts S alone; CKBB rings 0.1 V over VDDF
+on CKB's rise and adds to it through the slave nMOS; (2) M and MB likewise as the master
+closes; (3) R rings 35 mV over VDDF as S rises slowly through the 16 um inverter (Miller).
+Trials (scratch, ff_cold; S / M / MB highest, V; VDDF 1.955 V unless named):
+- CK through an always-on transmission gate (CKD) onto a dummy pMOS on S (4.2 um): S 2.047;
+  with the master pMOS on CKD and a dummy pMOS on M driven by CKB: 2.027 / 1.996 / 2.063;
+  a dummy nMOS on M driven by CKD: M's low -0.16 -> -0.11. One CKD for all four: 2.031
+  (1.68 um gate), 2.053 (3.36 um, early at CK's rise).
+- With VDDF 1.935 and the master inverter 8.4/4.2, CKBB's pull-down 3.36: 1.991 / 1.934 /
+  1.999, S's low -0.065, R 1.966; but the pulses narrowed 2.5 %, and at ss_cold (VDDF 30 mV
+  under) the transmission gate (0.42 um) took 300 ps to bring CKD to 1.19 V and the chain
+  stopped (three lines without pulses); the slave nMOS on CKD: CK->R 474 ps at ss_hot.
+- Slave keeper's pMOS on CK and keepers 2.52 um: S 2.089; with the master pMOS on CKBB
+  and master keepers 1.26: 2.070 / 2.042; keepers 4 um: 2.047; with a 5.04 um slave pMOS:
+  2.020, but CK->R fall +70 to +90 ps at ss. Keeper pMOS on CK with 1.26 um keepers alone:
+  S 2.125, and at ss_cold one line lost its pulses.
+- Ordered clocks (CKB rising slowly so the slave pMOS turns off while S follows MB, the
+  master on two more inverters so it opens only after that, keeper pMOS on CK, keepers
+  1.68): S 2.028, M 2.037, R 1.958 at ff_cold; at ss_cold CKB's slow rise took the whole
+  low phase and the master never opened (no pulse at all; CKB's pMOS 0.84, 1.26, 1.68 um).
+- A uniform VDDF drop buys little: the flip-flops draw 1.41 mA at ff_cold and 1.08 to 1.15
+  mA at ss (scratch), so 80 mV at ff_cold is 60 mV at ss (the fourth cut's t3 / t6).
+None kept: each either broke the chain at a slow corner or left S 50 to 70 mV over VDDF.
+What is left for R-8 in the flip-flops needs a latch that does not pass its stored node
+through a large gate that a fast clock edge turns off (for example a clocked-inverter
+slave with its clock devices at the rails and a keeper on the inner nodes, or a
+pulsed latch), or a clock whose edges are slowed by a delay that tracks the corner.
+
+The cut (kept): each line flip-flop with a chain output Q (3.36/1.68 um) beside R, R's
+pMOS 10.4 um (was 16), keeper fed from Q; sign gate nMOS 28 um (was 12); driver nMOS 32
+um (was 36); FT removed, seed gate NOR(SS, Q1), a dummy of its input on Q0, Q2, Q3;
+strobes and their dummies on Q. 669 transistors (673). `make sgen-margins` (tt / ss_hot /
+ss_cold / ff_cold; the header holds every figure):
+- Meets: width 25.05-25.26 / 23.91-24.60 / 25.47-26.21 / 25.44-25.51 %, ss_cold_159
+  25.36-26.33, ss_hot_159 23.68-24.55 (fourth cut: ss_hot 22.45-23.27 and ss_hot_159
+  22.26-23.31 FAILED); edges 44.3/52.6 ps at tt, <= 72.4 ps at the slow corners; skew 2.2
+  ps at ss_cold (3.8 at ss_cold_159); setup margin 95 ps at ss_cold, 60 at ss_cold_159
+  (61), hold >= 65 ps; selects >= 101 ps at ss_cold and 72 at ss_cold_159 (fourth cut 41
+  and 8: SIN's fall no longer races R); ripple share at 27.12 MHz 108/103 ps/V at tt,
+  249/248 at ss_cold; power 6.99 mW at tt (6.73: the wider sign-gate nMOS).
+- Thin: the width's margins are 0.41 % (ss_hot), 0.18 % (ss_hot_159), 0.29 % (ss_cold) and
+  0.17 % (ss_cold_159): inside a corner the pulses still spread 0.7-1.0 % (the first pulse
+  after a sign change and a word load; not worked on).
+- New failure (R-8): across a driver device 2.022 V at ff_cold (fourth cut 1.969): the
+  sign gate's output (the driver's gate) reaches 2.018 V while its axis is not loaded
+  (before the first load and after EN falls; 1.958 V with the lines running). Cause: R's
+  rise couples into Y through the B device's gate-drain overlap, now 28 um wide, while Y
+  is held only through the pull-up pairs (VDDL 1.910 V there). Not mended for lack of
+  time; candidates: hold R low while the axis is not loaded, or a firmer both-selects-low
+  pull-up.
+- EN = 0 at ss_cold_159: a line is still at 0.63 V at the bench's 1.5 ns mark (fourth cut
+  0.37), last fall 1.48 ns after EN: the smaller driver nMOS.
+- Fails as before (R-8, ff_cold): S0-S3 2.143-2.148 V (the flip-flop nodes pout probes),
+  a word latch's X 2.195 V, FS's master node 2.166 V.
+
 ## array, comb and the bench's balun and bias
 
 - Comb switch overstress (DR-10): with nfet_01v8 switches and a VDD/2 bias, the on
