@@ -815,6 +815,12 @@ ss_cold / ff_cold; the header holds every figure):
   0.37), last fall 1.48 ns after EN: the smaller driver nMOS.
 - Fails as before (R-8, ff_cold): S0-S3 2.143-2.148 V (the flip-flop nodes pout probes),
   a word latch's X 2.195 V, FS's master node 2.166 V.
+- Whole circuit (signoff sim, schematic, extracted array): pout at ff_cold pout_dbm 7.602
+  (met), pdc 57.6 mW (met), thin_oxide_max_v 2.1278 V (missed; third cut integrated
+  2.159 at ST), worst at "sgen s3 gate s3-vss"; then S0-S2 2.126-2.128, SD 2.086, SS
+  2.065, Q1-Q3 2.021-2.024, the four drivers 2.019 (the driver gates' kick above), RS
+  2.007, R0-R3 1.987-1.989; VDDF at most 1.957 V, VDDL 1.911, CK 1.922. ripple at
+  ss_cold sideband_dbc -36.44 (met; limit -30, was -36.5).
 
 ## array, comb and the bench's balun and bias
 
