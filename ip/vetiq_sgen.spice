@@ -105,6 +105,18 @@
 *     -916, fall -892 ps/V. At 27.12 MHz (20 mV sine on VDDC, fit over two ripple
 *     periods): tt rise 108, fall 103 ps/V; ss_cold rise 249, fall 248 ps/V (budgets 250
 *     and 300; fourth cut 110/99 and 236/251)
+*   whole circuit (signoff sim, schematic, extracted array): bench pout at ff_cold
+*     thin_oxide_max_v 2.128 V (FAILS: S3 against VSS; S0-S2 2.126-2.128, SD 2.086, SS
+*     2.065, Q1-Q3 2.02, the drivers 2.019, R0-R3 1.99; third cut 2.159 at ST), pout_dbm
+*     7.60; bench ripple at ss_cold sideband_dbc -36.44
+*   sgen alone with an ideal clock (scripts/sgen_nodes.py, `make sgen-nodes`), every
+*     device by |Vgs|, |Vgd|, |Vds|: ff_cold worst 2.241 V (a sign strobe NOR2's pMOS,
+*     its stack's inner node floating), 611 of 669 devices over 1.98 V, 637 over 1.97 V
+*     (fourth cut 2.242 V, 616 and 621 of 673); tt_vddc_hi worst 2.213 V, 610 over 1.98 V,
+*     644 over 1.97 V (fourth cut 2.214 V, 616 and 622). Flip-flop nodes at ff_cold: S0-S3
+*     2.143-2.150, SS 2.076, SD 2.069, Q1-Q3 2.036-2.040, RS 2.009, R0-R3 1.989-1.990 V
+*     (fourth cut at tt_vddc_hi: ST 2.167, S 2.136-2.155, SD 2.130, RT 2.025); widths
+*     25.41-25.49 % (ff_cold), 24.96-25.09 % (tt_vddc_hi; fourth cut 23.76-23.91)
 * Open: R-8 at ff_cold. The flip-flops' slave nodes S (about 0.19 V over VDDF as the
 *   slave gate's pMOS turns off), their master nodes M and MB, the seed flip-flop's
 *   master node (P270 passed from VDDC), the driver gates while an axis is not loaded

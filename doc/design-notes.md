@@ -821,6 +821,16 @@ ss_cold / ff_cold; the header holds every figure):
   2.065, Q1-Q3 2.021-2.024, the four drivers 2.019 (the driver gates' kick above), RS
   2.007, R0-R3 1.987-1.989; VDDF at most 1.957 V, VDDL 1.911, CK 1.922. ripple at
   ss_cold sideband_dbc -36.44 (met; limit -30, was -36.5).
+- sgen_nodes (every device by |Vgs|, |Vgd|, |Vds|), before (fourth cut) / after: ff_cold
+  worst 2.242 / 2.241 V (a sign strobe NOR2's pMOS, its stack's inner node), over 1.98 V
+  616 of 673 / 611 of 669, over 1.97 V 621 / 637; tt_vddc_hi worst 2.214 / 2.213 V, over
+  1.98 V 616 / 610, over 1.97 V 622 / 644 (more devices between 1.97 and 1.98 V: the Q
+  inverters and the wider sign-gate nMOS on R's kicks). Flip-flop nodes at ff_cold after:
+  S0-S3 2.143-2.150, SS 2.076, SD 2.069, Q1-Q3 2.04, RS 2.009, R 1.99 V; at tt_vddc_hi
+  before: ST 2.167, S 2.136-2.155, SD 2.130, RT 2.025, R 1.999; after: S 2.149-2.151, SD
+  2.079, Q 2.045, R 1.991 V. Widths (ideal clock): tt_vddc_hi 23.76-23.91 / 24.96-25.09 %.
+- Not run on this cut: `make sgen-crossings` (the block bench's five crossings), mismatch,
+  layout; the whole circuit at corners other than pout/ff_cold and ripple/ss_cold.
 
 ## array, comb and the bench's balun and bias
 
