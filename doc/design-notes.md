@@ -739,8 +739,8 @@ ss_cold, ss_cold_159 widths %):
 - nMOS 20, driver nMOS 48: 25.10-25.27, 27.38-27.50; nMOS 20, R p12/n10: 22.09-22.53,
   23.90-24.27 (1.8 %); nMOS 28, R p12/n10: 23.45-23.83, 24.73-25.22 (1.3 %); R p12/n8:
   24.64-24.95, 25.78-26.13; R p12/n9: 24.00-24.35, 25.22-25.64.
-- Failure: with R's pMOS at 12 um the chain stopped at ss_cold_159 (lines 2 and 3 without a
-  pulse): R also drove the next flip-flop's D and the strobes, and its slower rise with the
+- Failure: with R's pMOS at 12 um (R p12/n9) the chain broke at ss_cold_159 (one line
+  without pulses, another narrowed to 22.0 %): R also drove the next flip-flop's D and the strobes, and its slower rise with the
   sign gates' wider nMOS ate the chain's setup (CK->R1 rise 304 ps at ss_cold_159 before).
   With R's pMOS back at 16 um (nMOS 28, R n12 / n14) the spread was 2.2-2.5 % again.
 - Fix of the failure: a second output Q = !S in each line flip-flop (3.36/1.68 um) for the
@@ -769,7 +769,7 @@ Trials (scratch, ff_cold; S / M / MB highest, V; VDDF 1.955 V unless named):
   with the master pMOS on CKD and a dummy pMOS on M driven by CKB: 2.027 / 1.996 / 2.063;
   a dummy nMOS on M driven by CKD: M's low -0.16 -> -0.11. One CKD for all four: 2.031
   (1.68 um gate), 2.053 (3.36 um, early at CK's rise).
-- With VDDF 1.935 and the master inverter 8.4/4.2, CKBB's pull-down 3.36: 1.991 / 1.934 /
+- The CKD dummies with VDDF 1.935 and the master inverter 8.4/4.2, CKBB's pull-down 3.36: 1.991 / 1.934 /
   1.999, S's low -0.065, R 1.966; but the pulses narrowed 2.5 %, and at ss_cold (VDDF 30 mV
   under) the transmission gate (0.42 um) took 300 ps to bring CKD to 1.19 V and the chain
   stopped (three lines without pulses); the slave nMOS on CKD: CK->R 474 ps at ss_hot.
