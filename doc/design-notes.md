@@ -583,24 +583,254 @@ the whole `make sgen-margins` below.
   ss_cold). A smaller VDDL drop costs the stress margin it buys; a rise path with
   less pMOS delay at hot (the driver's pMOS is the largest part) is the lever left.
 
-## sgen, fourth cut: begun in a run folder (branch sgen5; not integrated)
+## sgen, fourth cut: inner-node stress (R-8), the select overlap, the operating point
 
-- Begun this landing, after the verification run, for the next one. Its block bench
-  rates every sgen device by |Vgs|, |Vgd| and |Vds| (scripts/sgen_nodes.py on that
-  branch, sgen alone with an ideal clock, ff_cold): in the integrated third cut 612 of
-  660 devices exceed 1.98 V somewhere in the run, the worst 2.344 V. Where VDDC itself
-  is 1.98 V, any node that rings over its rail, or any stack's inner node that floats,
-  passes the limit: the flip-flops' slave and master nodes (0.16 to 0.21 V over VDDF
-  as their pass gates close), keepers' floating stack nodes (up to 2.34 V Vds), and the
-  strobes, frame flip-flops and word latches on unfiltered VDDC.
-- On that branch: keepers as an inverter and a transmission gate (no floating stack
-  node), the selects from one inverter (driver gate at a sign change 1.969 V at
-  ff_cold, was 1.988), a pull-up holding the sign gate's output while both selects are
-  low, a VDDF bleed while EN = 0; worst device 2.242 V, the probed flip-flop nodes still
-  2.159 V; pulse width at ss_hot still 22.45-23.27 %. Not run on the whole circuit.
-- So the row thin_oxide needs every 1.8 V node of sgen held under VDDC's top with
-  margin (local supplies under VDDC for the VDDC-domain logic too, and no node that
-  floats through a clock edge), not one overshoot mended at a time.
+Tools. scripts/sgen_nodes.py (`make sgen-nodes`): sgen alone with an ideal CK (35/40 ps
+edges, 0 to 1.92 V at ff_cold, about clkbuf's fourth cut) and ideal phases, the array as
+capacitors, every node saved; it rates every MOSFET by the largest of |Vgs|, |Vgd|,
+|Vds| (as meas/post.py does) and every node against its supply. The block bench
+(`make sgen-margins`) now saves 41 more inner nodes and prints inner_max_v,
+ff_nodes_max_v (the nodes bench/pout.sp probes) and the eight worst. Trials below ran
+sgen_nodes at ff_cold (about 2.5 CPU-minutes each) unless named. Not run with this cut:
+the whole circuit (pout at ff_cold, ripple at ss_cold), the other four crossings.
+
+Causes (third cut):
+- Not only the nodes the row probes. sgen_nodes on the third cut at ff_cold: 612 of its
+  660 devices over 1.98 V, 133 over 2.1 V, 40 over 2.2 V. The worst (2.34 V) are Vds
+  across the clock devices of the clocked keepers: in a clocked inverter's stack the
+  node between the clock device and the data device floats while both are off, and CK's
+  edges lift it to 2.35 V (k1p) or pull it to -0.3 V, with the stored node at the other
+  rail. Every flip-flop, frame flip-flop and word latch has two or one of them.
+- Slave node S of the flip-flops, 0.20 V over VDDF 30 ps after CK's fall (block bench,
+  S1 2.14 V at 51.17 ns, back by about 50 mV in 200 ps): as CKB rises, the slave gate's
+  8.4 um pMOS turns off and puts its channel and overlap charge on S and MB; S floats
+  (the nMOS of the gate does not conduct near VDDF, the keeper opens one inverter later
+  and is 0.42 um). MB also rises 0.19 V, and so does the master node M, 0.16-0.21 V, at
+  CK's rise when the master gate closes. The seed flip-flops alike (ST 2.159 V in pout,
+  the row's worst). With S low the closing nMOS pulls S to -0.05 to -0.10 V: 2.02 to
+  2.05 V across the output inverter's pMOS (|S - VDDF|, as meas/post.py takes it).
+- Seed gate output SD (about 15 fF): 2.135 V as RT rises (the gate-drain charge of the 8
+  um pMOS whose gate is RT and drain SD); +0.05 / -0.10 V at each CK rise (F1's master
+  gate closing): 2.067 V across a device in pout.
+- R0-R3, RS, RT: 30 to 65 mV over VDDF at each CK rise (the next flip-flop's master gate
+  closing) and just before their own fall (S's fast rise through the output inverter's
+  gate-drain charge); 15 to 55 mV under 0 V.
+- The first values are the largest: VDDF starts at VDDC (1.98 V) from the operating point
+  (no current) and settles to its 22 mV running drop with its 20 ns pole.
+- Strobes LI, LQ 2.013 V (the output inverter's gate-drain kick as LB rises), W 2.007 V;
+  on VDDC, which is 1.98 V at ff_cold, so a gate on VDDC has no room for any kick. The
+  word latches' X nodes pass the words (VDDD, 1.98 V) and go over them when the gate
+  closes (2.195 V in the block bench).
+- Sign gate at a sign change (1.988 V across a driver device): both selects high for
+  about 100 ps, SIN following SIX through the latch's NAND (SIY); the output floats and
+  the rising select's gate-drain charge lifts it.
+- Operating point: with R1 = R3 = 1 and both selects low (EN = 0) the sign gate's pull-up
+  pairs are both off and the output floats; ngspice put IPB at 0.9 V, and the four line
+  drivers drew about 7 mA from VDDL (1.76 V) until the clock had run (block bench at
+  ff_cold after the keeper change; the lead's pout at ff_cold shows VDDL 1.757 V at 0.3
+  ns with the third cut too). It inflated the bench's power (9.47 mW at ff_cold).
+
+Trials (sgen_nodes at ff_cold: the row's nodes as max(V, VDDF - V); devices over 1.98 /
+2.1 / 2.2 V; worst device):
+- t0, third cut: S 2.180, ST 2.175, SS 2.096, SD 2.153, RS 2.045, RT 2.041, R 2.018;
+  612 / 133 / 40; 2.344 V.
+- t1, a half-size dummy pMOS on S driven by CK and a half-size nMOS driven by CKB: S 0.10
+  V over VDDF at CK's fall but 0.22 V at CK's rise (the dummy's charge comes back before
+  the slave gate opens): S 2.199, ST 2.234. Not kept.
+- t2, the dummy on CKBB: S 0.186 V over VDDF at the fall (too late to help), 0.02 at
+  the rise.
+- t3, VDDF through 80 ohm (85 mV under VDDC) with a bleed while EN = 0 (1.58 kohm, about
+  the flip-flops' running current, so the drop holds from the operating point), 70 fF
+  of gate and a 4 um nMOS on SD, strobes and W's gates on VDDF, SIN from SIX through one
+  inverter, the select gates' output n 12 / p 8 um, the CK dummy of t1: S 2.114, ST
+  2.153, SD 1.966, RS 1.958, RT 1.947, R 1.932; 563 / 102 / 31. With 50 ohm (t4, 55 mV):
+  S 2.147, SD 1.998, RS 1.990, R 1.963.
+- t5, t3 without the dummies and with every keeper an inverter and a transmission gate
+  (the clocked inverter's two inner nodes joined: same devices, no floating node): S
+  2.090, ST 2.083, SS 1.993, SD 1.963, RS 1.959, RT 1.954, R 1.935; 576 / 28 / 0;
+  worst 2.161 V (FS's master node: its gate passes P270, a VDDC net). Block bench at
+  ff_cold: driver device 1.965 V (third cut 1.988), lines 1.965, data lines 1.963,
+  ff_nodes_max_v 2.092 V (S2), inner_max_v 2.195 V (a word latch's X), widths
+  24.78-25.05 %, edges 42.0/36.5 ps, setup/hold margins 327/62 ps.
+- t6, t5 and the third term of the sign gate's pull-up (two 2 um pMOS in series on the
+  two selects: output high whenever both selects are low): VDDL 1.896-1.911 V from the
+  start (t5 1.755 V).
+- t6 in the block bench (80 ohm, SD's capacitance), failures: at ss_cold_159 no pulse at
+  all: through the two 8 um pMOS in series SD rose in about 0.4 ns with its 70 fF, F1's
+  master node stopped at 1.0 V and never resolved. At ss_hot: widths 20.52-22.15 %
+  (third cut 22.55-23.50), CK -> line rise 626.7 ps (584), fall 550.3 (534), rise skew
+  9.5 ps, rising select 18 ps before the next R pulse (the n 12 / p 8 select gate):
+  R's high level, 85 mV lower, slows the sign gates' nMOS on the line's rising edge. And
+  the flip-flop bench (VDDF 85 mV under VDDC): setup 185 ps at ss_cold (third cut 156),
+  205 at ss_cold_159 (176), CK -> R +27 and +31 ps. So the drop that holds R, RS and RT
+  costs the pulse width and the setup margin; not kept.
+
+The cut (t7): the third cut with every keeper an inverter and a transmission gate, SIN
+and SQN from SIX and SQX through one small inverter, the sign gate's both-selects-low
+pull-up, and the VDDF bleed while EN = 0 (VDDF's 20 ohm kept); t3's SD load, 80 ohm,
+strobes on VDDF and n 12 / p 8 select gate reverted. 673 transistors. `make
+sgen-margins` (tt / ss_hot / ss_cold / ff_cold; the header holds every figure):
+- Meets: across a driver device 1.840 / 1.639 / 1.641 / 1.969 V (third cut 1.988 V at
+  ff_cold: the sign change), lines <= 1.968 V and data lines <= 1.968 V at ff_cold;
+  width at ss_cold_159 25.30-26.15 % (third cut 25.47-26.58, FAILED) and ss_cold
+  25.23-26.10 % (25.38-26.41): the first pulse after a sign change is closer to the
+  rest; setup, hold, strobes, data lines and selects positive at every corner; power
+  6.73 mW at tt (6.46); edges 57.7/48.5 ps at tt; skew 2.5 ps at ss_cold; ripple share
+  at 27.12 MHz 110/99 ps/V at tt and 236/251 at ss_cold (third cut 122/110, 263/272).
+- sgen_nodes on the cut at ff_cold: worst device 2.242 V (a sign strobe NOR2's pMOS, its
+  stack's inner node floating), 616 of 673 over 1.98 V (most on VDDC, 1.98 V there).
+- Crossing tt_vddc_hi (same bench): lines 1.968 V, data lines 1.963, driver device 1.968;
+  flip-flop nodes 2.159 V (ST), all saved 2.199 V (a word latch's X); width 23.96-24.08 %.
+- Fails as before: width at ss_hot 22.45-23.27 % and ss_hot_159 22.26-23.31 % (third cut
+  22.55-23.50 and 22.42-23.55; not worked on in this cut); inner nodes at ff_cold: the
+  flip-flops' S 2.155-2.159 V, ST 2.153 V, FS's master node 2.162 V, a word latch's X
+  2.195 V (inner_max_v; the block bench's saved nodes).
+- Thinner: sign selects >= 8.4 ps at ss_cold_159 (third cut 17) and 41 ps at ss_cold (48):
+  SIN now falls 54 ps after SIS rises there, the small inverter on SIX being no faster
+  than the latch's NAND at ss_cold_159; at ff_cold it is, and the overlap's kick is gone.
+- EN = 0 at ss_cold_159: the last line fall 1.47 ns after EN, a line still at 0.37 V at
+  the bench's 1.5 ns mark (13 mV at 1.6 ns); elsewhere under 6 mV.
+
+Next (R-8, what is left): the slave node needs its charge cancelled in time or a slave
+that does not float when its pMOS closes (a dummy driven from CK comes back at the
+rise; one from CKBB is late); FS's master should see P270 through a VDDF inverter; the
+VDDC nodes need a dropped supply of their own (the words and P270 arrive at 1.98 V), and
+the series stacks' inner nodes a fix of their own. A uniform VDDF drop buys R, RS and RT
+but costs the hot width and the setup margin (t3, t6).
+
+Bench and measurement fixes on the way:
+- The flip-flop bench's setup sweep took a step where R already held the wanted value
+  (the previous capture had failed) as a setup failure; with a faster D fall (t3's seed
+  gate) such a step came 70 ps above the real setup time (225 against 185 ps at
+  ss_cold). Now skipped; the third cut's runs give the same figures as before (156.4 ps
+  at ss_cold, 175.6 at ss_cold_159).
+- Its hold sweep (D back 40 ps before to 160 ps after the CK source's edge) put every
+  step's D change before the real CK crossing at ss_cold_159 with that D: no hold time
+  at all. Now -40 to 400 ps.
+- The block bench's new saves named two nodes that do not exist (a wll's X is xwi0.x,
+  not xwi0.xl.x): two 6-minute runs lost; the names were then checked against the node
+  list of a sgen_nodes raw file.
+- An operating point with a floating gate output (above) moved the power figure by 1.2
+  mW: the bench's power window starts at the first pulse, inside VDDL's recovery.
+
+## sgen, fifth cut: the pulse width over temperature, the seed without FT; the flip-flops' stress not met
+
+Tools. Besides `make sgen-margins` and `make sgen-nodes`, a scratch deck (not kept; about
+10 s a run): the four line flip-flops, FS and the seed gate, the four sign gates and
+drivers into 0.55 pF, an ideal CK (35/40 ps edges, to VDDC - 60 mV) and P270, VDDF and
+VDDL ideal sources set under VDDC by hand. It gave node peaks against CK's edges at
+ff_cold and line widths and per-stage delays at ss_hot and ss_cold; its widths came
+within about 0.5 % of the block bench's (fourth cut: ss_hot 22.43-22.71 against 22.45-23.27,
+ss_cold 25.08-25.30 against 25.23-26.10, tt 23.63-23.82 against 23.98-24.18).
+
+Pulse width (met). Cause of the hot-cold spread (scratch, fourth cut, mean delays in ps,
+ss_hot / ss_cold): line rise = CK->S 136.7/127.9 (CKBB, slave nMOS), S->R 159.2/164.9 (R's
+pMOS), R->Y 182.5/148.4 (sign gate nMOS pair), Y->line 112.8/124.8 (driver pMOS); line fall
+= CK->S 167.1/184.4 (slave pMOS), S->R 121.4/117.0, R->Y 146.4/172.8 (sign gate pMOS pair),
+Y->line 97.2/93.8. At ss (1.62 V) every pMOS-driven stage is faster hot than cold and
+every nMOS-driven stage slower; the rise path's largest nMOS stage (the sign gate's 12 um
+pair into the 176 um driver) gave +34 ps hot, the fall path's pMOS pair -26 ps: the
+width moved 61 ps (2.6 %) between the two corners. Fix: make the rise path's nMOS stage
+fast (sign gate nMOS 28 um, was 12) and its pMOS stage slow (R's pMOS 10.4 um, was 16),
+driver nMOS 32 um (was 36, fall edge still <= 60 ps at tt). Trials (scratch; ss_hot,
+ss_cold, ss_cold_159 widths %):
+- nMOS 20: 25.88-26.06, 27.92-28.15 (spread 2.1 %); nMOS 20, pMOS 88: 23.01-23.24, 24.97-25.11
+  (the pMOS's drains load Y and slow the line's rise).
+- nMOS 20, driver nMOS 48: 25.10-25.27, 27.38-27.50; nMOS 20, R p12/n10: 22.09-22.53,
+  23.90-24.27 (1.8 %); nMOS 28, R p12/n10: 23.45-23.83, 24.73-25.22 (1.3 %); R p12/n8:
+  24.64-24.95, 25.78-26.13; R p12/n9: 24.00-24.35, 25.22-25.64.
+- Failure: with R's pMOS at 12 um (R p12/n9) the chain broke at ss_cold_159 (one line
+  without pulses, another narrowed to 22.0 %): R also drove the next flip-flop's D and the strobes, and its slower rise with the
+  sign gates' wider nMOS ate the chain's setup (CK->R1 rise 304 ps at ss_cold_159 before).
+  With R's pMOS back at 16 um (nMOS 28, R n12 / n14) the spread was 2.2-2.5 % again.
+- Fix of the failure: a second output Q = !S in each line flip-flop (3.36/1.68 um) for the
+  next D, the strobe, the seed gate and the dummies; R drives only the sign gates. CK->Q1
+  rise at ss_cold_159 238 ps (scratch). Then R p8/n8: 21.93-22.34, 22.99-23.44; R p10:
+  24.40-24.61, 25.77-25.92, c159 25.96-26.12; R p11: 25.31-25.42, 26.82-26.85; R p10 with
+  driver nMOS 32: 24.21-24.43, 25.61-25.76, c159 25.80-25.97, tt 24.73-24.91.
+- Block bench with R p10: ss_hot 23.42-24.20 % (short by 0.08), ss_cold_159 24.81-25.86;
+  R p10.4 kept (below).
+
+Seed without FT. FT only delayed RS by one CK period for SD = RS.!RT; SD = RS.!Q1 makes the
+same one-slot token (Q1 is high in slot 1, so SD falls where RT rose; F1 cannot hold it
+longer, its own output ends it). FT's 18 devices, ST and RT are gone (ST was the whole
+circuit's worst node, 2.159 V in pout at ff_cold); Q0, Q2, Q3 carry a dummy of the seed
+gate's input. FT at minimum size was tried first: ST stayed at 2.12 V (scratch, ff_cold),
+its kick and its node shrinking together. SD (scratch, ff_cold): 2.135 -> 2.03 V.
+
+Flip-flop stress (not met). Cause, seen in the scratch at ff_cold (VDDF 25 mV under VDDC:
+S 2.15, M 2.157, MB 2.14, R 1.99, S's low -0.065, M's low -0.16 V): (1) S high, CK falling:
+CKB's rise turns the 8.4 um slave pMOS off; while it still conducts its gate-channel
+charge lifts S and MB together, then its overlap lifts S alone; CKBB rings 0.1 V over VDDF
+on CKB's rise and adds to it through the slave nMOS; (2) M and MB likewise as the master
+closes; (3) R rings 35 mV over VDDF as S rises slowly through the 16 um inverter (Miller).
+Trials (scratch, ff_cold; S / M / MB highest, V; VDDF 1.955 V unless named):
+- CK through an always-on transmission gate (CKD) onto a dummy pMOS on S (4.2 um): S 2.047;
+  with the master pMOS on CKD and a dummy pMOS on M driven by CKB: 2.027 / 1.996 / 2.063;
+  a dummy nMOS on M driven by CKD: M's low -0.16 -> -0.11. One CKD for all four: 2.031
+  (1.68 um gate), 2.053 (3.36 um, early at CK's rise).
+- The CKD dummies with VDDF 1.935 and the master inverter 8.4/4.2, CKBB's pull-down 3.36: 1.991 / 1.934 /
+  1.999, S's low -0.065, R 1.966; but the pulses narrowed 2.5 %, and at ss_cold (VDDF 30 mV
+  under) the transmission gate (0.42 um) took 300 ps to bring CKD to 1.19 V and the chain
+  stopped (three lines without pulses); the slave nMOS on CKD: CK->R 474 ps at ss_hot.
+- Slave keeper's pMOS on CK and keepers 2.52 um: S 2.089; with the master pMOS on CKBB
+  and master keepers 1.26: 2.070 / 2.042; keepers 4 um: 2.047; with a 5.04 um slave pMOS:
+  2.020, but CK->R fall +70 to +90 ps at ss. Keeper pMOS on CK with 1.26 um keepers alone:
+  S 2.125, and at ss_cold one line lost its pulses.
+- Ordered clocks (CKB rising slowly so the slave pMOS turns off while S follows MB, the
+  master on two more inverters so it opens only after that, keeper pMOS on CK, keepers
+  1.68): S 2.028, M 2.037, R 1.958 at ff_cold; at ss_cold CKB's slow rise took the whole
+  low phase and the master never opened (no pulse at all; CKB's pMOS 0.84, 1.26, 1.68 um).
+- A uniform VDDF drop buys little: the flip-flops draw 1.41 mA at ff_cold and 1.08 to 1.15
+  mA at ss (scratch), so 80 mV at ff_cold is 60 mV at ss (the fourth cut's t3 / t6).
+None kept: each either broke the chain at a slow corner or left S 50 to 70 mV over VDDF.
+What is left for R-8 in the flip-flops needs a latch that does not pass its stored node
+through a large gate that a fast clock edge turns off (for example a clocked-inverter
+slave with its clock devices at the rails and a keeper on the inner nodes, or a
+pulsed latch), or a clock whose edges are slowed by a delay that tracks the corner.
+
+The cut (kept): each line flip-flop with a chain output Q (3.36/1.68 um) beside R, R's
+pMOS 10.4 um (was 16), keeper fed from Q; sign gate nMOS 28 um (was 12); driver nMOS 32
+um (was 36); FT removed, seed gate NOR(SS, Q1), a dummy of its input on Q0, Q2, Q3;
+strobes and their dummies on Q. 669 transistors (673). `make sgen-margins` (tt / ss_hot /
+ss_cold / ff_cold; the header holds every figure):
+- Meets: width 25.05-25.26 / 23.91-24.60 / 25.47-26.21 / 25.44-25.51 %, ss_cold_159
+  25.36-26.33, ss_hot_159 23.68-24.55 (fourth cut: ss_hot 22.45-23.27 and ss_hot_159
+  22.26-23.31 FAILED); edges 44.3/52.6 ps at tt, <= 72.4 ps at the slow corners; skew 2.2
+  ps at ss_cold (3.8 at ss_cold_159); setup margin 95 ps at ss_cold, 60 at ss_cold_159
+  (61), hold >= 65 ps; selects >= 101 ps at ss_cold and 72 at ss_cold_159 (fourth cut 41
+  and 8: SIN's fall no longer races R); ripple share at 27.12 MHz 108/103 ps/V at tt,
+  249/248 at ss_cold; power 6.99 mW at tt (6.73: the wider sign-gate nMOS).
+- Thin: the width's margins are 0.41 % (ss_hot), 0.18 % (ss_hot_159), 0.29 % (ss_cold) and
+  0.17 % (ss_cold_159): inside a corner the pulses still spread 0.7-1.0 % (the first pulse
+  after a sign change and a word load; not worked on).
+- New failure (R-8): across a driver device 2.022 V at ff_cold (fourth cut 1.969): the
+  sign gate's output (the driver's gate) reaches 2.018 V while its axis is not loaded
+  (before the first load and after EN falls; 1.958 V with the lines running). Cause: R's
+  rise couples into Y through the B device's gate-drain overlap, now 28 um wide, while Y
+  is held only through the pull-up pairs (VDDL 1.910 V there). Not mended for lack of
+  time; candidates: hold R low while the axis is not loaded, or a firmer both-selects-low
+  pull-up.
+- EN = 0 at ss_cold_159: a line is still at 0.63 V at the bench's 1.5 ns mark (fourth cut
+  0.37), last fall 1.48 ns after EN: the smaller driver nMOS.
+- Fails as before (R-8, ff_cold): S0-S3 2.143-2.148 V (the flip-flop nodes pout probes),
+  a word latch's X 2.195 V, FS's master node 2.166 V.
+- Whole circuit (signoff sim, schematic, extracted array): pout at ff_cold pout_dbm 7.602
+  (met), pdc 57.6 mW (met), thin_oxide_max_v 2.1278 V (missed; third cut integrated
+  2.159 at ST), worst at "sgen s3 gate s3-vss"; then S0-S2 2.126-2.128, SD 2.086, SS
+  2.065, Q1-Q3 2.021-2.024, the four drivers 2.019 (the driver gates' kick above), RS
+  2.007, R0-R3 1.987-1.989; VDDF at most 1.957 V, VDDL 1.911, CK 1.922. ripple at
+  ss_cold sideband_dbc -36.44 (met; limit -30, was -36.5).
+- sgen_nodes (every device by |Vgs|, |Vgd|, |Vds|), before (fourth cut) / after: ff_cold
+  worst 2.242 / 2.241 V (a sign strobe NOR2's pMOS, its stack's inner node), over 1.98 V
+  616 of 673 / 611 of 669, over 1.97 V 621 / 637; tt_vddc_hi worst 2.214 / 2.213 V, over
+  1.98 V 616 / 610, over 1.97 V 622 / 644 (more devices between 1.97 and 1.98 V: the Q
+  inverters and the wider sign-gate nMOS on R's kicks). Flip-flop nodes at ff_cold after:
+  S0-S3 2.143-2.150, SS 2.076, SD 2.069, Q1-Q3 2.04, RS 2.009, R 1.99 V; at tt_vddc_hi
+  before: ST 2.167, S 2.136-2.155, SD 2.130, RT 2.025, R 1.999; after: S 2.149-2.151, SD
+  2.079, Q 2.045, R 1.991 V. Widths (ideal clock): tt_vddc_hi 23.76-23.91 / 24.96-25.09 %.
+- Not run on this cut: `make sgen-crossings` (the block bench's five crossings), mismatch,
+  layout; the whole circuit at corners other than pout/ff_cold and ripple/ss_cold.
 
 ## array, comb and the bench's balun and bias
 
