@@ -271,9 +271,10 @@ XMP VDDF A VDDF VDDF sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.4872 as=0.4
 * after a sign change by 1.4 % at ss_cold). pMOS pairs: the select next to Y, the R
 * device at the rail, so an inactive R input's gate-drain charge lands on an inner
 * node cut off by its off select device, not on Y (R-8: 85 mV over the supply at
-* ff_cold with the R device next to Y). n 12 um a device: Y's fall (the line's rise)
-* into the 176 um driver; p 64 um a device (was 46), two in series on Y's rise (the
-* line's fall)
+* ff_cold with the R device next to Y). n 28 um a device (was 12): Y's fall (the
+* line's rise) into the 172 um driver, wide so that the rise's delay grows at hot as
+* little as the fall's (pulse width over temperature; design notes, sgen fifth cut);
+* p 64 um a device, two in series on Y's rise (the line's fall)
 XMNB1 Y B1 n1 VSS sky130_fd_pr__nfet_01v8 W=28 L=0.15 nf=4 ad=2.03 as=3.045 pd=1.16 ps=8.54
 XMNA1 n1 A1 VSS VSS sky130_fd_pr__nfet_01v8 W=28 L=0.15 nf=4 ad=2.03 as=3.045 pd=1.16 ps=8.54
 XMNB2 Y B2 n2 VSS sky130_fd_pr__nfet_01v8 W=28 L=0.15 nf=4 ad=2.03 as=3.045 pd=1.16 ps=8.54
@@ -294,7 +295,7 @@ CwY Y VSS 3f
 
 *----------------------------------------------------------------------
 * Line driver: one inverter into the clock spine. p 140 um (24 fingers) for the rise,
-* n 36 um (8 fingers) for the fall.
+* n 32 um (8 fingers) for the fall.
 *----------------------------------------------------------------------
 .subckt vetiq_sgen_drv A Y VDDL VSS
 * 20-80 % edges <= 60 ps (tt) into about 0.55 pF (63 clock-switch gates, spine
