@@ -1184,3 +1184,24 @@ ff_cold. Everything else passes at the crossings.
   after the load: tt -78.56, -78.79, -78.81, -78.79, -78.76; ss_cold -79.20, -79.42,
   -79.42, -79.39, -79.35; ff_cold -77.83, -78.07, -78.10, -78.09, -78.08. From 4
   cycles (0.02-0.04 dB from 8): the leak deck ends at 51 ns (was 61).
+
+## The top bench's run time: the co-simulation's analog-to-digital bridge (R-6)
+
+- Seen: the top bench costs about 6 CPU-s a simulated ns (tt; the phase bench 4.5) and,
+  as the last bench signoff starts (its rows follow those of pout, ripple, phase, leak
+  and start in the locked limits), its ff_cold run (37 minutes in the previous landing's
+  verification run) sets the end of the spec check. The first 80 ns of the top bench at
+  tt (ngspice rusage, the previous verification run's netlist, scratch decks not kept):
+  11,762 time points with 2,378 rejected, 3.84 Newton iterations a point, 401 s; the
+  phase bench, same circuit, runs at its 10 ps cap with no rejected point (11,624 points
+  for 116 ns).
+- Cause, by elimination in the same 80 ns: without the reference modulator 11,758
+  points, 2,400 rejected (not the cause); with the digital-to-analog bridge's outputs
+  unloaded 11,695 / 2,370; with the bridge thresholds 0.5 / 1.3 V and 10 ps delays
+  11,742 / 2,393; with only the analog-to-digital bridge on CKR and EN (no d_cosim, no
+  digital-to-analog bridge, static words) 11,685 / 2,369; with none of the three
+  (static words from 0 V sources) 8,026 points, none rejected, 195 s. The
+  analog-to-digital bridge alone costs the extra points.
+- Not changed in this landing (found after the other run-time levers were set); the
+  lever for the next one, to be measured on the top bench's figures: about half of the
+  top bench's CPU at each corner.
