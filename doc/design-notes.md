@@ -1205,3 +1205,33 @@ ff_cold. Everything else passes at the crossings.
 - Not changed in this landing (found after the other run-time levers were set); the
   lever for the next one, to be measured on the top bench's figures: about half of the
   top bench's CPU at each corner.
+
+## thin_oxide at ff_cold: three recorded attempts (sgen's third, fourth and fifth cuts)
+
+The row is the project's own (limit 1.98 V across any probed 1.8 V device at full code);
+its figure covers the array's switches, sgen's line drivers, clkbuf's output stage and,
+since the third cut's landing, sgen's flip-flops' slave and output nodes and its seed
+gate's output. At ff_cold VDD and VDDC are 1.98 V, the limit itself.
+- Attempt 1, third cut (integrated last landing): drivers, sign gates and selects on
+  VDDL under VDDC, flip-flops on VDDF. Array, drivers and clkbuf's output stage at most
+  1.970 V; the flip-flops' slave nodes 2.159 V (bench pout, ff_cold, verification run).
+- Attempt 2, fourth cut (run folder sgen5, block bench only): keepers without floating
+  stack nodes, selects from one inverter, VDDF bleed. Slave nodes still 2.159 V; worst
+  sgen device 2.242 V (sgen_nodes, ff_cold).
+- Attempt 3, fifth cut (integrated this landing): the seed flip-flop FT removed, the
+  line flip-flops' chain output Q apart from R; slave-node trials (dummies on a
+  gated CK, stronger keepers and master inverters, keeper on CK, an ordered clock that
+  slows CKB) reached 1.99-2.05 V in a scratch deck at ff_cold and each broke the chain
+  at ss_cold; none kept. Whole circuit: 2.128 V at S3 (bench pout, ff_cold, signoff
+  sim in the run folder), and a line driver's gate at 2.02 V while its axis is not
+  loaded (the sign gate's wider nMOS couples R's rise into it).
+- Analysis: as CK falls, CKB turns the slave gate's 8.4 um pMOS off; its channel charge
+  and overlap lift a high slave node about 0.19 V over VDDF before the keeper holds it.
+  Any node of sgen that sits at VDDC, or a local supply that draws too little to drop
+  under it, is at the limit before any kick; a uniform VDDF drop buys little (the
+  flip-flops draw 1.41 mA at ff_cold and 1.08-1.15 mA at ss, so 80 mV at ff_cold costs
+  about 60 mV at the slow corners, where the setup margin at VDDC 1.59 V is 60 ps).
+  The three attempts show the row out of reach for this flip-flop style, not for every
+  style: the next cut needs a flip-flop whose stored node is not passed through a gate
+  that a fast clock edge turns off, or a clock delay that tracks the corner. The row
+  stays pending, printed with its figure.
