@@ -18,7 +18,7 @@ RTL  := rtl/vetiq_enc.sv
 B    := build/rtl
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all main rtl gds test pytest signoff clean comb-ac balun-ac bias-dc slopes cross clkbuf-supply sgen-margins sgen-crossings sgen-nodes
+.PHONY: all main rtl gds test pytest signoff clean comb-ac balun-ac bias-dc slopes cross clkbuf-supply sgen-margins sgen-crossings
 CORNERS := tt ss_hot ss_cold ff_cold
 all: main
 
@@ -83,12 +83,6 @@ sgen-margins: rtl
 
 sgen-crossings: rtl
 	$(PYTHON) scripts/sgen_margins.py --corners ff_hot_lv,tt_rc_high,tt_rc_low,tt_vddc_lo,tt_vddc_hi --slope "" --out build/sgen_x
-
-# sgen alone with an ideal clock: every node and device against 1.98 V (R-8), at the two
-# stress conditions (scripts/sgen_nodes.py; a design aid beside the block bench)
-sgen-nodes:
-	$(PYTHON) scripts/sgen_nodes.py ff_cold
-	$(PYTHON) scripts/sgen_nodes.py tt_vddc_hi
 
 test: pytest signoff
 

@@ -38,9 +38,9 @@ save v(out) v(vdd) v(vddc) v(vddd) v(vddb) i(vrf) i(vddc) i(vddd) i(vbias) v(rfp
 * gates, CK, its supply vo) (R-8; meas/post.py, stress_names).
 * The array is
 * its flat extraction (signoff/vetiq.toml), whose inner nets are named x1_x2_n.
-save v(xcore.xarray.xi_xl0_xp_s) v(xcore.xarray.xi_xl0_xp_m) v(xcore.xarray.xi_xl0_xn_s) v(xcore.xarray.xi_xl0_xn_m) v(xcore.xarray.xi_xm0_xp_s) v(xcore.xarray.xi_xm0_xp_m) v(xcore.xarray.xi_xm0_xn_s) v(xcore.xarray.xi_xm0_xn_m) v(xcore.xarray.xq_xl0_xp_s) v(xcore.xarray.xq_xl0_xp_m) v(xcore.xarray.xq_xl0_xn_s) v(xcore.xarray.xq_xl0_xn_m) v(xcore.xarray.xq_xm0_xp_s) v(xcore.xarray.xq_xm0_xp_m) v(xcore.xarray.xq_xm0_xn_s) v(xcore.xarray.xq_xm0_xn_m) v(xcore.ip) v(xcore.in) v(xcore.qp) v(xcore.qn) v(xcore.im0) v(xcore.il0) v(xcore.qm0) v(xcore.ql0) v(vddc) v(xcore.xsgen.ipb) v(xcore.xsgen.inb) v(xcore.xsgen.qpb) v(xcore.xsgen.qnb) v(xcore.ck) v(xcore.xclkbuf.xcore.gp) v(xcore.xclkbuf.xcore.gn) v(xcore.xclkbuf.xcore.vo) v(xcore.xsgen.vddl) v(xcore.xsgen.vddf) v(xcore.xsgen.ss) v(xcore.xsgen.s1) v(xcore.xsgen.s2) v(xcore.xsgen.s3) v(xcore.xsgen.s0) v(xcore.xsgen.sd) v(xcore.xsgen.rs) v(xcore.xsgen.r1) v(xcore.xsgen.r2) v(xcore.xsgen.r3) v(xcore.xsgen.r0) v(xcore.xsgen.q1) v(xcore.xsgen.q2) v(xcore.xsgen.q3) v(xcore.xsgen.q0)
+save v(xcore.xarray.xi_xl0_xp_s) v(xcore.xarray.xi_xl0_xp_m) v(xcore.xarray.xi_xl0_xn_s) v(xcore.xarray.xi_xl0_xn_m) v(xcore.xarray.xi_xm0_xp_s) v(xcore.xarray.xi_xm0_xp_m) v(xcore.xarray.xi_xm0_xn_s) v(xcore.xarray.xi_xm0_xn_m) v(xcore.xarray.xq_xl0_xp_s) v(xcore.xarray.xq_xl0_xp_m) v(xcore.xarray.xq_xl0_xn_s) v(xcore.xarray.xq_xl0_xn_m) v(xcore.xarray.xq_xm0_xp_s) v(xcore.xarray.xq_xm0_xp_m) v(xcore.xarray.xq_xm0_xn_s) v(xcore.xarray.xq_xm0_xn_m) v(xcore.ip) v(xcore.in) v(xcore.qp) v(xcore.qn) v(xcore.im0) v(xcore.il0) v(xcore.qm0) v(xcore.ql0) v(vddc) v(xcore.xsgen.ipb) v(xcore.xsgen.inb) v(xcore.xsgen.qpb) v(xcore.xsgen.qnb) v(xcore.ck) v(xcore.xclkbuf.xcore.gp) v(xcore.xclkbuf.xcore.gn) v(xcore.xclkbuf.xcore.vo) v(xcore.xsgen.vddl) v(xcore.xsgen.vddf) v(xcore.xsgen.ss) v(xcore.xsgen.st) v(xcore.xsgen.s1) v(xcore.xsgen.s2) v(xcore.xsgen.s3) v(xcore.xsgen.s0) v(xcore.xsgen.sd) v(xcore.xsgen.rs) v(xcore.xsgen.rt) v(xcore.xsgen.r1) v(xcore.xsgen.r2) v(xcore.xsgen.r3) v(xcore.xsgen.r0)
 tran 10p 100n
 wrdata pout.txt v(out) v(vdd) i(vrf) v(vddc) i(vddc) v(vddd) i(vddd) v(vddb) i(vbias) v(rfp) v(rfn) v(ckr)
-wrdata stress.txt v(xcore.xarray.xi_xl0_xp_s) v(xcore.xarray.xi_xl0_xp_m) v(xcore.xarray.xi_xl0_xn_s) v(xcore.xarray.xi_xl0_xn_m) v(xcore.xarray.xi_xm0_xp_s) v(xcore.xarray.xi_xm0_xp_m) v(xcore.xarray.xi_xm0_xn_s) v(xcore.xarray.xi_xm0_xn_m) v(xcore.xarray.xq_xl0_xp_s) v(xcore.xarray.xq_xl0_xp_m) v(xcore.xarray.xq_xl0_xn_s) v(xcore.xarray.xq_xl0_xn_m) v(xcore.xarray.xq_xm0_xp_s) v(xcore.xarray.xq_xm0_xp_m) v(xcore.xarray.xq_xm0_xn_s) v(xcore.xarray.xq_xm0_xn_m) v(xcore.ip) v(xcore.in) v(xcore.qp) v(xcore.qn) v(xcore.im0) v(xcore.il0) v(xcore.qm0) v(xcore.ql0) v(vddc) v(xcore.xsgen.ipb) v(xcore.xsgen.inb) v(xcore.xsgen.qpb) v(xcore.xsgen.qnb) v(xcore.ck) v(xcore.xclkbuf.xcore.gp) v(xcore.xclkbuf.xcore.gn) v(xcore.xclkbuf.xcore.vo) v(xcore.xsgen.vddl) v(xcore.xsgen.vddf) v(xcore.xsgen.ss) v(xcore.xsgen.s1) v(xcore.xsgen.s2) v(xcore.xsgen.s3) v(xcore.xsgen.s0) v(xcore.xsgen.sd) v(xcore.xsgen.rs) v(xcore.xsgen.r1) v(xcore.xsgen.r2) v(xcore.xsgen.r3) v(xcore.xsgen.r0) v(xcore.xsgen.q1) v(xcore.xsgen.q2) v(xcore.xsgen.q3) v(xcore.xsgen.q0)
+wrdata stress.txt v(xcore.xarray.xi_xl0_xp_s) v(xcore.xarray.xi_xl0_xp_m) v(xcore.xarray.xi_xl0_xn_s) v(xcore.xarray.xi_xl0_xn_m) v(xcore.xarray.xi_xm0_xp_s) v(xcore.xarray.xi_xm0_xp_m) v(xcore.xarray.xi_xm0_xn_s) v(xcore.xarray.xi_xm0_xn_m) v(xcore.xarray.xq_xl0_xp_s) v(xcore.xarray.xq_xl0_xp_m) v(xcore.xarray.xq_xl0_xn_s) v(xcore.xarray.xq_xl0_xn_m) v(xcore.xarray.xq_xm0_xp_s) v(xcore.xarray.xq_xm0_xp_m) v(xcore.xarray.xq_xm0_xn_s) v(xcore.xarray.xq_xm0_xn_m) v(xcore.ip) v(xcore.in) v(xcore.qp) v(xcore.qn) v(xcore.im0) v(xcore.il0) v(xcore.qm0) v(xcore.ql0) v(vddc) v(xcore.xsgen.ipb) v(xcore.xsgen.inb) v(xcore.xsgen.qpb) v(xcore.xsgen.qnb) v(xcore.ck) v(xcore.xclkbuf.xcore.gp) v(xcore.xclkbuf.xcore.gn) v(xcore.xclkbuf.xcore.vo) v(xcore.xsgen.vddl) v(xcore.xsgen.vddf) v(xcore.xsgen.ss) v(xcore.xsgen.st) v(xcore.xsgen.s1) v(xcore.xsgen.s2) v(xcore.xsgen.s3) v(xcore.xsgen.s0) v(xcore.xsgen.sd) v(xcore.xsgen.rs) v(xcore.xsgen.rt) v(xcore.xsgen.r1) v(xcore.xsgen.r2) v(xcore.xsgen.r3) v(xcore.xsgen.r0)
 .endc
 .end

@@ -100,7 +100,7 @@ def stress_names():
     devices.append(("clkbuf output p", "ckgp", "ck", "ckvo"))
     # sgen's flip-flops on VDDF: each slave node S and output R drives the gates of an
     # inverter between VDDF and VSS; the seed gate's output SD drives F1's input
-    ff = ["ss", "s1", "s2", "s3", "s0", "sd", "rs", "r1", "r2", "r3", "r0", "q1", "q2", "q3", "q0"]
+    ff = ["ss", "st", "s1", "s2", "s3", "s0", "sd", "rs", "rt", "r1", "r2", "r3", "r0"]
     names += ["vddf"] + ff
     for node in ff:
         devices.append((f"sgen {node} gate", node, "vddf", "vss"))

@@ -39,23 +39,8 @@ FR = 27.12e6               # ripple tone
 MAIN = ("ck p0 p90 p180 p270 ckr en si sq iw0 iw7 qw0 qw7 ip in qp qn "
         "im0 im1 im2 im3 im4 im5 im6 il0 il1 il2 il3 il4 il5 il6 "
         "qm0 qm1 qm2 qm3 qm4 qm5 qm6 ql0 ql1 ql2 ql3 ql4 ql5 ql6 "
-        "sd rs s1 s2 r0 r1 r2 r3 q0 q1 q2 q3 li lq w vddf vddl sis sin sqs sqn "
-        "ipb inb qpb qnb vdds i_vdds "
-        "ss s0 s3 lib lqb lsi lsq lsib lsqb wb c1 c2 c2b clr clrb "
-        "six siy sixb sqx sqy sqxb zix ziy zqx zqy "
-        "f1_m f1_mb f1_ckb f1_ckbb fs_m fs_mb fs_ckb "
-        "wi0_x wi0_y wi7_x wq7_x f2_m f2_mb").split()
-# sgen's inner nodes and the supply of the gates each one drives (R-8): a node's stress is
-# the larger of its highest voltage (gate to VSS) and its supply less its lowest voltage
-# (gate to the pMOS source)
-# (the strobes L, LB drive the word latches, on VDDC, as do W, WB and C2B; the
-# flip-flops' nodes drive gates on VDDF; the selects drive the sign gates, on VDDL)
-INNER = {"vddf": "ss sd rs s0 s1 s2 s3 r0 r1 r2 r3 q0 q1 q2 q3 f1_m f1_mb f1_ckb f1_ckbb fs_m fs_mb "
-                 "fs_ckb f2_m f2_mb".split(),
-         "vddl": "sis sin sqs sqn".split(),
-         "vdds": "li lq lib lqb lsi lsq lsib lsqb w wb c2b c1 c2 clr clrb six siy sixb sqx sqy "
-                 "sqxb zix ziy zqx zqy wi0_x wi0_y wi7_x wq7_x".split()}
-FF_NODES = "ss sd rs s0 s1 s2 s3 r0 r1 r2 r3 q0 q1 q2 q3".split()   # bench/pout.sp's sgen probes
+        "sd rs s1 s2 r0 r1 r2 r3 li lq w vddf vddl sis sin sqs sqn "
+        "ipb inb qpb qnb vdds i_vdds").split()
 LINES = ["ip", "in", "qp", "qn"]
 DATA = {"I": [f"im{k}" for k in range(7)] + [f"il{k}" for k in range(7)],
         "Q": [f"qm{k}" for k in range(7)] + [f"ql{k}" for k in range(7)]}
@@ -96,10 +81,8 @@ def blockbench(deck_text, name, corner, out, sets):
 def ff_deck(vdd):
     """D schedule: setup sweep (D changes s before CK's edge, s = 300 .. -60 ps, D
     alternating), then hold sweep (D set 1 ns before the edge, flipped h after it,
-    h = -40 .. 400 ps; to 160 ps until the fourth cut, which at ss_cold_159 left every
-    step's D change before the CK crossing once the seed gate's nMOS was 4 um: CK comes
-    through two inverters at VDDC 1.59 V). Times refer to the CK source's edge; the
-    script measures the real crossings."""
+    h = -40 .. 160 ps). Times refer to the CK source's edge; the script measures the
+    real crossings."""
     t0, per = 1e-9, 2304.6e-12
     pts, val, t = [(0.0, 0.0)], 0.0, []
     k = 1
@@ -110,7 +93,7 @@ def ff_deck(vdd):
         pts += [(te - s, vdd - val), (te - s + 50e-12, val)]
         sweep.append(("setup", k))
         k += 1
-    for h in np.arange(-40e-12, 401e-12, 10e-12):
+    for h in np.arange(-40e-12, 161e-12, 10e-12):
         te = t0 + k * per
         a = vdd - val            # value to capture
         pts += [(te - 1e-9, val), (te - 1e-9 + 50e-12, a), (te + h, a), (te + h + 50e-12, vdd - a)]
@@ -147,11 +130,6 @@ def ff_times(d, corner, sweep):
             want = v["d"][np.searchsorted(t, te - 300e-12)] > h
         rnow = v["r"][np.searchsorted(t, te + 500e-12)] > h
         rprev = v["r"][np.searchsorted(t, te - 50e-12)] > h
-        if kind == "setup" and rprev == want:
-            # R already holds the value (the previous capture failed): no setup
-            # information here (such a step was taken as a failure until the fourth cut,
-            # which with a faster D fall put it 70 ps above the real setup time)
-            continue
         ok = rnow == want
         tr = rx[(rx > te) & (rx < te + 500e-12)]
         dly = tr[0] - te if (len(tr) and rnow != rprev) else np.nan
@@ -199,10 +177,11 @@ def main_figures(d, corner, t_setup, t_hold):
     def inrun(x, pad=0.0):
         return any(a - pad <= x <= b for a, b in run)
 
-    # setup and hold of the seed flip-flop (FS: D = P270 from the divider) and of the
-    # four line flip-flops (D = the seed SD of F1, Q1 of F2, Q2 of F3, Q3 of F0)
+    # setup and hold of the seed flip-flops (FS: D = P270 from the divider; FT: D = RS)
+    # and of the four line flip-flops (D = the seed SD of F1, R1 of F2, R2 of F3, R3
+    # of F0)
     su, ho = [], []
-    for net in ("p270", "sd", "q1", "q2", "q3"):
+    for net in ("p270", "rs", "sd", "r1", "r2", "r3"):
         dx = crossings(t, v[net], h)
         for te in ck:
             if not (first - 3 * TC < te < T_EN_OFF):
@@ -222,7 +201,7 @@ def main_figures(d, corner, t_setup, t_hold):
     # after it, and clear of the R pulses next to it
     wr, wf = edges(t, v["w"], h)
     sm_b, sm_a, sm_x = [], [], []
-    for ax, rn in (("I", "q2"), ("Q", "q1")):
+    for ax, rn in (("I", "r2"), ("Q", "r1")):
         rr, rf = edges(t, v[rn], h)
         for a in wr:
             if a > T_EN_OFF and a < T_EN_ON:
@@ -366,17 +345,6 @@ def main_figures(d, corner, t_setup, t_hold):
                    np.max(np.abs(v[nb] - v[n])), np.max(np.abs(v[nb])),
                    np.max(np.abs(v["vddl"] - v[nb]))]
     dmax = max(v[n].max() for names in DATA.values() for n in names)
-    inner = []
-    for sup, nodes in INNER.items():
-        for n in nodes:
-            inner.append((max(v[n].max(), (v[sup] - v[n]).max()), n))
-    inner.sort(reverse=True)
-    fig["inner_max_v"] = inner[0][0]
-    fig["inner_max_node"] = inner[0][1]
-    fig["inner_top"] = " ".join(f"{n}:{x:.3f}" for x, n in inner[:8])
-    ff = max((x, n) for x, n in inner if n in FF_NODES)
-    fig["ff_nodes_max_v"] = ff[0]
-    fig["ff_nodes_max_node"] = ff[1]
     fig["line_max_v"] = vmax
     fig["line_min_v"] = vmin
     fig["driver_device_max_v"] = max(across)

@@ -11,8 +11,7 @@
 * likewise for a D that changes after the edge.
 .include $ROOT/ip/vetiq_sgen.spice
 VDDC vddc 0 {vddc}
-* the flip-flop's local supply: VDDF sits about 20 mV under VDDC in sgen (its RC filter,
-* 20 ohm; the bleed holds the drop while EN = 0)
+* the flip-flop's local supply: VDDF sits about 20 mV under VDDC in sgen (its RC filter)
 VDDF vddf 0 {vddc-0.02}
 VCKS cks 0 PULSE(0 {vddc} 1n 40p 40p 1112p 2304.6p)
 xck1 cks ckb vddc 0 vetiq_sgen_inv2
@@ -20,15 +19,14 @@ xck2 ckb ck vddc 0 vetiq_sgen_inv4
 Cck ck 0 30f
 VDS ds 0 PWL(@DPWL@)
 xd ds 0 d vddf 0 vetiq_sgen_nor2f
-xff d ck r q s vddf 0 vetiq_sgen_rff
-* loads as in sgen: two AOI22 B inputs on R; a strobe gate, the next D and the seed
-* gate's B input (or its dummy) on Q; a sign-strobe input on S
+xff d ck r s vddf 0 vetiq_sgen_rff
+* load on R and S as in sgen: two AOI22 B inputs, a strobe gate and the next D on R, a
+* sign-strobe input on S
 xl1 0 r 0 0 rl1 vddf 0 vetiq_sgen_aoi
 xl2 0 r 0 0 rl2 vddf 0 vetiq_sgen_aoi
-xl3 vddc q ll llb vddc 0 vetiq_sgen_strobe
+xl3 vddc r ll llb vddc 0 vetiq_sgen_strobe
 xl4 s vddf 0 vetiq_sgen_dloads
-xl5 q vddf 0 vetiq_sgen_dloadff
-xl6 q vddf 0 vetiq_sgen_dloadnor
+xl5 r vddf 0 vetiq_sgen_dloadff
 .control
 set num_threads=1
 save v(ck) v(d) v(r)

@@ -123,18 +123,16 @@ save v(ck) v(p0) v(p90) v(p180) v(p270) v(ckr) v(en) v(si) v(sq) v(iw0) v(iw7) v
 + v(ip) v(in) v(qp) v(qn)
 + v(im0) v(im1) v(im2) v(im3) v(im4) v(im5) v(im6) v(il0) v(il1) v(il2) v(il3) v(il4) v(il5) v(il6)
 + v(qm0) v(qm1) v(qm2) v(qm3) v(qm4) v(qm5) v(qm6) v(ql0) v(ql1) v(ql2) v(ql3) v(ql4) v(ql5) v(ql6)
-+ v(xsgen.sd) v(xsgen.rs) v(xsgen.s1) v(xsgen.s2) v(xsgen.r0) v(xsgen.r1) v(xsgen.r2) v(xsgen.r3) v(xsgen.q0) v(xsgen.q1) v(xsgen.q2) v(xsgen.q3)
++ v(xsgen.sd) v(xsgen.rs) v(xsgen.s1) v(xsgen.s2) v(xsgen.r0) v(xsgen.r1) v(xsgen.r2) v(xsgen.r3)
 + v(xsgen.li) v(xsgen.lq) v(xsgen.w) v(xsgen.vddf) v(xsgen.vddl) v(xsgen.sis) v(xsgen.sin) v(xsgen.sqs) v(xsgen.sqn)
 + v(xsgen.ipb) v(xsgen.inb) v(xsgen.qpb) v(xsgen.qnb) v(vdds) i(vdds)
-+ v(xsgen.ss) v(xsgen.s0) v(xsgen.s3) v(xsgen.lib) v(xsgen.lqb) v(xsgen.lsi) v(xsgen.lsq) v(xsgen.lsib) v(xsgen.lsqb) v(xsgen.wb) v(xsgen.c1) v(xsgen.c2) v(xsgen.c2b) v(xsgen.clr) v(xsgen.clrb) v(xsgen.six) v(xsgen.siy) v(xsgen.sixb) v(xsgen.sqx) v(xsgen.sqy) v(xsgen.sqxb) v(xsgen.zix) v(xsgen.ziy) v(xsgen.zqx) v(xsgen.zqy) v(xsgen.xf1.m) v(xsgen.xf1.mb) v(xsgen.xf1.ckb) v(xsgen.xf1.ckbb) v(xsgen.xfs.m) v(xsgen.xfs.mb) v(xsgen.xfs.ckb) v(xsgen.xwi0.x) v(xsgen.xwi0.y) v(xsgen.xwi7.x) v(xsgen.xwq7.x) v(xsgen.xf2.m) v(xsgen.xf2.mb)
 tran 10p 92n
 wrdata sgen_timing.txt v(ck) v(p0) v(p90) v(p180) v(p270) v(ckr) v(en) v(si) v(sq) v(iw0) v(iw7) v(qw0) v(qw7)
 + v(ip) v(in) v(qp) v(qn)
 + v(im0) v(im1) v(im2) v(im3) v(im4) v(im5) v(im6) v(il0) v(il1) v(il2) v(il3) v(il4) v(il5) v(il6)
 + v(qm0) v(qm1) v(qm2) v(qm3) v(qm4) v(qm5) v(qm6) v(ql0) v(ql1) v(ql2) v(ql3) v(ql4) v(ql5) v(ql6)
-+ v(xsgen.sd) v(xsgen.rs) v(xsgen.s1) v(xsgen.s2) v(xsgen.r0) v(xsgen.r1) v(xsgen.r2) v(xsgen.r3) v(xsgen.q0) v(xsgen.q1) v(xsgen.q2) v(xsgen.q3)
++ v(xsgen.sd) v(xsgen.rs) v(xsgen.s1) v(xsgen.s2) v(xsgen.r0) v(xsgen.r1) v(xsgen.r2) v(xsgen.r3)
 + v(xsgen.li) v(xsgen.lq) v(xsgen.w) v(xsgen.vddf) v(xsgen.vddl) v(xsgen.sis) v(xsgen.sin) v(xsgen.sqs) v(xsgen.sqn)
 + v(xsgen.ipb) v(xsgen.inb) v(xsgen.qpb) v(xsgen.qnb) v(vdds) i(vdds)
-+ v(xsgen.ss) v(xsgen.s0) v(xsgen.s3) v(xsgen.lib) v(xsgen.lqb) v(xsgen.lsi) v(xsgen.lsq) v(xsgen.lsib) v(xsgen.lsqb) v(xsgen.wb) v(xsgen.c1) v(xsgen.c2) v(xsgen.c2b) v(xsgen.clr) v(xsgen.clrb) v(xsgen.six) v(xsgen.siy) v(xsgen.sixb) v(xsgen.sqx) v(xsgen.sqy) v(xsgen.sqxb) v(xsgen.zix) v(xsgen.ziy) v(xsgen.zqx) v(xsgen.zqy) v(xsgen.xf1.m) v(xsgen.xf1.mb) v(xsgen.xf1.ckb) v(xsgen.xf1.ckbb) v(xsgen.xfs.m) v(xsgen.xfs.mb) v(xsgen.xfs.ckb) v(xsgen.xwi0.x) v(xsgen.xwi0.y) v(xsgen.xwi7.x) v(xsgen.xwq7.x) v(xsgen.xf2.m) v(xsgen.xf2.mb)
 .endc
 .end

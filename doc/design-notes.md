@@ -1218,7 +1218,8 @@ gate's output. At ff_cold VDD and VDDC are 1.98 V, the limit itself.
 - Attempt 2, fourth cut (run folder sgen5, block bench only): keepers without floating
   stack nodes, selects from one inverter, VDDF bleed. Slave nodes still 2.159 V; worst
   sgen device 2.242 V (sgen_nodes, ff_cold).
-- Attempt 3, fifth cut (integrated this landing): the seed flip-flop FT removed, the
+- Attempt 3, fifth cut (run folder sgen6; merged, then taken out again before this
+  landing's verification run, see below): the seed flip-flop FT removed, the
   line flip-flops' chain output Q apart from R; slave-node trials (dummies on a
   gated CK, stronger keepers and master inverters, keeper on CK, an ordered clock that
   slows CKB) reached 1.99-2.05 V in a scratch deck at ff_cold and each broke the chain
@@ -1235,3 +1236,14 @@ gate's output. At ff_cold VDD and VDDC are 1.98 V, the limit itself.
   style: the next cut needs a flip-flop whose stored node is not passed through a gate
   that a fast clock edge turns off, or a clock delay that tracks the corner. The row
   stays pending, printed with its figure.
+- The fifth cut not integrated: `make sgen-crossings` on it (block bench, schematic)
+  found no line pulse at all at ff_hot_lv (ff, 85 C, VDDC and VDD 1.62 V): the I
+  words never load, the Q words load but neither axis's lines pulse, while CK, the
+  phases and the flip-flops' master nodes run. Its flip-flop bench there gave a hold
+  margin of 12.8 ps. The third cut ran at that crossing (previous landing). With the
+  fifth cut the whole circuit had read, before this was found: iq_phase 89.653 deg at
+  ss_hot, function -35.08 dB and swap_glitches 0 at ss_cold, divider_start 6 cycles and
+  disabled current 25.3 uA at ss_cold (signoff sim, one corner each). Its pulse width
+  (23.68-26.33 % over the six block-bench corners) and its stress figure stay on branch
+  sgen6 for the next cut; the product keeps the third cut, whose width at ss_hot is
+  22.55-23.50 % (open).
