@@ -585,6 +585,9 @@ the whole `make sgen-margins` below.
 
 ## sgen, fourth cut: inner-node stress (R-8), the select overlap, the operating point
 
+(Run folder sgen5, branch sgen5; not integrated. Its tools, scripts/sgen_nodes.py and
+the block bench's inner-node saves, are on that branch and on sgen6.)
+
 Tools. scripts/sgen_nodes.py (`make sgen-nodes`): sgen alone with an ideal CK (35/40 ps
 edges, 0 to 1.92 V at ff_cold, about clkbuf's fourth cut) and ideal phases, the array as
 capacitors, every node saved; it rates every MOSFET by the largest of |Vgs|, |Vgd|,
@@ -714,6 +717,9 @@ Bench and measurement fixes on the way:
   mW: the bench's power window starts at the first pulse, inside VDDL's recovery.
 
 ## sgen, fifth cut: the pulse width over temperature, the seed without FT; the flip-flops' stress not met
+
+(Run folder sgen6, branch sgen6; not integrated: no line pulses at the crossing ff 85 C
+1.62 V, see "thin_oxide at ff_cold: three recorded attempts".)
 
 Tools. Besides `make sgen-margins` and `make sgen-nodes`, a scratch deck (not kept; about
 10 s a run): the four line flip-flops, FS and the seed gate, the four sign gates and
