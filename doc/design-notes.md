@@ -1149,10 +1149,11 @@ ff_cold. Everything else passes at the crossings.
   this landing).
 - Phase bench, same runs with the initial levels (deck still 153 ns): iq_phase 89.659
   deg at tt (89.661 without), 89.784 at ss_cold (89.709 without: the run without them
-  was still settling at its windows, vf 0.7 mV over its final level at 147 ns). The
-  I-only carrier's phase between the two window positions of a step after CKR's third,
-  fourth and fifth rise: tt -0.195, -0.091, -0.051 deg; ss_cold -0.440, -0.195, -0.098
-  (without the initial levels -1.174, -0.611, -0.333). What is left is sgen's VDDL and
+  was still settling at its windows, vf 0.7 mV over its final level at 147 ns), 89.649
+  at ff_cold (89.651 without). The I-only carrier's phase between the two window
+  positions of a step after CKR's third, fourth and fifth rise: tt -0.195, -0.091,
+  -0.051 deg; ss_cold -0.440, -0.195, -0.098 (without the initial levels -1.174,
+  -0.611, -0.333); ff_cold +0.008, -0.004, -0.035 (without +0.126, +0.065, -0.062). What is left is sgen's VDDL and
   VDDF settling after EN. The deck steps after the fifth rise (78.37 ns), 116 ns long
   (was 153 ns).
 - Ripple bench at ss_cold with the initial levels (201 ns run, sideband read over two
