@@ -92,14 +92,22 @@ after CKR's first fall (about 10 ns after EN), with whole pulses only. A transmi
 that needs a known start phase retimes EN on CLKIN.
 
 The clock path's local supplies (above) settle to their running drop with time
-constants of 20 to 33 ns. Started together with the clock (as every bench starts, from
-an operating point), the carrier's phase drifts by about 3.5 deg in the first 37 ns
-and 0.7 deg in the next at ss_cold (bench ripple's run, per-cycle phase averaged over
-each ripple period), and its amplitude by under 0.1 dB. With the clock running before
-EN, clkbuf's supplies have settled, and sgen's bleeds (one an axis, on while the axis
-is not loaded) hold VDDL at its running drop while EN = 0; the drift left after EN in
-that use was not simulated. The bleeds draw about 1.1 mA an axis from VDDC while EN =
-0 at tt (estimate from the part values, not simulated).
+constants of 20 to 33 ns. Started together with the clock (as the pout, leak, start
+and top benches start, from an operating point), the carrier's phase drifts by about
+3.5 deg in the first 37 ns and 0.7 deg in the next at ss_cold (bench ripple's run of
+the previous landing, per-cycle phase averaged over each ripple period), and its
+amplitude by under 0.1 dB. With the clock running before EN, as in use, clkbuf's
+supplies have settled (the phase and ripple benches start them at their running level,
+bench/clock_running.spice), and what is left after EN is sgen's own supplies settling:
+at the phase bench's operating point (EN = 0, clock still) sgen's bleeds hold VDDL 25
+to 27 mV over its running level at tt and ss_cold but 138 mV under it at ff_cold, and
+VDDF, which has no bleed in this cut, starts 22 to 25 mV over its running level. Then, after the first load
+(its first full carrier cycle about 14 to 16 ns after EN), the carrier's phase is
+within 1 deg of its final value after 5 carrier cycles at tt, 6 at ss_cold and 4 at
+ff_cold, and within 0.3 deg after 9, 21 and 5 (bench phase with the clock path at its
+running level, I-only, schematic with the drawn array, runs outside CI; VETIQ design
+notes, the clock path started at its running level). The bleeds draw about 1.1 mA an
+axis from VDDC while EN = 0 at tt (estimate from the part values, not simulated).
 
 ## Known limits of this circuit
 

@@ -1140,6 +1140,10 @@ ff_cold. Everything else passes at the crossings.
   130 mV under, the output stage's crossover current at its trip point) and settle with
   time constants of 26 to 33 ns. The carrier's phase follows: the I-only carrier's
   phase moved 0.33 deg at ss_cold between the windows of a step after the fifth rise.
+  sgen's supplies at the same operating point (EN = 0): VDDL, held by the bleeds, 1.7397
+  V at tt, 1.5648 at ss_cold, 1.7624 at ff_cold against 1.7129, 1.5394 and 1.9002 V
+  running I-only (so the bleeds draw too much at ff_cold: 138 mV under the running
+  level); VDDF 1.7991, 1.6194, 1.9784 against 1.7744, 1.5969, 1.9567 V.
   The running levels are a near-constant share of VDDC: vf 0.9612 (tt), 0.9642
   (ss_cold), 0.9619 (ff_cold); vo 0.9662, 0.9673, 0.9698.
 - Fix (bench/clock_running.spice, in the phase and ripple benches): `.ic` starts vf at
