@@ -155,7 +155,9 @@ Review of the first circuit
        data lines 110 ps or more from the pulses; pulse width 22.55-23.50 % at ss_hot
        and 22.42-23.55 % at ss_hot_159, 25.47-26.58 % at ss_cold_159 (open); every
        whole-circuit bench loads its words at every corner (sign-off run of this
-       landing); crossings run on the third cut: tt_vddc_hi only
+       landing); crossings run on the third cut: tt_vddc_hi only. A fifth cut (run
+       folder sgen6) met 25 +/- 1.5 % at the six block-bench corners but gave no line
+       pulse at ff_hot_lv (make sgen-crossings); not integrated (design notes)
    * - R-4
      - swap_glitches counted at VDD / 2 only
      - pulses counted at VDDC / 2 and at 0.3 VDDC
@@ -173,7 +175,10 @@ Review of the first circuit
      - sgen at most 700 transistors with literal sizes; decks cut to their windows;
        levers measured (design notes, run-time levers)
      - CI time and each bench's CPU in the README
-     - see the README's run-time tally
+     - see the README's run-time tally; this landing: the clock path started at its
+       running level in the phase and ripple benches, the clkbuf bench's loop-gain copy
+       dead in its transients, the leak bench's window; the top bench's
+       analog-to-digital bridge found to double its CPU (design notes; not mended yet)
    * - R-7
      - the phase bench printed a figure with no output
      - no figure unless both carriers are above -10 dBm and within 1 dB
@@ -185,10 +190,11 @@ Review of the first circuit
        stage (pMOS to vo) and, from this landing, sgen's flip-flops' slave and output
        nodes and its seed gate's output
      - row thin_oxide at every corner
-     - 1.972 V tt, 1.793 ss_hot, 1.812 ss_cold, 2.159 V ff_cold (unmet, pending): the
-       flip-flops' slave nodes (a pass gate's pMOS lifts a high slave node as CK
-       falls); the array, the line drivers and clkbuf's output stage at most 1.970 V
-       at ff_cold (sign-off run of this landing)
+     - 1.972 V tt, 1.793 ss_hot, 1.812 ss_cold, 2.159 V ff_cold (unmet, pending after
+       three recorded attempts, sgen's third, fourth and fifth cuts; best 2.128 V, the
+       fifth cut, not integrated): the flip-flops' slave nodes (a pass gate's pMOS lifts
+       a high slave node as CK falls); the array, the line drivers and clkbuf's output
+       stage at most 1.970 V at ff_cold (sign-off run of this landing)
    * - R-9
      - the documents could not be rerun
      - one documentation folder (doc/); block headers quote only figures of decks in
