@@ -42,51 +42,65 @@ Figures from ngspice with the kit's models, run by the project's benches under
 simulates their extraction (Magic, capacitance only, fingers merged); clkbuf, div4,
 sgen and the comb are schematics with junction areas and wire estimates. The table is
 the verification run of this landing: `.ci/run` on a clean clone with an empty HOME,
-commit "sgen header: CK's overshoot was the third-cut clkbuf's" (sgen third cut,
-clkbuf fourth cut; later commits change documents, plots, a reason in the pending list and comment lines of
-clkbuf's header only, nothing that the sign-off run simulates). Rows still open stand in `signoff/pending`, with
-their reasons. The datasheet (doc/datasheet.md) has the main curves.
+commit "Design notes: the fourth and fifth cuts' sections say where they stand"
+(sgen third cut, clkbuf fourth cut; later commits change documents, the design review
+table and comment lines of bench/clock_running.spice only, nothing that the sign-off
+run simulates). Rows still open stand in `signoff/pending`, with their reasons. The
+datasheet (doc/datasheet.md) has the main curves.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | state |
 |---|---|---|---|---|---|---|
 | pout (dBm) | >= 3 | +6.89 | +5.58 | +6.68 | +7.55 | met |
 | supply_power (mW) | <= 70 | 47.4 |  |  |  | met (tt only) |
-| ripple (dBc) | <= -30 | -43.66 | -39.40 | -36.52 | -47.76 | met (attempt 3 of 3) |
-| iq_phase (deg) | 87 to 93 | 89.66 | 89.87 | 89.71 | 89.65 | met |
-| iq_phase_mismatch (deg) | 87 to 93 | 89.32 to 89.80 (8 samples) |  |  |  | met |
-| carrier_leakage (dBc) | <= -40 | -78.76 | -79.78 | -79.35 | -78.08 | met |
-| carrier_leakage_mismatch (dBc) | <= -40 | -78.91 to -78.66 (8 samples) |  |  |  | met |
+| ripple (dBc) | <= -30 | -43.54 | -39.46 | -36.54 | -47.64 | met (attempt 3 of 3) |
+| iq_phase (deg) | 87 to 93 | 89.64 | 89.82 | 89.73 | 89.65 | met |
+| iq_phase_mismatch (deg) | 87 to 93 | 89.29 to 89.79 (8 samples) |  |  |  | met |
+| carrier_leakage (dBc) | <= -40 | -78.79 | -79.87 | -79.42 | -78.07 | met |
+| carrier_leakage_mismatch (dBc) | <= -40 | -78.95 to -78.70 (8 samples) |  |  |  | met |
 | divider_start (input cycles) | <= 10 | 5 | 6 | 6 | 5 | met |
 | function_tt (dB) | <= -26 | -36.46 |  |  |  | met |
 | function (dB) | <= -26 | -36.46 | -36.70 | -34.90 | -36.10 | met |
 | clkbuf_stability (deg) | >= 60 | 86.7 | 82.2 | 86.5 | 92.9 | met |
-| clkbuf_startup (ns) | <= 1000 | 129.1 | 134.2 | 127.9 | 122.1 | met |
+| clkbuf_startup (ns) | <= 1000 | 128.5 | 134.2 | 127.9 | 122.1 | met |
 | evm, evm_stretch, model_amplitude, model_phase |  |  |  |  |  | not built (model; next issue) |
 | logic_bench, logic_reset, logic_route, logic_setup, logic_hold |  |  |  |  |  | not built (logic bench, flow; next issue) |
-| thin_oxide (V, own) | <= 1.98 | 1.972 | 1.793 | 1.812 | 2.159 | pending (ff_cold: sgen's flip-flops' inner nodes) |
+| thin_oxide (V, own) | <= 1.98 | 1.972 | 1.793 | 1.812 | 2.159 | pending after three recorded attempts (ff_cold: sgen's flip-flops' inner nodes) |
 | disabled_current (uA, own) | <= 100 | 29.4 | 29.0 | 25.3 | 30.3 | met |
 | swap_glitches (pulses, own) | 0 | 0 | 0 | 0 | 0 | met |
 | scoring_floor (dB, own) | <= -40 | -79.24 | -78.78 | -78.70 | -79.85 | met |
 | carrier_leakage, array alone (dBc; vetiq_array) | <= -40 | -78.89 | -80.39 | -79.60 | -78.20 | met (SIGNOFF PASS) |
 
 The spec check ended OPEN: every failure is on the pending list (thin_oxide, and the
-next issue's model and logic rows). thin_oxide now also probes sgen's flip-flops'
-slave and output nodes and its seed gate's output, which reach 2.159 V at ff_cold (a
-slave pass gate's pMOS lifts a high slave node as CK falls); the array's switches,
-sgen's line drivers and clkbuf's output stage stay at or under 1.970 V there
-(meas/post.py's stress list read on the same run's stress.txt).The planted div4 fault was caught (its four
-start runs, 313 s). signoff/vetiq_array.toml ended SIGNOFF PASS in the same CI: DRC,
-LVS, extraction, carrier_leakage of the array alone at the four corners, its planted
-fault caught.
+next issue's model and logic rows). thin_oxide reaches 2.159 V at ff_cold at the slave
+nodes of sgen's flip-flops (a slave pass gate's pMOS lifts a high slave node as CK
+falls); the array's switches, sgen's line drivers and clkbuf's output stage stay at or
+under 1.970 V there. Three cuts of sgen have been tried against it (design notes,
+thin_oxide at ff_cold: three recorded attempts); the fifth, on branch sgen6, read
+2.128 V but gave no line pulses at the crossing ff 85 C 1.62 V and was not integrated.
+The planted div4 fault was caught (its four start runs, 388 s). signoff/vetiq_array.toml
+ended SIGNOFF PASS in the same CI: DRC, LVS, extraction, carrier_leakage of the array
+alone at the four corners, its planted fault caught.
+
+What the benches changed in this landing (design notes, run time): the phase and ripple
+benches start clkbuf's local supplies at their running level, as in use where the
+clock runs before EN (bench/clock_running.spice), and so step and measure earlier
+(phase 116 ns, ripple 150 ns); the leak bench's I-only window starts 4 cycles after the
+load (51 ns); the clkbuf bench's loop-gain copy is dead in its transients. Against the
+previous landing's run: iq_phase moved by -0.02 (tt), -0.05 (ss_hot), +0.02 (ss_cold)
+and 0.00 deg (ff_cold), the ripple sideband by +0.12, -0.06, -0.02 and +0.12 dB, the
+leakage by under 0.1 dB. At tt the phase moved 0.02 deg; the ripple sideband moved
+0.12 dB, more than the 0.1 dB the issue asks a lever to stay within: the previous
+run's own waveform read -43.20 to -43.75 dBc for two-period windows ending anywhere
+from 120 to 201 ns, so the window's position alone moves it that much (design notes,
+the clock path started at its running level).
 
 Other figures of the same run: supply power at tt VDD 37.3 mW, VDDC 9.7 mW, bias
-0.33 mW; I-only carrier +3.92 dBm (tt) to +2.62 dBm (ss_hot) in the leak bench. The
+0.33 mW; I-only carrier +3.95 dBm (tt) to +2.71 dBm (ss_hot) in the leak bench. The
 sgen third cut's pulses are narrower at ss_hot (22.6 to 23.5 % of the carrier in its
 block bench, against a 25 +/- 1.5 % budget) and its lines swing to VDDL, about 60 mV
-under VDDC: pout at ss_hot fell from +6.84 to +5.58 dBm against the second cut. The
-drawn array alone (configuration vetiq_array): zero DRC errors in Magic and KLayout, an
-LVS match, area 22,376 um2, and its planted fault (a clock-spine via left out) caught
-by LVS.
+under VDDC. The drawn array alone (configuration vetiq_array): zero DRC errors in Magic
+and KLayout, an LVS match, area 22,376 um2, and its planted fault (a clock-spine via
+left out) caught by LVS.
 
 ## Sign-off
 
@@ -117,30 +131,31 @@ source (`make rtl gds`) and runs `make test`.
 
 CPU of each run in the verification run of this landing (`.ci/run`, clean clone, 8
 cores; one ngspice thread a run, at most 8 at once, so a run's time from its deck to
-its log is its CPU time; in its last 20 minutes a designer's two runs shared the
-cores, so the top and clkbuf runs at ff_cold are upper bounds):
+its log is its CPU time; no other simulation ran on the machine meanwhile):
 
 | bench | simulated | CPU a run (tt; range over the runs) | runs in CI | CPU-minutes in CI |
 |---|---|---|---|---|
-| top | 296 ns, whole circuit with its logic and the reference modulator | 1,792 s (1,338 to 2,241) | 4 | 115 |
-| pout | 100 ns, the logic as kit cells | 841 s (816 to 909) | 4 | 57 |
-| ripple | 201 ns (window after the local supplies settle) | 862 s (808 to 928) | 4 | 57 |
-| phase | 153 ns (step after the local supplies settle) | 733 s (605 to 787) | 12 (4 corners, 8 samples) | 138 |
-| leak | 61 ns | 258 s (224 to 288) | 12 | 49 |
-| start | 96 ns | 361 s (345 to 378) | 4, and 4 for the div4 fault | about 48 |
-| clkbuf | loop gain, a 27.12 MHz ripple transient read from 230 ns, 150 ns start-up | 375 s (375 to 1,788, ff_cold) | 4 | 54 |
-| scoring | 294 ns, ideal modulators and output networks only | 13 s | 4 | 1 |
-| array_leak (vetiq_array) | 76 ns, the extracted array alone | about 40 s | 4, with DRC, LVS, extraction and its fault | 4 (the whole configuration, previous landing) |
-| total | | | | about 525 |
+| top | 296 ns, whole circuit with its logic and the reference modulator | 1,629 s (1,249 to 2,119) | 4 | 107 |
+| pout | 100 ns, the logic as kit cells | 895 s (881 to 991) | 4 | 61 |
+| ripple | 150 ns (clock path started at its running level) | 684 s (654 to 762) | 4 | 46 |
+| phase | 116 ns (clock path started at its running level) | 496 s (472 to 562) | 12 (4 corners, 8 samples) | 99 |
+| leak | 51 ns | 231 s (204 to 244) | 12 | 44 |
+| start | 96 ns | 419 s (405 to 447) | 4, and 4 for the div4 fault (388 s) | about 54 |
+| clkbuf | loop gain, a 27.12 MHz ripple transient read from 230 ns, 0.2 V input, 150 ns start-up | 317 s (315 to 328) | 4 | 21 |
+| scoring | 294 ns, ideal modulators and output networks only | 11 s | 4 | 1 |
+| array_leak (vetiq_array) | 76 ns, the extracted array alone | about 40 s | 4, with DRC, LVS, extraction and its fault | about 4 (the whole configuration) |
+| total | | | | about 437 (previous landing about 525) |
 
-Whole CI of the verification run: the spec check of signoff/vetiq.toml took 4,622 s
-(77 minutes), the div4 fault's four start runs 313 s, and
-signoff/vetiq_array.toml about 2 minutes; the whole `.ci/run` 5,047 s (84 minutes). That is over the 60 minutes allowed and the 30 aimed at, and over
-the 480 CPU-minutes that 60 minutes on 8 cores give: this landing bought the ripple row
-(the ripple bench's window after the local supplies settle, twice its CPU), a phase
-figure free of the supplies' settling drift (twice the phase bench's CPU, 12 runs),
-and clkbuf's settled ripple window (its ff_cold run 30 minutes); the top bench's
-burst went from 8 to 6 symbols (about 20 % less). Levers for the next landing (design
-notes): start the benches from a settled clock path (the clock running with EN = 0
-before the measured part, which simulates few switching devices), and a shorter
-clkbuf transient at ff_cold.
+Whole CI of the verification run: the spec check of signoff/vetiq.toml took 4,145 s
+(69 minutes; previous landing 4,622 s), the div4 fault's four start runs 388 s, and
+signoff/vetiq_array.toml about 2 minutes; the whole `.ci/run` 4,655 s (78 minutes;
+previous landing 5,047 s). That is still over the 60 minutes allowed and the 30 aimed
+at. This landing cut about 88 CPU-minutes (the clock path started at its running level
+in the phase and ripple benches, the leak bench's window, the clkbuf bench's loop-gain
+copy dead in its transients: its ff_cold run 328 s against 1,788), but the wall time
+only by 6.5 minutes: signoff starts the benches in the order of the locked rows, so
+the top bench's four runs start last (31 to 34 minutes in), from 43 minutes on only
+they run, and the ff_cold one (35 minutes) ends the spec check at 69. The lever for the next landing is the top bench
+itself: its co-simulation's analog-to-digital bridge alone makes it take about 1.5 time
+points a 10 ps step with a fifth of them rejected; without the bridge the same circuit
+runs at the step cap in half the CPU (design notes, the top bench's run time).
