@@ -57,12 +57,12 @@ the sign-off run of signoff/vetiq.toml; extracted arrays), at tt unless the row 
 |---|---|---|
 | output power, I = Q = +63, 50 ohm | +6.89 dBm (+5.58 ss_hot to +7.55 ff_cold) | bench pout, four corners |
 | supply power, I = Q = +63 | 47.4 mW (VDD 37.3, VDDC 9.7, bias 0.33) | bench pout, tt |
-| I/Q phase (Q-only against I-only) | 89.66 deg (89.65 to 89.87 at the four corners; 89.32 to 89.80 over 8 mismatch samples at tt) | bench phase |
-| carrier at code zero | -78.76 dBc re I-only full scale (-78.08 to -79.78 at the four corners) | bench leak |
+| I/Q phase (Q-only against I-only) | 89.64 deg (89.64 to 89.82 at the four corners; 89.29 to 89.79 over 8 mismatch samples at tt) | bench phase |
+| carrier at code zero | -78.79 dBc re I-only full scale (-78.07 to -79.87 at the four corners; -78.70 to -78.95 over 8 mismatch samples) | bench leak |
 | 64-QAM burst EVM, whole circuit with logic | -36.46 dB (-34.90 ss_cold to -36.70 ss_hot) over every carrier cycle, against the reference modulator in the same deck | bench top |
-| ripple sideband, 30 mV at 27.12 MHz on VDDC | -43.66 dBc (-36.52 at ss_cold, the worst corner) | bench ripple |
+| ripple sideband, 30 mV at 27.12 MHz on VDDC | -43.54 dBc (-36.54 at ss_cold, the worst corner) | bench ripple |
 | divider start after EN | 5 input cycles (6 at ss_hot and ss_cold) | bench start |
-| largest voltage across a 1.8 V device | 1.972 V (2.159 V at ff_cold: unmet, sgen's flip-flops' inner nodes) | bench pout |
+| largest voltage across a 1.8 V device | 1.972 V (2.159 V at ff_cold: unmet after three recorded attempts, sgen's flip-flops' inner nodes) | bench pout |
 | clock-path local supplies | clkbuf: vf (about 160 ohm, 204 pF) and vo (about 130 ohm, 204 pF); sgen: VDDF (20 ohm, 1 nF) and VDDL (30 ohm, 670 pF) | schematics |
 | MOS capacitor gate area of those filters | about 0.25 mm2 (clkbuf 0.052, sgen 0.198) | schematics (not drawn) |
 
@@ -112,9 +112,11 @@ axis from VDDC while EN = 0 at tt (estimate from the part values, not simulated)
 ## Known limits of this circuit
 
 - At ff_cold the inner nodes of sgen's flip-flops reach 2.159 V (row thin_oxide,
-  pending): a slave pass gate's pMOS lifts a high slave node as CK falls; at tt they
-  reach 1.972 V. The array, the line drivers and clkbuf's output stage stay at or under
-  1.970 V at ff_cold.
+  pending after three recorded attempts): a slave pass gate's pMOS lifts a high slave
+  node as CK falls; at tt they reach 1.972 V. The array, the line drivers and clkbuf's
+  output stage stay at or under 1.970 V at ff_cold. A fifth cut of sgen that met the
+  pulse-width budget at the locked corners gave no pulses at ff, 85 C and 1.62 V and
+  was not integrated (design notes).
 - sgen's pulses are 22.6 to 23.5 % of the carrier period at ss_hot (25 +/- 1.5 % is the
   block's budget; block bench), and 25.5 to 26.6 % at ss_cold with VDDC at 1.59 V.
 - The input buffer's CK from a 0.2 V input at ss_cold runs but does not swing fully
