@@ -1212,10 +1212,17 @@ ff_cold. Everything else passes at the crossings.
   11,742 / 2,393; with only the analog-to-digital bridge on CKR and EN (no d_cosim, no
   digital-to-analog bridge, static words) 11,685 / 2,369; with none of the three
   (static words from 0 V sources) 8,026 points, none rejected, 195 s. The
-  analog-to-digital bridge alone costs the extra points.
+  analog-to-digital bridge alone costs the extra points. Then (same 80 ns, after the
+  verification run): the bridge on CKR alone, on EN alone (one edge, at 2 ns), and on a
+  0 V source (no edge at all) each gave the very same 11,685 points with 2,369
+  rejected. So it is not the bridge's events: any event-driven XSPICE instance in the
+  deck changes ngspice's time-step control for the whole analog circuit.
 - Not changed in this landing (found after the other run-time levers were set); the
   lever for the next one, to be measured on the top bench's figures: about half of the
-  top bench's CPU at each corner.
+  top bench's CPU at each corner. What to try: the ngspice options and settings that
+  bear on the event-driven and analog time steps together, then, if none serves, where
+  the encoder's d_cosim can sit so that the transistor circuit's steps are not cut
+  (the architecture asks the top bench for the encoder by d_cosim).
 
 ## thin_oxide at ff_cold: three recorded attempts (sgen's third, fourth and fifth cuts)
 
