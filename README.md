@@ -156,6 +156,7 @@ copy dead in its transients: its ff_cold run 328 s against 1,788), but the wall 
 only by 6.5 minutes: signoff starts the benches in the order of the locked rows, so
 the top bench's four runs start last (31 to 34 minutes in), from 43 minutes on only
 they run, and the ff_cold one (35 minutes) ends the spec check at 69. The lever for the next landing is the top bench
-itself: its co-simulation's analog-to-digital bridge alone makes it take about 1.5 time
-points a 10 ps step with a fifth of them rejected; without the bridge the same circuit
-runs at the step cap in half the CPU (design notes, the top bench's run time).
+itself: any event-driven XSPICE instance in its deck (the co-simulation's bridges;
+even one analog-to-digital bridge on a 0 V source) makes it take about 1.5 time points
+a 10 ps step with a fifth of them rejected; without them the same circuit runs at the
+step cap in half the CPU (design notes, the top bench's run time).
