@@ -1,7 +1,7 @@
 # VETIQ: 2x7-bit RF-DAC quadrature modulator on SKY130.
 #   make        the main job: the whole circuit at tt (bench top: EVM; bench pout: output power)
 #   make test   the test command of CI: pytest on meas/, then `signoff run` on every configuration
-#   make rtl    the logic's builds: synthesised netlist, its SPICE, launch delay, Icarus images
+#   make rtl    the logic's builds: synthesised netlist, its SPICE, launch delay, the codes file's path
 #   make gds    the drawn arrays' GDS (layout/vetiq_array.py, klayout.db) and their extraction
 #               with the fingers merged (the netlist that the benches simulate)
 SHELL := /bin/bash
@@ -26,7 +26,7 @@ main: rtl
 	signoff sim signoff/vetiq.toml top --corner tt
 	signoff sim signoff/vetiq.toml pout --corner tt
 
-rtl: $(B)/vetiq_enc_hd.spice $(B)/hd_cells.spice $(B)/top_vl.so $(B)/launch_delay.spice
+rtl: $(B)/vetiq_enc_hd.spice $(B)/hd_cells.spice $(B)/symbols_path.vh $(B)/launch_delay.spice
 
 gds: build/gds/vetiq_array.gds build/extracted/vetiq_array_merged.spice
 
@@ -68,13 +68,9 @@ bench/reference_codes.spice: scripts/make_symbols.py
 $(B)/symbols_path.vh: bench/top_symbols.mem
 	mkdir -p $(B) && echo '`define SYMBOLS "$(abspath bench/top_symbols.mem)"' > $@
 
-# The top and scoring benches' logic: baseband source and encoder RTL, compiled by
-# Verilator through ngspice's vlnggen into a d_cosim model (build/rtl/top_vl.so).
-VL_SRC := bench/top_vl.v bench/top_source.sv bench/enc_cosim.sv $(RTL)
-$(B)/top_vl.so: $(VL_SRC) $(B)/symbols_path.vh $(B)/launch_delay.vh
-	rm -rf $(B)/top_vl_obj_dir $@
-	cd $(B) && ngspice vlnggen -- --timing -Wno-fatal -I$(abspath $(B)) --top-module top_vl $(abspath $(VL_SRC)) > vlnggen.log 2>&1
-	test -f $@ || { cat $(B)/vlnggen.log; exit 1; }
+# The top and scoring benches' logic (bench/top_words.sv: baseband source and encoder
+# RTL) runs in Icarus inside each run (scripts/top_bench.py); it reads the codes file's
+# path and the launch delay from build/rtl.
 
 # sgen's block bench (bench/blocks/sgen_timing.sp, bench/blocks/sgen_ff_setup.sp): margins, pulses,
 # edges, stress, size, power and CK -> line slope at the corners; the crossings once

@@ -4,8 +4,9 @@
 * and ideal unit currents (0.35 mA; I = IP - IN, Q = QP - QN; the sign exchanges the
 * pulses), 0.86 pF a side for the array's drain capacitance, then the comb at its tt
 * code, the balun and 50 ohms, as in every bench. Its codes come from the top bench's
-* baseband source and encoder (d_cosim, Verilator), clocked by an ideal CKR, launched
-* with the synthesised logic's slow-corner delay (build/rtl/launch_delay.spice), and
+* baseband source and encoder (their RTL in Icarus first, scripts/top_bench.py), clocked
+* by an ideal CKR, launched with the routed logic's slow-corner delay
+* (build/rtl/launch_delay.spice, which the delay lines below also take), and
 * loaded through ideal delay lines in each axis's idle quarter as sgen loads them, the
 * Q code in the middle of the IP slot that starts 5 carrier cycles after CKR's
 * launching edge and the I code in the middle of the QN slot after it. Its pulses run 2 ns ahead of
@@ -24,18 +25,11 @@
 VCKR ckr 0 PULSE(0 {vdd} {tckr0-25p} 50p 50p {4*tc-50p} {8*tc})
 VEN en 0 PWL(0 0 0.5n 0 0.6n {vdd} 1n {vdd} 1.1n 0 2n 0 2.1n {vdd})
 
-.model adc_b adc_bridge in_low=0.89 in_high=0.91 rise_delay=1p fall_delay=1p
-.model dac_b dac_bridge out_low=0 out_high=1 t_rise=20p t_fall=20p
-.model enc_rtl d_cosim simulation="$ROOT/build/rtl/top_vl.so" delay=1p
-aad [ckr en] [d_ckr d_en] adc_b
-aenc [d_ckr d_en] [d_si d_sq d_iw13 d_iw12 d_iw11 d_iw10 d_iw9 d_iw8 d_iw7 d_iw6 d_iw5
-+ d_iw4 d_iw3 d_iw2 d_iw1 d_iw0 d_qw13 d_qw12 d_qw11 d_qw10 d_qw9 d_qw8 d_qw7 d_qw6 d_qw5
-+ d_qw4 d_qw3 d_qw2 d_qw1 d_qw0] enc_rtl
-ada [d_si d_sq d_iw0 d_iw1 d_iw2 d_iw3 d_iw4 d_iw5 d_iw6 d_iw7 d_iw8 d_iw9 d_iw10 d_iw11
-+ d_iw12 d_iw13 d_qw0 d_qw1 d_qw2 d_qw3 d_qw4 d_qw5 d_qw6 d_qw7 d_qw8 d_qw9 d_qw10 d_qw11
-+ d_qw12 d_qw13] [a_si a_sq a_iw0 a_iw1 a_iw2 a_iw3 a_iw4 a_iw5 a_iw6 a_iw7 a_iw8 a_iw9
-+ a_iw10 a_iw11 a_iw12 a_iw13 a_qw0 a_qw1 a_qw2 a_qw3 a_qw4 a_qw5 a_qw6 a_qw7 a_qw8 a_qw9
-+ a_qw10 a_qw11 a_qw12 a_qw13] dac_b
+* the launched words of the baseband source and the encoder's RTL, simulated in Icarus
+* before this run (bench/top_words.sv, scripts/top_bench.py) with CKR rising at tckr0
+* and one frame apart after it, each word launched with the routed logic's slow-corner
+* delay: PWL sources from 0 to 1 V with 20 ps edges (a_si, a_sq, a_iw*, a_qw*)
+.include top_words.spice
 
 * signed codes (in units) from sign and thermometer bits
 BCI ci 0 V = (1 - 2*v(a_si)) * (v(a_iw0)+v(a_iw1)+v(a_iw2)+v(a_iw3)+v(a_iw4)+v(a_iw5)+v(a_iw6)

@@ -12,7 +12,7 @@ import sys
 
 import numpy as np
 
-from . import evm, pulses, spectrum
+from . import evm, pulses, spectrum, stress
 from .wave import MeasError, read_wrdata
 
 FC = 433.92e6              # carrier
@@ -68,56 +68,12 @@ def pout():
     print(f"pdc_mw = {sum(power.values()) * 1e3:.3f}")
     for s, p in power.items():
         print(f"p_{s}_mw = {p * 1e3:.3f}")
-    worst, where = thin_oxide(run_dir() / "stress.txt")
+    worst, where, n = stress.worst(run_dir() / "run.sp", run_dir() / "stress.raw")
     print(f"thin_oxide_max_v = {worst:.4f}")
+    print(f"thin_oxide_devices = {n}")
     print(f"# thin_oxide worst at {where}")
     swing = v["rfp"] - v["rfn"]
     print(f"drain_swing_v = {abs(spectrum.phasor(t, swing, FC, t0, t1)):.3f}")
-
-
-def stress_names():
-    """Vectors of bench/pout.sp's stress.txt, in order, and the thin-oxide devices as
-    (name, gate, drain, source) over them; 'vss' is 0 V. The array's switches (one LSB
-    and one MSB cell of each axis, both branches), sgen's four line drivers and clkbuf's
-    output stage (an nMOS to VSS and a pMOS each: sgen's drivers' pMOS to its local
-    supply VDDL, clkbuf's to its local supply vo, its two gates apart), and the inner
-    nodes of sgen's flip-flops (the inverters they drive, between VDDF and VSS; R-8)."""
-    names, devices = [], []
-    for ax, kp, kn, bm, bl in (("i", "ip", "in", "im0", "il0"), ("q", "qp", "qn", "qm0", "ql0")):
-        for cell, bit in (("l0", bl), ("m0", bm)):
-            for br, k in (("p", kp), ("n", kn)):
-                b = f"{ax}.{cell}.{br}"
-                names += [b + ".s", b + ".m"]
-                devices.append((b + " data", bit, b + ".s", b + ".m"))
-                devices.append((b + " clock", k, b + ".m", "vss"))
-    names += ["ip", "in", "qp", "qn", "im0", "il0", "qm0", "ql0"]
-    names += ["vddc", "ipb", "inb", "qpb", "qnb", "ck", "ckgp", "ckgn", "ckvo", "vddl"]
-    # sgen's line drivers sit on its filtered local supply VDDL (a pMOS to VDDL)
-    for line in ("ip", "in", "qp", "qn"):
-        devices.append((f"{line} driver n", line + "b", line, "vss"))
-        devices.append((f"{line} driver p", line + "b", line, "vddl"))
-    devices.append(("clkbuf output n", "ckgn", "ck", "vss"))
-    devices.append(("clkbuf output p", "ckgp", "ck", "ckvo"))
-    # sgen's flip-flops on VDDF: each slave node S and output R drives the gates of an
-    # inverter between VDDF and VSS; the seed gate's output SD drives F1's input
-    ff = ["ss", "st", "s1", "s2", "s3", "s0", "sd", "rs", "rt", "r1", "r2", "r3", "r0"]
-    names += ["vddf"] + ff
-    for node in ff:
-        devices.append((f"sgen {node} gate", node, "vddf", "vss"))
-    return names, devices
-
-
-def thin_oxide(path):
-    names, devices = stress_names()
-    t, v = read_wrdata(path, names)
-    v["vss"] = np.zeros_like(t)
-    worst, where = 0.0, ""
-    for name, g, d, s in devices:
-        for a, b in ((g, d), (g, s), (d, s)):
-            m = float(np.max(np.abs(v[a] - v[b])))
-            if m > worst:
-                worst, where = m, f"{name} {a}-{b}"
-    return worst, where
 
 
 def ripple():
@@ -269,7 +225,7 @@ def start_cycles(t, v, t_en, t_end, level):
 
 
 def start():
-    names = ["en", "ck", "p0", "p90", "p180", "p270", "i_vrf"]
+    names = ["en", "ck", "p0", "p90", "p180", "p270", "i_vrf", "i_vddc", "i_vddd", "i_vbias"]
     t, v = read_wrdata(run_dir() / "start.txt", names)
     level = vdd() / 2
     worst = 0
@@ -283,8 +239,10 @@ def start():
     sel = (t >= DISABLED[0]) & (t <= DISABLED[1])
     if not np.any(sel):
         raise MeasError("no samples in the disabled window")
-    i = -np.trapezoid(v["i_vrf"][sel], t[sel]) / (t[sel][-1] - t[sel][0])
-    print(f"disabled_vdd_ua = {i * 1e6:.3f}")
+    # ngspice's source current flows into the + node: the supply's current is -i
+    for s, name in (("vrf", "vdd"), ("vddc", "vddc"), ("vddd", "vddd"), ("vbias", "vbias")):
+        i = -np.trapezoid(v["i_" + s][sel], t[sel]) / (t[sel][-1] - t[sel][0])
+        print(f"disabled_{name}_ua = {i * 1e6:.3f}")
 
 
 def clkbuf():
@@ -374,10 +332,34 @@ def score(t, v, bench, level, ip_level):
     return evm.evm_db(y[burst], y_ref[burst]), start
 
 
+def word_changes(path):
+    """Times at which the PWL sources of a words file (scripts/top_bench.py) start a
+    change, in s, from the file as the deck read it."""
+    times = set()
+    for line in path.read_text().splitlines():
+        if line.startswith("*") or not line.strip():
+            continue
+        m = re.fullmatch(r"V\S+ \S+ 0 PWL\(([^)]*)\)", line.strip())
+        if not m:
+            raise MeasError(f"unparsed line in {path.name}: {line.strip()!r}")
+        w = m.group(1).split()
+        if len(w) % 2 or w[:2] != ["0", "0"]:
+            raise MeasError(f"a PWL of {path.name} does not start low at time zero: {line.strip()!r}")
+        times.update(spice_number(x) for x in w[2::4])
+    if not times:
+        raise MeasError(f"{path.name} holds no word change")
+    return sorted(times)
+
+
 def top():
     names = ["out", "refout", "ckr", "ip", "in", "qp", "qn", "refip"]
     t, v = read_wrdata(run_dir() / "top.txt", names)
     level = vdd() / 2
+    # the logic's words were launched at times from CKR's first rise in a shorter run:
+    # each change must lie in the launch window of this run's own CKR
+    for tc in word_changes(run_dir() / "top_words.spice"):
+        if tc < t[-1]:
+            check_launch_window(t, v["ckr"], tc, level)
     e, start = score(t, v, "top", level, level)
     print(f"evm_db = {e:.2f}")
     # An axis's two lines carry one pulse in each of its two quarters of a carrier

@@ -1,6 +1,6 @@
 # Launch delay of the synthesised encoder at the slow Liberty corner: the latest
 # arrival at any output after CKR's rising edge, with an estimated 10 fF load
-# (sgen's input and wire). Written for bench/enc_cosim.sv as a `define in ps, and as a
+# (sgen's input and wire). Written for bench/enc_launch.sv as a `define in ps, and as a
 # .param in s for the scoring bench's delay lines.
 # Generator of build/rtl/launch_delay.vh and build/rtl/launch_delay.spice. Usage: sta -exit scripts/launch_delay.tcl
 read_liberty $::env(SS_LIB)

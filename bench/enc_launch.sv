@@ -1,11 +1,11 @@
-// Bench wrapper (not synthesised): rtl/vetiq_enc.sv inside ngspice's d_cosim (Icarus).
-// It adds the launch delay that the synthesised logic shows at the slow Liberty
-// corner (LAUNCH_PS, written by the Makefile from OpenSTA into
-// build/rtl/launch_delay.vh), so the analog side sees the words as late as the
-// flow's slow corner launches them (architecture, Timing; DR-1, DR-2).
+// Bench wrapper (not synthesised): rtl/vetiq_enc.sv in the whole-circuit benches'
+// logic run (bench/top_words.sv, Icarus). It adds the launch delay that the routed
+// logic shows at the slow Liberty corner (LAUNCH_PS, written by the Makefile from
+// OpenSTA into build/rtl/launch_delay.vh), so the analog side sees the words as late
+// as the flow's slow corner launches them (architecture, Timing; DR-1, DR-2).
 `timescale 1ps / 1ps
 `include "launch_delay.vh"
-module enc_cosim (
+module enc_launch (
     input  wire        ckr,
     input  wire        en,
     input  wire [6:0]  i,

@@ -114,7 +114,7 @@ what is not met or not built stands in `signoff/pending`, printed by CI.
 
     make          # the main job: the whole circuit at tt (bench top: EVM; bench pout: output power)
     make test     # the test command of CI: pytest on meas/, then `signoff run` on each configuration
-    make rtl      # the logic's builds (synthesised netlist, its SPICE, launch delay, Verilator model)
+    make rtl      # the logic's builds (synthesised netlist, its SPICE, launch delay)
     make gds      # the drawn arrays' GDS and their extraction with the fingers merged
 
 Block benches (bench/blocks/, run outside CI by scripts/blockbench.py with signoff's
