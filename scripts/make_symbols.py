@@ -11,17 +11,36 @@
 
 Sections:
   lead   1 frame of code zero (the first scored cycle's history is known: zero);
-  burst  6 64-QAM symbols, each held 2 frames, with sign changes on both axes
-         (fixed seed); levels +/-1, 3, 5, 7 scaled by 9 to codes +/-9, 27, 45, 63.
+  burst  12 frames, one code a frame: 64-QAM points (codes 9 n: +/-9, 27, 45, 63) and
+         codes whose MSB and LSB cell counts differ, on both sides of the segment
+         boundaries 7|8 and 56|57, with sign changes on both axes at most frames. Codes
+         9 n turn on n MSB and n LSB cells alike, so a sequence of them alone can't see
+         the MSB:LSB weight or an MSB line crossed with an LSB line (review of the
+         corners landing, CR-2): a modulator whose MSB cells weigh 7 units reads
+         -39 dB against the ideal one here (tests/test_meas.py), and one with IMk
+         crossed with ILk -19 to -20 dB, where the 9 n sequence read both as exact.
 Frames past the sequence's end are code zero (the source's default).
 Usage: make_symbols.py mem > bench/top_symbols.mem
        make_symbols.py pwl > bench/reference_codes.spice
 """
-import random
 import sys
 
 LEAD = 1
-SEED, SYMBOLS, HOLD = 2026, 6, 2
+# (I, Q) a frame; the MSB and LSB cells each code turns on are in the comments
+BURST = [
+    (-27, -63),   # 3M 3L  / 7M 7L   (64-QAM)
+    (7, 8),       # 0M 7L  / 1M 0L   boundary 7|8, LSB-only I
+    (-56, 57),    # 7M 0L  / 7M 1L   boundary 56|57
+    (63, -9),     # 7M 7L  / 1M 1L   (64-QAM)
+    (-8, -7),     # 1M 0L  / 0M 7L   boundary 7|8
+    (57, -56),    # 7M 1L  / 7M 0L   boundary 56|57
+    (-45, 45),    # 5M 5L  / 5M 5L   (64-QAM)
+    (23, -40),    # 2M 7L  / 5M 0L
+    (-1, 15),     # 0M 1L  / 1M 7L
+    (16, -33),    # 2M 0L  / 4M 1L
+    (63, 63),     # full scale
+    (-49, -24),   # 6M 1L  / 3M 0L
+]
 
 # Reference timing (bench/reference.spice): its IP-slot pulse of cycle n rises (50 %)
 # at T0 + n TC, then QN, IN and QP one CK period apart. As sgen loads its words (second
@@ -35,26 +54,12 @@ FRAME = 8 * TC
 EDGE = 20e-12
 
 
-def qam64(rng, n):
-    levels = [-7, -5, -3, -1, 1, 3, 5, 7]
-    while True:
-        s = [(9 * rng.choice(levels), 9 * rng.choice(levels)) for _ in range(n)]
-        flips_i = sum((a[0] > 0) != (b[0] > 0) for a, b in zip(s, s[1:]))
-        flips_q = sum((a[1] > 0) != (b[1] > 0) for a, b in zip(s, s[1:]))
-        if flips_i >= 3 and flips_q >= 3:   # sign changes on both axes
-            return s
-
-
 def sm(v):
     return (64 if v < 0 else 0) | abs(v)
 
 
 def frames():
-    rng = random.Random(SEED)
-    seq = [("lead", (0, 0))] * LEAD
-    for s in qam64(rng, SYMBOLS):
-        seq += [("burst", s)] * HOLD
-    return seq
+    return [("lead", (0, 0))] * LEAD + [("burst", s) for s in BURST]
 
 
 def mem():

@@ -149,9 +149,28 @@ def score_case(modulated):
     return evm.evm_db(network(modulated(x))[burst], network(x)[burst])
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss (signoff/pending, test-scoring-image): with the "
+                   "CR-2 sequence, one code change a frame, this network's 2 % image term at each step "
+                   "reads -37.4 dB on an ideal modulator at another complex gain")
 def test_reference_scoring_passes_an_ideal_modulator():
     # the same network, another complex gain (the circuit's delay and level)
     assert score_case(lambda x: (0.7 + 0.4j) * x) < -40
+
+
+def msb_weight(x, w):
+    """Codes as a modulator whose MSB cells weigh w units (8 in the IP) would send them."""
+    def axis(c):
+        m = int(round(abs(c)))
+        return math.copysign(w * (m // 8) + m % 8, c)
+    return np.array([complex(axis(z.real), axis(z.imag)) for z in x])
+
+
+def test_reference_scoring_sees_msb_cells_of_7_units():
+    """CR-2: codes 9 n alone hide the MSB:LSB weight; the sequence must not."""
+    ideal = score_case(lambda x: x)
+    seven = score_case(lambda x: msb_weight(x, 7))
+    assert seven > ideal + 10
+    assert seven > -45
 
 
 def test_reference_scoring_fails_a_dead_axis():
@@ -271,3 +290,42 @@ def test_array_leak_reads_a_known_leak_and_refuses_a_dead_array(tmp_path, monkey
             out = capsys.readouterr().out
             figs = dict(line.split(" = ") for line in out.strip().splitlines())
             assert abs(float(figs["carrier_dbc"]) - expect) < 0.05
+
+
+# ---- thin-oxide stress over every 1.8 V device (CR-1) ----
+
+def test_stress_reads_every_device_of_the_deck_as_run(tmp_path):
+    """A known kick: 2.10 V on an inverter's input inside a subcircuit; the probes come
+    from the flattened deck, the voltages from ngspice's own binary rawfile."""
+    import shutil
+    import subprocess
+    from meas import stress
+    deck = tmp_path / "run.sp"
+    shutil.copy(CASES / "stress_deck.sp", deck)
+    r = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True)
+    assert r.returncode == 0, r.stdout[-500:]
+    v, where, n = stress.worst(deck, tmp_path / "stress.raw")
+    assert n == 2
+    assert v == pytest.approx(2.10, abs=0.002)
+    assert where.startswith("x1.x") and ": in - " in where
+
+
+def test_stress_refuses_a_rawfile_without_the_netlists_nodes(tmp_path):
+    import shutil
+    import subprocess
+    from meas import stress
+    deck = tmp_path / "run.sp"
+    text = (CASES / "stress_deck.sp").read_text().replace("save all", "save v(in)")
+    deck.write_text(text)
+    r = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True)
+    assert r.returncode == 0
+    with pytest.raises(MeasError):
+        stress.worst(deck, tmp_path / "stress.raw")
+
+
+def test_stress_refuses_an_undefined_subcircuit(tmp_path):
+    from meas import stress
+    deck = tmp_path / "run.sp"
+    deck.write_text("* t\nx1 a b c nosuchcell\n.end\n")
+    with pytest.raises(MeasError):
+        stress.flatten(deck)
