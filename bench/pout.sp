@@ -5,11 +5,10 @@
 * VDDD and the replica bias (VBIAS). The figures come from the last frame
 * (8 carrier cycles, 18.44 ns), after the code has reached the switches (near 69 ns)
 * and the output has settled.
-* thin_oxide_max_v: the largest voltage between any two terminals of the array's
-* nfet_01v8 switches (data and clock switch of an LSB and an MSB cell of each axis,
-* both branches), of the nMOS and pMOS of sgen's four line drivers and of clkbuf's
-* output stage (which drives CK), over the whole run; the comb's switches are 5 V
-* devices.
+* thin_oxide_max_v: the largest voltage between any two terminals (gate, drain,
+* source, body) of any 1.8 V device of the whole circuit (nfet_01v8, pfet_01v8 and
+* their kinds: every block, the array as drawn, the logic's and the bench's kit
+* cells), over the whole run; the comb's switches and the cascodes are 5 V devices.
 .include bench/harness.spice
 .include build/rtl/vetiq_enc_hd.spice
 
@@ -30,17 +29,13 @@ xcore vdd vddc 0 clkin vcas en ckr t_lo t_lo t_lo t_hi rfp rfn si sq
 
 .control
 set num_threads=1
-save v(out) v(vdd) v(vddc) v(vddd) v(vddb) i(vrf) i(vddc) i(vddd) i(vbias) v(rfp) v(rfn) v(ckr)
-* thin-oxide stress: the data- and clock-switch nodes of one LSB and one MSB cell of
-* each axis, both branches, with their gates; the four line drivers of sgen (input,
-* line, and their supply VDDL), the slave and output nodes of sgen's six flip-flops and
-* its seed gate's output (against VSS and VDDF), and clkbuf's output stage (its two
-* gates, CK, its supply vo) (R-8; meas/post.py, stress_names).
-* The array is
-* its flat extraction (signoff/vetiq.toml), whose inner nets are named x1_x2_n.
-save v(xcore.xarray.xi_xl0_xp_s) v(xcore.xarray.xi_xl0_xp_m) v(xcore.xarray.xi_xl0_xn_s) v(xcore.xarray.xi_xl0_xn_m) v(xcore.xarray.xi_xm0_xp_s) v(xcore.xarray.xi_xm0_xp_m) v(xcore.xarray.xi_xm0_xn_s) v(xcore.xarray.xi_xm0_xn_m) v(xcore.xarray.xq_xl0_xp_s) v(xcore.xarray.xq_xl0_xp_m) v(xcore.xarray.xq_xl0_xn_s) v(xcore.xarray.xq_xl0_xn_m) v(xcore.xarray.xq_xm0_xp_s) v(xcore.xarray.xq_xm0_xp_m) v(xcore.xarray.xq_xm0_xn_s) v(xcore.xarray.xq_xm0_xn_m) v(xcore.ip) v(xcore.in) v(xcore.qp) v(xcore.qn) v(xcore.im0) v(xcore.il0) v(xcore.qm0) v(xcore.ql0) v(vddc) v(xcore.xsgen.ipb) v(xcore.xsgen.inb) v(xcore.xsgen.qpb) v(xcore.xsgen.qnb) v(xcore.ck) v(xcore.xclkbuf.xcore.gp) v(xcore.xclkbuf.xcore.gn) v(xcore.xclkbuf.xcore.vo) v(xcore.xsgen.vddl) v(xcore.xsgen.vddf) v(xcore.xsgen.ss) v(xcore.xsgen.st) v(xcore.xsgen.s1) v(xcore.xsgen.s2) v(xcore.xsgen.s3) v(xcore.xsgen.s0) v(xcore.xsgen.sd) v(xcore.xsgen.rs) v(xcore.xsgen.rt) v(xcore.xsgen.r1) v(xcore.xsgen.r2) v(xcore.xsgen.r3) v(xcore.xsgen.r0)
+* thin-oxide stress: every node (save all) into a binary rawfile; meas/post.py takes
+* every terminal pair of every 1.8 V device of this deck as run (meas/stress.py
+* flattens run.sp to the kit's devices: the blocks, the drawn array's extraction, the
+* logic's and the bench's kit cells; review of the corners landing, CR-1)
+save all
 tran 10p 100n
 wrdata pout.txt v(out) v(vdd) i(vrf) v(vddc) i(vddc) v(vddd) i(vddd) v(vddb) i(vbias) v(rfp) v(rfn) v(ckr)
-wrdata stress.txt v(xcore.xarray.xi_xl0_xp_s) v(xcore.xarray.xi_xl0_xp_m) v(xcore.xarray.xi_xl0_xn_s) v(xcore.xarray.xi_xl0_xn_m) v(xcore.xarray.xi_xm0_xp_s) v(xcore.xarray.xi_xm0_xp_m) v(xcore.xarray.xi_xm0_xn_s) v(xcore.xarray.xi_xm0_xn_m) v(xcore.xarray.xq_xl0_xp_s) v(xcore.xarray.xq_xl0_xp_m) v(xcore.xarray.xq_xl0_xn_s) v(xcore.xarray.xq_xl0_xn_m) v(xcore.xarray.xq_xm0_xp_s) v(xcore.xarray.xq_xm0_xp_m) v(xcore.xarray.xq_xm0_xn_s) v(xcore.xarray.xq_xm0_xn_m) v(xcore.ip) v(xcore.in) v(xcore.qp) v(xcore.qn) v(xcore.im0) v(xcore.il0) v(xcore.qm0) v(xcore.ql0) v(vddc) v(xcore.xsgen.ipb) v(xcore.xsgen.inb) v(xcore.xsgen.qpb) v(xcore.xsgen.qnb) v(xcore.ck) v(xcore.xclkbuf.xcore.gp) v(xcore.xclkbuf.xcore.gn) v(xcore.xclkbuf.xcore.vo) v(xcore.xsgen.vddl) v(xcore.xsgen.vddf) v(xcore.xsgen.ss) v(xcore.xsgen.st) v(xcore.xsgen.s1) v(xcore.xsgen.s2) v(xcore.xsgen.s3) v(xcore.xsgen.s0) v(xcore.xsgen.sd) v(xcore.xsgen.rs) v(xcore.xsgen.rt) v(xcore.xsgen.r1) v(xcore.xsgen.r2) v(xcore.xsgen.r3) v(xcore.xsgen.r0)
+write stress.raw
 .endc
 .end
