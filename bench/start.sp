@@ -2,7 +2,9 @@
 * Words at full scale (I = Q = +63) through kit buffer cells throughout.
 *  - EN rises at 2 ns and the circuit runs at full code; EN falls at 20 ns, and the
 *    mean VDD current over 30..40 ns is disabled_vdd_ua (DR-8: EN = 0 must stop the
-*    pulses and clear the words, not leave a pulse line high).
+*    pulses and clear the words, not leave a pulse line high); the other supplies'
+*    mean currents over the same window are printed beside it (disabled_vddc_ua,
+*    disabled_vddd_ua, disabled_vbias_ua; CR-5: EN = 0 is not yet a power-down).
 *  - EN then rises at four timings against CK: 70, 96.25, 122.5 and 148.75 CK periods
 *    (T_CK = 576.143 ps), each held 10 ns. For each, the CK periods from EN's rise until
 *    all four phases P0, P90, P180, P270 have risen in order, one CK period apart,
@@ -29,8 +31,8 @@ xcore vdd vddc 0 clkin vcas en ckr t_lo t_lo t_lo t_hi rfp rfn si sq
 
 .control
 set num_threads=1
-save v(en) v(xcore.ck) v(xcore.p0) v(xcore.p90) v(xcore.p180) v(xcore.p270) i(vrf)
+save v(en) v(xcore.ck) v(xcore.p0) v(xcore.p90) v(xcore.p180) v(xcore.p270) i(vrf) i(vddc) i(vddd) i(vbias)
 tran 10p 95.7n
-wrdata start.txt v(en) v(xcore.ck) v(xcore.p0) v(xcore.p90) v(xcore.p180) v(xcore.p270) i(vrf)
+wrdata start.txt v(en) v(xcore.ck) v(xcore.p0) v(xcore.p90) v(xcore.p180) v(xcore.p270) i(vrf) i(vddc) i(vddd) i(vbias)
 .endc
 .end
