@@ -32,7 +32,8 @@
 * start); vf has one strip (more drop and filtering), and the first two stages are
 * twice as wide (8/16 and 4/8 um), which pays back the drop at the 1.59 V trough and
 * lets CK run from a 0.2 V input at ss_cold (not yet full swing there). Cost: 13 more
-* MOS capacitors (26,000 um2 of gate; 52,000 um2 in all) and about 24 um more
+* MOS capacitors (26,000 um2 of gate; 52,000 um2 in all, 51,000 um2 since their
+* channels were cut from 20 to 2 um for CR-3) and about 24 um more
 * transistor width (under 5 um2 of gate); the filters settle in about 100 ns after
 * power-up or an operating point.
 *
@@ -44,7 +45,9 @@
 *   ss_hot   82.2 deg      273 MHz    134.2 ns  224.6 ps  56.7 ps/V         CK 1.60 V swing
 *   ss_cold  86.5 deg      100 MHz    127.9 ns  262.4 ps  85.4 ps/V         CK 1.24 V swing
 *   ff_cold  92.9 deg      391 MHz    122.1 ns  101.6 ps  28.6 ps/V         CK 1.94 V swing
-*   (the sign-off run of the landing that integrated this cut, schematic)
+*   (the sign-off run of the landing that integrated this cut, schematic, with the
+*   filter capacitors' channels still 20 um long; the figures with 2 um channels are
+*   in the datasheet, from the sign-off run of the landing that changed them)
 *   Delay: CLKIN rising zero crossing -> CK rising through VDDC / 2, mean of 64 CK
 *   periods. Ripple: 30 mV 27.12 MHz on VDDC, the delay's 27.12 MHz component, peak
 *   / 30 mV, over 64 CK periods from 230 ns (the filters settled); its phase is
@@ -84,23 +87,28 @@
 * supply as they begin to fall, under 1.98 V; the wider first and second stages
 * below pay it back at the 1.59 V trough (vf_drop_mv of bench/blocks/clkbuf_supply.sp)
 XRF0 VDDC vf VSS sky130_fd_pr__res_high_po_5p73 L=1.5
-* C: 13 nfet_01v8 MOS capacitors, gate on vf, 100 x 20 um each (about 15.7 pF at the
-* thin oxide's 7.9 fF/um2; L = 20 um is the model's longest), 204 pF (with R above:
-* tau about 33 ns). Also the three stages' local decoupling at 1.7 GHz.
+* C: 13 nfet_01v8 MOS capacitors, gate on vf, each ten of 98 x 2 um in ten fingers
+* (15.68 pF at 1.75 V; .ac at tt, ss and ff within 0.3 % of the fourth cut's 100 x
+* 20 um), 204 pF (with R above: tau about 33 ns). Also the three stages' local
+* decoupling at 1.7 GHz, so the channel is at most 2 um long (review of the corners
+* landing, CR-3): the kit's MOS models are quasi-static and leave out a long
+* channel's distributed resistance, which made the 20 um capacitors look ideal at
+* 1.7 GHz (about 3.8 ohm there, 0.45 simulated); a 2 um finger's channel adds about
+* 50 ohm a finger, 0.04 ohm over the bank. Area 25,500 um2 of gate for each filter.
 * In layout a MIM over these can add capacitance in the same area
-XCF0 VSS vf VSS VSS sky130_fd_pr__nfet_01v8 W=100 L=20 nf=10 ad=14.50 as=17.40 pd=2.90 ps=23.48
-XCF1 VSS vf VSS VSS sky130_fd_pr__nfet_01v8 W=100 L=20 nf=10 ad=14.50 as=17.40 pd=2.90 ps=23.48
-XCF2 VSS vf VSS VSS sky130_fd_pr__nfet_01v8 W=100 L=20 nf=10 ad=14.50 as=17.40 pd=2.90 ps=23.48
-XCF3 VSS vf VSS VSS sky130_fd_pr__nfet_01v8 W=100 L=20 nf=10 ad=14.50 as=17.40 pd=2.90 ps=23.48
-XCF4 VSS vf VSS VSS sky130_fd_pr__nfet_01v8 W=100 L=20 nf=10 ad=14.50 as=17.40 pd=2.90 ps=23.48
-XCF5 VSS vf VSS VSS sky130_fd_pr__nfet_01v8 W=100 L=20 nf=10 ad=14.50 as=17.40 pd=2.90 ps=23.48
-XCF6 VSS vf VSS VSS sky130_fd_pr__nfet_01v8 W=100 L=20 nf=10 ad=14.50 as=17.40 pd=2.90 ps=23.48
-XCF7 VSS vf VSS VSS sky130_fd_pr__nfet_01v8 W=100 L=20 nf=10 ad=14.50 as=17.40 pd=2.90 ps=23.48
-XCF8 VSS vf VSS VSS sky130_fd_pr__nfet_01v8 W=100 L=20 nf=10 ad=14.50 as=17.40 pd=2.90 ps=23.48
-XCF9 VSS vf VSS VSS sky130_fd_pr__nfet_01v8 W=100 L=20 nf=10 ad=14.50 as=17.40 pd=2.90 ps=23.48
-XCF10 VSS vf VSS VSS sky130_fd_pr__nfet_01v8 W=100 L=20 nf=10 ad=14.50 as=17.40 pd=2.90 ps=23.48
-XCF11 VSS vf VSS VSS sky130_fd_pr__nfet_01v8 W=100 L=20 nf=10 ad=14.50 as=17.40 pd=2.90 ps=23.48
-XCF12 VSS vf VSS VSS sky130_fd_pr__nfet_01v8 W=100 L=20 nf=10 ad=14.50 as=17.40 pd=2.90 ps=23.48
+XCF0 VSS vf VSS VSS sky130_fd_pr__nfet_01v8 W=98 L=2 nf=10 m=10 ad=14.21 as=17.05 pd=2.84 ps=23.01
+XCF1 VSS vf VSS VSS sky130_fd_pr__nfet_01v8 W=98 L=2 nf=10 m=10 ad=14.21 as=17.05 pd=2.84 ps=23.01
+XCF2 VSS vf VSS VSS sky130_fd_pr__nfet_01v8 W=98 L=2 nf=10 m=10 ad=14.21 as=17.05 pd=2.84 ps=23.01
+XCF3 VSS vf VSS VSS sky130_fd_pr__nfet_01v8 W=98 L=2 nf=10 m=10 ad=14.21 as=17.05 pd=2.84 ps=23.01
+XCF4 VSS vf VSS VSS sky130_fd_pr__nfet_01v8 W=98 L=2 nf=10 m=10 ad=14.21 as=17.05 pd=2.84 ps=23.01
+XCF5 VSS vf VSS VSS sky130_fd_pr__nfet_01v8 W=98 L=2 nf=10 m=10 ad=14.21 as=17.05 pd=2.84 ps=23.01
+XCF6 VSS vf VSS VSS sky130_fd_pr__nfet_01v8 W=98 L=2 nf=10 m=10 ad=14.21 as=17.05 pd=2.84 ps=23.01
+XCF7 VSS vf VSS VSS sky130_fd_pr__nfet_01v8 W=98 L=2 nf=10 m=10 ad=14.21 as=17.05 pd=2.84 ps=23.01
+XCF8 VSS vf VSS VSS sky130_fd_pr__nfet_01v8 W=98 L=2 nf=10 m=10 ad=14.21 as=17.05 pd=2.84 ps=23.01
+XCF9 VSS vf VSS VSS sky130_fd_pr__nfet_01v8 W=98 L=2 nf=10 m=10 ad=14.21 as=17.05 pd=2.84 ps=23.01
+XCF10 VSS vf VSS VSS sky130_fd_pr__nfet_01v8 W=98 L=2 nf=10 m=10 ad=14.21 as=17.05 pd=2.84 ps=23.01
+XCF11 VSS vf VSS VSS sky130_fd_pr__nfet_01v8 W=98 L=2 nf=10 m=10 ad=14.21 as=17.05 pd=2.84 ps=23.01
+XCF12 VSS vf VSS VSS sky130_fd_pr__nfet_01v8 W=98 L=2 nf=10 m=10 ad=14.21 as=17.05 pd=2.84 ps=23.01
 * coupling MIM, 14 x 14 um = 0.40 pF (2.06 fF/um2). It also sets the bias loop's
 * speed: the first inverter's gm charging it gives the crossover (gm/2 pi Cc), so
 * it grows only with gm1: 57 MHz at ss_cold in the third cut (66.5 MHz in the
@@ -152,25 +160,25 @@ XMN4 CK gn VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10
 * Off whenever CK is low or c high; 4 x 0.4 um (6 x 0.4 um: no lower)
 XMPD CK c CK vo sky130_fd_pr__pfet_01v8 W=4 L=0.4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * output supply vo: one res_high_po 5.73 x 1 um (about 130 ohm) into 13 MOS
-* capacitors as on vf (204 pF): tau about 26 ns, |H(27.12 MHz)| about 0.22 on the
+* capacitors as on vf (204 pF, channels 2 um long): tau about 26 ns, |H(27.12 MHz)| about 0.22 on the
 * output stage's part of the ripple (unfiltered in the third cut, about 130 ps/V at
 * ss_cold). Its DC drop is CK's load current times R: about 58 mV at ff_cold, where
 * the current is largest, so CK's high level stays under VDDC (1.98 V), and about
 * 55 mV at the 1.59 V trough, where CK still swings fully
 XRO0 VDDC vo VSS sky130_fd_pr__res_high_po_5p73 L=1
-XCO0 VSS vo VSS VSS sky130_fd_pr__nfet_01v8 W=100 L=20 nf=10 ad=14.50 as=17.40 pd=2.90 ps=23.48
-XCO1 VSS vo VSS VSS sky130_fd_pr__nfet_01v8 W=100 L=20 nf=10 ad=14.50 as=17.40 pd=2.90 ps=23.48
-XCO2 VSS vo VSS VSS sky130_fd_pr__nfet_01v8 W=100 L=20 nf=10 ad=14.50 as=17.40 pd=2.90 ps=23.48
-XCO3 VSS vo VSS VSS sky130_fd_pr__nfet_01v8 W=100 L=20 nf=10 ad=14.50 as=17.40 pd=2.90 ps=23.48
-XCO4 VSS vo VSS VSS sky130_fd_pr__nfet_01v8 W=100 L=20 nf=10 ad=14.50 as=17.40 pd=2.90 ps=23.48
-XCO5 VSS vo VSS VSS sky130_fd_pr__nfet_01v8 W=100 L=20 nf=10 ad=14.50 as=17.40 pd=2.90 ps=23.48
-XCO6 VSS vo VSS VSS sky130_fd_pr__nfet_01v8 W=100 L=20 nf=10 ad=14.50 as=17.40 pd=2.90 ps=23.48
-XCO7 VSS vo VSS VSS sky130_fd_pr__nfet_01v8 W=100 L=20 nf=10 ad=14.50 as=17.40 pd=2.90 ps=23.48
-XCO8 VSS vo VSS VSS sky130_fd_pr__nfet_01v8 W=100 L=20 nf=10 ad=14.50 as=17.40 pd=2.90 ps=23.48
-XCO9 VSS vo VSS VSS sky130_fd_pr__nfet_01v8 W=100 L=20 nf=10 ad=14.50 as=17.40 pd=2.90 ps=23.48
-XCO10 VSS vo VSS VSS sky130_fd_pr__nfet_01v8 W=100 L=20 nf=10 ad=14.50 as=17.40 pd=2.90 ps=23.48
-XCO11 VSS vo VSS VSS sky130_fd_pr__nfet_01v8 W=100 L=20 nf=10 ad=14.50 as=17.40 pd=2.90 ps=23.48
-XCO12 VSS vo VSS VSS sky130_fd_pr__nfet_01v8 W=100 L=20 nf=10 ad=14.50 as=17.40 pd=2.90 ps=23.48
+XCO0 VSS vo VSS VSS sky130_fd_pr__nfet_01v8 W=98 L=2 nf=10 m=10 ad=14.21 as=17.05 pd=2.84 ps=23.01
+XCO1 VSS vo VSS VSS sky130_fd_pr__nfet_01v8 W=98 L=2 nf=10 m=10 ad=14.21 as=17.05 pd=2.84 ps=23.01
+XCO2 VSS vo VSS VSS sky130_fd_pr__nfet_01v8 W=98 L=2 nf=10 m=10 ad=14.21 as=17.05 pd=2.84 ps=23.01
+XCO3 VSS vo VSS VSS sky130_fd_pr__nfet_01v8 W=98 L=2 nf=10 m=10 ad=14.21 as=17.05 pd=2.84 ps=23.01
+XCO4 VSS vo VSS VSS sky130_fd_pr__nfet_01v8 W=98 L=2 nf=10 m=10 ad=14.21 as=17.05 pd=2.84 ps=23.01
+XCO5 VSS vo VSS VSS sky130_fd_pr__nfet_01v8 W=98 L=2 nf=10 m=10 ad=14.21 as=17.05 pd=2.84 ps=23.01
+XCO6 VSS vo VSS VSS sky130_fd_pr__nfet_01v8 W=98 L=2 nf=10 m=10 ad=14.21 as=17.05 pd=2.84 ps=23.01
+XCO7 VSS vo VSS VSS sky130_fd_pr__nfet_01v8 W=98 L=2 nf=10 m=10 ad=14.21 as=17.05 pd=2.84 ps=23.01
+XCO8 VSS vo VSS VSS sky130_fd_pr__nfet_01v8 W=98 L=2 nf=10 m=10 ad=14.21 as=17.05 pd=2.84 ps=23.01
+XCO9 VSS vo VSS VSS sky130_fd_pr__nfet_01v8 W=98 L=2 nf=10 m=10 ad=14.21 as=17.05 pd=2.84 ps=23.01
+XCO10 VSS vo VSS VSS sky130_fd_pr__nfet_01v8 W=98 L=2 nf=10 m=10 ad=14.21 as=17.05 pd=2.84 ps=23.01
+XCO11 VSS vo VSS VSS sky130_fd_pr__nfet_01v8 W=98 L=2 nf=10 m=10 ad=14.21 as=17.05 pd=2.84 ps=23.01
+XCO12 VSS vo VSS VSS sky130_fd_pr__nfet_01v8 W=98 L=2 nf=10 m=10 ad=14.21 as=17.05 pd=2.84 ps=23.01
 * wire estimate
 Cw1 A VSS 3f
 * wire estimate
