@@ -55,9 +55,18 @@ $(B)/vetiq_enc_hd.spice: $(B)/vetiq_enc_hd.json scripts/netlist_to_spice.py
 $(B)/hd_cells.spice: $(B)/vetiq_enc_hd.spice scripts/kit_cells.py
 	$(PYTHON) scripts/kit_cells.py $(HD_SPICE) $@ $< -- sky130_fd_sc_hd__conb_1 sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__dfxtp_1
 
-$(B)/launch_delay.vh $(B)/launch_delay.spice: $(B)/vetiq_enc_hd.v scripts/launch_delay.tcl
-	SS_LIB=$(SS_LIB) sta -no_init -exit scripts/launch_delay.tcl > $(B)/launch_delay.log 2>&1 || { cat $(B)/launch_delay.log; exit 1; }
-	grep -q LAUNCH_PS $@
+# ---- flow: the encoder through the stock sky130hd OpenROAD flow (flow/flow.sh) ----
+# One run of the flow (about 2.5 minutes on 4 cores) leaves the routed design in
+# build/flow, which the bench flow judges (signoff), and the launch delay that the
+# benches use, read from the routed netlist at the slow corner (make rtl builds it).
+FLOW_SRC := $(RTL) flow/config.mk flow/constraint.sdc flow/flow.sh
+.PHONY: flow
+flow: $(B)/launch_delay.spice
+	@cat build/flow/time.txt build/flow/check/figures.txt
+
+$(B)/launch_delay.vh $(B)/launch_delay.spice &: $(FLOW_SRC)
+	flow/flow.sh build
+# ---- end of flow ----
 
 bench/top_symbols.mem: scripts/make_symbols.py
 	$(PYTHON) $< mem > $@
