@@ -66,6 +66,10 @@ flow: $(B)/launch_delay.spice
 
 $(B)/launch_delay.vh $(B)/launch_delay.spice &: $(FLOW_SRC)
 	flow/flow.sh build
+
+# the datasheet's picture of the routed encoder: the flow's own picture, scaled
+doc/enc_layout.png: $(B)/launch_delay.spice
+	$(PYTHON) -c "from PIL import Image; Image.open('build/flow/reports/sky130hd/vetiq_enc/base/final_all.webp.png').convert('RGB').resize((550, 550), Image.LANCZOS).quantize(64).save('$@', optimize=True)"
 # ---- end of flow ----
 
 bench/top_symbols.mem: scripts/make_symbols.py

@@ -109,6 +109,29 @@ running level, I-only, schematic with the drawn array, runs outside CI; VETIQ de
 notes, the clock path started at its running level). The bleeds draw about 1.1 mA an
 axis from VDDC while EN = 0 at tt (estimate from the part values, not simulated).
 
+## The logic through the flow
+
+The encoder (rtl/vetiq_enc.sv) goes through the stock sky130hd OpenROAD flow by
+flow/flow.sh (`make flow`, which `make rtl` runs), repaired and timed at ss_100C_1v60
+and ff_n40C_1v95 with a 5 % derate (flow/constraint.sdc); the bench flow times the
+routed layout with parasitics extracted by OpenRCX (sky130A's max rules at the slow
+corner, min at the fast one). Figures from `make rtl` on a clean clone of branch flow
+(run folder flow/fresh, extracted layout), outside the verification run:
+
+| figure | value |
+|---|---|
+| violations after detailed routing (DRC and antenna) | 0 |
+| worst setup slack, both corners | 2.335 ns (fast corner: EN's assert, bounded to one carrier cycle); the words 5.10 ns inside their bound at the slow corner |
+| worst hold slack, both corners | 0.124 ns (fast corner: removal of the synchronised reset release) |
+| launch: words after CKR's rise at the pin, 70 fF each | 0.56 ns (fast, earliest) to 1.81 ns (slow, latest; the benches' launch delay); bound 3 carrier cycles, 6.914 ns |
+| cells, area | 125 cells (46 flip-flops, 24 gates, 45 port buffers, a buffer on the reset net, 8 in the clock tree, a tie cell), 1,747 um2 (44 tap cells and the fill aside); die 59.5 x 59.5 um |
+| flow run time, 4 cores | 142 to 171 s wall, 202 to 250 CPU-s (four runs) |
+
+![encoder layout](enc_layout.png)
+
+The routed encoder (the flow's own picture, scaled by `make doc/enc_layout.png`): the
+flow placed the pins itself, all four sides.
+
 ## Known limits of this circuit
 
 - At ff_cold the inner nodes of sgen's flip-flops reach 2.159 V (row thin_oxide,
@@ -121,4 +144,4 @@ axis from VDDC while EN = 0 at tt (estimate from the part values, not simulated)
   block's budget; block bench), and 25.5 to 26.6 % at ss_cold with VDDC at 1.59 V.
 - The input buffer's CK from a 0.2 V input at ss_cold runs but does not swing fully
   (-0.015 to 1.25 V, bench clkbuf's margin run).
-- Not built yet: the model, the logic's bench and flow, two of the four planted faults.
+- Not built yet: the model, the logic's bench, two of the four planted faults.

@@ -1265,3 +1265,26 @@ gate's output. At ff_cold VDD and VDDC are 1.98 V, the limit itself.
   (23.68-26.33 % over the six block-bench corners) and its stress figure stay on branch
   sgen6 for the next cut; the product keeps the third cut, whose width at ss_hot is
   22.55-23.50 % (open).
+
+## The logic's flow (stock sky130hd OpenROAD flow, bench flow)
+
+Runs: `make rtl` on a clean clone of branch flow (run folder flow/fresh; routed
+layout, OpenRCX extraction with sky130A's max rules at ss_100C_1v60 and min at
+ff_n40C_1v95, 5 % derate), and the first trial (run folder flow/t1).
+- Port buffers were delay cells. Seen (flow/t1): the flow's buffer_ports put
+  sky130_fd_sc_hd__clkdlybuf4s15_1 on all 45 ports; the latest word left 2.49 ns after
+  CKR's rise at the slow corner, 1.07 ns of it in that buffer. Cause: buffer_ports,
+  left to choose, takes that cell on sky130hd. Fix (flow/config.mk): BUFFER_PORTS_ARGS
+  = -buffer_cell sky130_fd_sc_hd__buf_4: latest word 1.811 ns (flow/fresh): clock tree
+  0.60, clock-to-Q 0.81, buf_4 into 70 fF 0.40 ns.
+- False DRC markers after extraction. Seen (flow/t1): drt::check_drc on the final
+  database, run after two extract_parasitics in the same openroad session, gave 121
+  markers (60 shorts, 35 minimum area, 24 spacing, 2 NS metal); the same check on the
+  same database in a session of its own gave 0, as did the router's own report. Cause:
+  the extraction changes what the checker reads (tool; not looked into further). Fix
+  (flow/flow.sh): the DRC and antenna checks run before the extraction.
+- The launch delay that the top and scoring benches use moved from 772 ps (Yosys's
+  netlist, ideal clock, 10 fF, no derate) to 1,811 ps (routed netlist as above, 70 fF
+  for sgen's input and 300 um of wire). The words land 0.56 ns (fast corner, earliest)
+  to 1.81 ns (slow corner, latest) after CKR's rise at the pin, inside the three
+  carrier cycles (6.914 ns) that the output delay allows.
