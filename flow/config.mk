@@ -17,11 +17,11 @@ export SDC_FILE      = $(VETIQ_FLOW)/constraint.sdc
 export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(VETIQ_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(VETIQ_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
-# hold repaired 0.1 ns past zero at the fast corner: the flow's repair sees estimated
+# hold repaired to 0.1 ns of slack at either corner: the flow's repair sees estimated
 # wires, the final timing the extracted ones
 export HOLD_SLACK_MARGIN = 0.1
 
-# 48 flip-flops and their thermometer decode: a small core, half filled
+# 46 flip-flops and their thermometer decode: a small core (about 56 um square), 40 % filled
 export CORE_UTILIZATION = 40
 
 # Port buffers: plain buf_4 (drives sgen's 70 fF word load); left to itself the flow

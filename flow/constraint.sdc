@@ -18,8 +18,8 @@ set_timing_derate -late  1.05 -net_delay
 set_timing_derate -early 0.95 -net_delay
 
 # CKR's edge at this pin: div4's output inverter (x4) into 30 fF (wire and this pin)
-# gives 20-80 % edges of 34 to 103 ps at the four corners (schematic, run ckr); 0.15 ns
-# leaves room for the wire's resistance
+# gives 20-80 % edges of 34 to 103 ps at the four corners (schematic, run folder
+# flow/ckr); 0.15 ns leaves room for the wire's resistance
 set_input_transition 0.15 [get_ports ckr]
 
 # I and Q: the baseband changes its codes on CKR's falling edge, so they are stable
@@ -37,6 +37,7 @@ set_input_transition 0.5 $codes
 # reaches the synchroniser within one carrier cycle.
 set_max_delay $t_c -ignore_clock_latency -from [get_ports en]
 set_false_path -hold -from [get_ports en]
+# a level from outside the block through its wire, as the codes
 set_input_transition 0.5 [get_ports en]
 
 # The words (SI, SQ, IW, QW) settle within three carrier cycles of CKR's rise at this

@@ -125,7 +125,7 @@ corner, min at the fast one). Figures from `make rtl` on a clean clone of branch
 | worst hold slack, both corners | 0.124 ns (fast corner: removal of the synchronised reset release) |
 | launch: words after CKR's rise at the pin, 70 fF each | 0.56 ns (fast, earliest) to 1.81 ns (slow, latest; the benches' launch delay); bound 3 carrier cycles, 6.914 ns |
 | cells, area | 125 cells (46 flip-flops, 24 gates, 45 port buffers, a buffer on the reset net, 8 in the clock tree, a tie cell), 1,747 um2 (44 tap cells and the fill aside); die 59.5 x 59.5 um |
-| flow run time, 4 cores | 142 to 171 s wall, 202 to 250 CPU-s (four runs) |
+| flow run time, 4 cores | 140 to 171 s wall (142 typical), 198 to 250 CPU-s (six runs; the figures above the same in each) |
 
 ![encoder layout](enc_layout.png)
 
