@@ -90,10 +90,8 @@ def ripple():
 # second the 4 carrier cycles from 8 cycles after it: after the I-only to Q-only step
 # the phase still moved 0.4 deg a cycle 6 cycles after the load and 0.04 deg 8.6 cycles
 # after it (bench phase, tt, schematic, first-cut sgen). The phase bench steps after
-# CKR's fifth rise, with the clock path started at its running level: the I-only
-# carrier's phase moves 0.05 deg (tt) and 0.10 deg (ss_cold) between the two window
-# positions as sgen's local supplies settle after EN (bench/phase.sp's header). The
-# leak bench steps after CKR's second rise: its first window holds code zero, settled
+# CKR's third rise, with the clock path's local supplies (clkbuf's and sgen's) started
+# at their running level (bench/phase.sp's header). The leak bench steps after CKR's second rise: its first window holds code zero, settled
 # since the clocks started; its second window starts 4 cycles after the load, where the
 # I-only carrier's amplitude is settled: carrier_dbc read from 4 and from 8 cycles
 # after it differ by 0.02 to 0.03 dB at the four corners (the verification run's leak

@@ -225,13 +225,13 @@ def test_swap_glitches_count_a_runt_of_0p85_v():
 
 def phase_run(tmp_path, monkeypatch, amp_i, amp_q, q_deg):
     """A synthetic phase.txt: CKR from 3.3 ns, I-only until the load after CKR's fall
-    following the step (after its fifth rise, as bench/phase.sp), then Q-only leading
-    by q_deg; run.sp holds the deck's step source."""
+    following the step (after its fifth rise, where bench/phase.sp stepped before it
+    was shortened), then Q-only leading by q_deg; run.sp holds the deck's step source."""
     tc = post.TC
     t = ngspice_time(116e-9, 5e-12)
     ckr = np.where(((t - 3.3e-9) % post.FRAME) < post.FRAME / 2, 1.8, 0.0) * (t > 3.3e-9)
     t_load = 3.3e-9 + 4.5 * post.FRAME + 0.5 * tc
-    (tmp_path / "run.sp").write_text("* step source as in bench/phase.sp\n"
+    (tmp_path / "run.sp").write_text("* a step source of bench/phase.sp's form\n"
                                      "VION ion 0 PWL(0 {vdd} 78.37n {vdd} 78.47n 0)\n")
     w = 2 * np.pi * post.FC
     out = np.where(t < t_load, amp_i * np.cos(w * t), amp_q * np.cos(w * t + math.radians(q_deg)))
