@@ -119,3 +119,11 @@ bias-dc:
 
 clean:
 	rm -rf build
+
+# ---- logic bench (command bench `logic`: rows logic_bench and logic_reset) ----
+# The encoder's RTL self-checked around the model in Icarus (bench/logic_tb.sv) and its
+# reset test (bench/logic_reset.sv), run by scripts/logic_bench.py; work files in
+# build/logic. It needs model/vetiq_model.sv.
+.PHONY: logic
+logic:
+	$(PYTHON) scripts/logic_bench.py

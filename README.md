@@ -116,6 +116,7 @@ what is not met or not built stands in `signoff/pending`, printed by CI.
     make test     # the test command of CI: pytest on meas/, then `signoff run` on each configuration
     make rtl      # the logic's builds (synthesised netlist, its SPICE, launch delay, Verilator model)
     make gds      # the drawn arrays' GDS and their extraction with the fingers merged
+    make logic    # the logic's bench: the encoder self-checked around the model, and its reset test (Icarus)
 
 Block benches (bench/blocks/, run outside CI by scripts/blockbench.py with signoff's
 model header at each corner; each prints its figures): `make sgen-margins` (sgen's
