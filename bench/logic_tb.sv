@@ -8,7 +8,8 @@
 // - Code c (bit 6 sign, bits 5:0 magnitude m) launches sign c[6], LSB word bits [6:0]
 //   with (m mod 8) ones from bit 0 up, MSB word bits [13:7] with (m div 8) ones from
 //   bit 7 up. Negative zero (sign set, magnitude 0) launches sign 1 and no bit: the IP
-//   passes the sign bit on as it comes, no cell conducts and the output is code zero's.
+//   passes the sign bit on as it comes and no cell conducts, so the output is nominally
+//   code zero's (the model's exactly).
 // - Latency: a code on I, Q at a CKR rise is launched at the next rise.
 // - EN = 0 clears the launched words and signs at once (asynchronous), clock or no clock.
 //   After EN rises, the first two CKR rises release the two synchroniser flip-flops;
@@ -32,7 +33,8 @@
 // changed every frame: every code on each axis, +/-63 and 0/-0 alternating, boundary
 // pairs, random codes; EN falling in mid-run at several phases, low for part of a frame,
 // several frames with CKR running or stopped, and again during the release.
-// EN changes stay 2 ns or more from a CKR rise (the RTL has no metastability).
+// EN changes stay 2 ns or more from a CKR rise: zero-delay RTL shows no metastability,
+// and the release's timing against CKR is the flow's to bound.
 //
 // Prints each failure as a FAIL line (the first MAX_PRINT), then the figures
 // checks, failures, word_checks, model_checks, latency_checks and model_updates, and
