@@ -34,7 +34,7 @@
 // pairs, random codes; EN falling in mid-run at several phases, low for part of a frame,
 // several frames with CKR running or stopped, and again during the release.
 // EN changes stay 2 ns or more from a CKR rise: zero-delay RTL shows no metastability,
-// and the release's timing against CKR is the flow's to bound.
+// which is what the two release flip-flops are there for.
 //
 // Prints each failure as a FAIL line (the first MAX_PRINT), then the figures
 // checks, failures, word_checks, model_checks, latency_checks and model_updates, and
