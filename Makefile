@@ -18,7 +18,7 @@ RTL  := rtl/vetiq_enc.sv
 B    := build/rtl
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all main rtl gds test pytest signoff clean comb-ac balun-ac bias-dc slopes cross clkbuf-supply sgen-margins sgen-crossings
+.PHONY: all main rtl gds test pytest signoff clean comb-ac balun-ac bias-dc slopes cross clkbuf-supply clkbuf-margin sgen-margins sgen-crossings
 CORNERS := tt ss_hot ss_cold ff_cold
 all: main
 
@@ -114,6 +114,11 @@ slopes: rtl
 # VDDC and VDD 0.36 V apart either way)
 cross:
 	$(PYTHON) scripts/cross.py
+
+# the input buffer's 27.12 MHz ripple sensitivity and its 0.2 V input margin
+clkbuf-margin:
+	@set -o pipefail; for c in $(CORNERS) ss_cold_159 ss_hot_159; do echo "== clkbuf_margin $$c"; \
+	  $(PYTHON) scripts/blockbench.py bench/blocks/clkbuf_margin.sp $$c | grep -E '^ck_|^amp0p2|^cpu_s|^#'; done
 
 clkbuf-supply:
 	@set -o pipefail; for c in $(CORNERS) ss_cold_159 ss_hot_159; do echo "== clkbuf_supply $$c"; \

@@ -40,7 +40,10 @@ xcore vdd vddc 0 clkin vcas en ckr t_lo t_lo t_lo t_hi rfp rfn si sq
 .control
 set num_threads=1
 save v(out) v(refout) v(ckr) v(xcore.ip) v(xcore.in) v(xcore.qp) v(xcore.qn) v(refip)
-tran 10p 296n
+* 20 ps step cap: against 10 ps, evm_db -33.17 against -33.05 dB (0.12 dB) and no
+* swap glitch either way, in 775 s of transient against 1,221 s (tt, signoff sim, this
+* deck; VETIQ design notes, the top bench's run time)
+tran 20p 296n
 rusage all
 wrdata top.txt v(out) v(refout) v(ckr) v(xcore.ip) v(xcore.in) v(xcore.qp) v(xcore.qn) v(refip)
 .endc

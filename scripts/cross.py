@@ -4,7 +4,8 @@ tt_vddc_lo tt_vddc_hi unless told), through scripts/blockbench.py, two runs at a
 
   clkbuf  bench/clkbuf.sp (signoff's clkbuf bench) on VDDC: the deck's {vdd} becomes {vddc}
           and the two blocks' netlists are included. Loop gain and phase margin (>= 60 deg),
-          27.12 MHz ripple sensitivity, 0.2 V input swing, start-up (<= 1000 ns, meas/post.py)
+          start-up (<= 1000 ns, meas/post.py); and bench/blocks/clkbuf_margin.sp: 27.12 MHz
+          ripple sensitivity, 0.2 V input swing
   div4    bench/blocks/div4_start.sp: CK edges from EN to the phases' order at four EN timings
           (<= 10, budget 5), CKR's period (8 carrier periods, 18.437 ns) and duty
 
@@ -55,6 +56,11 @@ def clkbuf(corner, out, reuse):
                 + body.replace("{vdd}", "{vddc}"))
         (d / "clkbuf.sp").write_text(deck)
         ok, figs = blockbench(d / "clkbuf.sp", corner, d)
+        dm = d / "margin"
+        dm.mkdir(exist_ok=True)
+        ok_m, figs_m = blockbench(ROOT / "bench" / "blocks" / "clkbuf_margin.sp", corner, dm)
+        ok = ok and ok_m
+        figs.update(figs_m)
     lines, fails = [], []
     if not ok:
         fails.append("ngspice failed")
