@@ -213,6 +213,8 @@ to 3); benches and measurement; run time; thin_oxide at ff_cold; the logic's flo
   and the run voided. Cause: the Icarus shim reports ngspice's few-femtosecond step
   backs as errors; with KLU alone the deck also stopped near 150 ns. Fix: the logic as
   a Verilator model (vlnggen), whole 1 ps ticks; the scoring deck keeps Sparse 1.3.
+  Superseded since: no co-simulation is left in any deck (the top bench's run time,
+  below); the logic runs in Icarus before the analog run.
 
 ## The top bench's frame offset (sgen second cut)
 
@@ -288,14 +290,86 @@ to 3); benches and measurement; run time; thin_oxide at ff_cold; the logic's flo
 - Seen: 1,788 s at ff_cold against 375 s at tt: the loop-gain copy ran in every
   transient (held at its trip point slower still). Fix: its supply at 0 V after the
   .ac. Run (signoff sim, ff_cold): 330 s, ck_ripple_ps_per_v 28.61 (28.62).
+- Then: of its three transients only the start-up one serves a row (clkbuf_startup);
+  the 27.12 MHz ripple transient (272 ns) and the 0.2 V input margin (110 ns at 5 ps)
+  were about three quarters of its CPU. They are a block bench now
+  (bench/blocks/clkbuf_margin.sp, make clkbuf-margin, also run by make cross).
+
+## sgen's local supplies started at their running level (run time, R-6)
+
+- Seen: the phase bench stepped after CKR's fifth rise (116 ns) because sgen's VDDF and
+  VDDL settle for about 60 ns after EN (time constants about 20 ns); in use they settle
+  in the first tens of ns of a transmission, and the bench's figure is a steady state.
+- Levels (bench phase, 116 ns deck, VDDF and VDDL saved, signoff sim, extracted array):
+  VDDF 0.984 to 0.988 of VDDC at the four corners, VDDL 0.943 (ss_hot), 0.951
+  (ss_cold), 0.952 (tt), 0.959 (ff_cold), over a carrier cycle 60 to 74 ns after EN.
+- Fix: bench/sgen_running.spice starts VDDF at 0.986 VDDC and VDDL at 0.952, 0.959 or
+  0.947 of VDDC at 1.8, 1.98 or 1.62 V; bench phase steps after CKR's third rise and
+  ends at 77.5 ns. Run (same netlist, both decks, signoff sim): iq_phase 89.601 against
+  89.640 deg (tt), 89.693 / 89.731 (ss_cold), 89.666 / 89.816 (ss_hot), 89.650 /
+  89.652 (ff_cold): at most 0.150 deg, in about 5.5 minutes a run against 9.
+- Not taken for the ripple bench: there the window's position alone moves the sideband
+  by up to 0.5 dB (-43.20 to -43.75 dBc at tt), so a lever's own effect under 0.1 dB
+  could not be shown.
 
 ## The top bench's run time: the co-simulation's analog-to-digital bridge (R-6)
 
 - Seen: about 6 CPU-s a simulated ns at tt; first 80 ns (ngspice rusage, scratch decks
   of the verification run's netlist): 11,762 time points, 2,378 rejected, 401 s;
   without any XSPICE instance 8,026, none rejected, 195 s. Cause: any event-driven
-  XSPICE instance (even a bridge on a 0 V source) changes the time-step control. Not
-  changed in this landing. Taken before: the burst cut from 8 symbols to 6 (296 ns).
+  XSPICE instance (even a bridge on a 0 V source) changes the time-step control. Taken
+  before: the burst cut from 8 symbols to 6 (296 ns).
+- Fix: the top and scoring benches are command benches (scripts/top_bench.py). The
+  logic (baseband source and encoder RTL, bench/top_words.sv) runs in Icarus first, with
+  CKR rising where a short run of the same circuit (bench/top_clock.sp, 6 ns) puts its
+  first rise (3.046 ns at tt), then one a frame; its launched words enter the deck as
+  PWL sources. meas/post.py checks each word change against the top run's own CKR.
+- Run (signoff sim, tt, extracted array, 10 ps cap): 29,755 time points, 4 rejected,
+  1,224 s of transient, the whole command 1,278 s on a machine shared with other runs
+  (the previous landing's verification run: 1,629 s). Against the co-simulation, on
+  its own sequence and launch delay (772 ps): evm_db -36.47 against -36.46 dB, no swap
+  glitch (scratch worktree; clkbuf already with the 2 um filter channels).
+- Step cap (same deck, this landing's sequence and launch delay, tt): 20 ps gives
+  evm_db -33.17 against -33.05 dB at 10 ps, 0.12 dB, no swap glitch either way, in
+  775 s of transient against 1,221 (16,704 points, 1,062 rejected). The top bench
+  runs at 20 ps; the figure's margin to the -26 dB limit is about 7 dB.
+
+## Repairs after the review of the corners landing (CR-1 to CR-5)
+
+- CR-1, thin_oxide's probes. Seen (review): at ff_cold div4's inner nodes reached 2.22
+  V, none probed. Fix: meas/stress.py flattens the deck as run (run.sp and its
+  includes) to every nfet_01v8 and pfet_01v8 (and their lvt and hvt kinds) and takes
+  the largest voltage between any two of their terminals from a rawfile of every
+  node. Run (bench pout, ff_cold, signoff sim, extracted array; 2,198 devices):
+  2.4456 V in the encoder's kit cells (an or3_1's pMOS stack node at 2.449 V on VDDD
+  1.98 V as its inputs switch at a CKR edge), sgen 2.365 V (a line flip-flop's keeper
+  node, 6.3 ns after EN), div4 2.287 V (a TSPC node of the CKR divider), the bench's
+  EN buffer cell 2.037 V, clkbuf 1.970 V, the array 1.951 V. Not fixed: pending, no
+  new cut of sgen or div4 until the specification is built.
+- CR-2, the MSB:LSB weight. Seen (review): the top bench's codes were all 9 n. Fix:
+  twelve codes a frame each, 64-QAM points and codes of unequal MSB and LSB counts on
+  both sides of 7|8 and 56|57 (scripts/make_symbols.py). Run: pytest, a modulator with
+  MSB cells of 7 units reads -38.8 dB against -312.8 for the ideal one through the same
+  synthetic network; bench top at tt (signoff sim, 10 ps): -33.05 dB against -36.47
+  on the 9 n sequence. The settled carrier of the small codes (7 + 8j, -8 - 7j, -1 +
+  15j) reads 3 to 5 % over the ideal against the full-scale ones (0.6 % under): the
+  array compresses the large codes a little, which the 9 n sequence could not show.
+  A listed miss came with it: the synthetic network's 2 % image term at each step
+  reads -37.4 dB on an ideal modulator at another complex gain (pytest case kept,
+  marked, in signoff/pending).
+- CR-3, clkbuf's filter capacitors. Seen (review): 20 um channels, ideal in the kit's
+  quasi-static model at 1.7 GHz. Fix: ten 98 x 2 um devices (ten fingers) for each of
+  the 26 capacitors, 15.68 pF against 15.70 each (.ac at 1.75 V, tt, ss, ff within
+  0.3 %). Run (bench phase, 116 ns deck, signoff sim): iq_phase 89.640 (tt), 89.731
+  (ss_cold), 89.816 (ss_hot), 89.652 deg (ff_cold), against 89.64, 89.73, 89.82 and
+  89.65 in the previous landing's verification run; clkbuf at tt: phase margin 86.70
+  deg, start-up 128.48 ns; make cross: clkbuf passes at the five crossings.
+- CR-4, sgen's pulse width: not touched in this landing (no new cut of sgen until the
+  specification is built).
+- CR-5, EN = 0. Fix: bench start prints each supply's current over 30 to 40 ns with EN
+  = 0 after running at full code. Run (signoff sim, tt): VDD 29.4 uA, VDDC 3,819 uA
+  (sgen's two bleeds and clkbuf, which keeps running), VDDD 0.002 uA, the bias's
+  reference 182 uA. Not a power-down yet.
 
 ## thin_oxide at ff_cold: three recorded attempts (sgen's third, fourth and fifth cuts)
 
