@@ -2,15 +2,19 @@
 * Static words (sign 0; MSB thermometer 1111000, LSB 0000000: magnitude 32) through kit
 * buffer cells. VDDC = vdd + 30 mV sin(2 pi 27.12 MHz t). The larger of the sidebands at
 * fc +/- 27.12 MHz relative to the carrier, over two ripple periods (73.75 ns, 32
-* carrier cycles) ending at 150 ns, from 76 ns. The clock path starts at its running
-* level (bench/clock_running.spice), as in use; the words load near 13 ns, and sgen's
-* local supplies settle after that with time constants of about 20 ns. At ss_cold
-* (schematic with the drawn array, third-cut sgen) windows ending at 130 to 201 ns read
-* -36.43 to -36.75 dBc, 150 ns -36.54, 201 ns -36.54; the deck without the clock path's
-* initial levels read -36.52 at 201 ns and -35.22 to -37.25 for windows ending at 120
-* to 201 ns (VETIQ design notes, the clock path started at its running level).
+* carrier cycles) ending at 120 ns, from 46 ns. The figure is that of a transmission's
+* steady state, so the clock path's local supplies start at their running level:
+* clkbuf's (bench/clock_running.spice), as in use, where the clock runs before EN, and
+* sgen's (bench/sgen_running.spice), which in use settle in the first tens of ns
+* after EN; the words load near 13 ns. Against the same circuit with only clkbuf's
+* started so and a window ending at 150 ns: -43.36 against -43.53 dBc (tt) and -36.28
+* against -36.53 (ss_cold), 0.17 and 0.25 dB toward the limit (signoff sim, extracted
+* array; VETIQ design notes, sgen's local supplies started at their running level). At
+* ss_cold the window's position alone moved the figure between -36.43 and -36.75 dBc
+* for windows ending at 130 to 201 ns (third-cut sgen, 150 ns deck).
 .include bench/harness.spice
 .include bench/clock_running.spice
+.include bench/sgen_running.spice
 
 VDDC vddc 0 SIN({vdd} 0.03 27.12e6)
 VENS ens 0 PWL(0 0 2n 0 2.1n {vdd})
@@ -29,7 +33,7 @@ xcore vdd vddc 0 clkin vcas en ckr t_lo t_lo t_lo t_hi rfp rfn si sq
 .control
 set num_threads=1
 save v(out)
-tran 10p 150n
+tran 10p 120n
 wrdata ripple.txt v(out)
 .endc
 .end

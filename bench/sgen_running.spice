@@ -1,5 +1,5 @@
 * VETIQ benches: sgen's two local supplies at their running level, for a bench whose
-* figure is the steady state of a transmission (bench phase): a deck that started them
+* figure is the steady state of a transmission (benches phase, ripple): a deck that started them
 * where its operating point leaves them (EN = 0, clock still) waited about 60 ns for
 * them to settle (time constants about 20 ns) before its first window.
 * VDDF (the flip-flops' supply) runs at 0.984 to 0.988 of VDDC at the four corners and

@@ -308,9 +308,11 @@ to 3); benches and measurement; run time; thin_oxide at ff_cold; the logic's flo
   ends at 77.5 ns. Run (same netlist, both decks, signoff sim): iq_phase 89.601 against
   89.640 deg (tt), 89.693 / 89.731 (ss_cold), 89.666 / 89.816 (ss_hot), 89.650 /
   89.652 (ff_cold): at most 0.150 deg, in about 5.5 minutes a run against 9.
-- Not taken for the ripple bench: there the window's position alone moves the sideband
-  by up to 0.5 dB (-43.20 to -43.75 dBc at tt), so a lever's own effect under 0.1 dB
-  could not be shown.
+- The ripple bench too, its window ending at 120 ns (was 150): -43.36 against -43.53
+  dBc (tt), -36.28 against -36.53 (ss_cold), 0.17 and 0.25 dB toward the limit (same
+  netlist, both decks, signoff sim). The window's position alone moves this figure by
+  up to 0.5 dB (-43.20 to -43.75 dBc at tt in the previous landing's run), so the
+  lever's own share can't be told apart from it; 20 % less CPU a run.
 
 ## The top bench's run time: the co-simulation's analog-to-digital bridge (R-6)
 
