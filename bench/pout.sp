@@ -11,6 +11,12 @@
 * cells), over the whole run; the comb's switches and the cascodes are 5 V devices.
 .include bench/harness.spice
 .include build/rtl/vetiq_enc_hd.spice
+* bypass: the encoder's kit cells sit still between CKR edges, and their evaluation
+* was about half of this deck's CPU. Against the same deck without it (tt, signoff
+* sim): pout_dbm 6.897 against 6.889 dBm, pdc_mw 47.269 against 47.371 (VDDC 9.558
+* against 9.705 mW), thin_oxide_max_v 2.3491 V both, 732 s against 897 (VETIQ design
+* notes, run time). Not in bench leak, whose figure is a carrier near the microvolt.
+.option bypass=1
 
 VDDC vddc 0 {vdd}
 * EN: a PWL step through a kit buffer (real edge and drive)

@@ -314,6 +314,16 @@ to 3); benches and measurement; run time; thin_oxide at ff_cold; the logic's flo
   up to 0.5 dB (-43.20 to -43.75 dBc at tt in the previous landing's run), so the
   lever's own share can't be told apart from it; 20 % less CPU a run.
 
+## The power bench's run time: bypass (R-6)
+
+- Seen: bench pout costs about 9 CPU-s a simulated ns (the top bench about 4 at the
+  same step): the encoder's kit-cell netlist has about as many transistors as the
+  analog core, and sits still between CKR edges.
+- Fix: `.option bypass=1` in bench/pout.sp. Run (tt, signoff sim, both decks, the same
+  netlist): pout_dbm 6.897 against 6.889 dBm, pdc_mw 47.269 against 47.371 (VDDC
+  9.558 against 9.705 mW: 1.5 %), thin_oxide_max_v 2.3491 V both, 732 s against 897.
+  The row supply_power's margin (70 mW) is about 23 mW.
+
 ## The top bench's run time: the co-simulation's analog-to-digital bridge (R-6)
 
 - Seen: about 6 CPU-s a simulated ns at tt; first 80 ns (ngspice rusage, scratch decks
