@@ -1,0 +1,1 @@
+"""VETIQ real-number model: model/vetiq_model.sv and its command bench (python3 -m model.bench)."""
