@@ -119,3 +119,18 @@ bias-dc:
 
 clean:
 	rm -rf build
+
+# ---- model (model/: the real-number model and its command bench; VETIQ design notes,
+# the model bench). `make model` runs the bench at tt under signoff; `make model-record`
+# the longer record outside CI (24 codes through the whole circuit, about 40 CPU-minutes at
+# tt; scripts/model_record.py, run folder build/model_record/tt); `make model-plots`
+# redraws doc/model_table.png and doc/model_constellation.png from the tt run.
+.PHONY: model model-record model-plots
+model: rtl gds
+	signoff sim signoff/vetiq.toml model --corner tt --samples 0
+
+model-record: rtl gds
+	$(PYTHON) scripts/model_record.py tt
+
+model-plots:
+	$(PYTHON) scripts/plot_model.py build/signoff/vetiq.sim.model/spec/model/tt doc

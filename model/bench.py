@@ -48,6 +48,13 @@ from .decks import TC
 # from rest, and a large fall before a small code leaves the most of what it does not
 # describe (VETIQ design notes, the model bench). The first must have Q >= 0 (grid).
 AGREE_CODES = [(5, 3), (-7, 8), (8, -7), (-21, -42), (57, -56), (-56, -57), (63, 63), (-42, 21)]
+# The longer record's codes (make model-record, outside CI; VETIQ design notes, the model
+# bench): every segment boundary of the magnitude on both axes and signs, the four
+# full-scale corners, small codes and codes with one axis near zero.
+RECORD_CODES = [(3, 1), (-1, 4), (7, -8), (-8, 7), (-15, -16), (16, 15), (24, -23), (-31, 32),
+                (32, 31), (-40, -39), (39, -40), (47, 48), (-48, -47), (55, -56), (-57, 56),
+                (56, 57), (63, -63), (-63, 63), (-63, -63), (45, 9), (-9, -45), (2, 61),
+                (-61, -2), (63, 63)]
 COMPARE = slice(4, 8)       # cycles of each frame compared: the last four
 LEAD = 2                    # zero frames before the agreement codes in Icarus
 
@@ -107,7 +114,7 @@ def sweeps(work, header, netlist, t_qn0, tpl, levels, log):
         y = tables.sweep_phasors(t, v["out"], t0, len(seq))
         np.save(work / f"sweep_{ax}_phasors.npy", y)
         h = tables.step_response(y)
-        x, resid, cond = tables.solve_codes(y, seq, h, tables.sweep_skip())
+        x, resid, cond = tables.solve_codes(y, seq, h)
         notes.append(f"sweep {ax}: residual {resid * 1e3:.3f} mV rms, condition {cond:.1f}")
         out[ax] = (x, h)
     return out["i"][0], out["q"][0], out["i"][1], out["q"][1], notes
@@ -146,7 +153,9 @@ def main():
     header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
     vdd = float(env("SIGNOFF_VDD"))
     corner = os.environ.get("SIGNOFF_CORNER", "?")
-    codes = [tuple(c) for c in AGREE_CODES]
+    # MODEL_CODES=record: the longer record (scripts/model_record.py); signoff sets nothing
+    record = os.environ.get("MODEL_CODES", "") == "record"
+    codes = [tuple(c) for c in (RECORD_CODES if record else AGREE_CODES)]
     log = []
     t_qn0, ph, tpl, levels = whole_circuit(work, header, netlist, vdd, codes, log)
     ti, tq, hi, hq, notes = sweeps(work, header, netlist, t_qn0, tpl, levels, log)

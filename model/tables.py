@@ -18,26 +18,14 @@ from .decks import FC, TC, TCK, compress, thermometer
 
 CODES = list(range(-63, 64))
 HOLD = 12          # cycles of the sweep's first code, from rest: the network's step response
-ZERO_HOLD = 8      # cycles of code zero between the two signs
-SKIP = 5           # of which the first are left out of the solution (the sign change's kick)
 END_HOLD = 4       # cycles of its last code: the solution's anchor at the end
 TAPS = HOLD        # response taps (the step response settles to 0.05 % in 8 cycles at tt)
 
 
 def sweep_codes():
-    """One axis's sweep: -63 from rest for HOLD cycles, one cycle each of -62..-1, zero
-    for ZERO_HOLD cycles, one cycle each of 1..62, then +63 for END_HOLD cycles:
-    neighbouring cycles one unit apart. The sign changes once, into the zero hold: there
-    the array's output carries a kick of about 1 mV that decays over some 6 cycles and
-    that no per-code table describes (model bench, tt: held codes against a ramp through
-    zero), so the solution leaves out the hold's first SKIP cycles (sweep_skip)."""
-    return [-63] * HOLD + list(range(-62, 0)) + [0] * ZERO_HOLD + list(range(1, 63)) + [63] * END_HOLD
-
-
-def sweep_skip():
-    """Cycles of sweep_codes() left out of the solution."""
-    first = HOLD + 62
-    return list(range(first, first + SKIP))
+    """One axis's sweep: -63 from rest for HOLD cycles, one cycle each of -62..62, then
+    +63 for END_HOLD cycles: neighbouring cycles one unit apart, through zero."""
+    return [-63] * HOLD + list(range(-62, 63)) + [63] * END_HOLD
 
 
 # ---- the whole circuit ---------------------------------------------------------------
@@ -142,15 +130,14 @@ def step_response(y, hold=HOLD, taps=TAPS):
     return np.append(h, 1.0 - s[taps - 2])
 
 
-def solve_codes(y, seq, h, skip=()):
+def solve_codes(y, seq, h):
     """Per-code phasors x[c] from a sweep's cycle phasors y, its code a cycle seq and the
-    response h: least squares over the cycles (but those in skip) of
-    y[n] = sum_k h[k] x[seq[n-k]], the network at rest before cycle 0.
-    Returns ({code: phasor}, rms residual, condition)."""
+    response h: least squares over every cycle of y[n] = sum_k h[k] x[seq[n-k]], the
+    network at rest before cycle 0. Returns ({code: phasor}, rms residual, condition)."""
     seq = list(seq)
     codes = sorted(set(seq))
     col = {c: i for i, c in enumerate(codes)}
-    rows = [r for r in range(len(seq)) if r not in set(skip)]
+    rows = list(range(len(seq)))
     a = np.zeros((len(rows), len(codes)), complex)
     for i, r in enumerate(rows):
         for k in range(len(h)):

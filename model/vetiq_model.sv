@@ -23,8 +23,8 @@
 // cycle on. The model's carrier cycle k of a frame (k = 0..7) is updated at
 // t_fall + (k + 1/2) TC; cyc toggles at each update. The update that follows each
 // frame's last one is the next frame's first, a carrier cycle later; with no new CKR
-// fall the updates go on for KMAX cycles, so that the output decays through the
-// response (EN = 0 stops the divider, and so CKR).
+// fall the updates go on for as many cycles as the response has taps, so that the
+// output decays through it to zero (EN = 0 stops the divider, and so CKR).
 // EN = 0 clears the words at once (sgen's store clears), and CKR falls while EN = 0 take
 // zero words: the output decays to zero through the network's response.
 //
@@ -42,8 +42,8 @@
 module vetiq_model #(
     parameter string TABLE   = "",        // "" = the ideal modulator
     // ideal modulator: volts peak at the load per unit; 8 mV is about what the circuit
-    // gives at tt (I-only full scale 0.503 V at the load, +4.0 dBm: model bench, tt,
-    // extracted array)
+    // gives at tt (each axis alone at full scale 0.496 V at the load, +3.9 dBm, 7.9 mV a
+    // unit: the model bench's table at tt, extracted array)
     parameter real   G_IDEAL = 8.0e-3,
     // ideal modulator: time constant of its first-order envelope response (the output
     // network's figure in the model's interface); a table brings its corner's own taps
@@ -66,6 +66,7 @@ module vetiq_model #(
   // the axes' phasors of the last KMAX cycles, [0] the newest
   real xi_re[0:KMAX-1], xi_im[0:KMAX-1], xq_re[0:KMAX-1], xq_im[0:KMAX-1];
 
+  int ntaps;                    // taps in use (the table's, or KMAX for the ideal)
   int ui, uq;                   // the words held (signed unit counts)
   int frame_no;                 // CKR falls so far: the newest frame owns the updates
 
@@ -98,10 +99,11 @@ module vetiq_model #(
         hi_re[k] = (1.0 - p) * (p ** k) / (1.0 - p ** KMAX);
         hq_re[k] = hi_re[k];
       end
+      ntaps = KMAX;
     end else begin
       fd = $fopen(TABLE, "r");
       if (fd == 0) $fatal(1, "vetiq_model: cannot open table %s", TABLE);
-      got_i = 0; got_q = 0; got_hi = 0; got_hq = 0;
+      got_i = 0; got_q = 0; got_hi = 0; got_hq = 0; ntaps = 0;
       for (int c = -63; c <= 63; c++) begin seen_i[c] = 0; seen_q[c] = 0; end
       while (!$feof(fd)) begin
         line = "";
@@ -116,8 +118,8 @@ module vetiq_model #(
           case (tag)
             "I":  begin ti_re[idx] = a; ti_im[idx] = b; if (!seen_i[idx]) got_i++; seen_i[idx] = 1; end
             "Q":  begin tq_re[idx] = a; tq_im[idx] = b; if (!seen_q[idx]) got_q++; seen_q[idx] = 1; end
-            "HI": begin hi_re[idx] = a; hi_im[idx] = b; got_hi++; end
-            "HQ": begin hq_re[idx] = a; hq_im[idx] = b; got_hq++; end
+            "HI": begin hi_re[idx] = a; hi_im[idx] = b; got_hi++; if (idx >= ntaps) ntaps = idx + 1; end
+            "HQ": begin hq_re[idx] = a; hq_im[idx] = b; got_hq++; if (idx >= ntaps) ntaps = idx + 1; end
             default: $fatal(1, "vetiq_model: %s: unknown line tag %s", TABLE, tag);
           endcase
         end
@@ -132,14 +134,14 @@ module vetiq_model #(
   // ---- one carrier cycle: the held words' phasors through the network's response
   task automatic cycle_update();
     real sr, si_;
-    for (int k = KMAX - 1; k > 0; k--) begin
+    for (int k = ntaps - 1; k > 0; k--) begin
       xi_re[k] = xi_re[k-1]; xi_im[k] = xi_im[k-1];
       xq_re[k] = xq_re[k-1]; xq_im[k] = xq_im[k-1];
     end
     xi_re[0] = ti_re[ui]; xi_im[0] = ti_im[ui];
     xq_re[0] = tq_re[uq]; xq_im[0] = tq_im[uq];
     sr = 0.0; si_ = 0.0;
-    for (int k = 0; k < KMAX; k++) begin
+    for (int k = 0; k < ntaps; k++) begin
       sr  += hi_re[k] * xi_re[k] - hi_im[k] * xi_im[k] + hq_re[k] * xq_re[k] - hq_im[k] * xq_im[k];
       si_ += hi_re[k] * xi_im[k] + hi_im[k] * xi_re[k] + hq_re[k] * xq_im[k] + hq_im[k] * xq_re[k];
     end
@@ -150,7 +152,7 @@ module vetiq_model #(
 
   // the carrier cycles of one frame, and the decay after the last frame
   task automatic frame_cycles(input int mine);
-    for (int k = 0; k < 8 + KMAX; k++) begin
+    for (int k = 0; k < 8 + ntaps; k++) begin
       #(k == 0 ? TC_PS / 2.0 : TC_PS);
       if (k >= 8 && frame_no != mine) return;   // a newer frame updates from here on
       cycle_update();

@@ -77,6 +77,42 @@ gain, against the ideal codes (scripts/plots.py on the verification run's top.tx
 The four 25 % pulses at the array in the burst, one CK period (576 ps) each, in the
 order IP, QN, IN, QP (same run).
 
+## Model
+
+The real-number model (model/vetiq_model.sv, SystemVerilog, Icarus) takes each axis's
+settled output phasor per code from transistor sweeps at the corner (the drawn array's
+extraction driven by sgen's pulses, recorded in the whole circuit at that corner),
+sums the I and Q phasors, and passes the sum through the output network's response
+(12 complex taps a carrier cycle, from the same sweeps). It takes the words at CKR's
+fall, as sgen does, and counts units from the words, never from a binary code. Figures
+from the model bench (`signoff sim signoff/vetiq.toml model`, one corner at a time,
+extracted array; design notes, the model bench):
+
+| figure | tt | ss_hot | ss_cold |
+|---|---|---|---|
+| 64-QAM burst EVM, 1,024 symbols at 6.78 Msymbol/s, RRC roll-off 0.35, no predistortion, after the matched filter | -40.08 dB | -40.42 dB | -40.37 dB |
+| largest amplitude difference, model against the whole circuit, eight codes | 0.141 dB | 0.146 dB | 0.125 dB |
+| largest phase difference, the same codes | 1.12 deg | 1.10 deg | 1.13 deg |
+| each axis alone at full scale, at the 50-ohm load | 0.496 V (+3.9 dBm) | | |
+
+The agreement codes (I, Q): (5,3), (-7,8), (8,-7), (-21,-42), (57,-56), (-56,-57),
+(63,63), (-42,21), each held one frame, its last four carrier cycles compared. The two
+axes do not quite add at small codes (about 1 mV more than the sum when both carry a
+few units: (1,1) reads 2.9 deg and 0.36 dB off the sum in the array alone), which a
+table per code and axis cannot hold; it sets the phase figure.
+
+![model table](model_table.png)
+
+Each axis's settled output against its code (model bench's table at tt): amplitude,
+its difference from the straight line through -63 and +63 (in that line's units: the
+middle codes stand up to 0.7 unit over it), and its phase against code +63's. The
+phase of the codes under about 5 units is partly the one-cycle sweep's (design notes).
+
+![model constellation](model_constellation.png)
+
+The model's burst at tt after the matched filter, one mark a symbol, normalised by the
+best-fit gain (scripts/plot_model.py on the bench's run folder).
+
 ## Start-up and the carrier's phase after EN
 
 EN = 0 holds the divider in state 00, forces the four pulse lines low and clears the
@@ -121,4 +157,5 @@ axis from VDDC while EN = 0 at tt (estimate from the part values, not simulated)
   block's budget; block bench), and 25.5 to 26.6 % at ss_cold with VDDC at 1.59 V.
 - The input buffer's CK from a 0.2 V input at ss_cold runs but does not swing fully
   (-0.015 to 1.25 V, bench clkbuf's margin run).
-- Not built yet: the model, the logic's bench and flow, two of the four planted faults.
+- Not built yet: the logic's bench and flow and its planted fault; the planted sgen fault
+  (tests/faults/sgen_words_crossed.patch) is not yet a [[fault]] entry of signoff/vetiq.toml.

@@ -1265,3 +1265,83 @@ gate's output. At ff_cold VDD and VDDC are 1.98 V, the limit itself.
   (23.68-26.33 % over the six block-bench corners) and its stress figure stay on branch
   sgen6 for the next cut; the product keeps the third cut, whose width at ss_hot is
   22.55-23.50 % (open).
+
+## The model bench (model/, command bench model)
+
+What it sweeps where, and why (every figure from the bench's own decks run under
+signoff's model header and start-up settings, extracted array, tt unless named; trial
+decks in the run folder, not kept):
+- The whole circuit, once: 8 frames, one agreement code a frame, words stepped 1.6 ns
+  after each CKR rise (meas.post checks the launch window), run to 1 ns past the last
+  frame's end (164.0 ns). It gives the eight codes' phasors and records sgen's four
+  lines (one carrier cycle each, for each sign of its axis, averaged over cycles 1 to 7
+  of the frames with that sign) and the data lines' high level (1.700 to 1.713 V at tt,
+  VDDL's). 561 to 594 s of CPU a corner (ngspice; about 40 s of it netlist expansion).
+- The drawn array alone, twice (one axis swept, the other at zero): sgen's recorded
+  lines replayed on the same carrier grid, data lines stepped in each axis's idle
+  quarter as sgen steps them; -63 from rest for 12 cycles (the network's step
+  response), one cycle each of -62..62, +63 for 4 cycles: 141 cycles, 111 to 137 s each.
+- The model in Icarus (agreement codes and the 1,024-symbol burst), a few seconds.
+- Whole bench: 814 s at tt, 862 s at ss_hot, 876 s at ss_cold (cpu_s, signoff sim one
+  corner at a time, two runs on the machine at once besides the other work on it).
+  A code-by-code whole-circuit sweep would be about 127 frames an axis.
+
+Choices and what they cost in accuracy:
+- Words from bench sources with 100 ps edges behind 1 kohm, not kit buffers: the kit
+  cells cost 21 % more transient CPU and 14 s more set-up (40 ns trials, tt), and the
+  carrier phasors of the two decks differ by at most 0.004 dB and 0.02 deg.
+- sgen's lines as B-sources, pwl() of time modulo the carrier period (no breakpoints):
+  the same recorded pulses from PWL voltage sources made 170,816 time points for 361 ns
+  (2.1 ps a point: every PWL corner is a breakpoint, after which ngspice cuts its step
+  to a tenth) and cost 538 s; the B-sources run at the 10 ps cap (9,871 points for 94
+  ns, 0.37 s a ns) and read -0.04 dB and +0.11 deg against the breakpoint run.
+- `.option bypass=1` in the array sweeps only: 28 % less CPU, phasors moved by at most
+  0.006 dB and 0.025 deg (94 ns trial). In the whole circuit it moved them by up to
+  -0.10 dB and -1.1 deg (72 ns trial): not used there.
+- 10 ps step cap everywhere: the whole circuit at 15 and 20 ps read -0.07 dB, +0.1 deg
+  and -0.14 dB, +0.1 deg against 10 ps (72 ns trials) for 28 and 36 % less CPU.
+- The bench's simulations inherit signoff's ngspice start-up settings (SPICE_USERINIT_DIR:
+  numdgt, ngbehavior=hsa among them). Trials run without them put sgen's pulses 8.5 ps
+  later at tt (1.3 deg) and an LSB code of the array alone 8 % lower; every figure here
+  comes from runs with them, and scripts/model_record.py writes the same settings.
+
+The output network's response (in the table, per corner): the array's step from rest
+reaches 30 % of its final phasor in the first carrier cycle, 78 %, 96 %, 101 %, 101.3 %
+(peak), and is within 0.05 % after 8 cycles (tt; ss alike). So it settles far faster
+than a 6 ns first-order pole would (95 % after 8 cycles); the model's ideal modulator
+keeps the interface's 6 ns pole, a table brings its corner's 12 taps. The taps' first
+is not the largest (0.30 against 0.52 for the second), so the response has a zero
+outside the unit circle (at 1.6): a causal inverse is unstable, and the sweep's codes
+are solved by least squares over the whole sweep, anchored by the holds at both ends
+(condition 13 to 22).
+
+Seen: the table against codes held 10 cycles in the array alone (tt): within 0.05 dB
+and 0.3 deg from 8 units up; at 1, 3 and 5 units +0.66 dB / +6.2 deg, +0.04 dB / +1.7
+deg, +0.02 dB / +0.75 deg; at -1, -3, -5: -0.14 / -3.1, -0.06 / +0.5, +0.01 / 0.0.
+Cause: a cell that turns on or off, and a change of sign, give transients of up to
+about 1 mV at the load (0.12 LSB) that decay over some 6 cycles; in the one-cycle ramp
+the newest cell is always fresh, and near zero that is a large part of the code. A hold
+of zero between the signs (8 cycles, its first 5 left out) did not help (the negative
+side's last codes lose the cycles that solve them). Not changed: holding each small code
+would cost about a third more sweep; the small codes' error is under the burst's
+quantisation (0.29 LSB rms).
+
+Seen: the two axes do not add at small codes, in the array alone with codes held
+(tt): (1,1) reads -0.36 dB and +2.9 deg against (1,0) + (0,1), (5,3) -0.12 dB and
++1.35 deg, (-5,-3) -0.05 dB and +1.31 deg, (63,63) -0.02 dB and +0.17 deg, (21,-42)
+0.00 dB and +0.04 deg: about 1 mV more than the sum whenever both axes carry small
+codes. A table per code and axis cannot hold it; it sets the agreement at the small
+codes (below). The agreement codes do not include (1,1), which would read about 3 deg.
+
+Agreement and burst (the bench's figures):
+
+| corner | agree_db | agree_deg | worst codes | evm_db | cpu_s |
+|---|---|---|---|---|---|
+| tt | 0.141 | 1.120 | (5,3) -0.14 dB; (-7,8) +1.12 deg | -40.08 | 814 |
+| ss_hot | 0.146 | 1.096 | (-56,-57) -0.15 dB; (-7,8) +1.10 deg | -40.42 | 862 |
+| ss_cold | 0.125 | 1.132 | (5,3) -0.13 dB; (-7,8) +1.13 deg | -40.37 | 876 |
+
+The large codes read 0.05 (tt) to 0.15 dB (ss_hot) under the model: both axes on swing
+the drains further than either alone, and the cascode compresses (most at ss_hot,
+where VCAS stands above VDD). The small codes' phase (+0.9 to +1.1 deg) is the axes'
+interaction above.
