@@ -241,5 +241,9 @@ Review of the revised plan
      - the planted faults missed "two in circuits"
      - the second circuit fault crosses an MSB and an LSB data line at sgen's word
        store and moves the model's figure
-     - [[fault]] failing spec:evm
-     - not built: it comes with the model (next issue; pending)
+     - [[fault]] failing the model's agreement (spec:model_amplitude, spec:model_phase)
+     - built: tests/faults/sgen_words_crossed.patch crosses IM2 with IL2 at the I word
+       store; one model bench run at tt (extracted array) moves agree_db from 0.14 to
+       6.35 dB and agree_deg from 1.1 to 20.3 deg (evm_db stays -40.08 dB: the tables come
+       from the array alone, not through the word store); the [[fault]] entry is not in
+       signoff/vetiq.toml yet

@@ -29,7 +29,8 @@ CKR_RISE0 = 3.04e-9       # nominal first CKR rise (tt); the corners move it by 
 LAUNCH = 1.6e-9           # the words step this long after each nominal CKR rise, where the
                           # logic launches them (meas.post checks 0.3 ns to 3 cycles)
 QN0_NOMINAL = 15.55e-9    # nominal first QN-slot pulse (tt)
-END_MARGIN = 1.0e-9       # run past the last compared cycle's nominal end
+END_MARGIN = 0.5e-9       # run past the last compared cycle's nominal end (the first QN-slot
+                          # pulse came 15.56 ns at tt, 15.81 and 15.82 ns at ss_hot and ss_cold)
 WORD_R = "1k"             # the words' source resistance, about a kit flip-flop's output
 WORD_EDGE = 100e-12
 

@@ -17,9 +17,10 @@ from meas.wave import MeasError
 from .decks import FC, TC, TCK, compress, thermometer
 
 CODES = list(range(-63, 64))
-HOLD = 12          # cycles of the sweep's first code, from rest: the network's step response
-END_HOLD = 4       # cycles of its last code: the solution's anchor at the end
-TAPS = HOLD        # response taps (the step response settles to 0.05 % in 8 cycles at tt)
+HOLD = 10          # cycles of the sweep's first code, from rest: the network's step response
+END_HOLD = 2       # cycles of its last code: the solution's anchor at the end
+TAPS = HOLD        # response taps (the step response settles to 0.05 % in 8 cycles at tt;
+                   # the taps beyond 10 held 0.02 % of the step in 12-cycle holds)
 
 
 def sweep_codes():

@@ -114,7 +114,8 @@ def test_sweep_solution_recovers_known_code_phasors():
     rng = np.random.default_rng(3)
     seq = tables.sweep_codes()
     # a known response (rise with overshoot, complex) and codes with a segment step
-    h = np.array([0.30 + 0.05j, 0.52 - 0.04j, 0.15 - 0.01j, 0.03, 0.008, -0.006, -0.002, 0, 0, 0, 0, 0], complex)
+    h = np.zeros(tables.TAPS, complex)
+    h[:7] = [0.30 + 0.05j, 0.52 - 0.04j, 0.15 - 0.01j, 0.03, 0.008, -0.006, -0.002]
     h[-1] += 1 - h.sum()
     x = {c: (0.0078 * c + (0.0005 * c / 8 if abs(c) >= 8 else 0)) * np.exp(0.1j) + 2e-5 for c in tables.CODES}
     y = np.convolve([x[c] for c in seq], h)[:len(seq)]
