@@ -122,7 +122,7 @@ clean:
 
 # ---- model (model/: the real-number model and its command bench; VETIQ design notes,
 # the model bench). `make model` runs the bench at tt under signoff; `make model-record`
-# the longer record outside CI (24 codes through the whole circuit, about 40 CPU-minutes at
+# the longer record outside CI (24 codes through the whole circuit, about 32 CPU-minutes at
 # tt; scripts/model_record.py, run folder build/model_record/tt); `make model-plots`
 # redraws doc/model_table.png and doc/model_constellation.png from the tt run.
 .PHONY: model model-record model-plots

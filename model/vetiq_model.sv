@@ -37,7 +37,9 @@
 // Every code of both axes and at least one tap of each must be there, or the model
 // stops with $fatal: a missing table is never the ideal modulator.
 //
-// Icarus (iverilog -g2012) takes the real output ports as they are.
+// Icarus (iverilog -g2012) takes the real output ports as they are. Icarus 13 cannot pass
+// a string parameter on from a parameter of the module above (#(.TABLE(P)) with P a
+// parameter fails to elaborate): give TABLE a literal or a macro (model/tb_model.sv).
 `timescale 1ps / 1fs
 module vetiq_model #(
     parameter string TABLE   = "",        // "" = the ideal modulator

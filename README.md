@@ -63,10 +63,10 @@ datasheet (doc/datasheet.md) has the main curves.
 | function (dB) | <= -26 | -36.46 | -36.70 | -34.90 | -36.10 | met |
 | clkbuf_stability (deg) | >= 60 | 86.7 | 82.2 | 86.5 | 92.9 | met |
 | clkbuf_startup (ns) | <= 1000 | 128.5 | 134.2 | 127.9 | 122.1 | met |
-| evm (dB, model) | <= -26 (ss) | -40.08 | -40.42 | -40.37 | | met (signoff sim one corner at a time, branch model; not yet in a verification run) |
-| evm_stretch (dB, model) | <= -30 (ss) | | -40.42 | -40.37 | | met (same runs) |
-| model_amplitude (dB) | <= 0.5 | 0.141 | 0.146 | 0.125 | | met (same runs) |
-| model_phase (deg) | <= 3 | 1.120 | 1.096 | 1.132 | | met (same runs) |
+| evm (dB, model) | <= -26 | (-40.09) | -40.44 | -40.38 | (-39.10) | met (rows at ss_hot and ss_cold; signoff sim one corner at a time, branch model, not yet in a verification run) |
+| evm_stretch (dB, model) | <= -30 | (-40.09) | -40.44 | -40.38 | (-39.10) | met (same runs) |
+| model_amplitude (dB) | <= 0.5 | 0.136 | 0.149 | 0.116 | 0.146 | met (same runs) |
+| model_phase (deg) | <= 3 | 1.109 | 1.053 | 1.140 | 1.351 | met (same runs) |
 | logic_bench, logic_reset, logic_route, logic_setup, logic_hold |  |  |  |  |  | not built (logic bench, flow; next issue) |
 | thin_oxide (V, own) | <= 1.98 | 1.972 | 1.793 | 1.812 | 2.159 | pending after three recorded attempts (ff_cold: sgen's flip-flops' inner nodes) |
 | disabled_current (uA, own) | <= 100 | 29.4 | 29.0 | 25.3 | 30.3 | met |
@@ -149,7 +149,7 @@ its log is its CPU time; no other simulation ran on the machine meanwhile):
 | start | 96 ns | 419 s (405 to 447) | 4, and 4 for the div4 fault (388 s) | about 54 |
 | clkbuf | loop gain, a 27.12 MHz ripple transient read from 230 ns, 0.2 V input, 150 ns start-up | 317 s (315 to 328) | 4 | 21 |
 | scoring | 294 ns, ideal modulators and output networks only | 11 s | 4 | 1 |
-| model (branch model, not in this run) | whole circuit 164 ns, drawn array alone 2 x 325 ns, the model in Icarus | 814 s (862 ss_hot, 876 ss_cold; signoff sim) | 4 | about 57 (not counted below) |
+| model (branch model, not in this run) | whole circuit 163.5 ns, drawn array alone 2 x 316 ns, the model in Icarus | 842 s (856 ss_hot, 747 ss_cold, 898 ff_cold; signoff sim) | 4 | about 56 (not counted below) |
 | array_leak (vetiq_array) | 76 ns, the extracted array alone | about 40 s | 4, with DRC, LVS, extraction and its fault | about 4 (the whole configuration) |
 | total | | | | about 437 (previous landing about 525) |
 

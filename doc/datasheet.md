@@ -83,23 +83,25 @@ The real-number model (model/vetiq_model.sv, SystemVerilog, Icarus) takes each a
 settled output phasor per code from transistor sweeps at the corner (the drawn array's
 extraction driven by sgen's pulses, recorded in the whole circuit at that corner),
 sums the I and Q phasors, and passes the sum through the output network's response
-(12 complex taps a carrier cycle, from the same sweeps). It takes the words at CKR's
+(10 complex taps a carrier cycle, from the same sweeps). It takes the words at CKR's
 fall, as sgen does, and counts units from the words, never from a binary code. Figures
 from the model bench (`signoff sim signoff/vetiq.toml model`, one corner at a time,
 extracted array; design notes, the model bench):
 
-| figure | tt | ss_hot | ss_cold |
-|---|---|---|---|
-| 64-QAM burst EVM, 1,024 symbols at 6.78 Msymbol/s, RRC roll-off 0.35, no predistortion, after the matched filter | -40.08 dB | -40.42 dB | -40.37 dB |
-| largest amplitude difference, model against the whole circuit, eight codes | 0.141 dB | 0.146 dB | 0.125 dB |
-| largest phase difference, the same codes | 1.12 deg | 1.10 deg | 1.13 deg |
-| each axis alone at full scale, at the 50-ohm load | 0.496 V (+3.9 dBm) | | |
+| figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| 64-QAM burst EVM, 1,024 symbols at 6.78 Msymbol/s, RRC roll-off 0.35, no predistortion, after the matched filter | -40.09 dB | -40.44 dB | -40.38 dB | -39.10 dB |
+| largest amplitude difference, model against the whole circuit, eight codes | 0.136 dB | 0.149 dB | 0.116 dB | 0.146 dB |
+| largest phase difference, the same codes | 1.11 deg | 1.05 deg | 1.14 deg | 1.35 deg |
+| each axis alone at full scale, at the 50-ohm load | 0.496 V (+3.9 dBm) | | | |
 
 The agreement codes (I, Q): (5,3), (-7,8), (8,-7), (-21,-42), (57,-56), (-56,-57),
 (63,63), (-42,21), each held one frame, its last four carrier cycles compared. The two
 axes do not quite add at small codes (about 1 mV more than the sum when both carry a
 few units: (1,1) reads 2.9 deg and 0.36 dB off the sum in the array alone), which a
-table per code and axis cannot hold; it sets the phase figure.
+table per code and axis cannot hold; it sets the phase figure. Over 24 codes through
+the whole circuit at tt (`make model-record`), every code from 8 units up on either axis
+agrees within 0.054 dB and 0.75 deg; (-1,4) reads 0.26 dB and 2.80 deg.
 
 ![model table](model_table.png)
 

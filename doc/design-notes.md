@@ -1272,19 +1272,19 @@ What it sweeps where, and why (every figure from the bench's own decks run under
 signoff's model header and start-up settings, extracted array, tt unless named; trial
 decks in the run folder, not kept):
 - The whole circuit, once: 8 frames, one agreement code a frame, words stepped 1.6 ns
-  after each CKR rise (meas.post checks the launch window), run to 1 ns past the last
-  frame's end (164.0 ns). It gives the eight codes' phasors and records sgen's four
-  lines (one carrier cycle each, for each sign of its axis, averaged over cycles 1 to 7
-  of the frames with that sign) and the data lines' high level (1.700 to 1.713 V at tt,
-  VDDL's). 561 to 594 s of CPU a corner (ngspice; about 40 s of it netlist expansion).
+  after each CKR rise (meas.post checks the launch window), run to 0.5 ns past the last
+  frame's nominal end (163.5 ns; the first QN-slot pulse came at 15.37 ns at ff_cold to
+  15.82 ns at ss_cold). It gives the eight codes' phasors and records sgen's four lines
+  (one carrier cycle each, for each sign of its axis, averaged over cycles 1 to 7 of the
+  frames with that sign) and the data lines' high level (VDDL's: 1.700 to 1.713 V at tt).
+  About 600 CPU-s at tt, 657 s at ff_cold (about 40 s of it netlist expansion).
 - The drawn array alone, twice (one axis swept, the other at zero): sgen's recorded
   lines replayed on the same carrier grid, data lines stepped in each axis's idle
-  quarter as sgen steps them; -63 from rest for 12 cycles (the network's step
-  response), one cycle each of -62..62, +63 for 4 cycles: 141 cycles, 111 to 137 s each.
-- The model in Icarus (agreement codes and the 1,024-symbol burst), a few seconds.
-- Whole bench: 814 s at tt, 862 s at ss_hot, 876 s at ss_cold (cpu_s, signoff sim one
-  corner at a time, two runs on the machine at once besides the other work on it).
-  A code-by-code whole-circuit sweep would be about 127 frames an axis.
+  quarter as sgen steps them; -63 from rest for 10 cycles (the network's step response),
+  one cycle each of -62..62, +63 for 2 cycles: 137 cycles, 108 to 126 CPU-s each.
+- The model in Icarus behind the encoder RTL: the agreement codes, and the burst of
+  1,024 symbols (about 12 s).
+- A code-by-code whole-circuit sweep would be about 127 frames an axis.
 
 Choices and what they cost in accuracy:
 - Words from bench sources with 100 ps edges behind 1 kohm, not kit buffers: the kit
@@ -1299,7 +1299,8 @@ Choices and what they cost in accuracy:
   0.006 dB and 0.025 deg (94 ns trial). In the whole circuit it moved them by up to
   -0.10 dB and -1.1 deg (72 ns trial): not used there.
 - 10 ps step cap everywhere: the whole circuit at 15 and 20 ps read -0.07 dB, +0.1 deg
-  and -0.14 dB, +0.1 deg against 10 ps (72 ns trials) for 28 and 36 % less CPU.
+  and -0.14 dB, +0.1 deg against 10 ps (72 ns trials) for 28 and 36 % less CPU; the
+  I sweep at 15 ps moved the table by -0.05 dB and up to 0.5 deg (5 units) for 38 % less.
 - The bench's simulations inherit signoff's ngspice start-up settings (SPICE_USERINIT_DIR:
   numdgt, ngbehavior=hsa among them). Trials run without them put sgen's pulses 8.5 ps
   later at tt (1.3 deg) and an LSB code of the array alone 8 % lower; every figure here
@@ -1307,13 +1308,14 @@ Choices and what they cost in accuracy:
 
 The output network's response (in the table, per corner): the array's step from rest
 reaches 30 % of its final phasor in the first carrier cycle, 78 %, 96 %, 101 %, 101.3 %
-(peak), and is within 0.05 % after 8 cycles (tt; ss alike). So it settles far faster
-than a 6 ns first-order pole would (95 % after 8 cycles); the model's ideal modulator
-keeps the interface's 6 ns pole, a table brings its corner's 12 taps. The taps' first
-is not the largest (0.30 against 0.52 for the second), so the response has a zero
-outside the unit circle (at 1.6): a causal inverse is unstable, and the sweep's codes
-are solved by least squares over the whole sweep, anchored by the holds at both ends
-(condition 13 to 22).
+(peak), and is within 0.05 % after 8 cycles (tt; the other corners alike). So it settles
+far faster than a 6 ns first-order pole would (95 % after 8 cycles); the model's ideal
+modulator keeps the interface's 6 ns pole, a table brings its corner's 10 taps (the
+taps beyond held 0.02 % of the step in 12-cycle holds). The first tap is not the
+largest (about 0.30 against 0.52), so the response has a zero outside the unit circle
+(at 1.6): a causal inverse is unstable, and the sweep's codes are solved by least
+squares over the whole sweep, anchored by the holds at both ends (condition 12 to 19;
+without the end hold the system is singular).
 
 Seen: the table against codes held 10 cycles in the array alone (tt): within 0.05 dB
 and 0.3 deg from 8 units up; at 1, 3 and 5 units +0.66 dB / +6.2 deg, +0.04 dB / +1.7
@@ -1333,15 +1335,45 @@ Seen: the two axes do not add at small codes, in the array alone with codes held
 codes. A table per code and axis cannot hold it; it sets the agreement at the small
 codes (below). The agreement codes do not include (1,1), which would read about 3 deg.
 
-Agreement and burst (the bench's figures):
+Agreement and burst (the bench's figures, signoff sim one corner at a time; cpu_s under
+the shared machine's load, two model runs and up to six other simulations at once):
 
 | corner | agree_db | agree_deg | worst codes | evm_db | cpu_s |
 |---|---|---|---|---|---|
-| tt | 0.141 | 1.120 | (5,3) -0.14 dB; (-7,8) +1.12 deg | -40.08 | 814 |
-| ss_hot | 0.146 | 1.096 | (-56,-57) -0.15 dB; (-7,8) +1.10 deg | -40.42 | 862 |
-| ss_cold | 0.125 | 1.132 | (5,3) -0.13 dB; (-7,8) +1.13 deg | -40.37 | 876 |
+| tt | 0.136 | 1.109 | (5,3) -0.14 dB; (-7,8) +1.11 deg | -40.09 | 842 |
+| ss_hot | 0.149 | 1.053 | (-56,-57) -0.15 dB; (-7,8) +1.05 deg | -40.44 | 856 |
+| ss_cold | 0.116 | 1.140 | (5,3) -0.12 dB, +1.14 deg | -40.38 | 747 |
+| ff_cold | 0.146 | 1.351 | (8,-7) +0.15 dB; (-7,8) +1.35 deg | -39.10 | 898 |
 
 The large codes read 0.05 (tt) to 0.15 dB (ss_hot) under the model: both axes on swing
 the drains further than either alone, and the cascode compresses (most at ss_hot,
-where VCAS stands above VDD). The small codes' phase (+0.9 to +1.1 deg) is the axes'
-interaction above.
+where VCAS stands above VDD). The small codes' phase (+0.9 to +1.4 deg) is the axes'
+interaction above. The bench's cost sits at its 15 CPU-minute budget at ff_cold (898
+s, and 914 s in an earlier run with 12-cycle holds); the whole circuit is two thirds of
+it, and the same deck's CPU moved by up to 7 % between runs with the machine's load.
+
+The longer record (`make model-record`: scripts/model_record.py, tt, the same bench with
+the 24 codes of model.bench.RECORD_CODES, every segment boundary on both axes and
+signs; 1,941 CPU-s, run folder build/model_record/tt): from 8 units up on either axis
+every code within 0.054 dB and 0.75 deg (code (7,-8) +0.75 deg, (-61,-2) -0.054 dB);
+the two small codes (3,1) -0.10 dB / +1.39 deg and (-1,4) -0.26 dB / +2.80 deg, the
+axes' interaction again; largest 0.257 dB and 2.80 deg; evm_db -40.15 dB from that
+run's own tables.
+
+The burst's scorer (tests/test_model.py, the model in Icarus): the ideal modulator reads
+-43.05 dB (quantisation to the 7-bit codes and the 6 ns response; -50.9 dB unquantised
+without the response); a modulator whose MSB cells weigh 7 units reads -39.61 dB, only
+3.4 dB worse: after the best-fit gain, that error is a sawtooth of under one LSB, about
+as large as the quantisation. The agreement codes see it much more (code 8 against 7: a
+1.2 dB step).
+
+The planted sgen fault (tests/faults/sgen_words_crossed.patch: IM2 crossed with IL2 at
+the I word store), one model bench run at tt in a scratch copy: agree_db 0.141 -> 6.352
+dB (code (5,3): 0.049 V read as 0.102 V), agree_deg 1.120 -> 20.28 deg; evm_db -40.08 ->
+-40.08 dB (the tables come from the array alone, so the burst does not pass the word
+store). It fails rows model_amplitude and model_phase; codes (8,-7) and (63,63) stay
+within 0.11 dB and 0.65 deg, as a crossing at index 2 leaves them whole.
+
+Icarus 13 (the machine's): a string parameter cannot be passed on from a parameter of
+the module above (`m #(.TABLE(P))` with P a parameter: "Unable to bind variable"); a
+literal or a macro serves, so tb_model.sv takes the table as `MODEL_TABLE.
