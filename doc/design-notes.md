@@ -1303,7 +1303,7 @@ Choices and what they cost in accuracy:
   I sweep at 15 ps moved the table by -0.05 dB and up to 0.5 deg (5 units) for 38 % less.
 - The bench's simulations inherit signoff's ngspice start-up settings (SPICE_USERINIT_DIR:
   numdgt, ngbehavior=hsa among them). Trials run without them put sgen's pulses 8.5 ps
-  later at tt (1.3 deg) and an LSB code of the array alone 8 % lower; every figure here
+  earlier at tt (1.3 deg) and an LSB code of the array alone 8 % lower; every figure here
   comes from runs with them, and scripts/model_record.py writes the same settings.
 
 The output network's response (in the table, per corner): the array's step from rest
@@ -1320,8 +1320,8 @@ without the end hold the system is singular).
 Seen: the table against codes held 10 cycles in the array alone (tt): within 0.05 dB
 and 0.3 deg from 8 units up; at 1, 3 and 5 units +0.66 dB / +6.2 deg, +0.04 dB / +1.7
 deg, +0.02 dB / +0.75 deg; at -1, -3, -5: -0.14 / -3.1, -0.06 / +0.5, +0.01 / 0.0.
-Cause: a cell that turns on or off, and a change of sign, give transients of up to
-about 1 mV at the load (0.12 LSB) that decay over some 6 cycles; in the one-cycle ramp
+Cause, as far as these runs show: a cell that turns on or off, and a change of sign,
+give transients of up to about 1 mV at the load (0.12 LSB) that decay over some 6 cycles; in the one-cycle ramp
 the newest cell is always fresh, and near zero that is a large part of the code. A hold
 of zero between the signs (8 cycles, its first 5 left out) did not help (the negative
 side's last codes lose the cycles that solve them). Not changed: holding each small code
@@ -1349,8 +1349,8 @@ The large codes read 0.05 (tt) to 0.15 dB (ss_hot) under the model: both axes on
 the drains further than either alone, and the cascode compresses (most at ss_hot,
 where VCAS stands above VDD). The small codes' phase (+0.9 to +1.4 deg) is the axes'
 interaction above. The bench's cost sits at its 15 CPU-minute budget at ff_cold (898
-s, and 914 s in an earlier run with 12-cycle holds); the whole circuit is two thirds of
-it, and the same deck's CPU moved by up to 7 % between runs with the machine's load.
+s, and 914 s in an earlier run with 12-cycle holds); the whole circuit is about 70 %
+of it, and the same deck's CPU moved by up to 7 % between runs with the machine's load.
 
 The longer record (`make model-record`: scripts/model_record.py, tt, the same bench with
 the 24 codes of model.bench.RECORD_CODES, every segment boundary on both axes and
