@@ -98,8 +98,19 @@ test: pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration at once: signoff/vetiq.toml in the foreground, the others (the
+# drawn array's, a few minutes) beside it with their output kept and printed after it;
+# any run's failure fails the target. They share the machine's cores.
+MAIN_CONFIG := signoff/vetiq.toml
 signoff: rtl gds
-	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; signoff run $$c; done
+	@mkdir -p build/signoff-logs; rc=0; pids=""; \
+	for c in $(filter-out $(MAIN_CONFIG),$(CONFIGS)); do n=$$(basename $$c .toml); \
+	  ( signoff run $$c > build/signoff-logs/$$n.log 2>&1; echo $$? > build/signoff-logs/$$n.rc ) & pids="$$pids $$!"; done; \
+	echo "== signoff run $(MAIN_CONFIG)"; signoff run $(MAIN_CONFIG) || rc=1; \
+	wait $$pids; \
+	for c in $(filter-out $(MAIN_CONFIG),$(CONFIGS)); do n=$$(basename $$c .toml); echo "== signoff run $$c"; \
+	  cat build/signoff-logs/$$n.log; [ "$$(cat build/signoff-logs/$$n.rc 2>/dev/null)" = 0 ] || rc=1; done; \
+	exit $$rc
 
 # Block benches (bench/blocks/, run by scripts/blockbench.py at each corner; outside CI).
 comb-ac:

@@ -39,7 +39,9 @@ xcore vdd vddc 0 clkin vcas en ckr t_lo t_lo t_lo t_hi rfp rfn si sq
 .control
 set num_threads=1
 save v(out) v(ckr)
-tran 10p 77.5n
+* 15 ps step cap: iq_phase 89.610 against 89.601 deg at 10 ps (tt, signoff sim, this
+* deck), in 235 s against 311 (VETIQ design notes, run time)
+tran 15p 77.5n
 wrdata phase.txt v(out) v(ckr)
 .endc
 .end

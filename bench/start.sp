@@ -32,7 +32,9 @@ xcore vdd vddc 0 clkin vcas en ckr t_lo t_lo t_lo t_hi rfp rfn si sq
 .control
 set num_threads=1
 save v(en) v(xcore.ck) v(xcore.p0) v(xcore.p90) v(xcore.p180) v(xcore.p270) i(vrf) i(vddc) i(vddd) i(vbias)
-tran 10p 95.7n
+* 20 ps step cap: the same cycles (5 at each EN timing) and disabled currents within
+* 0.2 % of the 10 ps run (tt, signoff sim, this deck; VETIQ design notes, run time)
+tran 20p 95.7n
 wrdata start.txt v(en) v(xcore.ck) v(xcore.p0) v(xcore.p90) v(xcore.p180) v(xcore.p270) i(vrf) i(vddc) i(vddd) i(vbias)
 .endc
 .end

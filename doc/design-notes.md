@@ -324,6 +324,16 @@ to 3); benches and measurement; run time; thin_oxide at ff_cold; the logic's flo
   9.558 against 9.705 mW: 1.5 %), thin_oxide_max_v 2.3491 V both, 732 s against 897.
   The row supply_power's margin (70 mW) is about 23 mW.
 
+## Step caps of the phase and start benches (R-6)
+
+- Seen: CI's whole run with the model bench added came to about 66 minutes in the
+  estimate from this landing's single runs, over the 60 allowed.
+- Fix and run (tt, signoff sim, the same decks at two caps): bench phase at 15 ps,
+  iq_phase 89.610 against 89.601 deg at 10 ps, 235 s against 311; bench start at 20
+  ps, cycles 5 at each of the four EN timings both ways, disabled currents within
+  0.2 % (VDDC 3,827.5 against 3,819.2 uA), 222 s. The ripple and leak benches keep
+  10 ps (a sideband at -36 dBc and a carrier near the microvolt).
+
 ## The top bench's run time: the co-simulation's analog-to-digital bridge (R-6)
 
 - Seen: about 6 CPU-s a simulated ns at tt; first 80 ns (ngspice rusage, scratch decks
