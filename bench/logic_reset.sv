@@ -31,18 +31,7 @@ module logic_reset_tb;
 
   vetiq_enc u_enc (.ckr(ckr), .en(en), .i(i), .q(q), .si(si), .sq(sq), .iw(iw), .qw(qw));
 
-  logic [31:0] rng = SEED;
-  function automatic logic [31:0] next_rand();
-    rng = rng ^ (rng << 13);
-    rng = rng ^ (rng >> 17);
-    rng = rng ^ (rng << 5);
-    return rng;
-  endfunction
-  function automatic logic [6:0] rand_code();
-    logic [31:0] r;
-    r = next_rand();
-    return r[6:0];
-  endfunction
+  `include "logic_rand.svh"
 
   // ---- reading the outputs ----
   bit on = 1'b0;                 // from EN's first fall on

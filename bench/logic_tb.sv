@@ -150,18 +150,7 @@ module logic_tb;
   endtask
 
   // ---- fixed-seed generator (xorshift32) ----
-  logic [31:0] rng = SEED;
-  function automatic logic [31:0] next_rand();
-    rng = rng ^ (rng << 13);
-    rng = rng ^ (rng >> 17);
-    rng = rng ^ (rng << 5);
-    return rng;
-  endfunction
-  function automatic logic [6:0] rand_code();
-    logic [31:0] r;
-    r = next_rand();
-    return r[6:0];
-  endfunction
+  `include "logic_rand.svh"
   function automatic logic [6:0] rand_nonzero();  // a magnitude of 1 to 63, either sign
     logic [6:0] c;
     c = rand_code();

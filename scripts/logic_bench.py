@@ -82,7 +82,7 @@ def run_part(part, rtl, model, out):
         if not pathlib.Path(s).is_file():
             raise BenchError(f"{part}: missing file {s}")
     image = out / f"{spec['top']}.vvp"
-    cmd = ["iverilog", "-g2012", "-o", str(image), "-s", spec["top"]]
+    cmd = ["iverilog", "-g2012", "-I", str(ROOT / "bench"), "-o", str(image), "-s", spec["top"]]
     if model and "y_re_bits" in pathlib.Path(model).read_text():
         cmd.append("-DMODEL_BITS")  # the model's fallback ports ($realtobits)
     cmd += [str(s) for s in sources]
