@@ -247,3 +247,56 @@ Review of the revised plan
        6.35 dB and agree_deg from 1.1 to 20.3 deg (evm_db stays -40.08 dB: the tables come
        from the array alone, not through the word store); the [[fault]] entry is not in
        signoff/vetiq.toml yet
+
+Review of the corners landing
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 20 28 20 26
+
+   * - id
+     - finding (short)
+     - what answers it
+     - test or run
+     - state
+   * - CR-1
+     - thin_oxide's figure left out div4 and sgen's strobes
+     - the figure over every terminal pair of every 1.8 V device of the deck as run:
+       meas/stress.py flattens run.sp to the kit's devices and reads a rawfile of
+       every node (bench/pout.sp ``save all``)
+     - row thin_oxide at every corner; pytest (a known 2.10 V kick inside a
+       subcircuit is found; a rawfile without the netlist's nodes and an undefined
+       subcircuit give no figure)
+     - @CR1@
+   * - CR-2
+     - no transistor bench could see the MSB:LSB weight
+     - the top bench's twelve codes include unequal MSB and LSB counts on both sides
+       of 7|8 and 56|57 (scripts/make_symbols.py); the model's eight agreement codes
+       likewise; the planted sgen fault crosses IM2 with IL2 at the word store
+     - pytest (a modulator whose MSB cells weigh 7 units reads at least 10 dB worse
+       than the ideal one through the top bench's scoring); [[fault]]
+       sgen_words_crossed failing spec:function_tt
+     - @CR2@
+   * - CR-3
+     - clkbuf's filter capacitors were ideal at 1.7 GHz in the kit's model
+     - each of clkbuf's 26 filter capacitors is ten 98 x 2 um devices (2 um channels),
+       15.68 pF against 15.70 (.ac at tt, ss and ff within 0.3 %); the filters' gate
+       area in the datasheet
+     - rows ripple, thin_oxide and pout at every corner after the change; make cross
+       (clkbuf at the five crossings)
+     - @CR3@
+   * - CR-4
+     - sgen's third cut misses its own pulse-width budget
+     - not answered in this landing: a cut of sgen waits until every part of the
+       specification is built (the issue's order)
+     - make sgen-margins at every corner and at 1.59 V
+     - open: 22.55-23.50 % at ss_hot (block bench, third cut, earlier landing); not
+       rerun
+   * - CR-5
+     - EN = 0 is not a power-down
+     - bench start prints every supply's current with EN = 0 (disabled_vdd_ua, the
+       row; disabled_vddc_ua, disabled_vddd_ua, disabled_vbias_ua printed); the
+       datasheet states them; a power-down mode waits until the specification is built
+     - bench start at every corner
+     - @CR5@

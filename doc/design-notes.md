@@ -460,112 +460,51 @@ ff_n40C_1v95, 5 % derate), and the first trial (run folder flow/t1).
 
 ## The model bench (model/, command bench model)
 
-What it sweeps where, and why (every figure from the bench's own decks run under
-signoff's model header and start-up settings, extracted array, tt unless named; trial
-decks in the run folder, not kept):
-- The whole circuit, once: 8 frames, one agreement code a frame, words stepped 1.6 ns
-  after each CKR rise (meas.post checks the launch window), run to 0.5 ns past the last
-  frame's nominal end (163.5 ns; the first QN-slot pulse came at 15.37 ns at ff_cold to
-  15.82 ns at ss_cold). It gives the eight codes' phasors and records sgen's four lines
-  (one carrier cycle each, for each sign of its axis, averaged over cycles 1 to 7 of the
-  frames with that sign) and the data lines' high level (VDDL's: 1.700 to 1.713 V at tt).
-  About 600 CPU-s at tt, 657 s at ff_cold (about 40 s of it netlist expansion).
-- The drawn array alone, twice (one axis swept, the other at zero): sgen's recorded
-  lines replayed on the same carrier grid, data lines stepped in each axis's idle
-  quarter as sgen steps them; -63 from rest for 10 cycles (the network's step response),
-  one cycle each of -62..62, +63 for 2 cycles: 137 cycles, 108 to 126 CPU-s each.
-- The model in Icarus behind the encoder RTL: the agreement codes, and the burst of
-  1,024 symbols (about 12 s).
-- A code-by-code whole-circuit sweep would be about 127 frames an axis.
-
-Choices and what they cost in accuracy:
-- Words from bench sources with 100 ps edges behind 1 kohm, not kit buffers: the kit
-  cells cost 21 % more transient CPU and 14 s more set-up (40 ns trials, tt), and the
-  carrier phasors of the two decks differ by at most 0.004 dB and 0.02 deg.
-- sgen's lines as B-sources, pwl() of time modulo the carrier period (no breakpoints):
-  the same recorded pulses from PWL voltage sources made 170,816 time points for 361 ns
-  (2.1 ps a point: every PWL corner is a breakpoint, after which ngspice cuts its step
-  to a tenth) and cost 538 s; the B-sources run at the 10 ps cap (9,871 points for 94
-  ns, 0.37 s a ns) and read -0.04 dB and +0.11 deg against the breakpoint run.
-- `.option bypass=1` in the array sweeps only: 28 % less CPU, phasors moved by at most
-  0.006 dB and 0.025 deg (94 ns trial). In the whole circuit it moved them by up to
-  -0.10 dB and -1.1 deg (72 ns trial): not used there.
-- 10 ps step cap everywhere: the whole circuit at 15 and 20 ps read -0.07 dB, +0.1 deg
-  and -0.14 dB, +0.1 deg against 10 ps (72 ns trials) for 28 and 36 % less CPU; the
-  I sweep at 15 ps moved the table by -0.05 dB and up to 0.5 deg (5 units) for 38 % less.
-- The bench's simulations inherit signoff's ngspice start-up settings (SPICE_USERINIT_DIR:
-  numdgt, ngbehavior=hsa among them). Trials run without them put sgen's pulses 8.5 ps
-  earlier at tt (1.3 deg) and an LSB code of the array alone 8 % lower; every figure here
-  comes from runs with them, and scripts/model_record.py writes the same settings.
-
-The output network's response (in the table, per corner): the array's step from rest
-reaches 30 % of its final phasor in the first carrier cycle, 78 %, 96 %, 101 %, 101.3 %
-(peak), and is within 0.05 % after 8 cycles (tt; the other corners alike). So it settles
-far faster than a 6 ns first-order pole would (95 % after 8 cycles); the model's ideal
-modulator keeps the interface's 6 ns pole, a table brings its corner's 10 taps (the
-taps beyond held 0.02 % of the step in 12-cycle holds). The first tap is not the
-largest (about 0.30 against 0.52), so the response has a zero outside the unit circle
-(at 1.6): a causal inverse is unstable, and the sweep's codes are solved by least
-squares over the whole sweep, anchored by the holds at both ends (condition 12 to 19;
-without the end hold the system is singular).
-
-Seen: the table against codes held 10 cycles in the array alone (tt): within 0.05 dB
-and 0.3 deg from 8 units up; at 1, 3 and 5 units +0.66 dB / +6.2 deg, +0.04 dB / +1.7
-deg, +0.02 dB / +0.75 deg; at -1, -3, -5: -0.14 / -3.1, -0.06 / +0.5, +0.01 / 0.0.
-Cause, as far as these runs show: a cell that turns on or off, and a change of sign,
-give transients of up to about 1 mV at the load (0.12 LSB) that decay over some 6 cycles; in the one-cycle ramp
-the newest cell is always fresh, and near zero that is a large part of the code. A hold
-of zero between the signs (8 cycles, its first 5 left out) did not help (the negative
-side's last codes lose the cycles that solve them). Not changed: holding each small code
-would cost about a third more sweep; the small codes' error is under the burst's
-quantisation (0.29 LSB rms).
-
-Seen: the two axes do not add at small codes, in the array alone with codes held
-(tt): (1,1) reads -0.36 dB and +2.9 deg against (1,0) + (0,1), (5,3) -0.12 dB and
-+1.35 deg, (-5,-3) -0.05 dB and +1.31 deg, (63,63) -0.02 dB and +0.17 deg, (21,-42)
-0.00 dB and +0.04 deg: about 1 mV more than the sum whenever both axes carry small
-codes. A table per code and axis cannot hold it; it sets the agreement at the small
-codes (below). The agreement codes do not include (1,1), which would read about 3 deg.
-
-Agreement and burst (the bench's figures, signoff sim one corner at a time; cpu_s under
-the shared machine's load, two model runs and up to six other simulations at once):
-
-| corner | agree_db | agree_deg | worst codes | evm_db | cpu_s |
-|---|---|---|---|---|---|
-| tt | 0.136 | 1.109 | (5,3) -0.14 dB; (-7,8) +1.11 deg | -40.09 | 842 |
-| ss_hot | 0.149 | 1.053 | (-56,-57) -0.15 dB; (-7,8) +1.05 deg | -40.44 | 856 |
-| ss_cold | 0.116 | 1.140 | (5,3) -0.12 dB, +1.14 deg | -40.38 | 747 |
-| ff_cold | 0.146 | 1.351 | (8,-7) +0.15 dB; (-7,8) +1.35 deg | -39.10 | 898 |
-
-The large codes read 0.05 (tt) to 0.15 dB (ss_hot) under the model: both axes on swing
-the drains further than either alone, and the cascode compresses (most at ss_hot,
-where VCAS stands above VDD). The small codes' phase (+0.9 to +1.4 deg) is the axes'
-interaction above. The bench's cost sits at its 15 CPU-minute budget at ff_cold (898
-s, and 914 s in an earlier run with 12-cycle holds); the whole circuit is about 70 %
-of it, and the same deck's CPU moved by up to 7 % between runs with the machine's load.
-
-The longer record (`make model-record`: scripts/model_record.py, tt, the same bench with
-the 24 codes of model.bench.RECORD_CODES, every segment boundary on both axes and
-signs; 1,941 CPU-s, run folder build/model_record/tt): from 8 units up on either axis
-every code within 0.054 dB and 0.75 deg (code (7,-8) +0.75 deg, (-61,-2) -0.054 dB);
-the two small codes (3,1) -0.10 dB / +1.39 deg and (-1,4) -0.26 dB / +2.80 deg, the
-axes' interaction again; largest 0.257 dB and 2.80 deg; evm_db -40.15 dB from that
-run's own tables.
-
-The burst's scorer (tests/test_model.py, the model in Icarus): the ideal modulator reads
--43.05 dB (quantisation to the 7-bit codes and the 6 ns response; -50.9 dB unquantised
-without the response); a modulator whose MSB cells weigh 7 units reads -39.61 dB, only
-3.4 dB worse: after the best-fit gain, that error is a sawtooth of under one LSB, about
-as large as the quantisation. The agreement codes see it much more (code 8 against 7: a
-1.2 dB step).
-
-The planted sgen fault (tests/faults/sgen_words_crossed.patch: IM2 crossed with IL2 at
-the I word store), one model bench run at tt in a scratch copy: agree_db 0.141 -> 6.352
-dB (code (5,3): 0.049 V read as 0.102 V), agree_deg 1.120 -> 20.28 deg; evm_db -40.08 ->
--40.08 dB (the tables come from the array alone, so the burst does not pass the word
-store). It fails rows model_amplitude and model_phase; codes (8,-7) and (63,63) stay
-within 0.11 dB and 0.65 deg, as a crossing at index 2 leaves them whole.
-
-Icarus 13 (the machine's): a string parameter cannot be passed on from a parameter of
-the module above (`m #(.TABLE(P))` with P a parameter: "Unable to bind variable"); a
-literal or a macro serves, so tb_model.sv takes the table as `MODEL_TABLE.
+Runs: the bench's own decks under signoff's model header and start-up settings,
+extracted array, signoff sim one corner at a time unless named; trial decks stayed in
+the run folder.
+- What is swept where: the whole circuit once (8 frames, one agreement code a frame,
+  163.5 ns, about 600 CPU-s at tt), which also records sgen's four lines and the data
+  lines' level; the drawn array alone twice (one axis, the other at zero), sgen's lines
+  replayed, each code of -62..62 for one carrier cycle between a 10-cycle step from rest
+  and a 2-cycle end hold (137 cycles, 108 to 126 CPU-s each); the model in Icarus behind
+  the encoder RTL (the agreement codes and a 1,024-symbol burst, about 12 s). A
+  code-by-code whole-circuit sweep would be about 127 frames an axis.
+- PWL sources of the recorded lines made every corner a breakpoint (170,816 points for
+  361 ns, 538 s). Fix: B-sources of time modulo the carrier period, at the 10 ps cap
+  (0.37 s a ns), -0.04 dB and +0.11 deg from the breakpoint run.
+- Step cap and bypass: the whole circuit at 15 or 20 ps read -0.07 or -0.14 dB from
+  10 ps, bypass -0.10 dB and -1.1 deg: neither taken there; bypass in the array sweeps
+  only (28 % less CPU, at most 0.006 dB and 0.025 deg).
+- The output network's step from rest reaches 30 %, 78 %, 96 %, 101 % of its final
+  phasor in the first four cycles and is within 0.05 % after 8 (tt); its first tap is
+  not the largest, so a causal inverse is unstable: the sweep's codes are solved by
+  least squares through the measured response, anchored by both holds (condition 12
+  to 19).
+- Seen: at 1, 3 and 5 units the one-cycle table reads +0.66 dB / +6.2 deg, +0.04 /
+  +1.7, +0.02 / +0.75 against codes held 10 cycles (array alone, tt). Cause: a cell's
+  turn-on transient (up to about 1 mV at the load) decays over some 6 cycles. Not
+  fixed (a third more sweep); under the burst's quantisation (0.29 LSB rms).
+- Seen: the axes do not add at small codes (array alone, held, tt): (1,1) reads -0.36
+  dB and +2.9 deg against (1,0) + (0,1), (5,3) -0.12 dB and +1.35 deg, (63,63) -0.02 dB
+  and +0.17 deg. A table per code and axis cannot hold it; it sets agree_deg (+0.9 to
+  +1.4 deg at the small agreement codes). The large codes read 0.05 (tt) to 0.15 dB
+  (ss_hot) under the model: both axes on swing the drains further, and the cascode
+  compresses.
+- Seen: trials without signoff's ngspice start-up settings (numdgt, ngbehavior=hsa)
+  put sgen's pulses 8.5 ps earlier at tt and an LSB code 8 % lower. Every figure here
+  has them; scripts/model_record.py writes them; scripts/blockbench.py does not (open).
+- Figures (agree_db, agree_deg, evm_db, cpu_s): tt 0.136, 1.109, -40.09, 842; ss_hot
+  0.149, 1.053, -40.44, 856; ss_cold 0.116, 1.140, -40.38, 747; ff_cold 0.146, 1.351,
+  -39.10, 898 (at the bench's 15 CPU-minute budget). Longer record (make model-record,
+  24 codes, tt, 1,941 CPU-s): from 8 units up within 0.054 dB and 0.75 deg; (-1,4)
+  -0.26 dB and +2.80 deg.
+- The burst's scorer (tests/test_model.py): the ideal model reads -43.05 dB (7-bit
+  quantisation and the 6 ns response), one whose MSB cells weigh 7 units -39.61 dB,
+  only 3.4 dB worse; the agreement codes see it far more (code 8 against 7: 1.2 dB).
+- The planted sgen fault (IM2 crossed with IL2), one model bench run at tt: agree_db
+  0.141 -> 6.352 dB, agree_deg 1.120 -> 20.28 deg, evm_db unmoved (the tables come
+  from the array alone). The top bench sees it too, cheaper: evm_db -21.56 dB against
+  -33.05 (tt, signoff sim), so the [[fault]] fails function_tt.
+- Icarus 13 cannot pass a string parameter on from a parameter of the module above
+  (`m #(.TABLE(P))`: "Unable to bind variable"); tb_model.sv takes the table as a macro.
