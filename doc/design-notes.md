@@ -323,6 +323,15 @@ to 3); benches and measurement; run time; thin_oxide at ff_cold; the logic's flo
   netlist): pout_dbm 6.897 against 6.889 dBm, pdc_mw 47.269 against 47.371 (VDDC
   9.558 against 9.705 mW: 1.5 %), thin_oxide_max_v 2.3491 V both, 732 s against 897.
   The row supply_power's margin (70 mW) is about 23 mW.
+- Seen after (verification run with bypass against a signoff sim of the deck without
+  it, ff_cold, the same netlist otherwise): pout_dbm 7.43 against 7.553 dBm, pdc_mw
+  59.03 against 56.98, VDDC 14.609 against 12.09 mW (+21 %). Cause: bypass skips
+  devices whose terminals moved less than its tolerance, and the clock path's fast
+  edges at ff_cold are where that costs charge. The rows hold (pout is read 0.12 dB
+  low; supply_power is judged at tt, 0.2 %), but the supply split at ff_cold is wrong
+  in this bench. Open: without bypass the pout runs cost about 12 CPU-minutes more,
+  which CI's 60 minutes (58.6 in the verification run) does not hold today; the
+  datasheet takes the split at tt and ff_cold from the runs without it.
 
 ## Step caps of the phase and start benches (R-6)
 
