@@ -3,7 +3,8 @@ VETIQ review table
 
 Every finding of the project's design reviews (VETIQ design reviews: the review of
 the plan, DR-1 to DR-11; the second review of the plan, case 1; the review of the
-first circuit, R-1 to R-9; the review of the revised plan, RP-1 to RP-5), what
+first circuit, R-1 to R-9; the review of the revised plan, RP-1 to RP-5; the review
+of the corners landing, CR-1 to CR-5), what
 answers it in the design, the test or run that keeps it, and its state: what has
 been run, at which corner, on which netlist, with what result. A row whose run has
 not been made says so.
@@ -32,9 +33,10 @@ Review of the plan
      - CKR made by div4 clocks the logic; launch delay of the synthesised netlist at
        the slow Liberty corner in the top and scoring benches
      - bench top at every corner; flow rows logic_setup, logic_hold
-     - launch delay 772 ps (OpenSTA, ss_100C_1v60, synthesised netlist) in the top
-       and scoring benches; top at every corner in the README's results table; the
-       flow is the next issue's (pending)
+     - launch delay 1,811 ps (routed netlist, OpenRCX max rules, ss_100C_1v60, 5 %
+       derate) in the top and scoring benches; logic_setup 2.335 ns and logic_hold
+       0.124 ns over both Liberty corners, 0 routing violations; top met at every
+       corner (verification run of this landing)
    * - DR-3
      - clock coupling adds in the differential output
      - each clock line in a spine between the drain buses, shielded by VSS
@@ -47,14 +49,14 @@ Review of the plan
      - sign swap races the AND gates
      - the sign exchange acts only in the axis's idle quarters
      - bench top, own row swap_glitches = 0, counted at VDDC / 2 and 0.3 VDDC
-     - 0 at tt and ss_hot; no count at ss_cold and ff_cold, where the top bench stops
-       (pending); no glitch in sgen's block bench at any corner or crossing
+     - 0 at every corner through the twelve-code sequence (verification run of this
+       landing); no glitch in sgen's block bench at any corner or crossing
    * - DR-5
      - ripple phase modulation over budget
      - clkbuf's first stages and sgen's flip-flops on RC-filtered local supplies
      - bench ripple (row ripple); block bench slopes (``make slopes``)
-     - -35.75 dBc tt, -30.68 ss_hot, -29.29 ss_cold (unmet, pending), -40.58 ff_cold;
-       attempts in the design notes
+     - -43.36 dBc tt, -38.82 ss_hot, -36.28 ss_cold, -47.92 ff_cold (met; verification
+       run of this landing); attempts in the design notes
    * - DR-6
      - fixed VCAS lets the current follow the corner
      - VCAS from the bench's replica bias (bench/bias.spice)
@@ -76,15 +78,15 @@ Review of the plan
      - phase budget summed as RSS
      - quadrature from CK-retimed pulses, one CK period apart
      - bench phase (rows iq_phase, iq_phase_mismatch)
-     - 89.49 to 89.69 deg at the four corners; samples 1-7 89.17 to 89.60 deg; sample
-       8 gives no figure (pending)
+     - 89.61 to 89.68 deg at the four corners; 8 samples 89.26 to 89.76 deg
+       (verification run of this landing)
    * - DR-10
      - trim switch overstress
      - comb switches are nfet_g5v0d10v5, off node held at VDD
      - bench pout, own row thin_oxide (array switches, sgen's line drivers, clkbuf's
        output stage)
-     - comb switches are 5 V devices; thin_oxide 2.159 V at ff_cold at sgen's
-       flip-flops' inner nodes (unmet, pending; see R-8)
+     - comb switches are 5 V devices; thin_oxide over every 1.8 V device unmet at
+       every corner (pending; see CR-1)
    * - DR-11
      - CI time over budget
      - one code-stepped transient a bench and seed; decks cut to their windows
@@ -108,9 +110,10 @@ Second review of the plan
      - every carrier cycle scored against a reference modulator behind its own copy
        of the output network in the same deck (see R-1)
      - bench scoring, own row scoring_floor
-     - scoring at tt: -79.24 dB in the sign-off run of this landing (-103.7 dB with
-       PULSE-source references, earlier landing); the same deck with the I code one
-       cycle late, by hand, earlier landing: -15.4 dB
+     - scoring_floor -76.00 to -77.15 dB at the four corners with the twelve-code
+       sequence (verification run of this landing; -78.70 to -79.85 with the 9 n
+       sequence, previous landing); the same deck with the I code one cycle late, by
+       hand, earlier landing: -15.4 dB
 
 Review of the first circuit
 ---------------------------
@@ -130,10 +133,11 @@ Review of the first circuit
      - pytest (tests/test_meas.py: dead axis, 1 dB and 3 deg, sign one cycle late
        worse than -26 dB; ideal better than -40 dB); rows function_tt, function,
        scoring_floor
-     - the pytest cases pass; function_tt -36.46 dB; function -34.90 (ss_cold) to
-       -36.70 dB (ss_hot) at the four corners; scoring_floor -78.70 to -79.85 dB (the
-       reference's pulses are now smooth thresholds of a cosine, the scored modulator's
-       are PULSE sources: design notes); sign-off run of this landing
+     - the pytest cases pass but one listed miss (an ideal modulator through the
+       synthetic network with a 2 % image term reads -37.4 dB against -40 asked, since
+       the twelve-code sequence changes code every frame; signoff/pending); function_tt
+       -33.17 dB; function -31.44 (ss_cold) to -33.21 dB (ss_hot) at the four corners;
+       scoring_floor -76.00 to -77.15 dB (verification run of this landing)
    * - R-2
      - ripple fails at ss_cold even with sgen mended
      - clkbuf's first stages and sgen's flip-flops on RC-filtered local supplies
@@ -169,16 +173,19 @@ Review of the first circuit
        (scripts/merge_fingers.py)
      - CI time against 240 CPU-minutes
      - 1,112 extracted transistors merged into 168; array_leak 39 s against 226 s of
-       CPU at tt; CI about 400 CPU-minutes (README)
+       CPU at tt; CI about 362 CPU-minutes in this landing's verification run (README)
    * - R-6
      - CI at 7,078 s of its 7,200 s limit
      - sgen at most 700 transistors with literal sizes; decks cut to their windows;
        levers measured (design notes, run-time levers)
      - CI time and each bench's CPU in the README
-     - see the README's run-time tally; this landing: the clock path started at its
-       running level in the phase and ripple benches, the clkbuf bench's loop-gain copy
-       dead in its transients, the leak bench's window; the top bench's
-       analog-to-digital bridge found to double its CPU (design notes; not mended yet)
+     - CI 3,517 s (58.6 minutes) and about 362 CPU-minutes in the verification run of
+       this landing (README's run-time tally): the top bench without any XSPICE
+       instance and at a 20 ps cap, sgen's supplies at their running level in the
+       phase and ripple benches, step caps of the phase and start benches, the clkbuf
+       bench's margin transients in a block bench, bypass in the power bench (which
+       reads the fast corner's supply split wrong: design notes); 240 CPU-minutes not
+       yet reached
    * - R-7
      - the phase bench printed a figure with no output
      - no figure unless both carriers are above -10 dBm and within 1 dB
@@ -190,11 +197,10 @@ Review of the first circuit
        stage (pMOS to vo) and, from this landing, sgen's flip-flops' slave and output
        nodes and its seed gate's output
      - row thin_oxide at every corner
-     - 1.972 V tt, 1.793 ss_hot, 1.812 ss_cold, 2.159 V ff_cold (unmet, pending after
-       three recorded attempts, sgen's third, fourth and fifth cuts; best 2.128 V, the
-       fifth cut, not integrated): the flip-flops' slave nodes (a pass gate's pMOS lifts
-       a high slave node as CK falls); the array, the line drivers and clkbuf's output
-       stage at most 1.970 V at ff_cold (sign-off run of this landing)
+     - superseded by CR-1 (every 1.8 V device): unmet at every corner, pending; sgen's
+       three recorded attempts (third, fourth and fifth cuts; best 2.128 V at the slave
+       nodes, the fifth cut, not integrated); the array 1.951 V and clkbuf's output
+       stage 1.970 V at ff_cold (runs of this landing without bypass)
    * - R-9
      - the documents could not be rerun
      - one documentation folder (doc/); block headers quote only figures of decks in
@@ -241,12 +247,14 @@ Review of the revised plan
      - the planted faults missed "two in circuits"
      - the second circuit fault crosses an MSB and an LSB data line at sgen's word
        store and moves the model's figure
-     - [[fault]] failing the model's agreement (spec:model_amplitude, spec:model_phase)
-     - built: tests/faults/sgen_words_crossed.patch crosses IM2 with IL2 at the I word
-       store; one model bench run at tt (extracted array) moves agree_db from 0.14 to
-       6.35 dB and agree_deg from 1.1 to 20.3 deg (evm_db stays -40.08 dB: the tables come
-       from the array alone, not through the word store); the [[fault]] entry is not in
-       signoff/vetiq.toml yet
+     - [[fault]] sgen_words_crossed failing spec:function_tt, the cheapest row that
+       sees it (one top run at tt); the model's agreement sees it too
+     - caught in the verification run of this landing (faults: 3 of 3);
+       tests/faults/sgen_words_crossed.patch crosses IM2 with IL2 at the I word store:
+       top at tt -21.56 dB against -33.05 (a run outside CI), and one model bench run
+       at tt moves agree_db from 0.14 to 6.35 dB and agree_deg from 1.1 to 20.3 deg
+       (evm_db stays -40.08 dB: the tables come from the array alone, not through the
+       word store, so the fault cannot fail spec:evm as the plan first said)
 
 Review of the corners landing
 -----------------------------
@@ -268,7 +276,10 @@ Review of the corners landing
      - row thin_oxide at every corner; pytest (a known 2.10 V kick inside a
        subcircuit is found; a rawfile without the netlist's nodes and an undefined
        subcircuit give no figure)
-     - @CR1@
+     - row thin_oxide unmet at every corner (pending): 2.349 V tt, 2.172 ss_hot, 2.058
+       ss_cold, 2.446 V ff_cold, worst in the encoder's kit cells; sgen 2.126 V and
+       div4 2.091 V at tt (verification run of this landing); the pytest cases pass;
+       the dynamic nodes are mended once the specification is built
    * - CR-2
      - no transistor bench could see the MSB:LSB weight
      - the top bench's twelve codes include unequal MSB and LSB counts on both sides
@@ -277,7 +288,10 @@ Review of the corners landing
      - pytest (a modulator whose MSB cells weigh 7 units reads at least 10 dB worse
        than the ideal one through the top bench's scoring); [[fault]]
        sgen_words_crossed failing spec:function_tt
-     - @CR2@
+     - the pytest case passes (-38.8 dB against -312.8 for the ideal modulator); the
+       fault is caught by function_tt in the verification run (a run outside CI at tt:
+       -21.56 dB against -33.05); function -31.44 to -33.21 dB at the four corners;
+       the model's agreement 0.115 to 0.149 dB and 1.07 to 1.37 deg
    * - CR-3
      - clkbuf's filter capacitors were ideal at 1.7 GHz in the kit's model
      - each of clkbuf's 26 filter capacitors is ten 98 x 2 um devices (2 um channels),
@@ -285,7 +299,11 @@ Review of the corners landing
        area in the datasheet
      - rows ripple, thin_oxide and pout at every corner after the change; make cross
        (clkbuf at the five crossings)
-     - @CR3@
+     - ripple -43.36 to -36.28 dBc, pout +5.80 to +7.43 dBm, clkbuf rows met, at every
+       corner (verification run); iq_phase within 0.005 deg of the previous landing's
+       at each corner on the 116 ns deck before the phase bench was shortened; make
+       cross: clkbuf passes at the five crossings; areas in the datasheet (Layout and
+       area)
    * - CR-4
      - sgen's third cut misses its own pulse-width budget
      - not answered in this landing: a cut of sgen waits until every part of the
@@ -299,4 +317,6 @@ Review of the corners landing
        row; disabled_vddc_ua, disabled_vddd_ua, disabled_vbias_ua printed); the
        datasheet states them; a power-down mode waits until the specification is built
      - bench start at every corner
-     - @CR5@
+     - with EN = 0 at tt: VDD 29.4 uA, VDDC 3,828 uA, VDDD 0.002 uA, the bias's
+       reference 182 uA; VDDC 2,818 to 5,771 uA over the corners (verification run);
+       in the datasheet (Supplies and their currents)

@@ -32,8 +32,9 @@ CLKIN ┤├─▶ clkbuf ─CK──▶ div4 ─P0 P90 P180 P270─▶ sgen ─
 | comb | ip/vetiq_comb.spice | MIM shunt banks on RFP and RFN with four trim bits |
 | core | ip/vetiq_core.spice | the five blocks wired, with the wire loads between them |
 | logic | rtl/vetiq_enc.sv | binary-to-thermometer encoder with retiming, clocked by CKR (54.24 MHz) |
-| bench | bench/, bench/blocks/ | balun, replica bias, reference modulator, harness, one ngspice deck a bench; block benches run by make targets |
-| meas | meas/ | Python: DFT phasors, dBm and dBc, sidebands, EVM, pulse counting |
+| flow | flow/ | the encoder through the stock sky130hd OpenROAD flow (config.mk, constraint.sdc, flow.sh): routed, timed at the slow and fast Liberty corners with a 5 % derate; the launch delay the benches use |
+| bench | bench/, bench/blocks/, scripts/top_bench.py | balun, replica bias, reference modulator, harness, one ngspice deck a bench (the top and scoring benches run their logic in Icarus first, scripts/top_bench.py); the logic's self-checking bench and reset test (bench/logic_tb.sv, bench/logic_reset.sv); block benches run by make targets |
+| meas | meas/ | Python: DFT phasors, dBm and dBc, sidebands, EVM, pulse counting, thin-oxide stress over every device of a deck |
 | model | model/ | the real-number SystemVerilog model (model/vetiq_model.sv, Icarus) and its command bench `model`: transistor sweeps at the corner, per-code tables, the 64-QAM burst and the agreement with the whole circuit (Python) |
 
 ## Results
@@ -41,70 +42,69 @@ CLKIN ┤├─▶ clkbuf ─CK──▶ div4 ─P0 P90 P180 P270─▶ sgen ─
 Figures from ngspice with the kit's models, run by the project's benches under
 `signoff`. The I and Q unit arrays are drawn (layout/vetiq_array.py) and every bench
 simulates their extraction (Magic, capacitance only, fingers merged); clkbuf, div4,
-sgen and the comb are schematics with junction areas and wire estimates. The table is
-the verification run of this landing: `.ci/run` on a clean clone with an empty HOME,
-commit "Design notes: the fourth and fifth cuts' sections say where they stand"
-(sgen third cut, clkbuf fourth cut; later commits change documents, the design review
-table and comment lines of bench/clock_running.spice only, nothing that the sign-off
-run simulates). Rows still open stand in `signoff/pending`, with their reasons. The
-datasheet (doc/datasheet.md) has the main curves.
+sgen and the comb are schematics with junction areas and wire estimates; the model's
+rows come from the model (its tables from transistor sweeps of the extracted array
+with sgen's pulses at the same corner); the logic's rows from Icarus and the routed
+encoder. The table is the verification run of this landing: `.ci/run` on a clean
+clone with an empty HOME, commit "Run time: phase bench at a 15 ps cap" (0dbfac1).
+Later commits change documents, plots, comments of bench/pout.sp, and the logic
+benches' sources (one shared random-code generator, bench/logic_rand.svh, in place of
+two copies: rerun after the change with the same 15,736 checks and 0 failures, 8,452
+reset reads and 0 unknowns, and 1,186 failures under the planted encoder fault; pytest
+passes). Rows still open stand in `signoff/pending`, with their reasons. The datasheet
+(doc/datasheet.md) has the main curves.
 
-| row | limit | tt | ss_hot | ss_cold | ff_cold | state |
-|---|---|---|---|---|---|---|
-| pout (dBm) | >= 3 | +6.89 | +5.58 | +6.68 | +7.55 | met |
-| supply_power (mW) | <= 70 | 47.4 |  |  |  | met (tt only) |
-| ripple (dBc) | <= -30 | -43.54 | -39.46 | -36.54 | -47.64 | met (attempt 3 of 3) |
-| iq_phase (deg) | 87 to 93 | 89.64 | 89.82 | 89.73 | 89.65 | met |
-| iq_phase_mismatch (deg) | 87 to 93 | 89.29 to 89.79 (8 samples) |  |  |  | met |
-| carrier_leakage (dBc) | <= -40 | -78.79 | -79.87 | -79.42 | -78.07 | met |
-| carrier_leakage_mismatch (dBc) | <= -40 | -78.95 to -78.70 (8 samples) |  |  |  | met |
-| divider_start (input cycles) | <= 10 | 5 | 6 | 6 | 5 | met |
-| function_tt (dB) | <= -26 | -36.46 |  |  |  | met |
-| function (dB) | <= -26 | -36.46 | -36.70 | -34.90 | -36.10 | met |
-| clkbuf_stability (deg) | >= 60 | 86.7 | 82.2 | 86.5 | 92.9 | met |
-| clkbuf_startup (ns) | <= 1000 | 128.5 | 134.2 | 127.9 | 122.1 | met |
-| evm (dB, model) | <= -26 | (-40.09) | -40.44 | -40.38 | (-39.10) | met (rows at ss_hot and ss_cold; signoff sim one corner at a time, branch model, not yet in a verification run) |
-| evm_stretch (dB, model) | <= -30 | (-40.09) | -40.44 | -40.38 | (-39.10) | met (same runs) |
-| model_amplitude (dB) | <= 0.5 | 0.136 | 0.149 | 0.116 | 0.146 | met (same runs) |
-| model_phase (deg) | <= 3 | 1.109 | 1.053 | 1.140 | 1.351 | met (same runs) |
-| logic_bench, logic_reset, logic_route, logic_setup, logic_hold |  |  |  |  |  | not built (logic bench, flow; next issue) |
-| thin_oxide (V, own) | <= 1.98 | 1.972 | 1.793 | 1.812 | 2.159 | pending after three recorded attempts (ff_cold: sgen's flip-flops' inner nodes) |
-| disabled_current (uA, own) | <= 100 | 29.4 | 29.0 | 25.3 | 30.3 | met |
-| swap_glitches (pulses, own) | 0 | 0 | 0 | 0 | 0 | met |
-| scoring_floor (dB, own) | <= -40 | -79.24 | -78.78 | -78.70 | -79.85 | met |
-| carrier_leakage, array alone (dBc; vetiq_array) | <= -40 | -78.89 | -80.39 | -79.60 | -78.20 | met (SIGNOFF PASS) |
+| row | limit | tt | ss_hot | ss_cold | ff_cold | from | state |
+|---|---|---|---|---|---|---|---|
+| function_tt (dB) | <= -26 | -33.17 |  |  |  | extracted | met |
+| function (dB) | <= -26 | -33.17 | -33.21 | -31.44 | -33.08 | extracted | met |
+| evm (dB) | <= -26 |  | -40.44 | -40.38 |  | model | met |
+| evm_stretch (dB, stretch) | <= -30 |  | -40.44 | -40.38 |  | model | met |
+| model_amplitude (dB) | <= 0.5 | 0.142 | 0.149 | 0.115 | 0.143 | model against extracted | met |
+| model_phase (deg) | <= 3 | 1.102 | 1.065 | 1.153 | 1.373 | model against extracted | met |
+| pout (dBm) | >= 3 | +6.90 | +5.80 | +6.75 | +7.43 | extracted | met |
+| supply_power (mW) | <= 70 | 47.27 |  |  |  | extracted | met (tt only) |
+| ripple (dBc) | <= -30 | -43.36 | -38.82 | -36.28 | -47.92 | extracted | met (attempt 3 of 3) |
+| iq_phase (deg) | 87 to 93 | 89.61 | 89.66 | 89.68 | 89.64 | extracted | met |
+| iq_phase_mismatch (deg) | 87 to 93 | 89.26 to 89.76 (8 samples) |  |  |  | extracted | met |
+| divider_start (input cycles) | <= 10 | 5 | 6 | 6 | 5 | extracted | met |
+| carrier_leakage (dBc) | <= -40 | -78.79 | -79.87 | -79.42 | -78.07 | extracted | met |
+| carrier_leakage_mismatch (dBc) | <= -40 | -78.95 to -78.70 (8 samples) |  |  |  | extracted | met |
+| clkbuf_stability (deg) | >= 60 | 86.7 | 82.2 | 86.5 | 93.0 | schematic | met |
+| clkbuf_startup (ns) | <= 1000 | 128.5 | 134.2 | 127.3 | 122.1 | schematic | met |
+| logic_bench (checks) | 0 | 0 of 15,736 |  |  |  | RTL and model, Icarus | met |
+| logic_reset (outputs) | 0 | 0 |  |  |  | RTL, Icarus | met |
+| logic_route (violations) | 0 | 0 |  |  |  | routed | met |
+| logic_setup (ns) | >= 0 | 2.335 (slow 2.370, fast 2.335) |  |  |  | routed, extracted RC | met |
+| logic_hold (ns) | >= 0 | 0.124 (slow 0.229, fast 0.124) |  |  |  | routed, extracted RC | met |
+| thin_oxide (V, own) | <= 1.98 | 2.349 | 2.172 | 2.058 | 2.446 | extracted | unmet, pending (CR-1: every 1.8 V device now) |
+| disabled_current (uA, own) | <= 100 | 29.4 | 29.0 | 25.3 | 30.3 | extracted | met |
+| swap_glitches (pulses, own) | 0 | 0 | 0 | 0 | 0 | extracted | met |
+| scoring_floor (dB, own) | <= -40 | -76.52 | -76.09 | -76.00 | -77.15 | bench sources | met |
+| carrier_leakage, array alone (dBc; vetiq_array) | <= -40 | SIGNOFF PASS (2 of 2 items) |  |  |  | extracted | met |
 
-The spec check ended OPEN: every failure is on the pending list (thin_oxide, and the
-next issue's model and logic rows). thin_oxide reaches 2.159 V at ff_cold at the slave
-nodes of sgen's flip-flops (a slave pass gate's pMOS lifts a high slave node as CK
-falls); the array's switches, sgen's line drivers and clkbuf's output stage stay at or
-under 1.970 V there. Three cuts of sgen have been tried against it (design notes,
-thin_oxide at ff_cold: three recorded attempts); the fifth, on branch sgen6, read
-2.128 V but gave no line pulses at the crossing ff 85 C 1.62 V and was not integrated.
-The planted div4 fault was caught (its four start runs, 388 s). signoff/vetiq_array.toml
-ended SIGNOFF PASS in the same CI: DRC, LVS, extraction, carrier_leakage of the array
-alone at the four corners, its planted fault caught.
+The spec check ended OPEN: every row is met but thin_oxide, which is pending. Since
+CR-1 its figure covers every terminal pair of every 1.8 V device of the whole circuit,
+and it is worst everywhere in the encoder's kit cells (an or3_1's floating pMOS stack
+node kicked about 0.47 V over VDDD at a CKR edge); sgen's flip-flops (2.126 V tt) and
+div4's TSPC nodes (2.091 V tt) are over the limit too, as the review of the corners
+landing found. The three planted faults of signoff/vetiq.toml were caught (div4's
+twist: divider_start; IM2 crossed with IL2 at sgen's word store: function_tt, -21.56
+dB at tt in a run outside CI; the encoder's thermometer off by one at a segment
+boundary: logic_bench, 1,186 failed checks), in 776 s. signoff/vetiq_array.toml ended
+SIGNOFF PASS in the same CI: DRC, LVS, extraction, carrier_leakage of the array alone,
+its planted fault (a clock-spine via left out) caught by LVS. In this clone signoff's
+lock check said "N/A: there is no ../shared/lock"; `signoff lock` in the project's own
+checkout passes.
 
-What the benches changed in this landing (design notes, run time): the phase and ripple
-benches start clkbuf's local supplies at their running level, as in use where the
-clock runs before EN (bench/clock_running.spice), and so step and measure earlier
-(phase 116 ns, ripple 150 ns); the leak bench's I-only window starts 4 cycles after the
-load (51 ns); the clkbuf bench's loop-gain copy is dead in its transients. Against the
-previous landing's run: iq_phase moved by -0.02 (tt), -0.05 (ss_hot), +0.02 (ss_cold)
-and 0.00 deg (ff_cold), the ripple sideband by +0.12, -0.06, -0.02 and +0.12 dB, the
-leakage by under 0.1 dB. At tt the phase moved 0.02 deg; the ripple sideband moved
-0.12 dB, more than the 0.1 dB the issue asks a lever to stay within: the previous
-run's own waveform read -43.20 to -43.75 dBc for two-period windows ending anywhere
-from 120 to 201 ns, so the window's position alone moves it that much (design notes,
-the clock path started at its running level).
-
-Other figures of the same run: supply power at tt VDD 37.3 mW, VDDC 9.7 mW, bias
-0.33 mW; I-only carrier +3.95 dBm (tt) to +2.71 dBm (ss_hot) in the leak bench. The
-sgen third cut's pulses are narrower at ss_hot (22.6 to 23.5 % of the carrier in its
-block bench, against a 25 +/- 1.5 % budget) and its lines swing to VDDL, about 60 mV
-under VDDC. The drawn array alone (configuration vetiq_array): zero DRC errors in Magic
-and KLayout, an LVS match, area 22,376 um2, and its planted fault (a clock-spine via
-left out) caught by LVS.
+Other figures of the same run: supply power at tt VDD 37.32 mW, VDDC 9.56 mW, VDDD
+0.07 mW, bias 0.33 mW; with EN = 0, VDD 29.4 uA, VDDC 3,828 uA, VDDD 0.002 uA, the
+bias's reference 182 uA (CR-5). The power bench runs with `.option bypass=1`, which
+reads the fast corner's VDDC power 21 % high and pout 0.12 dB low against the same
+deck without it (design notes, the power bench's run time: bypass): the datasheet
+takes the split there from the runs without it. The sgen third cut's pulses are
+narrower at ss_hot (22.6 to 23.5 % of the carrier in its block bench, an earlier
+landing, against a 25 +/- 1.5 % budget; CR-4, not worked on in this landing).
 
 ## Sign-off
 
@@ -118,7 +118,8 @@ what is not met or not built stands in `signoff/pending`, printed by CI.
 
     make          # the main job: the whole circuit at tt (bench top: EVM; bench pout: output power)
     make test     # the test command of CI: pytest on meas/, then `signoff run` on each configuration
-    make rtl      # the logic's builds (synthesised netlist, its SPICE, launch delay)
+    make rtl      # the logic's builds (synthesised netlist, its SPICE; the flow, and the launch delay from its routed netlist)
+    make flow     # the flow's figures (routing violations, slacks at both Liberty corners, launch delay)
     make gds      # the drawn arrays' GDS and their extraction with the fingers merged
     make logic    # the logic's bench: the encoder self-checked around the model, and its reset test (Icarus)
     make model    # the model bench at tt (signoff sim); make model-plots redraws its
@@ -129,10 +130,12 @@ model header at each corner; each prints its figures): `make sgen-margins` (sgen
 setup, hold, load-strobe and data-line margins, widths, edges, skew, stress, slopes;
 `make sgen-crossings`), `make slopes` (each block's delay and its slope against VDDC at
 tt and ss_cold), `make cross` (clkbuf and div4 at the crossed corners), `make
-clkbuf-supply`, `make comb-ac`, `make balun-ac`, `make bias-dc`.
+clkbuf-margin` (clkbuf's 27.12 MHz ripple sensitivity and its 0.2 V input margin),
+`make clkbuf-supply`, `make comb-ac`, `make balun-ac`, `make bias-dc`.
 
-`.ci/run` installs what the project uses, builds the logic and the drawn array from
-source (`make rtl gds`) and runs `make test`.
+`.ci/run` installs what the project uses, builds the logic (through the flow) and the
+drawn array from source (`make -j2 rtl gds`) and runs `make -j2 test` (pytest beside
+the sign-off runs; the drawn array's configuration beside the main one).
 
 ## Run times
 
@@ -142,29 +145,30 @@ its log is its CPU time; no other simulation ran on the machine meanwhile):
 
 | bench | simulated | CPU a run (tt; range over the runs) | runs in CI | CPU-minutes in CI |
 |---|---|---|---|---|
-| top | 296 ns, whole circuit with its logic and the reference modulator | 1,629 s (1,249 to 2,119) | 4 | 107 |
-| pout | 100 ns, the logic as kit cells | 895 s (881 to 991) | 4 | 61 |
-| ripple | 150 ns (clock path started at its running level) | 684 s (654 to 762) | 4 | 46 |
-| phase | 116 ns (clock path started at its running level) | 496 s (472 to 562) | 12 (4 corners, 8 samples) | 99 |
-| leak | 51 ns | 231 s (204 to 244) | 12 | 44 |
-| start | 96 ns | 419 s (405 to 447) | 4, and 4 for the div4 fault (388 s) | about 54 |
-| clkbuf | loop gain, a 27.12 MHz ripple transient read from 230 ns, 0.2 V input, 150 ns start-up | 317 s (315 to 328) | 4 | 21 |
-| scoring | 294 ns, ideal modulators and output networks only | 11 s | 4 | 1 |
-| model (branch model, not in this run) | whole circuit 163.5 ns, drawn array alone 2 x 316 ns, the model in Icarus | 842 s (856 ss_hot, 747 ss_cold, 898 ff_cold; signoff sim) | 4 | about 56 (not counted below) |
+| top | logic in Icarus, then 6 ns to CKR's first rise, then 296 ns at a 20 ps cap, whole circuit and reference modulator | 958 s (809 to 1,235) | 4, and 1 for the sgen fault | 65, and 13 |
+| model | whole circuit 163.5 ns, drawn array alone 2 x 316 ns, the model in Icarus | 933 s (910 to 1,011) | 4 | 63 |
+| pout | 100 ns, the logic as kit cells, bypass | 832 s (796 to 873) | 4 | 55 |
+| ripple | 120 ns (clock path started at its running level) | 514 s (508 to 604) | 4 | 36 |
+| phase | 77.5 ns at a 15 ps cap (clock path started at its running level) | 255 s (246 to 346) | 12 (4 corners, 8 samples) | 53 |
+| leak | 51 ns | 209 s (179 to 209) | 12 | 40 |
+| start | 95.7 ns at a 20 ps cap | 242 s (220 to 302) | 4, and 4 for the div4 fault | 17, and about 16 |
+| clkbuf | loop gain, 150 ns start-up | 72 s (66 to 72) | 4 | 5 |
+| scoring | logic in Icarus, 294 ns of ideal modulators and output networks | 12 s | 4 | 1 |
+| logic, flow | Icarus; OpenSTA on the routed encoder | 12 s; 3 s | 1 each | under 1 |
 | array_leak (vetiq_array) | 76 ns, the extracted array alone | about 40 s | 4, with DRC, LVS, extraction and its fault | about 4 (the whole configuration) |
-| total | | | | about 437 (previous landing about 525) |
+| builds, pytest | the flow (4 cores), the array's GDS and extraction; 46 cases | about 150 s; 115 s | 1 | about 8 |
+| total | | | | about 362 (`time`: 361.7 CPU-minutes; previous landing about 437) |
 
-Whole CI of the verification run: the spec check of signoff/vetiq.toml took 4,145 s
-(69 minutes; previous landing 4,622 s), the div4 fault's four start runs 388 s, and
-signoff/vetiq_array.toml about 2 minutes; the whole `.ci/run` 4,655 s (78 minutes;
-previous landing 5,047 s). That is still over the 60 minutes allowed and the 30 aimed
-at. This landing cut about 88 CPU-minutes (the clock path started at its running level
-in the phase and ripple benches, the leak bench's window, the clkbuf bench's loop-gain
-copy dead in its transients: its ff_cold run 328 s against 1,788), but the wall time
-only by 6.5 minutes: signoff starts the benches in the order of the locked rows, so
-the top bench's four runs start last (31 to 34 minutes in), from 43 minutes on only
-they run, and the ff_cold one (35 minutes) ends the spec check at 69. The lever for the next landing is the top bench
-itself: any event-driven XSPICE instance in its deck (the co-simulation's bridges;
-even one analog-to-digital bridge on a 0 V source) makes it take about 1.5 time points
-a 10 ps step with a fifth of them rejected; without them the same circuit runs at the
-step cap in half the CPU (design notes, the top bench's run time).
+Whole CI of the verification run: 3,517 s (58.6 minutes; previous landing 4,655 s):
+the spec check of signoff/vetiq.toml 2,599 s, its three faults 776 s (the sgen fault's
+one top run at tt sets it), signoff/vetiq_array.toml beside them (about 3 minutes),
+the builds about 4 minutes, pytest beside the spec check. This landing added the model
+bench (63 CPU-minutes), the logic bench and the flow, and cut about 140 CPU-minutes
+elsewhere: the top bench without any XSPICE instance (its logic in Icarus first) and
+at a 20 ps cap, sgen's local supplies started at their running level in the phase and
+ripple benches (decks 116 and 150 ns long before, 77.5 and 120 now), 15 and 20 ps caps
+in the phase and start benches, the clkbuf bench's margin transients moved to a block
+bench, bypass in the power bench. What each lever moved is in the design notes (run
+time). On a 2-core machine the same 362 CPU-minutes would not fit CI's 120 minutes;
+the 240 CPU-minutes aimed at are still ahead.
+
