@@ -126,6 +126,9 @@ to 3); benches and measurement; run time; thin_oxide at ff_cold; the logic's flo
   integrated block passes at ff_hot_lv, tt_rc_high, tt_rc_low, tt_vddc_lo and
   tt_vddc_hi but sgen's stress at tt_vddc_hi: 2.153 V (second cut), 1.984 V (third
   cut) across a driver device; listed under the row thin_oxide, not kept as a row.
+  clkbuf with its 2 um filter channels (CR-3) again at the five crossings (make cross,
+  this landing): passes at each, phase margin 86.3 to 92.7 deg, start-up 121.0 to
+  136.0 ns, ripple share 28.0 to 58.8 ps/V, 0.2 V input swing 1.59 to 1.94 V.
 - Left: 1.988 V across a driver device at a sign change (both selects high about 100
   ps, the output floats). Fix (fourth cut, not integrated): selects from one small
   inverter, a both-selects-low pull-up: 1.969 V. Fifth cut, not mended: 2.022 V while
@@ -363,7 +366,9 @@ to 3); benches and measurement; run time; thin_oxide at ff_cold; the logic's flo
 - Step cap (same deck, this landing's sequence and launch delay, tt): 20 ps gives
   evm_db -33.17 against -33.05 dB at 10 ps, 0.12 dB, no swap glitch either way, in
   775 s of transient against 1,221 (16,704 points, 1,062 rejected). The top bench
-  runs at 20 ps; the figure's margin to the -26 dB limit is about 7 dB.
+  runs at 20 ps; the figure's margin to the -26 dB limit is about 7 dB. Verification
+  run of this landing: 809 to 1,235 s a run at the four corners (the previous
+  landing's 1,249 to 2,119), evm_db -31.44 to -33.21 dB.
 
 ## Repairs after the review of the corners landing (CR-1 to CR-5)
 
