@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from meas.wave import MeasError
-from model import burst, decks, icarus, tables
+from model import bench, burst, decks, icarus, tables
 
 G = 8.0e-3                  # the model's G_IDEAL
 TAU_NS = 6.0                # the model's TAU_NS
@@ -38,12 +38,8 @@ def msb_weight(w):
 
 
 def burst_evm(tmp_path, table):
-    sym = burst.symbols()
-    codes = burst.codes(sym)
-    rows = icarus.run(codes, tmp_path, table=table, name="burst")
-    _, first = icarus.frame_rows(rows, codes[burst.LEAD:])
-    y = np.array([r[6] for r in rows])
-    return burst.score(y, sym, first)[0]
+    """The model bench's own burst (model.bench.run_burst) on a table."""
+    return bench.run_burst(tmp_path, table)[0]
 
 
 @pytest.fixture(scope="module")
