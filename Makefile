@@ -1,7 +1,8 @@
 # VETIQ: 2x7-bit RF-DAC quadrature modulator on SKY130.
 #   make        the main job: the whole circuit at tt (bench top: EVM; bench pout: output power)
-#   make test   the test command of CI: pytest on meas/, then `signoff run` on every configuration
-#   make rtl    the logic's builds: synthesised netlist, its SPICE, launch delay, the codes file's path
+#   make test   the test command of CI: pytest (tests/) and `signoff run` on every configuration
+#   make rtl    the logic's builds: synthesised netlist, its SPICE, the flow (launch delay from its
+#               routed netlist), the codes file's path
 #   make gds    the drawn arrays' GDS (layout/vetiq_array.py, klayout.db) and their extraction
 #               with the fingers merged (the netlist that the benches simulate)
 SHELL := /bin/bash

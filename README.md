@@ -117,7 +117,7 @@ what is not met or not built stands in `signoff/pending`, printed by CI.
 ## Commands
 
     make          # the main job: the whole circuit at tt (bench top: EVM; bench pout: output power)
-    make test     # the test command of CI: pytest on meas/, then `signoff run` on each configuration
+    make test     # the test command of CI: pytest (tests/), and `signoff run` on each configuration (make -j2 test runs them side by side)
     make rtl      # the logic's builds (synthesised netlist, its SPICE; the flow, and the launch delay from its routed netlist)
     make flow     # the flow's figures (routing violations, slacks at both Liberty corners, launch delay)
     make gds      # the drawn arrays' GDS and their extraction with the fingers merged
