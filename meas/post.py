@@ -91,8 +91,8 @@ def ripple():
 # the phase still moved 0.4 deg a cycle 6 cycles after the load and 0.04 deg 8.6 cycles
 # after it (bench phase, tt, schematic, first-cut sgen). The phase bench steps after
 # CKR's third rise, with the clock path's local supplies (clkbuf's and sgen's) started
-# at their running level (bench/phase.sp's header). The leak bench steps after CKR's second rise: its first window holds code zero, settled
-# since the clocks started; its second window starts 4 cycles after the load, where the
+# at their running level (bench/phase.sp's header). The leak bench steps after CKR's
+# second rise: its first window holds code zero, settled since the clocks started; its second window starts 4 cycles after the load, where the
 # I-only carrier's amplitude is settled: carrier_dbc read from 4 and from 8 cycles
 # after it differ by 0.02 to 0.03 dB at the four corners (the verification run's leak
 # runs of the previous landing, read again from their waveforms).

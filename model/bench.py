@@ -30,12 +30,12 @@ What is swept where (VETIQ design notes, the model bench):
 import os
 import pathlib
 import resource
-import subprocess
 import sys
 import time
 
 import numpy as np
 
+from meas.ngspice import run as run_deck
 from meas.wave import MeasError, read_wrdata
 
 from . import burst, decks, icarus, tables
@@ -71,19 +71,14 @@ def env(name):
 
 
 def ngspice(deck_text, workdir, name, log):
-    """Run one deck in workdir; any error voids the run."""
+    """Run one deck in workdir; any error voids the run (meas/ngspice.py)."""
     path = workdir / f"{name}.sp"
     path.write_text(deck_text)
     t0 = time.time()
-    r = subprocess.run(["ngspice", "-b", str(path)], cwd=workdir, capture_output=True, text=True)
-    out = r.stdout + r.stderr
-    (workdir / f"{name}.log").write_text(out)
-    bad = [ln for ln in out.splitlines()
-           if ln.lstrip().lower().startswith("error") or "simulation(s) aborted" in ln
-           or "Timestep too small" in ln or "doAnalyses:" in ln]
-    if r.returncode != 0 or bad:
-        raise SimError(f"ngspice failed on {name}.sp (see {workdir / (name + '.log')}): "
-                       + "; ".join(bad[:3]))
+    try:
+        run_deck(path, workdir)
+    except MeasError as err:
+        raise SimError(str(err)) from err
     log.append(f"{name}: {time.time() - t0:.0f} s")
 
 

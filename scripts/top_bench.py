@@ -34,10 +34,9 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from meas import post  # noqa: E402
+from meas import ngspice, post  # noqa: E402
 from meas.wave import MeasError, read_wrdata  # noqa: E402
 
-FRAME_PS = 8 * 2304.5723
 # bit order of one line of bench/top_words.sv's output after the time: si sq iw[13:0] qw[13:0]
 NODES = ["a_si", "a_sq"] + [f"a_iw{k}" for k in range(13, -1, -1)] + [f"a_qw{k}" for k in range(13, -1, -1)]
 BENCHES = {
@@ -45,10 +44,6 @@ BENCHES = {
     "top": dict(deck="bench/top.sp", end_ps=296000, high="{vdd}", edge=60e-12, ckr0=None),
     "scoring": dict(deck="bench/scoring.sp", end_ps=294000, high="1", edge=20e-12, ckr0=3000.0),
 }
-# ngspice's messages that void a run (signoff voids a plain deck's run on any error)
-FATAL = re.compile(r"^\s*(error|fatal)\b|\berror:|timestep too small|aborted|singular matrix|doanalyses", re.I)
-
-
 class BenchError(Exception):
     pass
 
@@ -76,16 +71,6 @@ def make_deck(d, body, name):
     path = d / f"{name}.sp"
     path.write_text("\n".join(out) + "\n")
     return path
-
-
-def ngspice(d, deck, name):
-    log = d / f"{name}.log"
-    with open(log, "w") as f:
-        r = subprocess.run(["ngspice", "-b", str(deck)], cwd=d, stdout=f, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    bad = [l for l in text.splitlines() if FATAL.search(l)]
-    if r.returncode != 0 or bad:
-        raise BenchError(f"ngspice failed on {deck.name} (exit {r.returncode}): " + "; ".join(bad[:3]))
 
 
 def first_ckr_rise(d):
@@ -152,12 +137,12 @@ def run(bench):
     write_spiceinit(d)
     ckr0 = cfg["ckr0"]
     if ckr0 is None:
-        ngspice(d, make_deck(d, "bench/top_clock.sp", "top_clock"), "top_clock")
+        ngspice.run(make_deck(d, "bench/top_clock.sp", "top_clock"), d)
         ckr0 = first_ckr_rise(d)
     print(f"ckr_first_rise_ns = {ckr0 / 1000:.4f}")
     changes = icarus(d, ckr0, cfg["end_ps"])
     write_words(d, changes, cfg["high"], cfg["edge"])
-    ngspice(d, make_deck(d, cfg["deck"], "run"), "run")
+    ngspice.run(make_deck(d, cfg["deck"], "run"), d)
     getattr(post, bench)()
 
 

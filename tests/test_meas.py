@@ -329,3 +329,17 @@ def test_stress_refuses_an_undefined_subcircuit(tmp_path):
     deck.write_text("* t\nx1 a b c nosuchcell\n.end\n")
     with pytest.raises(MeasError):
         stress.flatten(deck)
+
+
+# ---- the command benches' ngspice runs (meas/ngspice.py) ----
+
+def test_ngspice_run_voids_a_deck_that_errs(tmp_path):
+    from meas import ngspice
+    good = tmp_path / "good.sp"
+    good.write_text("* a divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n.op\n.end\n")
+    ngspice.run(good, tmp_path)
+    assert (tmp_path / "good.log").exists()
+    bad = tmp_path / "bad.sp"
+    bad.write_text("* a divider with an undefined subcircuit\nv1 a 0 1\nx1 a b nosuchcell\n.op\n.end\n")
+    with pytest.raises(MeasError):
+        ngspice.run(bad, tmp_path)

@@ -51,7 +51,10 @@ Later commits change documents, plots, comments of bench/pout.sp, and the logic
 benches' sources (one shared random-code generator, bench/logic_rand.svh, in place of
 two copies: rerun after the change with the same 15,736 checks and 0 failures, 8,452
 reset reads and 0 unknowns, and 1,186 failures under the planted encoder fault; pytest
-passes). Rows still open stand in `signoff/pending`, with their reasons. The datasheet
+passes), and one ngspice runner (meas/ngspice.py) in place of the two that the top and
+model benches each had (rerun after the change, signoff sim at tt: top -33.17 dB and no
+swap glitch, model -40.09 dB, 0.142 dB and 1.102 deg, scoring -76.52 dB, the
+verification run's figures to the last digit). Rows still open stand in `signoff/pending`, with their reasons. The datasheet
 (doc/datasheet.md) has the main curves.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | from | state |
