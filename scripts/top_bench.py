@@ -44,6 +44,8 @@ BENCHES = {
     "top": dict(deck="bench/top.sp", end_ps=296000, high="{vdd}", edge=60e-12, ckr0=None),
     "scoring": dict(deck="bench/scoring.sp", end_ps=294000, high="1", edge=20e-12, ckr0=3000.0),
 }
+
+
 class BenchError(Exception):
     pass
 
