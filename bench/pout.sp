@@ -16,10 +16,10 @@
 * sim): pout_dbm 6.897 against 6.889 dBm, pdc_mw 47.269 against 47.371 (VDDC 9.558
 * against 9.705 mW), thin_oxide_max_v 2.3491 V both, 732 s against 897; but at ff_cold
 * pout_dbm 7.43 against 7.553 dBm and VDDC 14.609 against 12.09 mW (the verification
-* run against a signoff sim of the deck without it): the split of the supply power at
-* the fast corner is not to be read from this bench (VETIQ design notes, the power
-* bench's run time: bypass). Not in bench leak, whose figure is a carrier near the
-* microvolt.
+* run against a signoff sim of the deck without it), and VDDC reads low at ss_hot and
+* ss_cold: the split of the supply power is not to be read from this bench at ff_cold
+* nor at the slow corners (VETIQ design notes, the power bench's run time: bypass).
+* Not in bench leak, whose figure is a carrier near the microvolt.
 .option bypass=1
 
 VDDC vddc 0 {vdd}

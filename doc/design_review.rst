@@ -4,7 +4,7 @@ VETIQ review table
 Every finding of the project's design reviews (VETIQ design reviews: the review of
 the plan, DR-1 to DR-11; the second review of the plan, case 1; the review of the
 first circuit, R-1 to R-9; the review of the revised plan, RP-1 to RP-5; the review
-of the corners landing, CR-1 to CR-5), what
+of the corners landing, CR-1 to CR-5; a report after it, S-1), what
 answers it in the design, the test or run that keeps it, and its state: what has
 been run, at which corner, on which netlist, with what result. A row whose run has
 not been made says so.
@@ -184,7 +184,7 @@ Review of the first circuit
        instance and at a 20 ps cap, sgen's supplies at their running level in the
        phase and ripple benches, step caps of the phase and start benches, the clkbuf
        bench's margin transients in a block bench, bypass in the power bench (which
-       reads the fast corner's supply split wrong: design notes); 240 CPU-minutes not
+       misreads VDDC at the fast and slow corners: design notes); 240 CPU-minutes not
        yet reached
    * - R-7
      - the phase bench printed a figure with no output
@@ -320,3 +320,21 @@ Review of the corners landing
      - with EN = 0 at tt: VDD 29.4 uA, VDDC 3,828 uA, VDDD 0.002 uA, the bias's
        reference 182 uA; VDDC 2,818 to 5,771 uA over the corners (verification run);
        in the datasheet (Supplies and their currents)
+
+Report after the corners landing
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 20 28 20 26
+
+   * - id
+     - finding (short)
+     - what answers it
+     - test or run
+     - state
+   * - S-1
+     - datasheet's slow-corner VDDC read low by the power bench's bypass
+     - those figures and totals withdrawn; README and bench comment corrected
+     - none: no bench reads slow-corner VDDC without bypass
+     - open: no slow-corner VDDC figure

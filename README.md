@@ -104,10 +104,11 @@ Other figures of the same run: supply power at tt VDD 37.32 mW, VDDC 9.56 mW, VD
 0.07 mW, bias 0.33 mW; with EN = 0, VDD 29.4 uA, VDDC 3,828 uA, VDDD 0.002 uA, the
 bias's reference 182 uA (CR-5). The power bench runs with `.option bypass=1`, which
 reads the fast corner's VDDC power 21 % high and pout 0.12 dB low against the same
-deck without it (design notes, the power bench's run time: bypass): the datasheet
-takes the split there from the runs without it. The sgen third cut's pulses are
-narrower at ss_hot (22.6 to 23.5 % of the carrier in its block bench, an earlier
-landing, against a 25 +/- 1.5 % budget; CR-4, not worked on in this landing).
+deck without it, and reads VDDC low at the slow corners (design notes, the power
+bench's run time: bypass): the datasheet takes the split at tt and ff_cold from runs
+without it and gives no VDDC figure at ss_hot and ss_cold. The sgen third cut's
+pulses are narrower at ss_hot (22.6 to 23.5 % of the carrier in its block bench, an
+earlier landing, against a 25 +/- 1.5 % budget; CR-4, not worked on in this landing).
 
 ## Sign-off
 

@@ -123,19 +123,19 @@ Enabled, at full code (I = Q = +63; bench pout, E):
 | supply | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
 | VDD (drains, through the balun's centre tap, and the comb's bias) | 37.27 mW | 29.72 | 33.51 | 44.50 |
-| VDDC (clkbuf, div4, sgen) | 9.71 mW | 5.33 | 5.37 | 12.09 |
+| VDDC (clkbuf, div4, sgen) | 9.71 mW | | | 12.09 |
 | VDDD (the encoder, kit cells) | 0.07 mW | 0.04 | 0.01 | 0.03 |
 | replica bias (bench) | 0.33 mW | 0.30 | 0.30 | 0.36 |
-| total | 47.37 mW | 35.38 | 39.19 | 56.98 |
+| total | 47.37 mW | | | 56.98 |
 
 tt and ff_cold: signoff sim of bench pout without `.option bypass=1` (this landing,
 outside the verification run), whose tt total the verification run's 47.27 mW agrees
 with to 0.2 %; ss_hot and ss_cold: the verification run, whose power bench has bypass
-on, which at ff_cold read VDDC 21 % high (VETIQ design notes, the power bench's run
-time: bypass), so the ss columns' VDDC figures are the bench's, not checked without
-it.
+on. The power bench's bypass misreads VDDC at the slow corners as well as at ff_cold
+(VETIQ design notes, the power bench's run time: bypass), so no VDDC figure or total
+is given there.
 
-Disabled (EN = 0 after running at full code, mean over 30 to 40 ns; bench start, E):
+Disabled (EN = 0 after running at full code, mean from 10 to 20 ns after EN falls; bench start, E):
 
 | supply | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|

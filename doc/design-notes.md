@@ -335,6 +335,16 @@ to 3); benches and measurement; run time; thin_oxide at ff_cold; the logic's flo
   in this bench. Open: without bypass the pout runs cost about 12 CPU-minutes more,
   which CI's 60 minutes (58.6 in the verification run) does not hold today; the
   datasheet takes the split at tt and ff_cold from the runs without it.
+- Seen later (the report "Datasheet section 6: the slow corners' VDDC figures come
+  from a bench that misreads them"; its runs, made outside the project's benches, of
+  the whole circuit at full code with the extracted array): at ss_hot a full-code deck
+  read VDDC 5.52 mW with bypass and 7.22 mW without it (VDD 29.8 against 29.3 mW),
+  7.63 mW over the full-code frames of a code sequence; ss_cold 7.18 mW over those
+  frames, against the datasheet's 5.33 and 5.37 mW from the power bench. Cause: bypass, as
+  at ff_cold, here reading VDDC low; no bench of the project read VDDC at the slow
+  corners without it, so nothing caught it. Fix: the datasheet gives no VDDC figure or
+  total at ss_hot and ss_cold; the README and the power bench's comment say so. No run of
+  the project's own was made for it.
 
 ## Step caps of the phase and start benches (R-6)
 
@@ -402,10 +412,10 @@ to 3); benches and measurement; run time; thin_oxide at ff_cold; the logic's flo
   deg, start-up 128.48 ns; make cross: clkbuf passes at the five crossings.
 - CR-4, sgen's pulse width: not touched in this landing (no new cut of sgen until the
   specification is built).
-- CR-5, EN = 0. Fix: bench start prints each supply's current over 30 to 40 ns with EN
-  = 0 after running at full code. Run (signoff sim, tt): VDD 29.4 uA, VDDC 3,819 uA
-  (sgen's two bleeds and clkbuf, which keeps running), VDDD 0.002 uA, the bias's
-  reference 182 uA. Not a power-down yet.
+- CR-5, EN = 0. Fix: bench start prints each supply's current from 10 to 20 ns after
+  EN falls (30 to 40 ns of the run) after running at full code. Run (signoff sim,
+  tt): VDD 29.4 uA, VDDC 3,819 uA (sgen's two bleeds and clkbuf, which keeps
+  running), VDDD 0.002 uA, the bias's reference 182 uA. Not a power-down yet.
 
 ## thin_oxide at ff_cold: three recorded attempts (sgen's third, fourth and fifth cuts)
 
